@@ -1,0 +1,5 @@
+library ("cutab_broken") {
+    time_unit : "1ns";
+    cell ("small_inv") {
+        area : 3.7536000000;
+        cell_footprint : "small_in
