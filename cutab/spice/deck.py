@@ -1,0 +1,165 @@
+"""Arc transient decks made from the templates in cutab/spice/templates."""
+
+from __future__ import annotations
+
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+TEMPLATES = Path(__file__).parent / "templates"
+
+OPTIONS = "method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16 gmin=1e-15"
+
+# the input edge starts after a short flat stretch, so the leakage before it can be read
+EDGE_START = 50e-12
+
+
+def template(name: str) -> Template:
+    return Template((TEMPLATES / name).read_text())
+
+
+def number(value: float) -> str:
+    return f"{value:.10g}"
+
+
+@lru_cache(maxsize=1)
+def options() -> str:
+    """The deck options, with KLU where this ngspice build has it."""
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not on the PATH")
+    probe = "* klu probe\nr1 a 0 1k\nv1 a 0 1\n.options klu\n.op\n.end\n"
+    result = subprocess.run(["ngspice", "-b"], input=probe, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    has_klu = result.returncode == 0 and "unknown" not in text.lower() and "klu" not in text.lower().split("warning")[-1]
+    return OPTIONS + (" klu" if has_klu else "")
+
+
+@dataclass(frozen=True)
+class Device:
+    """A transistor of the output stage whose drain current is saved."""
+
+    name: str
+    model: str
+    rail_terminal: str          # "d" or "s": which terminal touches the rail
+    pull_up: bool
+    other_vector: str           # voltage of the channel terminal away from the rail
+
+    @property
+    def vector(self) -> str:
+        return f"@m.xdut.{self.name.lower()}.m{self.model.lower()}[id]"
+
+    @property
+    def raw_name(self) -> str:
+        """The saved vector's name in the raw file."""
+        return f"i({self.vector})"
+
+    def rail_current(self, saved, other_voltage, rail_voltage: float):
+        """Crowbar current: from VPWR into a pull-up device, or from a pull-down device into VGND.
+
+        BSIM4 in ngspice swaps drain and source internally, so [id] is positive in whichever
+        direction the channel conducts, and the direction comes from the other channel terminal.
+        Conduction towards the rail is left out. It is the Miller charge returning, not crowbar
+        current: a fast input edge takes the output past its rail (inv_8's Y reaches 2.1 V at a
+        10 ps input rise), or pulls a stack's inner node below VGND, and the rail device then
+        conducts backwards."""
+        forward = other_voltage < rail_voltage if self.pull_up else other_voltage > rail_voltage
+        return np.where(forward, np.abs(saved), 0.0)
+
+
+@dataclass
+class ArcDeck:
+    """One deck: a cell, one related pin and edge, one side state, looping over points."""
+
+    cell: str
+    corner: str
+    temperature: float
+    model_lines: list[str]
+    subckt_text: str
+    ports: list[str]
+    supplies: dict[str, float]            # pg pin name to voltage
+    related_pin: str
+    input_rise: bool
+    side: dict[str, bool]
+    outputs: list[str]
+    vdd: float
+    stage_devices: list[Device] = field(default_factory=list)
+
+    def net(self, pin: str) -> str:
+        return pin.lower()
+
+    @property
+    def source(self) -> str:
+        return f"vin_{self.net(self.related_pin)}"
+
+    def load_name(self, output: str) -> str:
+        return f"cload_{self.net(output)}"
+
+    @property
+    def vectors(self) -> list[str]:
+        names = [f"v({self.net(self.related_pin)})"] + [f"v({self.net(pin)})" for pin in self.outputs]
+        names += [f"i(v{self.net(pin)})" for pin in self.supplies]
+        names.append(f"i({self.source})")
+        names += [device.vector for device in self.stage_devices]
+        names += sorted({device.other_vector for device in self.stage_devices} - set(names))
+        return names
+
+    def common(self) -> str:
+        """Everything but the loop over points; this text is part of every point's cache key."""
+        supplies = "\n".join(f"v{self.net(pin)} {self.net(pin)} 0 {number(voltage)}"
+                             for pin, voltage in self.supplies.items())
+        start = 0.0 if self.input_rise else self.vdd
+        inputs = [f"{self.source} {self.net(self.related_pin)} 0 pwl(0 {number(start)} 1 {number(start)})"]
+        for pin, level in self.side.items():
+            inputs.append(f"vside_{self.net(pin)} {self.net(pin)} 0 {number(self.vdd if level else 0.0)}")
+        loads = "\n".join(f"{self.load_name(pin)} {self.net(pin)} 0 1e-15" for pin in self.outputs)
+        side_text = " ".join(f"{pin}={int(level)}" for pin, level in self.side.items()) or "none"
+        return template("arc_transient.sp").substitute(
+            cell=self.cell,
+            related_pin=self.related_pin,
+            direction="rise" if self.input_rise else "fall",
+            side=side_text,
+            corner=self.corner,
+            models="\n".join(self.model_lines),
+            temperature=number(self.temperature),
+            supplies=supplies,
+            subckt=self.subckt_text.rstrip(),
+            instance_nets=" ".join(self.net(port) for port in self.ports),
+            inputs="\n".join(inputs),
+            loads=loads,
+            options=options(),
+            vectors=" ".join(self.vectors),
+            loop="${loop}",
+        )
+
+    def pwl(self, edge: list[tuple[float, float]]) -> list[tuple[float, float]]:
+        low, high = (0.0, self.vdd) if self.input_rise else (self.vdd, 0.0)
+        points = [(0.0, low)]
+        points += [(EDGE_START + time, low + (high - low) * share) for time, share in edge]
+        points.append((EDGE_START + edge[-1][0] + 1.0, high))
+        return points
+
+    def point_text(self, raw: str, edge: list[tuple[float, float]], loads: dict[str, float], stop: float) -> str:
+        for pin, load in loads.items():
+            if load <= 0.0:
+                raise ValueError(f"{self.cell} {pin}: external load {load} F is not positive")
+        pwl = " ".join(f"{number(time)} {number(voltage)}" for time, voltage in self.pwl(edge))
+        ramp = edge[-1][0] - edge[0][0]
+        max_step = min(stop / 400.0, max(ramp / 20.0, 0.5e-12))
+        return template("arc_point.sp").substitute(
+            source=self.source,
+            pwl=pwl,
+            alter_loads="\n".join(f"alter {self.load_name(pin)} = {number(load)}" for pin, load in loads.items()),
+            step=number(stop / 1000.0),
+            stop=number(stop),
+            max_step=number(max_step),
+            raw=raw,
+            vectors=" ".join(self.vectors),
+        )
+
+    def text(self, points: list[str]) -> str:
+        return self.common().replace("${loop}", "\n".join(points))

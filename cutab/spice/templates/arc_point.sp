@@ -1,0 +1,5 @@
+alter @${source}[pwl] = [ ${pwl} ]
+${alter_loads}
+tran ${step} ${stop} 0 ${max_step}
+write ${raw} ${vectors}
+destroy all
