@@ -1,0 +1,143 @@
+"""Side states and edges of combinational timing arcs."""
+
+from __future__ import annotations
+
+import math
+import numbers
+from collections.abc import Hashable
+from dataclasses import dataclass
+from itertools import product
+from typing import TypeVar
+
+from cutab.liberty.expr import Expr, parse
+
+POSITIVE = "positive_unate"
+NEGATIVE = "negative_unate"
+NON_UNATE = "non_unate"
+
+Key = TypeVar("Key", bound=Hashable)
+
+
+class ArcError(ValueError):
+    pass
+
+
+@dataclass
+class Edge:
+    related_pin: str
+    side: dict
+    input_rise: bool
+    output_rise: bool
+
+
+def _side_pins(function: Expr, pins: list[str], related_pin: str) -> list[str]:
+    if len(set(pins)) != len(pins):
+        raise ArcError(f"pins repeat a name: {pins}")
+    if related_pin not in pins:
+        raise ArcError(f"related pin {related_pin} is not among the pins {pins}")
+    unknown = function.variables() - set(pins)
+    if unknown:
+        raise ArcError(f"function uses {sorted(unknown)}, which are not among the pins {pins}")
+    return [pin for pin in pins if pin != related_pin]
+
+
+def _output_pair(function: Expr, related_pin: str, side: dict[str, bool]) -> tuple[bool, bool]:
+    low = function.evaluate({**side, related_pin: False})
+    high = function.evaluate({**side, related_pin: True})
+    return low, high
+
+
+def sense(function: str, pins: list[str], related_pin: str, side: dict[str, bool]) -> str:
+    tree = parse(function)
+    others = _side_pins(tree, pins, related_pin)
+    if set(side) != set(others):
+        raise ArcError(f"side state {side} must give exactly the pins {others}")
+
+    low, high = _output_pair(tree, related_pin, side)
+    if low == high:
+        raise ArcError(f"{related_pin} does not reach the output of {function!r} with {side}")
+    return POSITIVE if high else NEGATIVE
+
+
+def side_states(
+    function: str,
+    pins: list[str],
+    related_pin: str,
+    when: str | None = None,
+    timing_sense: str | None = None,
+    limit: int = 16,
+) -> list[dict[str, bool]]:
+    tree = parse(function)
+    others = _side_pins(tree, pins, related_pin)
+    if timing_sense not in (None, POSITIVE, NEGATIVE, NON_UNATE):
+        raise ArcError(f"unknown timing_sense {timing_sense!r}")
+    if limit < 1:
+        raise ArcError(f"limit must be at least 1, not {limit}")
+
+    condition = None
+    if when is not None:
+        condition = parse(when)
+        if related_pin in condition.variables():
+            raise ArcError(f"when {when!r} depends on the related pin {related_pin}")
+        unknown = condition.variables() - set(others)
+        if unknown:
+            raise ArcError(f"when {when!r} uses {sorted(unknown)}, which are not side pins {others}")
+
+    # binary order, first pin most significant
+    states = []
+    for bits in product((False, True), repeat=len(others)):
+        side = dict(zip(others, bits))
+        if condition is not None and not condition.evaluate(side):
+            continue
+        low, high = _output_pair(tree, related_pin, side)
+        if low == high:
+            continue
+        if timing_sense == POSITIVE and not high:
+            continue
+        if timing_sense == NEGATIVE and high:
+            continue
+        states.append(side)
+
+    if not states:
+        detail = "".join(
+            f", {label} {text!r}" for label, text in (("when", when), ("timing_sense", timing_sense)) if text is not None
+        )
+        raise ArcError(f"no side state lets {related_pin} reach the output of {function!r}{detail}")
+
+    if len(others) > 4 and len(states) > limit:
+        if limit == 1:
+            return states[:1]
+        last = len(states) - 1
+        return [states[step * last // (limit - 1)] for step in range(limit)]
+    return states
+
+
+def edges(
+    function: str,
+    pins: list[str],
+    related_pin: str,
+    when: str | None = None,
+    timing_sense: str | None = None,
+    limit: int = 16,
+) -> list[Edge]:
+    found = []
+    for side in side_states(function, pins, related_pin, when, timing_sense, limit):
+        positive = sense(function, pins, related_pin, side) == POSITIVE
+        found.append(Edge(related_pin, dict(side), input_rise=True, output_rise=positive))
+        found.append(Edge(related_pin, dict(side), input_rise=False, output_rise=not positive))
+    return found
+
+
+def slowest(values_by_state: dict[Key, float]) -> Key:
+    """Key of the largest value; of equal values the first in the dictionary wins."""
+    if not values_by_state:
+        raise ArcError("no values to pick the slowest from")
+    for key, value in values_by_state.items():
+        if not isinstance(value, numbers.Real) or isinstance(value, bool) or not math.isfinite(value):
+            raise ArcError(f"value for {key!r} is {value!r}, not a finite number")
+
+    best = None
+    for key, value in values_by_state.items():
+        if best is None or value > values_by_state[best]:
+            best = key
+    return best

@@ -1,0 +1,292 @@
+"""A cell file ready for characterisation, and the transient job of one related pin, side state and edge."""
+
+from __future__ import annotations
+
+import os
+from dataclasses import dataclass, field
+from functools import cached_property
+from pathlib import Path
+
+import numpy as np
+
+from ..liberty import reader
+from ..liberty.header import Corner, DriverWaveform, Header, read_header, resolve_corner
+from ..liberty.tree import Group
+from ..spice import models, netlist
+from ..spice.deck import EDGE_START, ArcDeck, Device
+from ..spice.runner import NotSettled
+from . import measure
+
+MEASURE_VERSION = "3"
+
+# rough on-resistance of a 1 um wide device, used only for the stop time of a run
+OHM_MICRON = {"pfet": 12e3, "nfet": 6e3}
+SERIES_ALLOWANCE = 3.0
+SELF_CAPACITANCE = 5e-15
+
+
+class CellError(ValueError):
+    pass
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CellError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def kit_spice(library_name: str) -> Path:
+    kit = library_name.split("__")[0]
+    path = pdk_root() / "sky130A" / "libs.ref" / kit / "spice" / f"{kit}.spice"
+    if not path.is_file():
+        raise CellError(f"no kit SPICE library for {library_name} at {path}")
+    return path
+
+
+@dataclass
+class CellFile:
+    """A one-cell library and everything its decks need."""
+
+    path: Path
+    library: Group
+    cell: Group
+    header: Header
+    corner: Corner
+    subckt: netlist.Subckt
+    section: models.ModelSection
+
+    @classmethod
+    def load(cls, path: Path, corner_name: str) -> "CellFile":
+        library = reader.read(path)
+        cells = list(library.groups("cell"))
+        if len(cells) != 1:
+            raise CellError(f"{path}: expected one cell, found {len(cells)}")
+        header = read_header(library)
+        corner = resolve_corner(header, corner_name, models.sections(pdk_root()))
+        if header.waveform is None:
+            raise CellError(f"{path}: the header has no normalized_driver_waveform")
+        cell = cells[0]
+        subckt = netlist.read_subckt(kit_spice(cell.name), cell.name)
+        return cls(path, library, cell, header, corner, subckt, models.model_section(corner.section, pdk_root()))
+
+    @property
+    def name(self) -> str:
+        return self.cell.name
+
+    def pins(self, direction: str) -> list[str]:
+        return [pin.name for pin in self.cell.groups("pin") if pin.get("direction") == direction]
+
+    @cached_property
+    def supplies(self) -> dict[str, float]:
+        voltages = {}
+        for pin in self.cell.groups("pg_pin"):
+            name = pin.get("voltage_name")
+            if name not in self.header.voltage_map:
+                raise CellError(f"{self.name}: pg_pin {pin.name} names voltage {name}, not in the voltage_map")
+            voltages[pin.name] = self.header.voltage_map[name]
+        for port in self.subckt.ports:
+            if port not in voltages and port not in self.pins("input") + self.pins("output"):
+                raise CellError(f"{self.name}: subcircuit port {port} is no pin or pg_pin of the Liberty cell")
+        return voltages
+
+    def power_rail(self) -> str:
+        for pin in self.cell.groups("pg_pin"):
+            if pin.get("pg_type") == "primary_power":
+                return pin.name
+        raise CellError(f"{self.name}: no primary_power pg_pin")
+
+    def ground_rail(self) -> str:
+        for pin in self.cell.groups("pg_pin"):
+            if pin.get("pg_type") == "primary_ground":
+                return pin.name
+        raise CellError(f"{self.name}: no primary_ground pg_pin")
+
+    def bias_of(self, rail: str) -> str | None:
+        for pin in self.cell.groups("pg_pin"):
+            if pin.name == rail:
+                return pin.get("related_bias_pin")
+        return None
+
+    @cached_property
+    def stage(self) -> dict[str, list[Device]]:
+        """Per output: the output stage's rail devices whose drain current is saved."""
+        power, ground = self.power_rail(), self.ground_rail()
+        stages = {}
+        for output in self.pins("output"):
+            devices = []
+            for device in netlist.output_stage(self.subckt, output, rails=(power, ground)):
+                pull_up = "pfet" in device.model
+                rail = power if pull_up else ground
+                for terminal, other in (("d", "s"), ("s", "d")):
+                    if device.nets[terminal] == rail:
+                        net = device.nets[other]
+                        vector = f"v({net.lower()})" if net in self.subckt.ports else f"v(xdut.{net.lower()})"
+                        devices.append(Device(device.name, device.model, terminal, pull_up, vector))
+                        break
+            stages[output] = devices
+        return stages
+
+    @cached_property
+    def resistance(self) -> dict[tuple[str, bool], float]:
+        """Rough pull-up (True) and pull-down (False) resistance of each output, for stop times."""
+        estimate = {}
+        for output in self.pins("output"):
+            for pull_up in (True, False):
+                kind = "pfet" if pull_up else "nfet"
+                width = sum(self.width(device) for device in self.stage[output] if device.pull_up == pull_up)
+                if width <= 0:
+                    raise CellError(f"{self.name}: output {output} has no {kind} on its rail")
+                estimate[(output, pull_up)] = OHM_MICRON[kind] * 1e-6 / width * SERIES_ALLOWANCE
+        return estimate
+
+    def width(self, device: Device) -> float:
+        for found in self.subckt.devices:
+            if found.name == device.name:
+                return found.params["w"]
+        raise CellError(f"{self.name}: no device {device.name}")
+
+    def pin_capacitance(self, output: str) -> float:
+        """Liberty capacitance of an output pin in farads, 0 where it has none."""
+        pin = self.cell.group("pin", output)
+        text = pin.get("capacitance") if pin is not None else None
+        return float(text) * self.header.capacitance_unit if text else 0.0
+
+    def thresholds(self) -> measure.Thresholds:
+        header = self.header
+        return measure.Thresholds(header.input_threshold_rise, header.input_threshold_fall,
+                                  header.output_threshold_rise, header.output_threshold_fall,
+                                  header.slew_lower_rise, header.slew_upper_rise,
+                                  header.slew_lower_fall, header.slew_upper_fall, header.slew_derate)
+
+    def job(self, related: str, side: dict[str, bool], input_rise: bool) -> "ArcJob":
+        deck = ArcDeck(
+            cell=self.name,
+            corner=self.corner.name,
+            temperature=self.corner.temperature,
+            model_lines=self.section.lines(),
+            subckt_text=self.subckt.text,
+            ports=self.subckt.ports,
+            supplies=self.supplies,
+            related_pin=related,
+            input_rise=input_rise,
+            side=dict(side),
+            outputs=self.pins("output"),
+            vdd=self.corner.voltage,
+            stage_devices=[device for devices in self.stage.values() for device in devices],
+        )
+        power = self.power_rail()
+        return ArcJob(
+            name=f"{self.name} {related} {'rise' if input_rise else 'fall'} "
+                 + (" ".join(f"{pin}={int(level)}" for pin, level in side.items()) or "-"),
+            deck=deck,
+            waveform=self.header.waveform,
+            thresholds=self.thresholds(),
+            split_model=self.header.split_model,
+            supply_pins=[power] + ([self.bias_of(power)] if self.bias_of(power) else []),
+            pin_capacitance={output: self.pin_capacitance(output) for output in self.pins("output")},
+            resistance=self.resistance,
+            hashes=self.section.hashes(),
+            stages_by_output=self.stage,
+        )
+
+
+@dataclass
+class ArcJob:
+    name: str
+    deck: ArcDeck
+    waveform: DriverWaveform
+    thresholds: measure.Thresholds
+    split_model: bool
+    supply_pins: list[str]
+    pin_capacitance: dict[str, float]
+    resistance: dict[tuple[str, bool], float]
+    hashes: dict[str, str]
+    requested: list[dict] = field(default_factory=list)
+    stages_by_output: dict[str, list[Device]] = field(default_factory=dict)
+    _common: str | None = field(default=None, repr=False)
+
+    def common(self) -> str:
+        if self._common is None:
+            self._common = self.deck.common()
+        return self._common
+
+    def model_hashes(self) -> dict[str, str]:
+        return self.hashes
+
+    def points(self) -> list[dict]:
+        return self.requested
+
+    def text(self, point_texts: list[str]) -> str:
+        return self.deck.text(point_texts)
+
+    def loads(self, point: dict) -> dict[str, float]:
+        """External load of each output: the index value less the pin's own capacitance."""
+        return {output: point["load"] - self.pin_capacitance[output] for output in self.deck.outputs}
+
+    def stop_time(self, point: dict) -> float:
+        edge = self.waveform.edge(point["slew"])
+        ramp = edge[-1][0] - edge[0][0]
+        tau = max(self.resistance[(output, rise)] * (point["load"] + SELF_CAPACITANCE)
+                  for output in self.deck.outputs for rise in (True, False))
+        return EDGE_START + 2.0 * ramp + 10.0 * (tau + 20e-12)
+
+    def point_text(self, point: dict, raw: str, stretch: float) -> str:
+        edge = self.waveform.edge(point["slew"])
+        return self.deck.point_text(raw, edge, self.loads(point), self.stop_time(point) * stretch)
+
+    def measure(self, point: dict, plot, stretch: float) -> dict:
+        data = plot.data
+        deck = self.deck
+        vdd = deck.vdd
+        time = data["time"]
+        v_in = data[f"v({deck.net(deck.related_pin)})"]
+        supply = -sum(data[f"i(v{deck.net(pin)})"] for pin in self.supply_pins)
+        stop = float(time[-1])
+        edge = self.waveform.edge(point["slew"])
+        edge_end = EDGE_START + edge[-1][0]
+
+        record: dict = {"delay": {}, "transition": {}, "short_circuit_charge": {}, "output_rise": {}}
+        crossings = []
+        load_terms = 0.0
+        for output in deck.outputs:
+            v_out = data[f"v({deck.net(output)})"]
+            swing = float(v_out[-1] - v_out[0])
+            if abs(swing) < 0.5 * vdd:
+                # an output that does not switch must be back at its rail
+                if abs(swing) > measure.SETTLE_VOLTAGE * vdd:
+                    raise NotSettled()
+                continue
+            rise = swing > 0
+            if not measure.settled(time, v_out, supply, vdd, rise):
+                raise NotSettled()
+            record["output_rise"][output] = rise
+            record["delay"][output] = measure.delay(time, v_in, v_out, vdd, deck.input_rise, rise, self.thresholds)
+            record["transition"][output] = measure.transition(time, v_out, vdd, rise, self.thresholds)
+            level = (self.thresholds.output_rise if rise else self.thresholds.output_fall) * vdd
+            crossings.append(measure.crossing(time, v_out, level, rise))
+
+            capacitance = point["load"]
+            load_terms += measure.internal_energy(0.0, 0.0, vdd, capacitance, swing, rise, self.split_model)
+
+            devices = [device for device in deck.stage_devices if device.pull_up != rise
+                       and self._owns(output, device)]
+            rail_voltage = vdd if not rise else 0.0
+            record["short_circuit_charge"][output] = sum(
+                measure.charge(time, device.rail_current(data[device.raw_name], data[device.other_vector], rail_voltage),
+                               EDGE_START, stop) for device in devices)
+
+        if not crossings:
+            raise measure.MeasureError(f"{self.name}: no output switched at slew {point['slew']:.4g} s, "
+                                       f"load {point['load']:.4g} F")
+        cross = min(crossings)
+        record["supply_energy"] = measure.supply_energy(time, supply, vdd, EDGE_START, stop)
+        record["leakage_energy"] = measure.leakage_energy(time, supply, vdd, EDGE_START, cross, stop)
+        record["internal_energy"] = record["supply_energy"] - record["leakage_energy"] + load_terms
+        record["input_charge"] = measure.charge(time, -data[f"i({deck.source})"], EDGE_START, edge_end)
+        record["stop"] = stop
+        return record
+
+    def _owns(self, output: str, device: Device) -> bool:
+        return device in self.stages_by_output.get(output, [])
+

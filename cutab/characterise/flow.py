@@ -1,0 +1,430 @@
+"""Characterisation of one cell file: its edges, runs on the kit grids, grid refinement and the tables."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ..liberty import writer
+from ..liberty.table import Table, union_grid, within_ppm
+from ..liberty.tree import Group
+from ..spice import runner
+from ..spice.cache import Cache
+from . import arcs
+from .cell import MEASURE_VERSION, ArcJob, CellError, CellFile
+
+TIMING_TABLES = {True: ("cell_rise", "rise_transition"), False: ("cell_fall", "fall_transition")}
+POWER_TABLES = {True: "rise_power", False: "fall_power"}
+
+# refinement adds a point where interpolation misses a run by more than 60% of the bound
+BOUND_RELATIVE = 0.05
+BOUND_TIME = 2e-12
+BOUND_ENERGY = 2e-15
+REFINE_SHARE = 0.6
+MOST_ADDED_PER_AXIS = 3
+ROUNDS = 2
+
+
+def state_key(side: dict[str, bool]) -> tuple:
+    return tuple(sorted(side.items()))
+
+
+@dataclass
+class TableUse:
+    """One table of the skeleton and the side states whose runs fill it."""
+
+    group: Group
+    parent: Group
+    kind: str                  # delay, transition or energy
+    states: list[tuple]        # (state key, input_rise) pairs
+    slews: list[str]           # the table's own index texts, in library units
+    loads: list[str]
+
+
+@dataclass
+class EdgeSet:
+    """Every table of one output edge from one related pin, on one shared grid."""
+
+    output: str
+    related: str
+    output_rise: bool
+    tables: list[TableUse] = field(default_factory=list)
+    slews: np.ndarray | None = None     # canonical grid, SI
+    loads: np.ndarray | None = None
+    kit_slews: np.ndarray | None = None
+    kit_loads: np.ndarray | None = None
+    added_slews: list[float] = field(default_factory=list)
+    added_loads: list[float] = field(default_factory=list)
+    residual: dict[str, float] = field(default_factory=dict)
+
+    @property
+    def label(self) -> str:
+        return f"{self.output} from {self.related} {'rise' if self.output_rise else 'fall'}"
+
+
+@dataclass
+class Figures:
+    """Table values of one edge set at one point, by table."""
+
+    values: dict[int, float]
+
+
+class Characterisation:
+    def __init__(self, cell: CellFile, build: Path, workers: int | None = None, quiet: bool = False):
+        self.cell = cell
+        self.build = build
+        self.workers = workers
+        self.quiet = quiet
+        self.cache = Cache(build / "cache", MEASURE_VERSION)
+        self.progress = runner.Progress(quiet=quiet)
+        self.jobs: dict[tuple, ArcJob] = {}
+        self.states: dict[tuple, dict[str, bool]] = {}
+        self.results: dict[str, dict] = {}
+        self.edge_sets = self._edge_sets()
+
+    # arcs and tables of the skeleton
+    def _edge_sets(self) -> list[EdgeSet]:
+        cell = self.cell
+        inputs = cell.pins("input")
+        sets: dict[tuple, EdgeSet] = {}
+        for pin in cell.cell.groups("pin"):
+            if pin.get("direction") != "output":
+                continue
+            if pin.get("three_state"):
+                raise CellError(f"{cell.name}: three-state output {pin.name} is not characterised yet")
+            function = pin.get("function")
+            if not function:
+                raise CellError(f"{cell.name}: output {pin.name} has no function")
+
+            for timing in pin.groups("timing"):
+                kind = timing.get("timing_type", "combinational")
+                if kind != "combinational":
+                    raise CellError(f"{cell.name}: timing_type {kind} of {pin.name} is not characterised yet")
+                related = self._related(timing, pin)
+                found = arcs.edges(function, inputs, related, timing.get("when"), timing.get("timing_sense"))
+                for output_rise in (True, False):
+                    states = self._states(found, output_rise)
+                    for kind, table_kind in zip(("delay", "transition"), TIMING_TABLES[output_rise]):
+                        table = timing.group(table_kind)
+                        if table is not None and states:
+                            self._use(sets, pin.name, related, output_rise, table, timing, kind, states)
+
+            for power in pin.groups("internal_power"):
+                related = self._related(power, pin)
+                found = arcs.edges(function, inputs, related, power.get("when"))
+                for output_rise in (True, False):
+                    states = self._states(found, output_rise)
+                    table = power.group(POWER_TABLES[output_rise])
+                    if table is not None:
+                        if not states:
+                            raise CellError(f"{cell.name}: {pin.name} {table.kind} from {related} has no side state")
+                        self._use(sets, pin.name, related, output_rise, table, power, "energy", states)
+
+        for edge_set in sets.values():
+            self._grid(edge_set)
+        return list(sets.values())
+
+    def _related(self, group: Group, pin: Group) -> str:
+        related = group.get("related_pin")
+        if not related or " " in related.strip():
+            raise CellError(f"{self.cell.name}: {group.kind} of {pin.name} needs one related_pin, not {related!r}")
+        return related
+
+    def _states(self, found: list[arcs.Edge], output_rise: bool) -> list[tuple]:
+        states = []
+        for edge in found:
+            if edge.output_rise == output_rise:
+                key = state_key(edge.side)
+                self.states[key] = edge.side
+                states.append((key, edge.input_rise))
+        return states
+
+    def _use(self, sets, output, related, output_rise, table, parent, kind, states) -> None:
+        key = (output, related, output_rise)
+        edge_set = sets.setdefault(key, EdgeSet(output, related, output_rise))
+        slews = table.attribute("index_1")
+        loads = table.attribute("index_2")
+        if slews is None or loads is None:
+            raise CellError(f"{self.cell.name}: {parent.kind} {table.kind} of {output} from {related} "
+                            "needs its own index_1 and index_2")
+        edge_set.tables.append(TableUse(table, parent, kind, states,
+                                        [text.strip() for text in slews.value.text.split(",")],
+                                        [text.strip() for text in loads.value.text.split(",")]))
+
+    def _grid(self, edge_set: EdgeSet) -> None:
+        """The edge's start grid, from the kit indices that the skeleton's empty tables keep.
+
+        Timing and power are written by separate steps, and the first step's tables carry its
+        refined grid. A table that holds values lends only the index values that an empty table
+        shares within 10 ppm, in the same order as before, so the second step starts from the
+        same grid and makes the same refinement from cached runs."""
+        header = self.cell.header
+        empty = [use for use in edge_set.tables if use.group.attribute("values") is None]
+        if not empty:
+            raise CellError(f"{self.cell.name}: every table of {edge_set.label} already holds values; "
+                            "characterise a skeleton")
+        for axis, unit in (("slews", header.time_unit), ("loads", header.capacitance_unit)):
+            kit = [float(text) for use in empty for text in getattr(use, axis)]
+            grids = []
+            for use in edge_set.tables:
+                values = [float(text) for text in getattr(use, axis)]
+                if use not in empty:
+                    values = [value for value in values if any(within_ppm(value, other) for other in kit)]
+                grids.append(np.array(values))
+            union, _ = union_grid(grids)
+            setattr(edge_set, axis, union * unit)
+            setattr(edge_set, f"kit_{axis}", union * unit)
+
+    # runs
+    def job(self, related: str, state: tuple, input_rise: bool) -> ArcJob:
+        key = (related, state, input_rise)
+        if key not in self.jobs:
+            self.jobs[key] = self.cell.job(related, self.states[state], input_rise)
+        return self.jobs[key]
+
+    def run(self, wanted: dict[tuple, list[dict]]) -> None:
+        """Run the points that are not measured yet, by (related, state, input_rise)."""
+        batch = []
+        for key, points in wanted.items():
+            job = self.job(*key)
+            common = job.common()
+            new = []
+            for point in points:
+                if runner.key_of(job, point, common) not in self.results and point not in new:
+                    new.append(point)
+            if new:
+                job.requested = new
+                batch.append(job)
+        if batch:
+            self.results.update(runner.run(batch, self.cache, self.build, self.workers, self.quiet, self.progress))
+
+    def record(self, related: str, state: tuple, input_rise: bool, point: dict) -> dict:
+        job = self.job(related, state, input_rise)
+        return self.results[runner.key_of(job, point)]
+
+    def wanted(self, edge_set: EdgeSet, points: list[dict], into: dict[tuple, list[dict]]) -> None:
+        for use in edge_set.tables:
+            for state, input_rise in use.states:
+                into.setdefault((edge_set.related, state, input_rise), []).extend(points)
+
+    # figures
+    def figure(self, edge_set: EdgeSet, use: TableUse, point: dict) -> float:
+        """One table value at one point, in SI units."""
+        records = [(self.record(edge_set.related, state, rise, point), (state, rise)) for state, rise in use.states]
+        output = edge_set.output
+        for record, state in records:
+            if record["output_rise"].get(output) != edge_set.output_rise:
+                raise CellError(f"{self.cell.name}: {output} did not make the {edge_set.label} edge "
+                                f"in state {dict(state[0])}")
+        if use.kind == "energy":
+            switched = {name for record, _ in records for name in record["output_rise"]}
+            if switched != {output}:
+                raise CellError(f"{self.cell.name}: the event of {edge_set.label} switches {sorted(switched)}, "
+                                "and the split of a two-output event is not built yet")
+            return float(np.mean([record["internal_energy"] for record, _ in records]))
+        delays = {index: record["delay"][output] for index, (record, _) in enumerate(records)}
+        slowest = arcs.slowest(delays)
+        if use.kind == "delay":
+            return delays[slowest]
+        return records[slowest][0]["transition"][output]
+
+    def tables(self, edge_set: EdgeSet) -> list[Table]:
+        grid = [{"slew": float(s), "load": float(c)} for s in edge_set.slews for c in edge_set.loads]
+        shape = (edge_set.slews.size, edge_set.loads.size)
+        found = []
+        for use in edge_set.tables:
+            values = np.array([self.figure(edge_set, use, point) for point in grid]).reshape(shape)
+            found.append(Table(edge_set.slews, edge_set.loads, values))
+        return found
+
+    # refinement
+    def checks(self, edge_set: EdgeSet) -> list[tuple[dict, int | None, int | None]]:
+        """Midpoints of every interval along each grid line, and the centre of every grid cell,
+        each with the slew and load intervals it lies in (None on a grid line)."""
+        slews, loads = edge_set.slews, edge_set.loads
+        mid_slews = (slews[:-1] + slews[1:]) / 2
+        mid_loads = (loads[:-1] + loads[1:]) / 2
+        found = []
+        for i, slew in enumerate(mid_slews):
+            for load in loads:
+                found.append(({"slew": float(slew), "load": float(load)}, i, None))
+        for slew in slews:
+            for j, load in enumerate(mid_loads):
+                found.append(({"slew": float(slew), "load": float(load)}, None, j))
+        for i, slew in enumerate(mid_slews):
+            for j, load in enumerate(mid_loads):
+                found.append(({"slew": float(slew), "load": float(load)}, i, j))
+        return found
+
+    def misses(self, edge_set: EdgeSet) -> list[tuple[float, int | None, int | None, str]]:
+        """Each check's worst miss as a share of the bound, with its intervals and table."""
+        tables = self.tables(edge_set)
+        checks = self.checks(edge_set)
+        found = []
+        for point, i, j in checks:
+            worst, which = 0.0, ""
+            for use, table in zip(edge_set.tables, tables):
+                run = self.figure(edge_set, use, point)
+                between = table.interpolate(point["slew"], point["load"])
+                floor = BOUND_ENERGY if use.kind == "energy" else BOUND_TIME
+                share = abs(between - run) / max(BOUND_RELATIVE * abs(run), floor)
+                if share > worst:
+                    worst, which = share, use.group.kind
+            found.append((worst, i, j, which))
+        return found
+
+    def refine(self) -> None:
+        """Every edge set in step, so each round's runs share the worker pool."""
+        active = list(self.edge_sets)
+        for round_number in range(ROUNDS + 1):
+            wanted: dict[tuple, list[dict]] = {}
+            for edge_set in active:
+                grid = [{"slew": float(s), "load": float(c)} for s in edge_set.slews for c in edge_set.loads]
+                self.wanted(edge_set, grid, wanted)
+                self.wanted(edge_set, [point for point, _, _ in self.checks(edge_set)], wanted)
+            self.run(wanted)
+
+            growing = []
+            for edge_set in active:
+                found = self.misses(edge_set)
+                edge_set.residual = {}
+                for worst, _, _, which in found:
+                    edge_set.residual[which] = max(edge_set.residual.get(which, 0.0), worst)
+                if round_number < ROUNDS and self.grow(edge_set, found):
+                    growing.append(edge_set)
+            active = growing
+            if not active:
+                return
+
+    def grow(self, edge_set: EdgeSet, found) -> bool:
+        """Add the midpoints of the intervals that miss most, up to the budget of each axis.
+
+        A midpoint on a grid line blames one axis. A cell centre blames the axis whose own
+        midpoints miss more, because curvature along either axis shows at the centre."""
+        by_slew: dict[int, float] = {}
+        by_load: dict[int, float] = {}
+        for worst, i, j, _ in found:
+            if i is not None and j is None:
+                by_slew[i] = max(by_slew.get(i, 0.0), worst)
+            if j is not None and i is None:
+                by_load[j] = max(by_load.get(j, 0.0), worst)
+        for worst, i, j, _ in found:
+            if i is not None and j is not None:
+                if by_slew.get(i, 0.0) >= by_load.get(j, 0.0):
+                    by_slew[i] = max(by_slew[i], worst)
+                else:
+                    by_load[j] = max(by_load[j], worst)
+        add_slews = {i: share for i, share in by_slew.items() if share > REFINE_SHARE}
+        add_loads = {j: share for j, share in by_load.items() if share > REFINE_SHARE}
+        new_slews = self._pick(add_slews, edge_set.slews, MOST_ADDED_PER_AXIS - len(edge_set.added_slews))
+        new_loads = self._pick(add_loads, edge_set.loads, MOST_ADDED_PER_AXIS - len(edge_set.added_loads))
+        if not new_slews and not new_loads:
+            return False
+        edge_set.added_slews += new_slews
+        edge_set.added_loads += new_loads
+        edge_set.slews = np.sort(np.concatenate([edge_set.slews, new_slews]))
+        edge_set.loads = np.sort(np.concatenate([edge_set.loads, new_loads]))
+        return True
+
+    @staticmethod
+    def _pick(misses: dict[int, float], axis: np.ndarray, room: int) -> list[float]:
+        order = sorted(misses, key=lambda interval: (-misses[interval], interval))[:max(room, 0)]
+        return [float((axis[interval] + axis[interval + 1]) / 2) for interval in sorted(order)]
+
+    def characterise(self) -> None:
+        self.refine()
+
+    # capacitance
+    def capacitance(self) -> dict[str, tuple[float, float]]:
+        """Rise and fall capacitance of each input in farads: charge over swing at the middle slew and least load."""
+        found = {}
+        vdd = self.cell.corner.voltage
+        for pin in self.cell.pins("input"):
+            charges = {True: [], False: []}
+            for edge_set in self.edge_sets:
+                if edge_set.related != pin:
+                    continue
+                point = {"slew": float(edge_set.kit_slews[edge_set.kit_slews.size // 2]),
+                         "load": float(edge_set.kit_loads[0])}
+                wanted: dict[tuple, list[dict]] = {}
+                self.wanted(edge_set, [point], wanted)
+                self.run(wanted)
+                for (related, state, rise) in wanted:
+                    charges[rise].append(abs(self.record(related, state, rise, point)["input_charge"]))
+            if not charges[True] or not charges[False]:
+                raise CellError(f"{self.cell.name}: input {pin} is the related pin of no arc, so it has no capacitance")
+            found[pin] = (float(np.mean(charges[True])) / vdd, float(np.mean(charges[False])) / vdd)
+        return found
+
+    # writing
+    def write_tables(self, kinds: set[str]) -> None:
+        header = self.cell.header
+        for edge_set in self.edge_sets:
+            tables = self.tables(edge_set)
+            for use, table in zip(edge_set.tables, tables):
+                if use.kind not in kinds:
+                    continue
+                scale = header.energy_unit if use.kind == "energy" else header.time_unit
+                slews = _index(use.slews, edge_set.slews / header.time_unit)
+                loads = _index(use.loads, edge_set.loads / header.capacitance_unit)
+                values = table.values / scale
+                use.group.remove(lambda item: getattr(item, "name", None) in ("index_1", "index_2", "values"))
+                use.group.set_complex("index_1", [", ".join(text for text, _ in slews)])
+                use.group.set_complex("index_2", [", ".join(text for text, _ in loads)])
+                use.group.set_complex("values", writer.values_rows(values))
+
+    def write_capacitance(self) -> None:
+        unit = self.cell.header.capacitance_unit
+        for pin, (rise, fall) in self.capacitance().items():
+            group = self.cell.cell.group("pin", pin)
+            group.set("capacitance", writer.number((rise + fall) / 2 / unit))
+            group.set("rise_capacitance", writer.number(rise / unit))
+            group.set("fall_capacitance", writer.number(fall / unit))
+
+    def report(self) -> str:
+        header = self.cell.header
+        lines = [f"cell {self.cell.name} at {self.cell.corner.name}",
+                 f"points: {self.progress.run} run, {self.progress.cached} cached, {self.progress.rerun} rerun",
+                 "",
+                 "edge | grid | added slews (ns) | added loads (pF) | worst check, share of the bound"]
+        for edge_set in self.edge_sets:
+            worst = ", ".join(f"{kind} {share:.2f}" for kind, share in sorted(edge_set.residual.items()))
+            lines.append(" | ".join([
+                edge_set.label,
+                f"{edge_set.slews.size}x{edge_set.loads.size}",
+                " ".join(f"{value / header.time_unit:.6g}" for value in sorted(edge_set.added_slews)) or "-",
+                " ".join(f"{value / header.capacitance_unit:.6g}" for value in sorted(edge_set.added_loads)) or "-",
+                worst,
+            ]))
+        lines += ["",
+                  "short-circuit energy V_DD * Q_sc in fJ at the least load of the kit grid, by kit slew (ns),",
+                  "mean over the side states of the power table, with its share of the internal energy"]
+        vdd = self.cell.corner.voltage
+        for edge_set in self.edge_sets:
+            uses = [use for use in edge_set.tables if use.kind == "energy"]
+            if not uses:
+                continue
+            cells = []
+            for slew in edge_set.kit_slews:
+                point = {"slew": float(slew), "load": float(edge_set.kit_loads[0])}
+                records = [self.record(edge_set.related, state, rise, point) for state, rise in uses[0].states]
+                short = vdd * float(np.mean([record["short_circuit_charge"][edge_set.output] for record in records]))
+                internal = float(np.mean([record["internal_energy"] for record in records]))
+                share = f"{short / internal:.0%}" if internal > 0 else "-"
+                cells.append(f"{slew / header.time_unit:.4g}: {short * 1e15:.2f} ({share})")
+            lines.append(f"{edge_set.label} | " + ", ".join(cells))
+        return "\n".join(lines) + "\n"
+
+
+def _index(texts: list[str], grid: np.ndarray) -> list[tuple[str, int]]:
+    """The table's own index texts where the grid has them, and new text for added points,
+    each with its position in the grid."""
+    found = []
+    for position, value in enumerate(grid):
+        match = [text for text in texts if within_ppm(float(text), float(value))]
+        found.append((match[0] if match else writer.number(value), position))
+    if len(found) != grid.size:
+        raise CellError("index does not cover the grid")
+    return found

@@ -1,0 +1,118 @@
+"""Delay, transition, energy and charge of one simulated point."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.integrate import trapezoid
+
+# a point is settled when its output is this close to the rail, as a share of the swing,
+# and the supply current has fallen below this share of its peak
+SETTLE_VOLTAGE = 1e-3
+SETTLE_CURRENT = 1e-3
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def crossing(time: np.ndarray, signal: np.ndarray, level: float, rising: bool, last: bool = True) -> float:
+    """Time at which the signal crosses level in the given direction, linearly interpolated."""
+    above = signal >= level
+    if rising:
+        indices = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        indices = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(indices) == 0:
+        raise MeasureError(f"the signal never {'rises' if rising else 'falls'} through {level:.4g}")
+    index = indices[-1] if last else indices[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def value_at(time: np.ndarray, signal: np.ndarray, at: float) -> float:
+    return float(np.interp(at, time, signal))
+
+
+def window(time: np.ndarray, signal: np.ndarray, start: float, stop: float) -> float:
+    """Integral of signal from start to stop on the simulator's own time points."""
+    if not time[0] <= start < stop <= time[-1] * (1 + 1e-12):
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run (0 to {time[-1]:.4g} s)")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([value_at(time, signal, start)], signal[inside], [value_at(time, signal, stop)]))
+    return float(trapezoid(values, points))
+
+
+@dataclass
+class Thresholds:
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    slew_lower_rise: float
+    slew_upper_rise: float
+    slew_lower_fall: float
+    slew_upper_fall: float
+    slew_derate: float
+
+
+def delay(time, v_in, v_out, vdd: float, input_rise: bool, output_rise: bool, thresholds: Thresholds) -> float:
+    level_in = (thresholds.input_rise if input_rise else thresholds.input_fall) * vdd
+    level_out = (thresholds.output_rise if output_rise else thresholds.output_fall) * vdd
+    start = crossing(time, v_in, level_in, input_rise, last=False)
+    return crossing(time, v_out, level_out, output_rise) - start
+
+
+def transition(time, v_out, vdd: float, output_rise: bool, thresholds: Thresholds) -> float:
+    if output_rise:
+        first = crossing(time, v_out, thresholds.slew_lower_rise * vdd, True)
+        second = crossing(time, v_out, thresholds.slew_upper_rise * vdd, True)
+    else:
+        first = crossing(time, v_out, thresholds.slew_upper_fall * vdd, False)
+        second = crossing(time, v_out, thresholds.slew_lower_fall * vdd, False)
+    return (second - first) / thresholds.slew_derate
+
+
+def settled(time, v_out, supply_current, vdd: float, output_rise: bool) -> bool:
+    target = vdd if output_rise else 0.0
+    if abs(v_out[-1] - target) > SETTLE_VOLTAGE * vdd:
+        return False
+    peak = float(np.max(np.abs(supply_current)))
+    return abs(float(supply_current[-1])) <= SETTLE_CURRENT * peak
+
+
+def supply_energy(time, supply_current, vdd: float, start: float, stop: float) -> float:
+    """V_DD times the charge drawn from the supply over the event window."""
+    return vdd * window(time, supply_current, start, stop)
+
+
+def leakage_energy(time, supply_current, vdd: float, start: float, cross: float, stop: float) -> float:
+    """Static power before the event up to the output's crossing, and after it from there on."""
+    before = vdd * value_at(time, supply_current, start)
+    after = vdd * float(supply_current[-1])
+    return before * (cross - start) + after * (stop - cross)
+
+
+def internal_energy(supply: float, leakage: float, vdd: float, capacitance: float, swing: float,
+                    output_rise: bool | None, split_model: bool) -> float:
+    """Internal energy of one event; capacitance is the output net's total, swing its voltage change.
+
+    Rise: supply less leakage less V_DD times the load charge, plus half C V^2 under the split model.
+    Fall: supply less leakage, less half C V^2 under the split model.
+    No change of rail (output_rise None): supply less leakage.
+    """
+    energy = supply - leakage
+    if output_rise is None:
+        return energy
+    half = 0.5 * capacitance * vdd * vdd
+    if output_rise:
+        energy -= vdd * capacitance * swing
+        return energy + half if split_model else energy
+    return energy - half if split_model else energy
+
+
+def charge(time, current, start: float, stop: float) -> float:
+    return window(time, current, start, stop)

@@ -1,0 +1,106 @@
+"""One library file per cell, optionally stripped to a characterisation skeleton."""
+
+from __future__ import annotations
+
+import copy
+import difflib
+from pathlib import Path
+
+from .liberty import reader, writer
+from .liberty.tree import Attribute, Group
+
+# numbers that characterisation produces, dropped by the skeleton
+TABLE_GROUPS = {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"}
+PIN_NUMBERS = {"capacitance", "rise_capacitance", "fall_capacitance"}
+CELL_NUMBERS = {"cell_leakage_power"}
+HEADER_KIT_DATA = {"wire_load", "wire_load_selection"}
+HEADER_KIT_DEFAULTS = {"default_wire_load", "default_wire_load_mode", "default_wire_load_selection"}
+
+
+class SubsetError(ValueError):
+    pass
+
+
+def prefix(library: Group) -> str:
+    names = [cell.name for cell in library.groups("cell")]
+    if not names:
+        raise SubsetError(f"library {library.name} has no cells")
+    return names[0].split("__")[0] + "__" if "__" in names[0] else ""
+
+
+def resolve(library: Group, names: list[str]) -> list[str]:
+    known = [cell.name for cell in library.groups("cell")]
+    lead = prefix(library)
+    resolved = []
+    for name in names:
+        full = name if name in known else lead + name
+        if full not in known:
+            near = difflib.get_close_matches(full, known, n=3, cutoff=0.6)
+            raise SubsetError(f"no cell {name!r} in {library.name}; nearest: {', '.join(near) or 'none'}")
+        resolved.append(full)
+    return resolved
+
+
+def header_of(library: Group, skeleton: bool) -> Group:
+    header = Group(library.kind, list(library.args), [], library.line)
+    for item in library.items:
+        if isinstance(item, Group) and item.kind == "cell":
+            continue
+        if skeleton and isinstance(item, Group) and item.kind in HEADER_KIT_DATA:
+            continue
+        if skeleton and isinstance(item, Attribute) and item.name in HEADER_KIT_DEFAULTS:
+            continue
+        header.items.append(copy.deepcopy(item))
+    return header
+
+
+def skeleton_cell(cell: Group) -> Group:
+    cell = copy.deepcopy(cell)
+    cell.remove(lambda item: isinstance(item, Group) and item.kind == "leakage_power")
+    cell.remove(lambda item: isinstance(item, Attribute) and item.name in CELL_NUMBERS)
+    for pin in cell.groups("pin"):
+        pin.remove(lambda item: isinstance(item, Attribute) and item.name in PIN_NUMBERS)
+        # input-pin internal power (hidden power) has no step of its own yet
+        if pin.get("direction") == "input":
+            pin.remove(lambda item: isinstance(item, Group) and item.kind == "internal_power")
+    for group in cell.walk():
+        if group.kind in TABLE_GROUPS:
+            group.remove(lambda item: isinstance(item, Attribute) and item.name == "values")
+    return cell
+
+
+def empty_tables(cell: Group) -> list[str]:
+    """Paths of the tables of a cell that hold no values."""
+    empty = []
+    for pin in cell.groups("pin"):
+        for parent in list(pin.groups("timing")) + list(pin.groups("internal_power")):
+            for table in parent.groups():
+                if table.kind in TABLE_GROUPS and table.attribute("values") is None:
+                    names = [parent.get("related_pin", "")]
+                    if parent.get("when"):
+                        names.append(f"when={parent.get('when')}")
+                    if parent.get("timing_type", "combinational") != "combinational":
+                        names.append(f"timing_type={parent.get('timing_type')}")
+                    empty.append(f"cell({cell.name})/pin({pin.name})/{parent.kind}({','.join(names)})/{table.kind}")
+    return empty
+
+
+def subset(library: Group, names: list[str], skeleton: bool = False) -> dict[str, Group]:
+    cells = {cell.name: cell for cell in library.groups("cell")}
+    result = {}
+    for name in resolve(library, names):
+        one = header_of(library, skeleton)
+        one.items.append(skeleton_cell(cells[name]) if skeleton else copy.deepcopy(cells[name]))
+        result[name] = one
+    return result
+
+
+def write_subset(source: Path, names: list[str], folder: Path, skeleton: bool = False) -> list[Path]:
+    library = reader.read(source)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, one in subset(library, names, skeleton).items():
+        path = folder / f"{name}.lib"
+        writer.write(one, path)
+        written.append(path)
+    return written

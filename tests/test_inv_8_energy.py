@@ -1,0 +1,56 @@
+import os
+from pathlib import Path
+
+import pytest
+
+from cutab.characterise.cell import MEASURE_VERSION, CellFile
+from cutab.spice import runner
+from cutab.spice.cache import Cache
+from cutab.subset import write_subset
+
+SLEW = 1.5e-9
+LOAD = 1.03547e-12
+VDD = 1.8
+HALF = 0.5 * LOAD * VDD ** 2     # 1.6775 pJ
+
+
+@pytest.fixture(scope="module")
+def records(tmp_path_factory):
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    kit = Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+    folder = tmp_path_factory.mktemp("inv_8")
+    [path] = write_subset(kit, ["inv_8"], folder / "cells", skeleton=True)
+    cell = CellFile.load(path, "tt_025C_1v80")
+    point = {"slew": SLEW, "load": LOAD}
+    found = {}
+    for input_rise in (True, False):
+        job = cell.job("A", {}, input_rise)
+        job.requested = [point]
+        results = runner.run([job], Cache(folder / "cache", MEASURE_VERSION), folder, workers=1, quiet=True)
+        found[input_rise] = results[runner.key_of(job, point)]
+    return found
+
+
+def test_rise_is_supply_less_load_charge_plus_half_cv2(records):
+    rise = records[False]
+    assert rise["output_rise"] == {"Y": True}
+    by_hand = rise["supply_energy"] - rise["leakage_energy"] - 2 * HALF + HALF
+    assert rise["internal_energy"] == pytest.approx(by_hand, rel=1e-9)
+
+    # half C V^2 plus a small internal part (the kit has 1.704 pJ), so a missing or doubled term fails
+    assert HALF < rise["internal_energy"] < 1.1 * HALF
+
+
+def test_fall_is_supply_less_half_cv2(records):
+    fall = records[True]
+    assert fall["output_rise"] == {"Y": False}
+    assert fall["internal_energy"] == pytest.approx(fall["supply_energy"] - fall["leakage_energy"] - HALF, rel=1e-9)
+    assert -1.1 * HALF < fall["internal_energy"] < -0.9 * HALF
+
+
+def test_rise_and_fall_book_the_supply_energy(records):
+    # STA adds half C V^2 per transition: the sum is what the supplies gave beyond the load's C V^2
+    booked = records[True]["internal_energy"] + records[False]["internal_energy"] + 2 * HALF
+    supplied = sum(records[edge]["supply_energy"] - records[edge]["leakage_energy"] for edge in (True, False))
+    assert booked == pytest.approx(supplied, rel=1e-9)
