@@ -1,0 +1,49 @@
+# cutab flow for the first release cells at one corner
+PYTHON ?= python3
+VENV := .venv
+# the source tree comes first on the path, so a patched copy of the project runs its own code
+CUTAB := PYTHONPATH=. $(VENV)/bin/python -m cutab
+CORNER := tt_025C_1v80
+KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(CORNER).lib
+CELLS := inv_8 a21oi_2
+BUILD := build
+
+.PHONY: lib venv cells test pytest sample clean
+
+lib: $(BUILD)/new_cells.lib
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# timing and power share their runs through the cache, so power finds its points there
+cells: venv
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	rm -rf $(BUILD)/cells
+	$(CUTAB) subset $(KIT_LIB) --cells $(CELLS) -o $(BUILD)/cells --skeleton
+	$(CUTAB) timing $(BUILD)/cells --corner $(CORNER) --build $(BUILD)
+	$(CUTAB) power $(BUILD)/cells --corner $(CORNER) --build $(BUILD)
+
+$(BUILD)/new_cells.lib: cells
+	$(CUTAB) merge $(BUILD)/cells/*.lib -o $@
+
+pytest: venv
+	$(VENV)/bin/python -m pytest -q
+
+# the library from an empty cache, then the sign-off
+test: pytest
+	rm -rf $(BUILD)/cache $(BUILD)/runs $(BUILD)/reports
+	$(MAKE) lib
+	signoff run signoff/cutab.toml
+
+clean:
+	rm -rf $(BUILD)
+
+# the committed sample that signoff compares with the built library
+sample: lib
+	mkdir -p lib
+	cp $(BUILD)/new_cells.lib lib/new_cells.lib
