@@ -1,0 +1,275 @@
+Design review
+=============
+
+Before any design work the plan was reviewed against the requirements alone. The table
+gives every fault that the review showed, with its failing case, its severity, the fix adopted
+into the plan and the test or run that covers it, or "not built yet" and what will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ``--corner tt_025C_1v80`` took the model section from the process field of
+       operating_conditions. That field is 1.0 in all 18 kit corners and names no ``.lib``
+       section, so every run stopped before its first deck.
+     - high
+     - The model section is the leading field of the corner's name (``tt``) and must be a
+       ``.lib`` section of the model library. Voltage and temperature come from the
+       operating_conditions group of that name. A wrong corner is an error that lists what
+       the header or the model library offers.
+     - tests/test_header.py (``tt_025C_1v80`` resolves, and the made-up corner ``nokit``
+       fails with the header's corners listed) and
+       tests/test_models.py::test_unknown_section_lists_sections.
+   * - 2
+     - The enable arc of ebufn_2 is negative_unate while Z follows A, so choosing side states
+       by timing_sense dropped A=0 and left cell_fall of the enable arc empty. TE_B does not
+       appear in Z's function, so the disable arc and the TE_B power groups found no side
+       state.
+     - high
+     - Three-state arcs are derived from three_state and function, not from timing_sense.
+       The enable arc is TE_B falling with A=1 and with A=0, and the disable arc is TE_B
+       rising with A=0 and with A=1.
+     - Not built yet, and the flow refuses a three-state output until then. A test of the
+       arcs found for ebufn_2 and ebufn_2 in the signoff run will cover it.
+   * - 3
+     - A disabled Z floats and leaks about 2 pA, so it would take milliseconds to cross 50%
+       and every disable point would end as an error.
+     - high
+     - The disable delay is measured against a stated resistive pull to the opposite rail,
+       switched in when TE_B crosses its threshold, and ends when Z has moved 10%. A second
+       method (the driver current falling to 10%) is compared with it at one point.
+       Transition tables are left off the disable arc where OpenSTA and Yosys read the
+       library without a warning.
+     - Not built yet. The second-simulation test of the disable delay and the liberty check
+       of signoff will cover it.
+   * - 4
+     - With the half C V\ :sup:`2` term applied to disable energy, ebufn_2 would get about
+       -209 fJ at 125 fF where the kit has a flat -5.3 fJ, and no gate would catch it.
+     - medium
+     - The load terms apply only to an output that changes rail. Disable energy is supply
+       energy less leakage.
+     - Not built yet. A test that a disable power table has almost no slope with load comes
+       with ebufn_2.
+   * - 5
+     - The measurement table and the split-model text gave the half C V\ :sup:`2` term of a
+       rising output opposite signs. For inv_8 at 1.5 ns and 1.035 pF the table's version
+       gives about -1.65 pJ against the kit's 1.704 pJ.
+     - medium
+     - One definition is used. A rise is supply energy less leakage less V\ :sub:`DD` times
+       the load charge, plus half C V\ :sup:`2`. A fall is supply energy less leakage, less
+       half C V\ :sup:`2`.
+     - The hand calculation at that inv_8 point in tests/test_measure.py, and the run at the
+       same point recorded in the method document.
+   * - 6
+     - COUT of fa_1 subtracted SUM's energy for the same edge of A. When A rises with
+       B != CIN, SUM falls, so COUT rise_power became the event less C V\ :sup:`2`
+       (-0.230 pJ against the kit's +0.238 pJ at 1.5 ns and 0.157 pF).
+     - high
+     - COUT takes the event energy less SUM's energy for the edge that SUM makes in that
+       event.
+     - Not built yet, and the flow refuses an event that switches two outputs until then. A
+       test that COUT rise_power plus SUM fall_power equals a direct run of the event comes
+       with fa_1.
+   * - 7
+     - The kit's fa_1 fall energies grow with load (3.5 to 61 fJ for COUT from A) while the
+       other five cells stay within 3 fJ, so any flat attribution misses the 40% kit median
+       on fa_1 by far (about 106%).
+     - high
+     - Before fa_1 is written, its A arcs are run with both outputs loaded and we look for
+       the attribution that reproduces the kit. It is adopted only if it is physical.
+       Otherwise the power arcs of fa_1 are left out and listed with their measured error.
+     - Not built yet. A recorded study run for fa_1 and the kit-median gate will cover it.
+   * - 8
+     - The kit keeps each input's share of the energy in input-pin groups (a21oi_2 A1 holds
+       -7.0 fJ rising and +8.8 fJ falling), which OpenSTA adds on every toggle. A perfect
+       simulation that books the whole event on the arc would miss the kit median by 69% to
+       199% on a21oi_2, mux2i_1 and ebufn_2.
+     - high
+     - Until hidden power exists, the kit comparison is made on the energy that STA books
+       for the event (the arc plus the related pin's input-pin value for that edge). When
+       hidden power lands, our arcs leave the input's share out in the same way.
+     - Not built yet. The kit-median gate and a test of the event sum on a21oi_2 will cover
+       it.
+   * - 9
+     - The timing and power grids of every cell differ by up to 5 ppm (0.1224740 against
+       0.1224745 ns), so a 1 ppm sharing rule never matched and every point ran twice.
+     - medium
+     - Index values within 10 ppm share one run, and each table keeps its own index. Each
+       edge starts from the union of its tables' kit indices. The two outputs of fa_1 and
+       the two grids of ebufn_2 run as unions in one deck.
+     - tests/test_table.py::test_union_grid_merges_within_ten_ppm and the count of points
+       run and cached in the build report. The union tests on fa_1 and ebufn_2 come with
+       those cells.
+   * - 10
+     - The timing grid of ebufn_2 is its power grid plus Z's own 2.754 fF, so loading Z with
+       the whole index value counted that capacitance twice (87.8 ps became 114.5 ps, 30%
+       high).
+     - medium
+     - The external load is the index value less the pin's own capacitance. Z's power tables
+       use the timing grid, every point of which exceeds 2.754 fF.
+     - Not built yet. A test of the load on Z at the first grid point and the arcs check of
+       signoff come with ebufn_2.
+   * - 11
+     - Refinement was budgeted as one round without re-runs, and the cache was keyed by
+       whole decks, so a changed grid re-ran every point. Two uncapped rounds could reach
+       65,658 points, 82 minutes on 2 cores, over the 60-minute CI limit.
+     - high
+     - Every point is cached under the hash of its single-point deck (the deck's common
+       text, the point's own lines and the hashes of the model files), so a round runs only
+       new points. At most three points are added per axis, in at most two rounds. The
+       budget at the worst comes to about 39 minutes.
+     - The key tests in tests/test_cache.py (test_key_is_stable,
+       test_key_changes_with_any_input, test_key_keeps_parts_apart) and the CI run of
+       issue 2.
+   * - 12
+     - The Wang-Vrudhula inputs took the external load alone, though the output's own
+       overlap capacitance is several times a 0.5 fF load. They also took the pin's ramp
+       where the output stage is driven by an internal node (xor2_1, fa_1, ebufn_2 and the S
+       arc of mux2i_1).
+     - medium
+     - C\ :sub:`L` is the load plus the output's own capacitance from an AC run. tau0 is
+       taken from the last gate node of the output stage to switch.
+     - Not built yet. The fit report's error per arc and a test of the node chosen for
+       xor2_1 will cover it. tests/test_netlist.py::test_xor2_1_stage_driven_by_internal_node
+       already finds the internal gate node of xor2_1's output stage.
+   * - 13
+     - ``merge --envelope`` required equal indices, but the kit's load grids differ between
+       corners (the last load of inv_8 is 1.035 pF at tt and 2.229 pF at ss_100C_1v60). A
+       per-entry envelope of split-model energies at two voltages is no bound either
+       (-0.26 pJ for one rise and fall where each corner gives +0.03 pJ).
+     - medium
+     - Corners meant for an envelope are characterised on one grid (``--grid-from``).
+       Internal power is not enveloped, and the envelope library's header says so.
+     - Not built yet, and merge refuses unequal headers until then. The merge test on
+       unequal corners in both orders will cover it.
+   * - 14
+     - The plan let the project add only ``tool:`` rows to the locked pending list, so a
+       miss found later could not be listed.
+     - medium
+     - The locked list holds every ``todo:`` row, the rows for cells and faults and a
+       ``miss:*`` row, so a miss is listed by narrowing ``miss:*``. verify refuses a
+       ``miss:`` row that names no arc or whose arc passes.
+     - The locked pending list carries ``miss:*`` and every ``todo:`` row, which signoff's
+       lock check holds in place. verify's reading of the list is not built yet, and a test
+       of it comes with verify.
+
+Second review of the plan
+-------------------------
+
+A second review of the plan showed two more cases, both on the three-state output of ebufn_2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The disable energy of ebufn_2 would include the current drawn by the bench's pull
+       resistor. The resistor from Z to the opposite rail is switched in at TE_B's threshold
+       crossing and draws current from VPWR until the driver turns off
+       (1.8\ :sup:`2` / 10 kOhm x 100 ps = 32 fJ). That energy depends on the resistor and
+       not on the cell, and a held-out run on the same deck would agree with it.
+     - medium
+     - Disable energy is measured in a separate run with the load but without the pull
+       resistor, for the tables and the held-out points alike. The pull run serves only the
+       disable delay.
+     - Not built yet. The rule is in the method document's description of three-state
+       outputs, and the case stays on the pending list under
+       ``todo:power:sky130_fd_sc_hd__ebufn_2``.
+   * - 2
+     - The output capacitance of ebufn_2 would be booked twice. The deck loads Z with the
+       index value less Z's pin capacitance, the rise removes V\ :sub:`DD` times the charge
+       of that external load only, and STA adds half C V\ :sup:`2` with the total
+       capacitance. Over a rise and a fall Z's own C V\ :sup:`2` then counts twice
+       (3.24 fJ per fF per cycle, about 9.7 fJ for a 3 fF pin).
+     - medium
+     - For an output with its own pin capacitance, the total index capacitance (external
+       load plus pin capacitance) is used both for the load charge removed from the rise and
+       for the half C V\ :sup:`2` terms.
+     - The energy measurement already uses the point's index value, which is the total, for
+       both terms (ArcJob.measure in cutab/characterise/cell.py). Only ebufn_2 has an output
+       pin capacitance, and it is not built yet, so the covering test comes with it.
+
+Later work that changes the architecture gets the same review before it is built, and its
+cases are added here.
+
+Review of the method changes of the first cells
+-----------------------------------------------
+
+The short-circuit charge, the grid refinement and the start grid of the power step were made
+concrete while inv_8 and a21oi_2 were built. A review of these three changes showed three cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The short-circuit charge counts rail current that only restores an internal stack node.
+       The rail device's own gate edge couples its node away from the rail and the device
+       then pulls it back, which the voltage test takes for forward conduction. In xor2_1
+       with A rising and B=0, X9 gives 1.21 fJ at every slew, although its node a_285_47#
+       reaches X only through X7, which B=0 holds off. The figure is 1.31 fJ at 10 ps and
+       1.22 fJ at 1.5 ns, where X2 carries 0.10 and 0.01 fJ. With A falling and B=0 the
+       figure is 1.47 fJ at 10 ps, while X8, the only path from a_285_297# to X, passes
+       0.19 fJ. mux2i_1's S arc gives 1.21 to 1.48 fJ at 10 ps, all from the branch whose
+       output device A0 or A1 holds off (S rising with A0=0 and A1=1 gives 1.37 fJ from X4).
+       The enable arc of ebufn_2 gives 2.40 to 2.64 fJ at every slew from X5 and X9 (or X6
+       and X10), whose node has no open path to Z. inv_8 and a21oi_2 stay at 0.01 fJ or
+       less at 10 ps.
+     - medium
+     - Each branch of the stage (the rail devices on one internal node and the devices from
+       that node to the output) counts the smaller of its forward charge at the rail end and
+       at the output end, because crowbar current has to pass both. A device from rail to
+       output counts as before. In the review runs this leaves inv_8 and a21oi_2 within
+       0.01 fJ and gives 0.10, 0.01 and 0.19 fJ for the xor2_1 cases above, 0.00 to 0.17 fJ
+       for mux2i_1's S arc at 10 ps and 0.00 fJ for the enable arc of ebufn_2.
+     - Open. The pending row todo:power:short-circuit stays, narrowed to this case, until
+       the fix lands with xor2_1 and mux2i_1. inv_8 and a21oi_2 are not affected.
+   * - 2
+     - On the kit grid of inv_8's fall delay, four load intervals miss by more than the whole
+       bound (2.24, 1.97, 1.32 and 1.07 of it). The first round adds three load points and
+       uses up the axis, so the second round can add nothing. The lower half of the split
+       interval (22.8 to 52.0 fF) still misses by 1.12 and the last interval (290 to
+       1035 fF) by 1.07. cell_fall is written at 1.14 of the bound (83.21 ps run against
+       78.45 ps interpolated, -5.7%, at 1.288 ns and 37.4 fF), seven more checks miss by
+       5.0% to 5.7% or by 2.1 ps, and the pending list does not name the table. Geometric
+       midpoints (1.17) or a fourth point per axis (1.14) do not help.
+     - medium
+     - Allow up to five added points per axis in the same two rounds and recompute the CI
+       budget. With five, inv_8's cell_fall ends at 0.95, because the second round adds
+       37.4 fF, and inv_8 takes 924 points instead of 722. If the cap stays at three, the
+       table goes on the list with its 5.7%.
+     - Open. The cap stays at three points per axis, the budget of the first release. The
+       build report of every run gives each table's worst check as a share of the bound.
+   * - 3
+     - ebufn_2's Z timing loads (3.2537 to 128.191 fF) and its A to Z power loads (0.5 to
+       125.4372 fF) share no value within 10 ppm. The timing step starts from their union of
+       14 loads and the power step from the 7 power loads, so the two steps refine different
+       grids. The power tables do not end on the timing grid that fix 10 of the first review
+       requires, and two start loads (0.5 and 1.256 fF) lie below Z's own 2.754 fF, which
+       makes their external load negative.
+     - medium
+     - The skeleton gives Z's power tables the timing index of Z, so both steps start from
+       the same seven loads. A test that the timing and power steps of ebufn_2 reach one grid
+       comes with the cell, which the flow refuses until then.
+     - Open, with ebufn_2 (pending row todo:power:sky130_fd_sc_hd__ebufn_2).
+
+No fault was found in the direction test itself, because ``[id]`` holds only the channel
+current and is never negative, so the overlap current does not enter it. fa_1's two stages
+share no device, the refinement cannot loop or add a point twice or off the grid, and the two
+steps reach the same grid from cached runs on inv_8 and a21oi_2.
