@@ -1,4 +1,3 @@
-import os
 from pathlib import Path
 
 import numpy as np
@@ -12,18 +11,8 @@ from cutab.spice import runner
 from cutab.spice.cache import Cache
 from cutab.subset import TABLE_GROUPS, write_subset
 
-KIT_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 CORNER = "tt_025C_1v80"
 PINS = ("A1", "A2", "B1")
-
-
-@pytest.fixture(scope="module")
-def kit_path() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    path = Path(root) / KIT_LIB
-    assert path.is_file(), f"{path} is missing"
-    return path
 
 
 @pytest.fixture(scope="module")
@@ -285,14 +274,14 @@ def test_pick_orders_by_share_then_interval():
 def test_index_keeps_own_texts():
     texts = ["0.0100000000", "0.0531329000", "0.1224740000"]
     grid = np.array([0.01, 0.0531329 * (1 + 9e-6), 0.1224745])
-    assert _index(texts, grid) == [("0.0100000000", 0), ("0.0531329000", 1), ("0.1224740000", 2)]
+    assert _index(texts, grid) == ["0.0100000000", "0.0531329000", "0.1224740000"]
 
 
 def test_index_writes_added_points_with_ten_digits():
     texts = ["0.0531329000", "0.1224740000"]
     grid = np.array([0.0531329, (0.0531329 + 0.1224745) / 2, 0.122474 * (1 + 11e-6), 2.25])
     found = _index(texts, grid)
-    assert found == [("0.0531329000", 0), ("0.08780370000", 1), ("0.1224753472", 2), ("2.250000000", 3)]
+    assert found == ["0.0531329000", "0.08780370000", "0.1224753472", "2.250000000"]
 
 
 # ngspice runs and the cache

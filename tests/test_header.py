@@ -1,4 +1,3 @@
-import os
 from pathlib import Path
 
 import pytest
@@ -9,21 +8,11 @@ from cutab.liberty.tree import Value
 from cutab.spice.models import library_path
 
 CASES = Path(__file__).parent / "cases"
-KIT_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 
 @pytest.fixture(scope="module")
-def pdk_root() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    return Path(root)
-
-
-@pytest.fixture(scope="module")
-def kit(pdk_root):
-    path = pdk_root / KIT_LIB
-    assert path.is_file(), f"{path} is missing"
-    return read_header(read(path))
+def kit(kit_library):
+    return read_header(kit_library)
 
 
 @pytest.fixture(scope="module")

@@ -1,6 +1,4 @@
 import copy
-import os
-from pathlib import Path
 
 import pytest
 
@@ -10,17 +8,12 @@ from cutab.merge import MergeError, merge, merge_files
 from cutab.liberty.writer import write
 from cutab.subset import header_of, skeleton_cell, subset
 
-KIT_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 INV, A21 = "sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__a21oi_2"
 
 
 @pytest.fixture(scope="module")
-def kit():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    path = Path(root) / KIT_LIB
-    assert path.is_file(), f"{path} is missing"
-    return read(path)
+def kit(kit_library):
+    return kit_library
 
 
 @pytest.fixture(scope="module")

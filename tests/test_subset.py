@@ -1,6 +1,4 @@
-import os
 import re
-from pathlib import Path
 
 import pytest
 
@@ -9,7 +7,6 @@ from cutab.liberty.reader import read
 from cutab.liberty.tree import Attribute, Group
 from cutab.subset import SubsetError, empty_tables, header_of, resolve, skeleton_cell, subset, write_subset
 
-KIT_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 PREFIX = "sky130_fd_sc_hd__"
 TABLES = {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"}
 CELLS = ["inv_8", "a21oi_2"]
@@ -17,17 +14,8 @@ KEPT = ("related_pin", "when", "pg_pin", "function", "timing_sense")
 
 
 @pytest.fixture(scope="module")
-def kit_path() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    path = Path(root) / KIT_LIB
-    assert path.is_file(), f"{path} is missing"
-    return path
-
-
-@pytest.fixture(scope="module")
-def kit(kit_path) -> Group:
-    return read(kit_path)
+def kit(kit_library) -> Group:
+    return kit_library
 
 
 def kit_cell(kit: Group, name: str) -> Group:

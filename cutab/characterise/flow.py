@@ -64,13 +64,6 @@ class EdgeSet:
         return f"{self.output} from {self.related} {'rise' if self.output_rise else 'fall'}"
 
 
-@dataclass
-class Figures:
-    """Table values of one edge set at one point, by table."""
-
-    values: dict[int, float]
-
-
 class Characterisation:
     def __init__(self, cell: CellFile, build: Path, workers: int | None = None, quiet: bool = False):
         self.cell = cell
@@ -170,7 +163,7 @@ class Characterisation:
             grids = []
             for use in edge_set.tables:
                 values = [float(text) for text in getattr(use, axis)]
-                if use not in empty:
+                if use.group.attribute("values") is not None:
                     values = [value for value in values if any(within_ppm(value, other) for other in kit)]
                 grids.append(np.array(values))
             union, _ = union_grid(grids)
@@ -371,8 +364,8 @@ class Characterisation:
                 loads = _index(use.loads, edge_set.loads / header.capacitance_unit)
                 values = table.values / scale
                 use.group.remove(lambda item: getattr(item, "name", None) in ("index_1", "index_2", "values"))
-                use.group.set_complex("index_1", [", ".join(text for text, _ in slews)])
-                use.group.set_complex("index_2", [", ".join(text for text, _ in loads)])
+                use.group.set_complex("index_1", [", ".join(slews)])
+                use.group.set_complex("index_2", [", ".join(loads)])
                 use.group.set_complex("values", writer.values_rows(values))
 
     def write_capacitance(self) -> None:
@@ -418,13 +411,10 @@ class Characterisation:
         return "\n".join(lines) + "\n"
 
 
-def _index(texts: list[str], grid: np.ndarray) -> list[tuple[str, int]]:
-    """The table's own index texts where the grid has them, and new text for added points,
-    each with its position in the grid."""
+def _index(texts: list[str], grid: np.ndarray) -> list[str]:
+    """The table's own index texts where the grid has them, and new text for added points."""
     found = []
-    for position, value in enumerate(grid):
+    for value in grid:
         match = [text for text in texts if within_ppm(float(text), float(value))]
-        found.append((match[0] if match else writer.number(value), position))
-    if len(found) != grid.size:
-        raise CellError("index does not cover the grid")
+        found.append(match[0] if match else writer.number(value))
     return found
