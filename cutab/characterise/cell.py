@@ -269,8 +269,7 @@ class ArcJob:
             capacitance = point["load"]
             load_terms += measure.internal_energy(0.0, 0.0, vdd, capacitance, swing, rise, self.split_model)
 
-            devices = [device for device in deck.stage_devices if device.pull_up != rise
-                       and self._owns(output, device)]
+            devices = [device for device in self.stages_by_output[output] if device.pull_up != rise]
             rail_voltage = vdd if not rise else 0.0
             record["short_circuit_charge"][output] = sum(
                 measure.charge(time, device.rail_current(data[device.raw_name], data[device.other_vector], rail_voltage),
@@ -286,7 +285,4 @@ class ArcJob:
         record["input_charge"] = measure.charge(time, -data[f"i({deck.source})"], EDGE_START, edge_end)
         record["stop"] = stop
         return record
-
-    def _owns(self, output: str, device: Device) -> bool:
-        return device in self.stages_by_output.get(output, [])
 

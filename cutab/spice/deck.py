@@ -35,7 +35,8 @@ def options() -> str:
     probe = "* klu probe\nr1 a 0 1k\nv1 a 0 1\n.options klu\n.op\n.end\n"
     result = subprocess.run(["ngspice", "-b"], input=probe, capture_output=True, text=True)
     text = result.stdout + result.stderr
-    has_klu = result.returncode == 0 and "unknown" not in text.lower() and "klu" not in text.lower().split("warning")[-1]
+    # ngspice names the solver it uses in its output
+    has_klu = result.returncode == 0 and "using klu" in text.lower()
     return OPTIONS + (" klu" if has_klu else "")
 
 
