@@ -1,9 +1,11 @@
 Design review
 =============
 
-Before any design work the plan was reviewed against the requirements alone. The table
-gives every fault that the review showed, with its failing case, its severity, the fix adopted
-into the plan and the test or run that covers it, or "not built yet" and what will cover it.
+The first table holds the findings of "Design review of the cutab architecture", the review
+of the plan made before any design work. The failing cases and their figures are that
+document's and were not simulated again here. For each, the table gives its severity, the fix
+adopted into the plan and the test or run of this project that covers it, or "not built yet"
+and what will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +164,8 @@ into the plan and the test or run that covers it, or "not built yet" and what wi
 Second review of the plan
 -------------------------
 
-A second review of the plan showed two more cases, both on the three-state output of ebufn_2.
+A second reading of the plan, filed as an issue, gave two more cases, both on the three-state
+output of ebufn_2. They were found by reading, and their figures are calculations, not runs.
 
 .. list-table::
    :header-rows: 1
@@ -178,7 +181,8 @@ A second review of the plan showed two more cases, both on the three-state outpu
        resistor. The resistor from Z to the opposite rail is switched in at TE_B's threshold
        crossing and draws current from VPWR until the driver turns off
        (1.8\ :sup:`2` / 10 kOhm x 100 ps = 32 fJ). That energy depends on the resistor and
-       not on the cell, and a held-out run on the same deck would agree with it.
+       not on the cell, and a held-out run on the same deck would carry the same energy, so the
+       2 fJ held-out bound could not see it.
      - medium
      - Disable energy is measured in a separate run with the load but without the pull
        resistor, for the tables and the held-out points alike. The pull run serves only the
@@ -208,6 +212,9 @@ Review of the method changes of the first cells
 
 The short-circuit charge, the grid refinement and the start grid of the power step were made
 concrete while inv_8 and a21oi_2 were built. A review of these three changes showed three cases.
+Its figures come from ngspice runs made for it on 2026-12-22 with the code at measurement
+version 3 and from the cache of that day's ``make lib``. The review's scripts were not
+committed.
 
 .. list-table::
    :header-rows: 1

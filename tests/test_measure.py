@@ -128,7 +128,7 @@ def test_leakage_energy_by_hand():
 
 C = 1.035e-12           # inv_8 review point: 1.5 ns, 1.035 pF
 CV2 = C * VDD ** 2      # 3.3534 pJ
-HALF = 1.6767e-12       # 0.5 * 1.035e-12 * 1.8^2, by hand
+HALF = 1.6767e-12       # 0.5 * 1.035e-12 * 1.8^2, written out as a constant, not taken from the code under test
 
 
 def test_review_half_cv2_of_inv_8():

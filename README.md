@@ -2,7 +2,7 @@
 
 cutab characterises sky130_fd_sc_hd combinational cells with ngspice and writes Liberty that OpenSTA and Yosys read.
 Every delay, transition, capacitance and internal_power value in a library it writes comes from its own ngspice runs of the kit's netlists, on the kit's index grids with points added where interpolation needs them.
-It also edits Liberty files (subset, merge) through its own reader and writer, so no text is patched by hand.
+It also edits Liberty files (subset, merge) through its own reader and writer, which change the parsed tree and write it out whole.
 
 The first release covers inv_8, a21oi_2, mux2i_1, fa_1, xor2_1 and ebufn_2 at tt_025C_1v80.
 What is built so far is inv_8 and a21oi_2; everything else stands in signoff/pending.
