@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .liberty import reader, writer
 from .liberty.compare import differences
-from .liberty.tree import Group
+from .liberty.tree import Group, Value
 from .subset import empty_tables, header_of
 
 
@@ -15,32 +15,46 @@ class MergeError(ValueError):
     pass
 
 
-def merge(libraries: list[tuple[str, Group]]) -> Group:
+def check_library_name(name: str) -> None:
+    if not name:
+        raise MergeError("the library name is empty")
+    if not reader.WORD.fullmatch(name):
+        raise MergeError(f"library name {name!r} is not a single Liberty word")
+
+
+def merge(libraries: list[tuple[str, Group]], name: str | None = None) -> Group:
     """One library from cell files whose headers are equal; every table must hold values."""
+    if name is not None:
+        check_library_name(name)
     if not libraries:
         raise MergeError("nothing to merge")
-    first_name, first = libraries[0]
+    first_source, first = libraries[0]
     merged = header_of(first, skeleton=False)
     reference = header_of(first, skeleton=False)
     seen: dict[str, str] = {}
     problems = []
-    for name, library in libraries:
+    for source, library in libraries:
         diff = differences(reference, header_of(library, skeleton=False))
         if diff:
-            problems.append(f"{name}: header differs from {first_name}:\n  " + "\n  ".join(diff))
+            problems.append(f"{source}: header differs from {first_source}:\n  " + "\n  ".join(diff))
             continue
         for cell in library.groups("cell"):
             if cell.name in seen:
-                problems.append(f"{name}: cell {cell.name} is also in {seen[cell.name]}")
+                problems.append(f"{source}: cell {cell.name} is also in {seen[cell.name]}")
                 continue
             empty = empty_tables(cell)
             if empty:
-                problems.append(f"{name}: tables without values:\n  " + "\n  ".join(empty))
+                problems.append(f"{source}: tables without values:\n  " + "\n  ".join(empty))
                 continue
-            seen[cell.name] = name
+            seen[cell.name] = source
             merged.items.append(copy.deepcopy(cell))
     if problems:
         raise MergeError("\n".join(problems))
+
+    # Headers are compared under the kit's name first, so the new name goes on last.
+    # The kit quotes its library name, and we keep its quoting.
+    if name is not None:
+        merged.args = [Value(name, merged.args[0].quoted if merged.args else False)]
     return merged
 
 
@@ -51,8 +65,10 @@ BANNER = [
 ]
 
 
-def merge_files(paths: list[Path], output: Path) -> Group:
-    merged = merge([(str(path), reader.read(path)) for path in paths])
+def merge_files(paths: list[Path], output: Path, name: str | None = None) -> Group:
+    if name is not None:
+        check_library_name(name)
+    merged = merge([(str(path), reader.read(path)) for path in paths], name)
     output.parent.mkdir(parents=True, exist_ok=True)
     writer.write(merged, output, BANNER)
     return merged
