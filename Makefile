@@ -7,8 +7,10 @@ CORNER := tt_025C_1v80
 KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(CORNER).lib
 CELLS := inv_8 a21oi_2
 BUILD := build
+GRIDS := grids
+LIBRARY_NAME := cutab_sky130_fd_sc_hd__$(CORNER)
 
-.PHONY: lib venv cells test pytest sample clean
+.PHONY: lib venv cells refine test pytest sample clean
 
 lib: $(BUILD)/new_cells.lib
 
@@ -23,21 +25,29 @@ $(VENV)/.installed: pyproject.toml
 # timing and power share their runs through the cache, so power finds its points there
 cells: venv
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
-	rm -rf $(BUILD)/cells
+	rm -rf $(BUILD)/cells $(BUILD)/reports/misses.txt
 	$(CUTAB) subset $(KIT_LIB) --cells $(CELLS) -o $(BUILD)/cells --skeleton
-	$(CUTAB) timing $(BUILD)/cells --corner $(CORNER) --build $(BUILD)
-	$(CUTAB) power $(BUILD)/cells --corner $(CORNER) --build $(BUILD)
+	$(CUTAB) timing $(BUILD)/cells --corner $(CORNER) --build $(BUILD) --grids $(GRIDS)
+	$(CUTAB) power $(BUILD)/cells --corner $(CORNER) --build $(BUILD) --grids $(GRIDS)
 
 $(BUILD)/new_cells.lib: cells
-	$(CUTAB) merge $(BUILD)/cells/*.lib -o $@
+	$(CUTAB) merge $(BUILD)/cells/*.lib -o $@ --name $(LIBRARY_NAME)
+
+# grows the index grids from the kit's and commits them in grids/, outside CI
+refine: venv
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	rm -rf $(BUILD)/refine
+	$(CUTAB) subset $(KIT_LIB) --cells $(CELLS) -o $(BUILD)/refine --skeleton
+	$(CUTAB) refine $(BUILD)/refine --corner $(CORNER) --build $(BUILD) --grids $(GRIDS)
 
 pytest: venv
 	$(VENV)/bin/python -m pytest -q
 
-# the library from an empty cache, then the sign-off
+# the library from an empty cache, its misses against the pending list, then the sign-off
 test: pytest
 	rm -rf $(BUILD)/cache $(BUILD)/runs $(BUILD)/reports
 	$(MAKE) lib
+	$(CUTAB) misses $(BUILD)/reports/misses.txt --pending signoff/pending
 	signoff run signoff/cutab.toml
 
 clean:

@@ -38,6 +38,35 @@ def command_subset(arguments) -> int:
 
 def command_characterise(arguments, kinds: set[str]) -> int:
     from .characterise.cell import CellFile
+    from .characterise.flow import FAMILY, Characterisation
+    from .pending import update_misses
+
+    build = Path(arguments.build)
+    reports = build / "reports"
+    reports.mkdir(parents=True, exist_ok=True)
+    grids = Path(arguments.grids) if arguments.grids else None
+    for path in cell_files(arguments.cells):
+        cell = CellFile.load(path, arguments.corner)
+        work = Characterisation(cell, build, arguments.jobs, arguments.quiet, grids, kinds)
+        work.characterise()
+        rows = work.write_tables(kinds)
+        if "delay" in kinds:
+            work.write_capacitance()
+            work.write_limits()
+        writer.write(cell.library, path)
+        for family in sorted({FAMILY[kind] for kind in kinds}):
+            update_misses(reports / "misses.txt", cell.name, family,
+                          [row for row in rows if row[0].startswith(f"miss:{family}:")])
+        report = work.report()
+        (reports / f"{cell.name}.{cell.corner.name}.{arguments.command}.txt").write_text(report)
+        if not arguments.quiet:
+            print(report, end="")
+    return 0
+
+
+def command_refine(arguments) -> int:
+    from .characterise import grids
+    from .characterise.cell import CellFile
     from .characterise.flow import Characterisation
 
     build = Path(arguments.build)
@@ -46,23 +75,35 @@ def command_characterise(arguments, kinds: set[str]) -> int:
     for path in cell_files(arguments.cells):
         cell = CellFile.load(path, arguments.corner)
         work = Characterisation(cell, build, arguments.jobs, arguments.quiet)
-        work.characterise()
-        work.write_tables(kinds)
-        if "delay" in kinds:
-            work.write_capacitance()
-        writer.write(cell.library, path)
-        report = work.report()
-        (reports / f"{cell.name}.{cell.corner.name}.{arguments.command}.txt").write_text(report)
+        work.refine()
+        target = grids.path_for(Path(arguments.grids), cell.name, cell.corner.name)
+        grids.write(target, work.grid_file(), (cell.header.time_unit, cell.header.capacitance_unit))
+        report = work.report(refined=True) + f"written: {target}\n"
+        (reports / f"{cell.name}.{cell.corner.name}.refine.txt").write_text(report)
         if not arguments.quiet:
             print(report, end="")
+    return 0
+
+
+def command_misses(arguments) -> int:
+    from .pending import compare, read_rows
+
+    misses = read_rows(Path(arguments.misses))
+    problems = compare(misses, read_rows(Path(arguments.pending)))
+    for row in misses:
+        print(f"{row.key}    {row.reason}")
+    print(f"{len(misses)} tables left out of the written library")
+    if problems:
+        print("\n".join(problems), file=sys.stderr)
+        return 1
     return 0
 
 
 def command_merge(arguments) -> int:
     from .merge import merge_files
 
-    merged = merge_files(cell_files(arguments.cells), Path(arguments.output))
-    print(f"{arguments.output}: {sum(1 for _ in merged.groups('cell'))} cells")
+    merged = merge_files(cell_files(arguments.cells), Path(arguments.output), arguments.name)
+    print(f"{arguments.output}: {merged.name}, {sum(1 for _ in merged.groups('cell'))} cells")
     return 0
 
 
@@ -76,17 +117,29 @@ def parser() -> argparse.ArgumentParser:
     subset.add_argument("-o", "--output", required=True)
     subset.add_argument("--skeleton", action="store_true", help="drop every number that characterisation produces")
 
-    for name, text in (("timing", "delay, transition and input capacitance"), ("power", "internal_power tables")):
-        step = commands.add_parser(name, help=f"characterise {text} in place")
+    steps = (("timing", "characterise delay, transition, input capacitance and output limits in place"),
+             ("power", "characterise internal_power tables in place"),
+             ("refine", "grow the index grids and write them to the grid folder"))
+    for name, text in steps:
+        step = commands.add_parser(name, help=text)
         step.add_argument("cells", nargs="+", help="cell files or folders of them")
         step.add_argument("--corner", required=True)
         step.add_argument("--build", default="build")
         step.add_argument("--jobs", type=int, default=None, help="worker count (default CUTAB_JOBS or one per core)")
         step.add_argument("--quiet", action="store_true")
+        if name == "refine":
+            step.add_argument("--grids", required=True, help="folder of the grid files to write")
+        else:
+            step.add_argument("--grids", help="folder of committed grid files (default: the kit's indices)")
 
     merge = commands.add_parser("merge", help="merge cell files of one corner")
     merge.add_argument("cells", nargs="+")
     merge.add_argument("-o", "--output", required=True)
+    merge.add_argument("--name", help="name of the merged library (default: the inputs' own)")
+
+    misses = commands.add_parser("misses", help="compare the tables left out with the pending list")
+    misses.add_argument("misses", help="build/reports/misses.txt")
+    misses.add_argument("--pending", required=True)
     return top
 
 
@@ -99,8 +152,12 @@ def main(argv: list[str] | None = None) -> int:
             return command_characterise(arguments, {"delay", "transition"})
         if arguments.command == "power":
             return command_characterise(arguments, {"energy"})
+        if arguments.command == "refine":
+            return command_refine(arguments)
         if arguments.command == "merge":
             return command_merge(arguments)
+        if arguments.command == "misses":
+            return command_misses(arguments)
     except (LibertyError, HeaderError, ValueError, RuntimeError) as error:
         print(f"cutab {arguments.command}: {error}", file=sys.stderr)
         return 1

@@ -3,8 +3,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from cutab.characterise import flow as flow_module
+from cutab.characterise import grids
 from cutab.characterise.cell import MEASURE_VERSION, CellError, CellFile
-from cutab.characterise.flow import Characterisation, _index
+from cutab.characterise.flow import Characterisation, _index, _written
 from cutab.liberty import writer
 from cutab.liberty.table import within_ppm
 from cutab.spice import runner
@@ -51,20 +53,21 @@ def put(flow: Characterisation, edge_set, state: tuple, input_rise: bool, point:
     flow.results[runner.key_of(job, point)] = record
 
 
-def fill(flow: Characterisation, edge_set) -> None:
-    """Smooth made-up records at every grid point of every state of the edge."""
-    for slew in edge_set.slews:
-        for load in edge_set.loads:
-            point = {"slew": float(slew), "load": float(load)}
-            delay = 20e-12 + 0.4 * slew + 3e3 * load
-            record = made_up(edge_set.output_rise, delay, 10e-12 + 0.8 * slew + 6e3 * load, 1e-15 + 1e-6 * slew)
-            for use in edge_set.tables:
-                for state, input_rise in use.states:
-                    put(flow, edge_set, state, input_rise, point, record)
+def fill(flow: Characterisation, edge_set, transition_per_farad: float = 6e3) -> None:
+    """Records that are linear in slew and load at every grid point and centre of the edge, then judged."""
+    for point in flow.grid_points(edge_set) + flow.centres(edge_set):
+        slew, load = point["slew"], point["load"]
+        delay = 20e-12 + 0.4 * slew + 3e3 * load
+        transition = 10e-12 + 0.8 * slew + transition_per_farad * load
+        record = made_up(edge_set.output_rise, delay, transition, 1e-15 + 1e-6 * slew)
+        for use in edge_set.tables:
+            for state, input_rise in use.states:
+                put(flow, edge_set, state, input_rise, point, record)
+    edge_set.worst = flow.judge(edge_set, flow.centres(edge_set))
 
 
-def midpoint(axis: np.ndarray, interval: int) -> float:
-    return float((axis[interval] + axis[interval + 1]) / 2)
+def midpoint(axis: np.ndarray, interval: int, unit: float = 1e-9) -> float:
+    return _written(float((axis[interval] + axis[interval + 1]) / 2), unit)
 
 
 def misses(flow: Characterisation, edge_set, shares: dict[tuple, float]) -> list[tuple]:
@@ -183,13 +186,13 @@ def test_figure_refuses_a_record_of_the_other_edge(flow):
 
 
 # grid refinement
-def test_grow_adds_the_worst_three_intervals(flow):
+def test_grow_adds_every_interval_past_the_trigger(flow):
     edge_set = edge(flow, "Y from A1 fall")
     slews, loads = edge_set.slews.copy(), edge_set.loads.copy()
     shares = {(0, None): 0.9, (1, None): 0.7, (2, None): 0.61, (3, None): 0.65, (4, None): 0.5, (5, None): 0.95}
 
     assert flow.grow(edge_set, misses(flow, edge_set, shares))
-    assert edge_set.added_slews == [midpoint(slews, 0), midpoint(slews, 1), midpoint(slews, 5)]
+    assert edge_set.added_slews == [midpoint(slews, i) for i in (0, 1, 2, 3, 5)]
     assert edge_set.added_loads == []
     np.testing.assert_array_equal(edge_set.slews, np.sort(np.append(slews, edge_set.added_slews)))
     np.testing.assert_array_equal(edge_set.loads, loads)
@@ -199,10 +202,10 @@ def test_grow_budget_lasts_over_rounds(flow):
     edge_set = edge(flow, "Y from A1 fall")
     shares = {(i, None): 0.9 for i in range(6)}
     assert flow.grow(edge_set, misses(flow, edge_set, shares))
-    assert edge_set.slews.size == 10
+    assert edge_set.slews.size == 13
 
     slews = edge_set.slews.copy()
-    shares = {(i, None): 0.9 for i in range(9)}
+    shares = {(i, None): 0.9 for i in range(12)}
     assert not flow.grow(edge_set, misses(flow, edge_set, shares))
     np.testing.assert_array_equal(edge_set.slews, slews)
 
@@ -212,16 +215,43 @@ def test_grow_budget_lasts_over_rounds(flow):
     assert edge_set.loads.size == 8
 
 
-def test_grow_with_two_added_takes_one_more(flow):
+@pytest.mark.parametrize("axis", ["slews", "loads"])
+def test_grow_never_adds_a_seventh_point(flow, axis):
     edge_set = edge(flow, "Y from A2 rise")
-    assert flow.grow(edge_set, misses(flow, edge_set, {(1, None): 0.8, (4, None): 0.8}))
-    assert len(edge_set.added_slews) == 2
+    interval = (lambda i: (i, None)) if axis == "slews" else (lambda i: (None, i))
+    assert flow.grow(edge_set, misses(flow, edge_set, {interval(i): 0.8 for i in (0, 2, 4, 5)}))
+    assert len(getattr(edge_set, f"added_{axis}")) == 4
 
-    slews = edge_set.slews.copy()
-    assert flow.grow(edge_set, misses(flow, edge_set, {(0, None): 0.7, (3, None): 0.9, (7, None): 0.8}))
-    assert len(edge_set.added_slews) == 3
-    assert edge_set.added_slews[-1] == midpoint(slews, 3)
-    assert edge_set.slews.size == 10
+    before = getattr(edge_set, axis).copy()
+    shares = {interval(0): 0.7, interval(3): 0.9, interval(7): 0.8, interval(9): 0.75}
+    assert flow.grow(edge_set, misses(flow, edge_set, shares))
+    unit = 1e-9 if axis == "slews" else 1e-12
+    assert getattr(edge_set, f"added_{axis}")[-2:] == [midpoint(before, 3, unit), midpoint(before, 7, unit)]
+    assert getattr(edge_set, axis).size == 13
+
+    assert not flow.grow(edge_set, misses(flow, edge_set, {interval(i): 0.99 for i in range(12)}))
+    assert getattr(edge_set, axis).size == 13
+
+
+def test_added_points_are_written_with_ten_digits(flow):
+    edge_set = edge(flow, "Y from B1 rise")
+    slews, loads = edge_set.slews.copy(), edge_set.loads.copy()
+    assert flow.grow(edge_set, misses(flow, edge_set, {(2, None): 0.9, (None, 5): 0.9}))
+    [slew], [load] = edge_set.added_slews, edge_set.added_loads
+    assert slew == float(writer.number((slews[2] + slews[3]) / 2 / 1e-9)) * 1e-9
+    assert load == float(writer.number((loads[5] + loads[6]) / 2 / 1e-12)) * 1e-12
+    assert slew == pytest.approx((slews[2] + slews[3]) / 2, rel=1e-9)
+
+
+def test_refine_grows_in_three_rounds_at_most(flow, monkeypatch):
+    rounds = []
+    monkeypatch.setattr(flow, "run", lambda wanted: rounds.append(len(wanted)))
+    monkeypatch.setattr(flow, "misses", lambda edge_set: misses(flow, edge_set, {(0, None): 0.9, (None, 0): 0.9}))
+    flow.refine()
+    assert len(rounds) == flow_module.ROUNDS + 1 == 4
+    for edge_set in flow.edge_sets:
+        assert len(edge_set.added_slews) == len(edge_set.added_loads) == 3
+        assert edge_set.slews.size == edge_set.loads.size == 10
 
 
 @pytest.mark.parametrize("axis", ["slews", "loads"])
@@ -232,7 +262,8 @@ def test_grid_line_blames_its_own_axis(flow, axis):
 
     assert flow.grow(edge_set, misses(flow, edge_set, {interval: 0.9}))
     other = "loads" if axis == "slews" else "slews"
-    assert getattr(edge_set, f"added_{axis}") == [midpoint(before[axis], 2 if axis == "slews" else 3)]
+    unit = 1e-9 if axis == "slews" else 1e-12
+    assert getattr(edge_set, f"added_{axis}") == [midpoint(before[axis], 2 if axis == "slews" else 3, unit)]
     assert getattr(edge_set, f"added_{other}") == []
     np.testing.assert_array_equal(getattr(edge_set, other), before[other])
 
@@ -248,7 +279,7 @@ def test_cell_centre_blames_the_axis_that_misses_more(flow, axis):
     if axis == "slews":
         assert edge_set.added_slews == [midpoint(before["slews"], 2)] and edge_set.added_loads == []
     else:
-        assert edge_set.added_loads == [midpoint(before["loads"], 4)] and edge_set.added_slews == []
+        assert edge_set.added_loads == [midpoint(before["loads"], 4, 1e-12)] and edge_set.added_slews == []
 
 
 @pytest.mark.parametrize("axis", ["slews", "loads"])
@@ -327,3 +358,209 @@ def test_added_point_runs_alone(inverter):
     again = runner.run([job], cache, folder, workers=1, quiet=True, progress=progress)
     assert progress.run == 1 and progress.cached == 1
     assert set(again) == set(results) | {runner.key_of(job, added)}
+
+
+# committed grids and the check between points
+CELL = "sky130_fd_sc_hd__a21oi_2"
+
+
+class Stop(Exception):
+    pass
+
+
+def committed(flow: Characterisation, folder: Path, added_slews=(), added_loads=()) -> Path:
+    """A grid file for the skeleton: its kit indices and the added points given, on every edge."""
+    found = flow.grid_file()
+    for grid in found.edges.values():
+        grid.added_slews, grid.added_loads = list(added_slews), list(added_loads)
+    grids.write(grids.path_for(folder, CELL, CORNER), found, (1e-9, 1e-12))
+    return folder
+
+
+def test_committed_grid_is_the_kit_grid_with_its_added_points(flow, skeleton, tmp_path):
+    folder = committed(flow, tmp_path / "grids", added_slews=[0.9], added_loads=[0.06, 0.1])
+    again = Characterisation(CellFile.load(skeleton, CORNER), tmp_path / "build", workers=1, quiet=True,
+                             grid_folder=folder)
+    assert again.grid_source == str(grids.path_for(folder, CELL, CORNER))
+    for first, second in zip(flow.edge_sets, again.edge_sets):
+        np.testing.assert_array_equal(second.kit_slews, first.kit_slews)
+        np.testing.assert_allclose(second.slews, np.sort(np.append(first.kit_slews, 0.9e-9)), rtol=1e-12)
+        np.testing.assert_allclose(second.loads, np.sort(np.append(first.kit_loads, [0.06e-12, 0.1e-12])), rtol=1e-12)
+
+
+def test_missing_grid_file_falls_back_to_the_kit_grid(skeleton, tmp_path):
+    again = Characterisation(CellFile.load(skeleton, CORNER), tmp_path / "build", workers=1, quiet=True,
+                             grid_folder=tmp_path / "none")
+    assert "does not exist yet" in again.grid_source
+    assert all(edge_set.slews.size == edge_set.loads.size == 7 for edge_set in again.edge_sets)
+
+
+def test_lib_runs_the_grid_and_the_centres(flow, skeleton, tmp_path, monkeypatch):
+    folder = committed(flow, tmp_path / "grids", added_slews=[0.9], added_loads=[0.06, 0.1])
+    again = Characterisation(CellFile.load(skeleton, CORNER), tmp_path / "build", workers=1, quiet=True,
+                             grid_folder=folder)
+    seen = {}
+
+    def capture(wanted):
+        seen.update(wanted)
+        raise Stop()
+
+    monkeypatch.setattr(again, "run", capture)
+    with pytest.raises(Stop):
+        again.characterise()
+    n, m = 8, 9
+    assert len(seen) == 10
+    for points in seen.values():
+        unique = {(point["slew"], point["load"]) for point in points}
+        assert len(unique) == n * m + (n - 1) * (m - 1) == 128
+
+
+def test_refinement_checks_every_midpoint(flow):
+    edge_set = edge(flow, "Y from A1 rise")
+    points = flow.grid_points(edge_set) + [point for point, _, _ in flow.checks(edge_set)]
+    unique = {(point["slew"], point["load"]) for point in points}
+    assert len(unique) == (2 * 7 - 1) * (2 * 7 - 1)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("kit", "the kit slews of Y from A1 rise"),
+    ("edge", "has no grid for Y from B1 fall"),
+    ("version", "measurement version"),
+    ("cell", "it holds sky130_fd_sc_hd__inv_8"),
+])
+def test_stale_grid_file_is_refused(flow, skeleton, tmp_path, damage, message):
+    found = flow.grid_file()
+    if damage == "kit":
+        found.edges[("Y", "A1", True)].kit_slews[3] *= 1.001
+    elif damage == "edge":
+        del found.edges[("Y", "B1", False)]
+    elif damage == "version":
+        found.measure_version = MEASURE_VERSION + "0"
+    else:
+        found.cell = "sky130_fd_sc_hd__inv_8"
+    grids.write(grids.path_for(tmp_path, CELL, CORNER), found, (1e-9, 1e-12))
+    with pytest.raises(CellError, match="run make refine again") as error:
+        Characterisation(CellFile.load(skeleton, CORNER), tmp_path / "build", workers=1, quiet=True,
+                         grid_folder=tmp_path)
+    assert message in str(error.value)
+
+
+def plant(flow: Characterisation, edge_set, kind: str, share: float) -> dict:
+    """Move one centre's run of one table kind so that its check misses by the given share of the bound."""
+    index = len(edge_set.slews) // 2 * (len(edge_set.loads) - 1) + 3
+    point = flow.centres(edge_set)[index]
+    use = use_of(edge_set, kind)
+    table = flow.tables(edge_set)[edge_set.tables.index(use)]
+    between = table.interpolate(point["slew"], point["load"])
+    floor = flow_module.BOUND_ENERGY if kind == "energy" else flow_module.BOUND_TIME
+    run = between / (1 - flow_module.BOUND_RELATIVE * share)
+    if flow_module.BOUND_RELATIVE * run < floor:
+        run = between + share * floor
+    assert flow_module.share_of(kind, run, between) == pytest.approx(share, rel=1e-9)
+
+    field = {"delay": "delay", "transition": "transition", "energy": "internal_energy"}[kind]
+    for state, input_rise in use.states:
+        record = dict(flow.record(edge_set.related, state, input_rise, point))
+        if kind == "energy":
+            record[field] = run
+        else:
+            record[field] = {**record[field], edge_set.output: run}
+        put(flow, edge_set, state, input_rise, point, record)
+    edge_set.worst = flow.judge(edge_set, flow.centres(edge_set))
+    return point
+
+
+def tables_of(flow: Characterisation, related: str) -> dict[str, set[str]]:
+    pin = flow.cell.cell.group("pin", "Y")
+    found = {}
+    for parent in list(pin.groups("timing")) + list(pin.groups("internal_power")):
+        if parent.get("related_pin") == related:
+            found[parent.kind] = {group.kind for group in parent.groups() if group.attribute("values") is not None}
+    return found
+
+
+def filled(flow: Characterisation) -> Characterisation:
+    for edge_set in flow.edge_sets:
+        fill(flow, edge_set)
+    return flow
+
+
+def test_check_just_past_the_bound_leaves_the_timing_out(flow):
+    filled(flow)
+    point = plant(flow, edge(flow, "Y from A1 fall"), "delay", 1 + 1e-6)
+
+    rows = flow.write_tables({"delay", "transition"})
+    assert [name for name, _ in rows] == [f"miss:timing:{CELL}/Y/A1/fall"]
+    assert rows[0][1].startswith("1.00 of the bound between grid points: cell_fall")
+    assert f"at {point['slew'] / 1e-9:.4g} ns" in rows[0][1]
+    assert flow.write_tables({"energy"}) == []
+    assert tables_of(flow, "A1") == {"timing": {"cell_rise", "rise_transition"},
+                                     "internal_power": {"rise_power", "fall_power"}}
+    assert tables_of(flow, "A2")["timing"] == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+
+
+def test_check_just_under_the_bound_keeps_the_table(flow):
+    filled(flow)
+    plant(flow, edge(flow, "Y from A1 fall"), "delay", 1 - 1e-6)
+    assert flow.write_tables({"delay", "transition"}) == []
+    assert "cell_fall" in tables_of(flow, "A1")["timing"]
+
+
+@pytest.mark.parametrize("worse", ["delay", "transition"])
+def test_the_worse_table_of_an_edge_is_named(flow, worse):
+    filled(flow)
+    edge_set = edge(flow, "Y from B1 rise")
+    other = "transition" if worse == "delay" else "delay"
+    plant(flow, edge_set, other, 1.3)
+    plant(flow, edge_set, worse, 1.6)
+    [(name, reason)] = flow.write_tables({"delay", "transition"})
+    assert name == f"miss:timing:{CELL}/Y/B1/rise"
+    assert reason.startswith("1.60 of the bound") and use_of(edge_set, worse).group.kind in reason
+    assert tables_of(flow, "B1")["timing"] == {"cell_fall", "fall_transition"}
+
+
+def test_power_miss_keeps_the_timing_tables(flow):
+    filled(flow)
+    plant(flow, edge(flow, "Y from A2 rise"), "energy", 1.2)
+    assert flow.write_tables({"delay", "transition"}) == []
+    rows = flow.write_tables({"energy"})
+    assert [name for name, _ in rows] == [f"miss:power:{CELL}/Y/A2/rise"]
+    assert tables_of(flow, "A2") == {"timing": {"cell_rise", "cell_fall", "rise_transition", "fall_transition"},
+                                     "internal_power": {"fall_power"}}
+
+
+def test_both_edges_missing_take_the_group_out(flow):
+    filled(flow)
+    plant(flow, edge(flow, "Y from A2 rise"), "transition", 2.0)
+    plant(flow, edge(flow, "Y from A2 fall"), "delay", 2.0)
+    rows = flow.write_tables({"delay", "transition"})
+    assert [name for name, _ in rows] == [f"miss:timing:{CELL}/Y/A2/rise", f"miss:timing:{CELL}/Y/A2/fall"]
+    assert "timing" not in tables_of(flow, "A2")
+    assert "internal_power" in tables_of(flow, "A2")
+
+
+def test_write_before_the_check_is_refused(flow):
+    with pytest.raises(CellError, match="has not been checked"):
+        flow.write_tables({"delay", "transition"})
+
+
+# output limits from our transition tables
+def test_max_capacitance_where_the_transition_crosses_the_limit(flow):
+    for edge_set in flow.edge_sets:
+        fill(flow, edge_set, transition_per_farad=6e3)
+    flow.write_limits()
+    pin = flow.cell.cell.group("pin", "Y")
+    # transition 10 ps + 0.8 slew + 6 ps/fF load reaches 1.5 ns at the largest slew of 1.5 ns here
+    expected = (1.5e-9 - 10e-12 - 0.8 * 1.5e-9) / 6e3
+    assert float(pin.get("max_capacitance")) * 1e-12 == pytest.approx(expected, rel=1e-9)
+    assert 0.0201780e-12 < expected < 0.0508576e-12
+    assert float(pin.get("max_transition")) == 1.5
+
+
+def test_max_capacitance_stays_at_the_largest_load_under_the_limit(flow):
+    for edge_set in flow.edge_sets:
+        fill(flow, edge_set, transition_per_farad=1e3)
+    flow.write_limits()
+    pin = flow.cell.cell.group("pin", "Y")
+    assert pin.get("max_capacitance") == writer.number(0.128184)
+    assert float(pin.get("max_transition")) == 1.5

@@ -1,4 +1,4 @@
-"""Characterisation of one cell file: its edges, runs on the kit grids, grid refinement and the tables."""
+"""Characterisation of one cell file: its edges, runs on its grids, grid refinement, checks between points and the tables."""
 
 from __future__ import annotations
 
@@ -12,19 +12,23 @@ from ..liberty.table import Table, union_grid, within_ppm
 from ..liberty.tree import Group
 from ..spice import runner
 from ..spice.cache import Cache
-from . import arcs
+from . import arcs, grids, limits
 from .cell import MEASURE_VERSION, ArcJob, CellError, CellFile
 
 TIMING_TABLES = {True: ("cell_rise", "rise_transition"), False: ("cell_fall", "fall_transition")}
 POWER_TABLES = {True: "rise_power", False: "fall_power"}
+TABLE_KINDS = {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"}
 
-# refinement adds a point where interpolation misses a run by more than 60% of the bound
+FAMILY = {"delay": "timing", "transition": "timing", "energy": "power"}
+
+# refinement adds a point where interpolation misses a run by more than 60% of the bound,
+# and a table whose check between points still misses the whole bound is left out
 BOUND_RELATIVE = 0.05
 BOUND_TIME = 2e-12
 BOUND_ENERGY = 2e-15
 REFINE_SHARE = 0.6
-MOST_ADDED_PER_AXIS = 3
-ROUNDS = 2
+MOST_ADDED_PER_AXIS = 6
+ROUNDS = 3
 
 
 def state_key(side: dict[str, bool]) -> tuple:
@@ -44,6 +48,16 @@ class TableUse:
 
 
 @dataclass
+class Check:
+    """The worst check between grid points of one table, in SI units."""
+
+    share: float               # of the bound
+    point: dict
+    run: float
+    between: float
+
+
+@dataclass
 class EdgeSet:
     """Every table of one output edge from one related pin, on one shared grid."""
 
@@ -58,24 +72,45 @@ class EdgeSet:
     added_slews: list[float] = field(default_factory=list)
     added_loads: list[float] = field(default_factory=list)
     residual: dict[str, float] = field(default_factory=dict)
+    worst: list[Check] = field(default_factory=list)    # one per table, from the check between points
 
     @property
     def label(self) -> str:
         return f"{self.output} from {self.related} {'rise' if self.output_rise else 'fall'}"
 
+    @property
+    def key(self) -> tuple[str, str, bool]:
+        return (self.output, self.related, self.output_rise)
+
+    def miss_name(self, cell: str, family: str) -> str:
+        return f"miss:{family}:{cell}/{self.output}/{self.related}/{'rise' if self.output_rise else 'fall'}"
+
 
 class Characterisation:
-    def __init__(self, cell: CellFile, build: Path, workers: int | None = None, quiet: bool = False):
+    def __init__(self, cell: CellFile, build: Path, workers: int | None = None, quiet: bool = False,
+                 grid_folder: Path | None = None, kinds: set[str] | None = None):
+        """kinds limits the edges to those with a table of these kinds; grid_folder holds the committed grids."""
         self.cell = cell
         self.build = build
         self.workers = workers
         self.quiet = quiet
+        self.kinds = kinds
         self.cache = Cache(build / "cache", MEASURE_VERSION)
         self.progress = runner.Progress(quiet=quiet)
         self.jobs: dict[tuple, ArcJob] = {}
         self.states: dict[tuple, dict[str, bool]] = {}
         self.results: dict[str, dict] = {}
+        self.grid_source = "the kit's indices"
         self.edge_sets = self._edge_sets()
+        if grid_folder is not None:
+            path = grids.path_for(grid_folder, cell.name, cell.corner.name)
+            if path.exists():
+                self._committed(grids.read(path), path)
+                self.grid_source = str(path)
+            else:
+                self.grid_source = f"the kit's indices ({path} does not exist yet)"
+        self.missed: list[tuple[str, str]] = []
+        self.limits: dict[str, tuple[float, float]] = {}
 
     # arcs and tables of the skeleton
     def _edge_sets(self) -> list[EdgeSet]:
@@ -115,9 +150,13 @@ class Characterisation:
                             raise CellError(f"{cell.name}: {pin.name} {table.kind} from {related} has no side state")
                         self._use(sets, pin.name, related, output_rise, table, power, "energy", states)
 
+        found = []
         for edge_set in sets.values():
+            if self.kinds is not None and not any(use.kind in self.kinds for use in edge_set.tables):
+                continue
             self._grid(edge_set)
-        return list(sets.values())
+            found.append(edge_set)
+        return found
 
     def _related(self, group: Group, pin: Group) -> str:
         related = group.get("related_pin")
@@ -147,28 +186,56 @@ class Characterisation:
                                         [text.strip() for text in loads.value.text.split(",")]))
 
     def _grid(self, edge_set: EdgeSet) -> None:
-        """The edge's start grid, from the kit indices that the skeleton's empty tables keep.
+        """The edge's kit grid, from the kit indices that the skeleton's empty tables keep.
 
-        Timing and power are written by separate steps, and the first step's tables carry its
-        refined grid. A table that holds values lends only the index values that an empty table
-        shares within 10 ppm, in the same order as before, so the second step starts from the
-        same grid and makes the same refinement from cached runs."""
+        Timing and power are written by separate steps, and the first step's tables carry the
+        committed grid. A table that holds values lends only the index values that an empty
+        table shares within 10 ppm, so the second step finds the same kit grid."""
         header = self.cell.header
-        empty = [use for use in edge_set.tables if use.group.attribute("values") is None]
+        empty = [use for use in edge_set.tables if use.group.attribute("values") is None
+                 and (self.kinds is None or use.kind in self.kinds)]
         if not empty:
             raise CellError(f"{self.cell.name}: every table of {edge_set.label} already holds values; "
                             "characterise a skeleton")
         for axis, unit in (("slews", header.time_unit), ("loads", header.capacitance_unit)):
-            kit = [float(text) for use in empty for text in getattr(use, axis)]
-            grids = []
+            kit = [float(text) for use in edge_set.tables if use.group.attribute("values") is None
+                   for text in getattr(use, axis)]
+            grids_found = []
             for use in edge_set.tables:
                 values = [float(text) for text in getattr(use, axis)]
                 if use.group.attribute("values") is not None:
                     values = [value for value in values if any(within_ppm(value, other) for other in kit)]
-                grids.append(np.array(values))
-            union, _ = union_grid(grids)
+                grids_found.append(np.array(values))
+            union, _ = union_grid(grids_found)
             setattr(edge_set, axis, union * unit)
             setattr(edge_set, f"kit_{axis}", union * unit)
+
+    def _committed(self, committed: grids.GridFile, path: Path) -> None:
+        """Take each edge's grid from the committed file, which must match the skeleton's kit indices."""
+        cell, header = self.cell, self.cell.header
+        stale = f"{path} does not fit {cell.name}; run make refine again"
+        if committed.cell != cell.name or committed.corner != cell.corner.name:
+            raise CellError(f"{stale}: it holds {committed.cell} at {committed.corner}")
+        if committed.measure_version != MEASURE_VERSION:
+            raise CellError(f"{stale}: its grids come from measurement version {committed.measure_version}, "
+                            f"the code measures at version {MEASURE_VERSION}")
+        for edge_set in self.edge_sets:
+            grid = committed.edges.get(edge_set.key)
+            if grid is None:
+                raise CellError(f"{stale}: it has no grid for {edge_set.label}")
+            for axis, unit in (("slews", header.time_unit), ("loads", header.capacitance_unit)):
+                kit = getattr(edge_set, f"kit_{axis}") / unit
+                listed = getattr(grid, f"kit_{axis}")
+                if len(listed) != kit.size or not all(within_ppm(a, b) for a, b in zip(sorted(listed), kit)):
+                    raise CellError(f"{stale}: the kit {axis} of {edge_set.label} are {kit.tolist()}, "
+                                    f"the file lists {listed}")
+                added = [value * unit for value in getattr(grid, f"added_{axis}")]
+                setattr(edge_set, f"added_{axis}", added)
+                setattr(edge_set, axis, np.sort(np.concatenate([getattr(edge_set, f"kit_{axis}"), added])))
+        if self.kinds is None:
+            extra = set(committed.edges) - {edge_set.key for edge_set in self.edge_sets}
+            if extra:
+                raise CellError(f"{stale}: it lists edges the cell does not have: {sorted(extra)}")
 
     # runs
     def job(self, related: str, state: tuple, input_rise: bool) -> ArcJob:
@@ -232,7 +299,18 @@ class Characterisation:
             found.append(Table(edge_set.slews, edge_set.loads, values))
         return found
 
-    # refinement
+    # checks between grid points
+    def grid_points(self, edge_set: EdgeSet) -> list[dict]:
+        return [{"slew": float(s), "load": float(c)} for s in edge_set.slews for c in edge_set.loads]
+
+    def centres(self, edge_set: EdgeSet) -> list[dict]:
+        slews, loads = edge_set.slews, edge_set.loads
+        if slews.size < 2 or loads.size < 2:
+            raise CellError(f"{self.cell.name}: {edge_set.label} has a {slews.size}x{loads.size} grid, "
+                            "which has no point between grid points to check")
+        return [{"slew": float(s), "load": float(c)}
+                for s in (slews[:-1] + slews[1:]) / 2 for c in (loads[:-1] + loads[1:]) / 2]
+
     def checks(self, edge_set: EdgeSet) -> list[tuple[dict, int | None, int | None]]:
         """Midpoints of every interval along each grid line, and the centre of every grid cell,
         each with the slew and load intervals it lies in (None on a grid line)."""
@@ -251,8 +329,25 @@ class Characterisation:
                 found.append(({"slew": float(slew), "load": float(load)}, i, j))
         return found
 
+    def judge(self, edge_set: EdgeSet, points: list[dict]) -> list[Check]:
+        """The worst check of each table of the edge over the given points."""
+        tables = self.tables(edge_set)
+        found = []
+        for use, table in zip(edge_set.tables, tables):
+            worst = None
+            for point in points:
+                run = self.figure(edge_set, use, point)
+                between = table.interpolate(point["slew"], point["load"])
+                share = share_of(use.kind, run, between)
+                if worst is None or share > worst.share:
+                    worst = Check(share, point, run, between)
+            if worst is None:
+                raise CellError(f"{self.cell.name}: no check between points for {edge_set.label}")
+            found.append(worst)
+        return found
+
     def misses(self, edge_set: EdgeSet) -> list[tuple[float, int | None, int | None, str]]:
-        """Each check's worst miss as a share of the bound, with its intervals and table."""
+        """Each refinement check's worst miss as a share of the bound, with its intervals and table."""
         tables = self.tables(edge_set)
         checks = self.checks(edge_set)
         found = []
@@ -260,22 +355,20 @@ class Characterisation:
             worst, which = 0.0, ""
             for use, table in zip(edge_set.tables, tables):
                 run = self.figure(edge_set, use, point)
-                between = table.interpolate(point["slew"], point["load"])
-                floor = BOUND_ENERGY if use.kind == "energy" else BOUND_TIME
-                share = abs(between - run) / max(BOUND_RELATIVE * abs(run), floor)
+                share = share_of(use.kind, run, table.interpolate(point["slew"], point["load"]))
                 if share > worst:
                     worst, which = share, use.group.kind
             found.append((worst, i, j, which))
         return found
 
+    # refinement (make refine)
     def refine(self) -> None:
         """Every edge set in step, so each round's runs share the worker pool."""
         active = list(self.edge_sets)
         for round_number in range(ROUNDS + 1):
             wanted: dict[tuple, list[dict]] = {}
             for edge_set in active:
-                grid = [{"slew": float(s), "load": float(c)} for s in edge_set.slews for c in edge_set.loads]
-                self.wanted(edge_set, grid, wanted)
+                self.wanted(edge_set, self.grid_points(edge_set), wanted)
                 self.wanted(edge_set, [point for point, _, _ in self.checks(edge_set)], wanted)
             self.run(wanted)
 
@@ -311,8 +404,11 @@ class Characterisation:
                     by_load[j] = max(by_load[j], worst)
         add_slews = {i: share for i, share in by_slew.items() if share > REFINE_SHARE}
         add_loads = {j: share for j, share in by_load.items() if share > REFINE_SHARE}
-        new_slews = self._pick(add_slews, edge_set.slews, MOST_ADDED_PER_AXIS - len(edge_set.added_slews))
-        new_loads = self._pick(add_loads, edge_set.loads, MOST_ADDED_PER_AXIS - len(edge_set.added_loads))
+        header = self.cell.header
+        new_slews = [_written(value, header.time_unit) for value in
+                     self._pick(add_slews, edge_set.slews, MOST_ADDED_PER_AXIS - len(edge_set.added_slews))]
+        new_loads = [_written(value, header.capacitance_unit) for value in
+                     self._pick(add_loads, edge_set.loads, MOST_ADDED_PER_AXIS - len(edge_set.added_loads))]
         if not new_slews and not new_loads:
             return False
         edge_set.added_slews += new_slews
@@ -326,8 +422,40 @@ class Characterisation:
         order = sorted(misses, key=lambda interval: (-misses[interval], interval))[:max(room, 0)]
         return [float((axis[interval] + axis[interval + 1]) / 2) for interval in sorted(order)]
 
+    def grid_file(self) -> grids.GridFile:
+        header = self.cell.header
+        edges = {}
+        for edge_set in self.edge_sets:
+            edges[edge_set.key] = grids.EdgeGrid(
+                edge_set.output, edge_set.related, edge_set.output_rise,
+                kit_slews=[_written(value, 1.0) for value in edge_set.kit_slews / header.time_unit],
+                kit_loads=[_written(value, 1.0) for value in edge_set.kit_loads / header.capacitance_unit],
+                added_slews=[_written(value, 1.0) for value in np.array(edge_set.added_slews) / header.time_unit],
+                added_loads=[_written(value, 1.0) for value in np.array(edge_set.added_loads) / header.capacitance_unit],
+                worst=dict(edge_set.residual),
+            )
+        return grids.GridFile(self.cell.name, self.cell.corner.name, MEASURE_VERSION, edges)
+
+    # characterisation on the committed grids (make lib)
     def characterise(self) -> None:
-        self.refine()
+        """Run every grid point and the centre of every grid cell, and judge each table at the centres."""
+        wanted: dict[tuple, list[dict]] = {}
+        for edge_set in self.edge_sets:
+            self.wanted(edge_set, self.grid_points(edge_set) + self.centres(edge_set), wanted)
+        self.run(wanted)
+        for edge_set in self.edge_sets:
+            edge_set.worst = self.judge(edge_set, self.centres(edge_set))
+
+    def failed(self, edge_set: EdgeSet) -> dict[str, tuple[TableUse, Check]]:
+        """Per family (timing or power) of the edge, its worst table when that passes the bound."""
+        if len(edge_set.worst) != len(edge_set.tables):
+            raise CellError(f"{self.cell.name}: {edge_set.label} has not been checked between grid points")
+        worst: dict[str, tuple[TableUse, Check]] = {}
+        for use, check in zip(edge_set.tables, edge_set.worst):
+            family = FAMILY[use.kind]
+            if family not in worst or check.share > worst[family][1].share:
+                worst[family] = (use, check)
+        return {family: found for family, found in worst.items() if found[1].share > 1.0}
 
     # capacitance
     def capacitance(self) -> dict[str, tuple[float, float]]:
@@ -352,12 +480,20 @@ class Characterisation:
         return found
 
     # writing
-    def write_tables(self, kinds: set[str]) -> None:
+    def write_tables(self, kinds: set[str]) -> list[tuple[str, str]]:
+        """Fill the tables of these kinds and leave out each family that misses between points.
+
+        Returns the miss rows (name and reason) of the families written by this step."""
         header = self.cell.header
+        rows = []
         for edge_set in self.edge_sets:
+            failed = self.failed(edge_set)
             tables = self.tables(edge_set)
             for use, table in zip(edge_set.tables, tables):
                 if use.kind not in kinds:
+                    continue
+                if FAMILY[use.kind] in failed:
+                    self._leave_out(use)
                     continue
                 scale = header.energy_unit if use.kind == "energy" else header.time_unit
                 slews = _index(use.slews, edge_set.slews / header.time_unit)
@@ -367,6 +503,25 @@ class Characterisation:
                 use.group.set_complex("index_1", [", ".join(slews)])
                 use.group.set_complex("index_2", [", ".join(loads)])
                 use.group.set_complex("values", writer.values_rows(values))
+            for family, (use, check) in sorted(failed.items()):
+                if any(FAMILY[kind] == family for kind in kinds):
+                    rows.append((edge_set.miss_name(self.cell.name, family), self.describe(use, check)))
+        self.missed = rows
+        return rows
+
+    def _leave_out(self, use: TableUse) -> None:
+        use.parent.remove(lambda item: item is use.group)
+        if any(group.kind in TABLE_KINDS for group in use.parent.groups()):
+            return
+        for pin in self.cell.cell.groups("pin"):
+            pin.remove(lambda item: item is use.parent)
+
+    def describe(self, use: TableUse, check: Check) -> str:
+        header = self.cell.header
+        scale, unit = (1e-15, "fJ") if use.kind == "energy" else (1e-12, "ps")
+        return (f"{check.share:.2f} of the bound between grid points: {use.group.kind} "
+                f"{check.run / scale:.2f} {unit} run against {check.between / scale:.2f} {unit} interpolated "
+                f"at {check.point['slew'] / header.time_unit:.4g} ns and {check.point['load'] * 1e15:.4g} fF")
 
     def write_capacitance(self) -> None:
         unit = self.cell.header.capacitance_unit
@@ -376,21 +531,61 @@ class Characterisation:
             group.set("rise_capacitance", writer.number(rise / unit))
             group.set("fall_capacitance", writer.number(fall / unit))
 
-    def report(self) -> str:
+    def output_limits(self) -> dict[str, tuple[float, float]]:
+        """max_transition and max_capacitance of each output in SI units, from our transition tables."""
+        limit = limits.input_limit(self.cell.library, self.cell.cell) * self.cell.header.time_unit
+        found = {}
+        for output in self.cell.pins("output"):
+            transitions = []
+            for edge_set in self.edge_sets:
+                if edge_set.output == output:
+                    transitions += [table for use, table in zip(edge_set.tables, self.tables(edge_set))
+                                    if use.kind == "transition"]
+            if not transitions:
+                raise CellError(f"{self.cell.name}: output {output} has no transition table for its max_capacitance")
+            found[output] = (limit, limits.max_capacitance(transitions, limit))
+        return found
+
+    def write_limits(self) -> None:
+        header = self.cell.header
+        self.limits = self.output_limits()
+        for output, (transition, capacitance) in self.limits.items():
+            group = self.cell.cell.group("pin", output)
+            group.set("max_transition", writer.number(transition / header.time_unit))
+            group.set("max_capacitance", writer.number(capacitance / header.capacitance_unit))
+
+    def report(self, refined: bool = False) -> str:
         header = self.cell.header
         lines = [f"cell {self.cell.name} at {self.cell.corner.name}",
                  f"points: {self.progress.run} run, {self.progress.cached} cached, {self.progress.rerun} rerun",
-                 "",
-                 "edge | grid | added slews (ns) | added loads (pF) | worst check, share of the bound"]
+                 f"grids: {'refined from ' if refined else ''}{self.grid_source}",
+                 ""]
+        if refined:
+            lines.append("edge | grid | added slews (ns) | added loads (pF) | worst refinement check, share of the bound")
+            for edge_set in self.edge_sets:
+                worst = ", ".join(f"{kind} {share:.2f}" for kind, share in sorted(edge_set.residual.items()))
+                lines.append(" | ".join([
+                    edge_set.label,
+                    f"{edge_set.slews.size}x{edge_set.loads.size}",
+                    " ".join(f"{value / header.time_unit:.6g}" for value in sorted(edge_set.added_slews)) or "-",
+                    " ".join(f"{value / header.capacitance_unit:.6g}" for value in sorted(edge_set.added_loads)) or "-",
+                    worst,
+                ]))
+            return "\n".join(lines) + "\n"
+
+        lines.append("edge | grid | table | worst check at the centres of the grid cells")
         for edge_set in self.edge_sets:
-            worst = ", ".join(f"{kind} {share:.2f}" for kind, share in sorted(edge_set.residual.items()))
-            lines.append(" | ".join([
-                edge_set.label,
-                f"{edge_set.slews.size}x{edge_set.loads.size}",
-                " ".join(f"{value / header.time_unit:.6g}" for value in sorted(edge_set.added_slews)) or "-",
-                " ".join(f"{value / header.capacitance_unit:.6g}" for value in sorted(edge_set.added_loads)) or "-",
-                worst,
-            ]))
+            for use, check in zip(edge_set.tables, edge_set.worst):
+                lines.append(" | ".join([edge_set.label, f"{edge_set.slews.size}x{edge_set.loads.size}",
+                                         use.group.kind, self.describe(use, check)]))
+        lines += ["", "left out of the written library:"]
+        lines += [f"{name}    {reason}" for name, reason in self.missed] or ["none"]
+        if self.limits:
+            lines += ["", "output | max_transition (ns) | max_capacitance (pF), from our transition tables"]
+            for output, (transition, capacitance) in self.limits.items():
+                lines.append(f"{output} | {transition / header.time_unit:.4g} | "
+                             f"{capacitance / header.capacitance_unit:.6g}")
+
         lines += ["",
                   "short-circuit energy V_DD * Q_sc in fJ at the least load of the kit grid, by kit slew (ns),",
                   "mean over the side states of the power table, with its share of the internal energy"]
@@ -409,6 +604,17 @@ class Characterisation:
                 cells.append(f"{slew / header.time_unit:.4g}: {short * 1e15:.2f} ({share})")
             lines.append(f"{edge_set.label} | " + ", ".join(cells))
         return "\n".join(lines) + "\n"
+
+
+def share_of(kind: str, run: float, between: float) -> float:
+    """How far interpolation misses a run, as a share of the bound (5%, or 2 ps or 2 fJ)."""
+    floor = BOUND_ENERGY if kind == "energy" else BOUND_TIME
+    return abs(between - run) / max(BOUND_RELATIVE * abs(run), floor)
+
+
+def _written(value: float, unit: float) -> float:
+    """An added index value as the library will print it (ten digits in its unit), in SI."""
+    return float(writer.number(value / unit)) * unit
 
 
 def _index(texts: list[str], grid: np.ndarray) -> list[str]:
