@@ -427,6 +427,7 @@ def test_refinement_checks_every_midpoint(flow):
     ("edge", "has no grid for Y from B1 fall"),
     ("version", "measurement version"),
     ("cell", "it holds sky130_fd_sc_hd__inv_8"),
+    ("extra", "edges the cell does not have"),
 ])
 def test_stale_grid_file_is_refused(flow, skeleton, tmp_path, damage, message):
     found = flow.grid_file()
@@ -434,6 +435,8 @@ def test_stale_grid_file_is_refused(flow, skeleton, tmp_path, damage, message):
         found.edges[("Y", "A1", True)].kit_slews[3] *= 1.001
     elif damage == "edge":
         del found.edges[("Y", "B1", False)]
+    elif damage == "extra":
+        found.edges[("X", "A1", True)] = grids.EdgeGrid("X", "A1", True, [0.01, 1.5], [0.001, 0.1])
     elif damage == "version":
         found.measure_version = MEASURE_VERSION + "0"
     else:

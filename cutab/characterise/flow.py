@@ -150,6 +150,7 @@ class Characterisation:
                             raise CellError(f"{cell.name}: {pin.name} {table.kind} from {related} has no side state")
                         self._use(sets, pin.name, related, output_rise, table, power, "energy", states)
 
+        self.all_edges = set(sets)
         found = []
         for edge_set in sets.values():
             if self.kinds is not None and not any(use.kind in self.kinds for use in edge_set.tables):
@@ -232,10 +233,9 @@ class Characterisation:
                 added = [value * unit for value in getattr(grid, f"added_{axis}")]
                 setattr(edge_set, f"added_{axis}", added)
                 setattr(edge_set, axis, np.sort(np.concatenate([getattr(edge_set, f"kit_{axis}"), added])))
-        if self.kinds is None:
-            extra = set(committed.edges) - {edge_set.key for edge_set in self.edge_sets}
-            if extra:
-                raise CellError(f"{stale}: it lists edges the cell does not have: {sorted(extra)}")
+        extra = set(committed.edges) - self.all_edges
+        if extra:
+            raise CellError(f"{stale}: it lists edges the cell does not have: {sorted(extra)}")
 
     # runs
     def job(self, related: str, state: tuple, input_rise: bool) -> ArcJob:
