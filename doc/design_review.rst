@@ -261,8 +261,9 @@ committed.
        budget. With five, inv_8's cell_fall ends at 0.95, because the second round adds
        37.4 fF, and inv_8 takes 924 points instead of 722. If the cap stays at three, the
        table goes on the list with its 5.7%.
-     - Open. The cap stays at three points per axis, the budget of the first release. The
-       build report of every run gives each table's worst check as a share of the bound.
+     - Fixed by finding 15 of the second round below. ``make refine`` now adds up to six
+       points per axis in three rounds, and inv_8's cell_fall ends at 0.73 of the bound on its
+       committed 12 by 13 grid (``make lib`` of 2026-12-22).
    * - 3
      - ebufn_2's Z timing loads (3.2537 to 128.191 fF) and its A to Z power loads (0.5 to
        125.4372 fF) share no value within 10 ppm. The timing step starts from their union of
@@ -280,3 +281,114 @@ No fault was found in the direction test itself, because ``[id]`` holds only the
 current and is never negative, so the overlap current does not enter it. fa_1's two stages
 share no device, the refinement cannot loop or add a point twice or off the grid, and the two
 steps reach the same grid from cached runs on inv_8 and a21oi_2.
+
+Second round of the plan: refinement, time steps, capacitance and slew limits
+------------------------------------------------------------------------------
+
+The first results (inv_8 and a21oi_2, and a trial on nand2_1, o21ai_1 and buf_4) changed the
+plan, and "Design review of the cutab architecture" holds a second round on the changed plan
+(findings 15 to 19). Its figures are that document's counts and OpenSTA runs on edited copies of
+the library, and were not simulated again here. Findings 17 and 18 concern the time step of the
+runs and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - Six points per axis in three rounds, run in every CI build, cost (2n-1)(2m-1) points
+       per edge lattice, about 46,000 points or 58 minutes of simulation on 2 cores for the six
+       cells, before signoff runs.
+     - high
+     - ``make refine`` grows the grids outside CI and commits them to
+       ``grids/CELL.CORNER.toml``. ``make lib`` runs the committed grid and the centre of every
+       grid cell, n m + (n-1)(m-1) points for each side state and edge.
+     - tests/test_flow.py::test_lib_runs_the_grid_and_the_centres (8 by 9 grid, 128 points
+       per lattice) and test_refinement_checks_every_midpoint (13 by 13 = 169 points of a 7 by
+       7 grid), test_grow_never_adds_a_seventh_point and test_refine_grows_in_three_rounds_at_most;
+       the CI time on 2 cores in the method document.
+   * - 16
+     - Leaving inv_8's whole A-to-Y fall arc out for a delay miss also drops its fall_power,
+       which passes, so the kit median of inv_8's fall has no data and no timed path runs
+       through inv_8.
+     - high
+     - A miss takes out only the tables of its kind for that edge (delay and transition
+       together, or power). It is written to build/reports/misses.txt with its worst share and
+       point, and ``make test`` fails when it has no row in signoff/pending or when a
+       ``miss:`` row there names no table that misses.
+     - tests/test_flow.py: test_check_just_past_the_bound_leaves_the_timing_out (the power
+       table stays), test_check_just_under_the_bound_keeps_the_table,
+       test_the_worse_table_of_an_edge_is_named (both orders),
+       test_power_miss_keeps_the_timing_tables and test_both_edges_missing_take_the_group_out;
+       tests/test_pending.py for the comparison with the pending list.
+   * - 17
+     - The quarter-step second simulation had the same cache key as the run it checks, so it
+       compared a record with itself.
+     - medium
+     - The step factor is part of the point, so it enters the deck text and the key.
+     - Not built yet.
+   * - 18
+     - A maximum step taken from the stop-time estimate leaves 6 simulator points across
+       inv_8's fall at 0.4665 ns and 0.290 pF.
+     - medium
+     - Count the simulator's points inside the measured 20 to 80% window and run again at a
+       twentieth of the measured transition when there are fewer than 20.
+     - Not built yet.
+   * - 19
+     - Writing an output's max_transition as our largest transition only moves the violation.
+       With a21oi_2's transitions scaled as nand2_1's are, a21oi_2 driving inv_8 through
+       0.110 pF gives inv_8's A a 1.63 ns slew against its 1.5 ns limit in OpenSTA.
+     - medium
+     - The output keeps the library's input slew limit as its max_transition, and its
+       max_capacitance is the largest load at which every row of its transition tables stays
+       within that limit, interpolated along the load axis and never past the largest index.
+     - tests/test_limits.py (a crossing between two load indices checked by hand, rows and
+       tables in both orders, a value just past the limit) and, in the flow,
+       tests/test_flow.py::test_max_capacitance_where_the_transition_crosses_the_limit and
+       test_max_capacitance_stays_at_the_largest_load_under_the_limit.
+
+Repairs after the first cells
+-----------------------------
+
+The first cells and the trial on three more kit cells showed three more cases, which the
+second round's fixes above cover in part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - inv_8's cell_fall missed the bound between points after refinement (83.21 ps run
+       against 78.45 ps interpolated at 1.288 ns and 37.4 fF, 1.14 of the bound) and still
+       stood in lib/new_cells.lib, because no list named a table that is kept.
+     - medium
+     - Committed grids from ``make refine`` (finding 15), and a table that misses leaves the
+       library with its partner and stands on the list by name (finding 16).
+     - The ``make lib`` run of 2026-12-22 on the committed grids (inv_8's cell_fall at 0.73
+       of the bound, no table left out), and the tests of findings 15 and 16.
+   * - 2
+     - The skeleton kept the kit's max_transition and max_capacitance on output pins.
+       nand2_1's Y reaches 1.771 ns at its largest load (the kit writes 1.496 ns) and
+       o21ai_1's 1.721 ns (kit 1.490 ns), so a driver loaded within max_capacitance hands its
+       sink a slew past every input table.
+     - medium
+     - As finding 19.
+     - As finding 19.
+   * - 3
+     - The merged library kept the kit's name, sky130_fd_sc_hd__tt_025C_1v80, so OpenSTA
+       reading it beside the kit's library warns that the library already exists.
+     - low
+     - ``cutab merge --name`` sets the library's name, and make passes
+       cutab_sky130_fd_sc_hd__tt_025C_1v80. A name that is not one Liberty word is refused.
+     - tests/test_merge.py::test_sta_reads_named_merge_beside_the_kit (no warning) and
+       test_sta_warns_on_the_kit_name_twice (the warning that the name avoids).

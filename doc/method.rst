@@ -123,22 +123,94 @@ a21oi_2's B1 has three side states (A1 A2 = 00, 01, 10) and A1 and A2 have one e
 
 Input pins get rise_capacitance and fall_capacitance at the middle slew of the kit grid and its smallest load, averaged over the side states, and capacitance is their mean.
 
-Grids and refinement
---------------------
+Output limits
+-------------
+
+An output pin keeps the library's input slew limit as its max_transition: the least of the header's default_max_transition and the max_transition of the cell's inputs, 1.5 ns in the kit.
+Its max_capacitance comes from our own transition tables.
+Along each slew row of every transition table of the output, we find the load at which the transition first passes the limit, interpolating linearly between the two grid loads around the crossing, or the largest load index when the row stays within it.
+max_capacitance is the least of these loads.
+The kit's own numbers describe the kit's characterisation, where the load grid ends as the output slew reaches 1.5 ns.
+Our tables can pass the limit inside that grid (nand2_1's Y reaches 1.771 ns at its largest load where the kit writes 1.496 ns), and a driver loaded within the kit's max_capacitance would then hand its sink a slew beyond every input table.
+In the ``make lib`` run of 2026-12-22 inv_8 and a21oi_2 stay within 1.5 ns on their whole grids, so max_capacitance is the largest load index for both (1.03547 pF and 0.128184 pF).
+
+Grids
+-----
 
 Each output edge from one related pin (for example Y rising from A) has one grid shared by its delay, transition and power tables.
-It starts as the union of the kit indices of those tables, merged within 10 ppm, because the kit prints its timing grids with six digits and its power grids with seven (0.122474 against 0.1224745 ns).
+The kit's grid of the edge is the union of the kit indices of those tables, merged within 10 ppm, because the kit prints its timing grids with six digits and its power grids with seven (0.122474 against 0.1224745 ns).
 Each table keeps its own index text, so the written grids match the kit's to the digit.
 
-After the grid has run, we check the midpoint of every interval along every grid line and the centre of every grid cell against bilinear interpolation of the tables.
-Where a check misses by more than 60% of the bound (5% or 2 ps for delay and transition, 5% or 2 fJ for energy, whichever is larger), the midpoint of the interval that misses most is added.
+The kit's grids are too coarse for the 5% bound between points at small loads and slews, so we add points once and commit the result.
+``make refine`` starts from the kit's grid of every edge and runs the grid, the midpoint of every interval along every grid line and the centre of every grid cell, which is (2n-1)(2m-1) points for an n by m grid.
+Where interpolation misses a run by more than 60% of the bound (5% or 2 ps for delay and transition, 5% or 2 fJ for energy, whichever is larger), the midpoint of the interval that misses most is added.
 A midpoint on a grid line blames its own axis, and a cell centre blames the axis whose own midpoints miss more.
-At most three points are added per axis, in at most two rounds, and only new points are run.
-The timing step writes the refined grid into its tables, and the power step starts again from the kit indices of its still empty tables, so it reaches the same grid from cached runs.
+At most six points are added per axis, in at most three rounds, and only new points are run.
+An added point is rounded to the ten digits that the library prints, so the runs and the written index agree.
+The grids go to ``grids/CELL.CORNER.toml``, which lists the kit indices and the added points of every edge and the measurement version that chose them.
 
-The build report gives each edge's grid, the added points and the worst remaining check as a share of the bound.
-In the run of 2026-12-22 the worst remaining share was 1.14 for inv_8's cell_fall (slow input edges at mid loads, where delay against load is strongly concave), 0.94 for a21oi_2's B1 cell_fall, and at most 0.10 for any power table.
-So inv_8's fall delay can miss the 5% bound between points by a few percent with three added points per axis.
+``make lib`` characterises on the committed grids, or on the kit's grid for a cell that has no grid file yet.
+A grid file whose kit indices, edges, cell or measurement version do not fit the skeleton is refused, and ``make refine`` must be run again.
+Besides the grid, ``make lib`` runs the centre of every grid cell as the check between points, n m + (n-1)(m-1) points for each side state and edge, in CI too.
+A table whose worst check passes the bound is left out of the written library together with its partner of the same kind only.
+A timing miss takes the delay and transition tables of that edge, and a power miss takes the power table of that edge, so the other tables of the arc stay for the gates that judge them.
+A timing or internal_power group left with no table is removed.
+Each miss is written to the step's report and to build/reports/misses.txt as ``miss:timing:CELL/OUTPUT/RELATED/rise`` (or ``fall``, or ``miss:power:...``) with its worst share and point, and ``make test`` fails when a miss has no row in signoff/pending or a ``miss:`` row there names no table that misses.
+
+.. list-table:: Grids of ``make refine`` and worst checks of ``make lib`` on 2026-12-22 (measurement version 3), slews by loads, worst check at the cell centres as a share of the bound
+   :header-rows: 1
+
+   * - Edge
+     - Grid
+     - Delay
+     - Transition
+     - Power
+   * - inv_8 Y from A rise
+     - 11x11
+     - 0.50
+     - 0.48
+     - 0.07
+   * - inv_8 Y from A fall
+     - 12x13
+     - 0.73
+     - 0.50
+     - 0.11
+   * - a21oi_2 Y from A1 rise
+     - 7x7
+     - 0.59
+     - 0.49
+     - 0.10
+   * - a21oi_2 Y from A1 fall
+     - 11x9
+     - 0.60
+     - 0.60
+     - 0.03
+   * - a21oi_2 Y from A2 rise
+     - 7x7
+     - 0.51
+     - 0.45
+     - 0.08
+   * - a21oi_2 Y from A2 fall
+     - 10x8
+     - 0.59
+     - 0.34
+     - 0.04
+   * - a21oi_2 Y from B1 rise
+     - 8x7
+     - 0.51
+     - 0.55
+     - 0.04
+   * - a21oi_2 Y from B1 fall
+     - 12x13
+     - 0.55
+     - 0.36
+     - 0.03
+
+No table misses, so nothing is left out.
+inv_8's cell_fall, which missed at 1.14 of the bound with three added points per axis, ends at 0.73 with six added loads (its worst check is at 1.288 ns and 133.4 fF).
+From an empty cache ``make refine`` ran 4,621 points (a21oi_2 3,447 with 421 reruns after the settling check, inv_8 1,174) and wrote the committed grids again to the digit.
+``make lib`` on these grids runs 2,159 points from an empty cache (a21oi_2 1,650 with 206 reruns, inv_8 509), all in the timing step, and the power step finds every one in the cache.
+The whole CI run of 2026-12-22 (.ci/run on a clean clone with an empty HOME, pinned to 2 cores) took 4 min 8 s, including pytest and signoff with its two faults.
 
 Three-state outputs
 -------------------

@@ -12,7 +12,7 @@ What is built so far is inv_8 and a21oi_2; everything else stands in signoff/pen
 The machine needs Python 3.10 or newer, make, ngspice, OpenSTA (`sta`), Yosys, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
 
     make lib     # virtual environment, install, characterise the cells, merge into build/new_cells.lib
-    make test    # pytest, the library again from an empty cache, and signoff
+    make test    # pytest, the library again from an empty cache, its misses against signoff/pending, and signoff
 
 `make test` ends with `signoff run signoff/cutab.toml`.
 Only a last line of SIGNOFF PASS means the library is signed off.
@@ -20,17 +20,23 @@ SIGNOFF OPEN means that only rows of signoff/pending are still open, and anythin
 
 CI runs `.ci/run`, which checks the tools, runs `make test` and prints the pending list.
 
+The index grids are chosen once by `make refine`, which adds points to the kit's grids where interpolation misses our runs, and writes them to grids/ for each cell and corner.
+Run it again and commit its files whenever a cell, a corner or the measurement changes; `make lib` refuses a grid file that no longer fits.
+
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `cutab subset LIB --cells inv_8 ... -o DIR [--skeleton]` | one library file per cell; the skeleton drops every number that characterisation produces |
-| `cutab timing DIR --corner tt_025C_1v80` | delay, transition and input capacitance tables, written into the cell files |
-| `cutab power DIR --corner tt_025C_1v80` | internal_power tables, from the same cached runs |
-| `cutab merge FILES -o LIB` | one library from cell files with equal headers; a table without values is refused |
+| `cutab refine DIR --corner tt_025C_1v80 --grids grids` | grows each edge's grid from the kit's and writes one grid file per cell and corner |
+| `cutab timing DIR --corner tt_025C_1v80 [--grids grids]` | delay and transition tables on the committed grids, input capacitance, and output max_transition and max_capacitance |
+| `cutab power DIR --corner tt_025C_1v80 [--grids grids]` | internal_power tables, from the same cached runs |
+| `cutab merge FILES -o LIB [--name NAME]` | one library from cell files with equal headers, under a name of our own; a table without values is refused |
+| `cutab misses build/reports/misses.txt --pending signoff/pending` | fails when a table left out has no pending row, or a `miss:` row names none |
 
 Runs go to build/runs, one folder per worker (`--jobs N` or CUTAB_JOBS, one per core by default), and every measured point is cached in build/cache.
 Each step writes a short report to build/reports.
+A table whose check between grid points misses the bound is left out of the cell file with its partner of the same kind and listed in build/reports/misses.txt.
 
 ## Documents
 
