@@ -495,7 +495,7 @@ def test_check_just_past_the_bound_leaves_the_timing_out(flow):
     rows = flow.write_tables({"delay", "transition"})
     assert [name for name, _ in rows] == [f"miss:timing:{CELL}/Y/A1/fall"]
     assert rows[0][1].startswith("1.00 of the bound between grid points: cell_fall")
-    assert f"at {point['slew'] / 1e-9:.4g} ns" in rows[0][1]
+    assert f"at {point['slew'] * 1e9:.4g} ns" in rows[0][1]
     assert flow.write_tables({"energy"}) == []
     assert tables_of(flow, "A1") == {"timing": {"cell_rise", "rise_transition"},
                                      "internal_power": {"rise_power", "fall_power"}}
@@ -540,6 +540,18 @@ def test_both_edges_missing_take_the_group_out(flow):
     assert [name for name, _ in rows] == [f"miss:timing:{CELL}/Y/A2/rise", f"miss:timing:{CELL}/Y/A2/fall"]
     assert "timing" not in tables_of(flow, "A2")
     assert "internal_power" in tables_of(flow, "A2")
+
+
+def test_check_that_is_not_a_number_fails(flow):
+    filled(flow)
+    edge_set = edge(flow, "Y from A1 rise")
+    point = flow.centres(edge_set)[5]
+    for state, input_rise in use_of(edge_set, "energy").states:
+        record = dict(flow.record(edge_set.related, state, input_rise, point))
+        record["internal_energy"] = float("nan")
+        put(flow, edge_set, state, input_rise, point, record)
+    with pytest.raises(CellError, match="rise_power of Y from A1 rise has no finite check"):
+        flow.judge(edge_set, flow.centres(edge_set))
 
 
 def test_write_before_the_check_is_refused(flow):

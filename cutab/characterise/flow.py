@@ -339,6 +339,9 @@ class Characterisation:
                 run = self.figure(edge_set, use, point)
                 between = table.interpolate(point["slew"], point["load"])
                 share = share_of(use.kind, run, between)
+                if not np.isfinite(share):
+                    raise CellError(f"{self.cell.name}: {use.group.kind} of {edge_set.label} has no finite check "
+                                    f"at {point} (run {run}, interpolated {between})")
                 if worst is None or share > worst.share:
                     worst = Check(share, point, run, between)
             if worst is None:
@@ -516,12 +519,12 @@ class Characterisation:
         for pin in self.cell.cell.groups("pin"):
             pin.remove(lambda item: item is use.parent)
 
-    def describe(self, use: TableUse, check: Check) -> str:
-        header = self.cell.header
+    @staticmethod
+    def describe(use: TableUse, check: Check) -> str:
         scale, unit = (1e-15, "fJ") if use.kind == "energy" else (1e-12, "ps")
         return (f"{check.share:.2f} of the bound between grid points: {use.group.kind} "
                 f"{check.run / scale:.2f} {unit} run against {check.between / scale:.2f} {unit} interpolated "
-                f"at {check.point['slew'] / header.time_unit:.4g} ns and {check.point['load'] * 1e15:.4g} fF")
+                f"at {check.point['slew'] * 1e9:.4g} ns and {check.point['load'] * 1e15:.4g} fF")
 
     def write_capacitance(self) -> None:
         unit = self.cell.header.capacitance_unit
