@@ -554,6 +554,20 @@ def test_check_that_is_not_a_number_fails(flow):
         flow.judge(edge_set, flow.centres(edge_set))
 
 
+def test_refinement_check_that_is_not_a_number_fails(flow):
+    edge_set = edge(flow, "Y from A2 fall")
+    fill(flow, edge_set)
+    checks = [point for point, _, _ in flow.checks(edge_set)]
+    for number, point in enumerate(checks):
+        for state, input_rise in use_of(edge_set, "energy").states:
+            energy = float("nan") if number == 7 else 1e-15 + 1e-6 * point["slew"]
+            record = made_up(False, 20e-12 + 0.4 * point["slew"] + 3e3 * point["load"],
+                             10e-12 + 0.8 * point["slew"] + 6e3 * point["load"], energy)
+            put(flow, edge_set, state, input_rise, point, record)
+    with pytest.raises(CellError, match="fall_power of Y from A2 fall has no finite check"):
+        flow.misses(edge_set)
+
+
 def test_write_before_the_check_is_refused(flow):
     with pytest.raises(CellError, match="has not been checked"):
         flow.write_tables({"delay", "transition"})

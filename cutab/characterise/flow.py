@@ -329,38 +329,42 @@ class Characterisation:
                 found.append(({"slew": float(slew), "load": float(load)}, i, j))
         return found
 
-    def judge(self, edge_set: EdgeSet, points: list[dict]) -> list[Check]:
-        """The worst check of each table of the edge over the given points."""
+    def compare(self, edge_set: EdgeSet, points: list[dict]) -> list[list[Check]]:
+        """Runs against interpolation of the edge's tables: one row per point, one check per table."""
         tables = self.tables(edge_set)
         found = []
-        for use, table in zip(edge_set.tables, tables):
-            worst = None
-            for point in points:
+        for point in points:
+            row = []
+            for use, table in zip(edge_set.tables, tables):
                 run = self.figure(edge_set, use, point)
                 between = table.interpolate(point["slew"], point["load"])
                 share = share_of(use.kind, run, between)
                 if not np.isfinite(share):
                     raise CellError(f"{self.cell.name}: {use.group.kind} of {edge_set.label} has no finite check "
                                     f"at {point} (run {run}, interpolated {between})")
-                if worst is None or share > worst.share:
-                    worst = Check(share, point, run, between)
-            if worst is None:
-                raise CellError(f"{self.cell.name}: no check between points for {edge_set.label}")
-            found.append(worst)
+                row.append(Check(share, point, run, between))
+            found.append(row)
         return found
+
+    def judge(self, edge_set: EdgeSet, points: list[dict]) -> list[Check]:
+        """The worst check of each table of the edge over the given points."""
+        rows = self.compare(edge_set, points)
+        if not rows:
+            raise CellError(f"{self.cell.name}: no check between points for {edge_set.label}")
+        worst = list(rows[0])
+        for row in rows[1:]:
+            worst = [check if check.share > best.share else best for check, best in zip(row, worst)]
+        return worst
 
     def misses(self, edge_set: EdgeSet) -> list[tuple[float, int | None, int | None, str]]:
         """Each refinement check's worst miss as a share of the bound, with its intervals and table."""
-        tables = self.tables(edge_set)
         checks = self.checks(edge_set)
         found = []
-        for point, i, j in checks:
+        for (_, i, j), row in zip(checks, self.compare(edge_set, [point for point, _, _ in checks])):
             worst, which = 0.0, ""
-            for use, table in zip(edge_set.tables, tables):
-                run = self.figure(edge_set, use, point)
-                share = share_of(use.kind, run, table.interpolate(point["slew"], point["load"]))
-                if share > worst:
-                    worst, which = share, use.group.kind
+            for use, check in zip(edge_set.tables, row):
+                if check.share > worst:
+                    worst, which = check.share, use.group.kind
             found.append((worst, i, j, which))
         return found
 
