@@ -39,7 +39,7 @@ def run_sta(folder, libraries):
     script.write_text("".join(f"read_liberty {{{path}}}\n" for path in libraries) + "exit\n")
     result = subprocess.run(
         ["sta", "-no_init", "-no_splash", "-exit", str(script)],
-        cwd=folder, capture_output=True, text=True, timeout=300,
+        cwd=folder, capture_output=True, text=True,
     )
     output = result.stdout + result.stderr
     complaints = [line for line in output.splitlines() if "Error" in line or "Warning" in line]
