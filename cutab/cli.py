@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .liberty import reader, writer
+from .liberty import writer
 from .liberty.header import HeaderError
 from .liberty.reader import LibertyError
 

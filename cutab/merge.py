@@ -66,8 +66,6 @@ BANNER = [
 
 
 def merge_files(paths: list[Path], output: Path, name: str | None = None) -> Group:
-    if name is not None:
-        check_library_name(name)
     merged = merge([(str(path), reader.read(path)) for path in paths], name)
     output.parent.mkdir(parents=True, exist_ok=True)
     writer.write(merged, output, BANNER)
