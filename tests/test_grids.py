@@ -39,6 +39,8 @@ def test_written_file_reads_back(tmp_path):
     ("grids_not_a_number.toml", "kit_loads holds '0.02'"),
     ("grids_no_edges.toml", "no [[edge]] tables"),
     ("grids_not_toml.toml", "grids_not_toml.toml"),
+    ("grids_pin_not_a_name.toml", "related must be a pin name"),
+    ("grids_share_not_a_number.toml", "worst must map table kinds to shares"),
     ("grids_absent.toml", "no such grid file"),
 ])
 def test_garbled_file_fails(name, message):

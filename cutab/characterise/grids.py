@@ -150,12 +150,16 @@ def read(path: Path) -> GridFile:
             raise GridError(f"{where}: unknown keys {sorted(unknown)}, missing keys {sorted(missing)}")
         if edge["output_edge"] not in ("rise", "fall"):
             raise GridError(f"{where}: output_edge must be rise or fall, not {edge['output_edge']!r}")
+        for name in ("output", "related"):
+            if not isinstance(edge[name], str) or not edge[name]:
+                raise GridError(f"{where}: {name} must be a pin name, not {edge[name]!r}")
         worst = edge["worst"]
-        if not isinstance(worst, dict) or not all(isinstance(share, (int, float)) for share in worst.values()):
+        if not isinstance(worst, dict) or not all(
+                isinstance(share, (int, float)) and not isinstance(share, bool) for share in worst.values()):
             raise GridError(f"{where}: worst must map table kinds to shares")
         grid = EdgeGrid(
-            output=str(edge["output"]),
-            related=str(edge["related"]),
+            output=edge["output"],
+            related=edge["related"],
             output_rise=edge["output_edge"] == "rise",
             kit_slews=_axis(edge, "kit_slews", where, False),
             kit_loads=_axis(edge, "kit_loads", where, False),
