@@ -356,7 +356,10 @@ Repairs after the first cells
 -----------------------------
 
 The first cells and the trial on three more kit cells showed three more cases, which the
-second round's fixes above cover in part.
+second round's fixes above cover in part. The inv_8 figures come from the ``make lib`` run of
+2026-12-22 before the grids were committed (three added points per axis, measurement version
+3). The nand2_1 and o21ai_1 figures are the trial's, as the second round of "Design review of
+the cutab architecture" reports them, and were not run again here.
 
 .. list-table::
    :header-rows: 1

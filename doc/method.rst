@@ -131,7 +131,8 @@ Its max_capacitance comes from our own transition tables.
 Along each slew row of every transition table of the output, we find the load at which the transition first passes the limit, interpolating linearly between the two grid loads around the crossing, or the largest load index when the row stays within it.
 max_capacitance is the least of these loads.
 The kit's own numbers describe the kit's characterisation, where the load grid ends as the output slew reaches 1.5 ns.
-Our tables can pass the limit inside that grid (nand2_1's Y reaches 1.771 ns at its largest load where the kit writes 1.496 ns), and a driver loaded within the kit's max_capacitance would then hand its sink a slew beyond every input table.
+Our tables can pass the limit inside that grid, and a driver loaded within the kit's max_capacitance would then hand its sink a slew beyond every input table.
+The trial of three other kit cells in the second round of "Design review of the cutab architecture" found this for nand2_1, whose Y reached 1.771 ns at its largest load where the kit writes 1.496 ns (that trial was not run again here).
 In the ``make lib`` run of 2026-12-22 inv_8 and a21oi_2 stay within 1.5 ns on their whole grids, so max_capacitance is the largest load index for both (1.03547 pF and 0.128184 pF).
 
 Grids
@@ -207,7 +208,7 @@ Each miss is written to the step's report and to build/reports/misses.txt as ``m
      - 0.03
 
 No table misses, so nothing is left out.
-inv_8's cell_fall, which missed at 1.14 of the bound with three added points per axis, ends at 0.73 with six added loads (its worst check is at 1.288 ns and 133.4 fF).
+inv_8's cell_fall, which missed at 1.14 of the bound with three added points per axis in the earlier ``make lib`` of 2026-12-22 (refinement inside the build, measurement version 3), ends at 0.73 with six added loads (its worst check is at 1.288 ns and 133.4 fF).
 From an empty cache ``make refine`` ran 4,621 points (a21oi_2 3,447 with 421 reruns after the settling check, inv_8 1,174) and wrote the committed grids again to the digit.
 ``make lib`` on these grids runs 2,159 points from an empty cache (a21oi_2 1,650 with 206 reruns, inv_8 509), all in the timing step, and the power step finds every one in the cache.
 The whole CI run of 2026-12-22 (.ci/run on a clean clone with an empty HOME, pinned to 2 cores) took 4 min 8 s, including pytest and signoff with its two faults.
