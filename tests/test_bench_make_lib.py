@@ -1,0 +1,83 @@
+import importlib.util
+import shutil
+from pathlib import Path
+
+import pytest
+
+CASES = Path(__file__).parent / "cases"
+SCRIPT = Path(__file__).parents[1] / "bench" / "make_lib.py"
+
+# bench/ is no package, so the script is loaded from its path
+spec = importlib.util.spec_from_file_location("make_lib", SCRIPT)
+make_lib = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(make_lib)
+
+CELL = "sky130_fd_sc_hd__inv_8.tt_025C_1v80"
+NEW = make_lib.HEADING + "\n\nnew figures\n"
+
+
+def test_report_line_parses():
+    assert make_lib.read_report(CASES / "bench_timing_good.txt") == (509, 250.3)
+    assert make_lib.read_report(CASES / "bench_power_good.txt") == (0, 0.0)
+
+
+def test_reports_sum_timing_and_power(tmp_path):
+    shutil.copy(CASES / "bench_timing_good.txt", tmp_path / f"{CELL}.timing.txt")
+    shutil.copy(CASES / "bench_power_good.txt", tmp_path / f"{CELL}.power.txt")
+    shutil.copy(CASES / "bench_timing_garbled.txt", tmp_path / f"{CELL}.refine.txt")
+    assert make_lib.read_reports(tmp_path) == (509, 250.3)
+
+
+def test_garbled_line_raises(tmp_path):
+    with pytest.raises(make_lib.BenchError, match="second line does not read"):
+        make_lib.read_report(CASES / "bench_timing_garbled.txt")
+
+    shutil.copy(CASES / "bench_timing_garbled.txt", tmp_path / f"{CELL}.timing.txt")
+    shutil.copy(CASES / "bench_power_good.txt", tmp_path / f"{CELL}.power.txt")
+    with pytest.raises(make_lib.BenchError, match="second line does not read"):
+        make_lib.read_reports(tmp_path)
+
+
+def test_one_line_report_raises(tmp_path):
+    path = tmp_path / f"{CELL}.timing.txt"
+    path.write_text("cell sky130_fd_sc_hd__inv_8 at tt_025C_1v80\n")
+    with pytest.raises(make_lib.BenchError, match="second line does not read"):
+        make_lib.read_report(path)
+
+
+def test_missing_report_raises(tmp_path):
+    with pytest.raises(make_lib.BenchError, match="holds no timing or power report"):
+        make_lib.read_reports(tmp_path)
+    with pytest.raises(make_lib.BenchError, match="holds no timing or power report"):
+        make_lib.read_reports(tmp_path / "reports")
+
+    shutil.copy(CASES / "bench_timing_good.txt", tmp_path / f"{CELL}.timing.txt")
+    with pytest.raises(make_lib.BenchError, match=f"do not pair up for {CELL}"):
+        make_lib.read_reports(tmp_path)
+
+
+def test_section_between_others_is_replaced():
+    text = (CASES / "bench_sections.md").read_text()
+    result = make_lib.replace_section(text, NEW)
+    before, after = text.split(make_lib.HEADING)
+    assert result.startswith(before)
+    assert result.endswith("\n\n## OpenSTA read of the merged library\n\nKept as well.\n")
+    assert "99.9" not in result and result.count(make_lib.HEADING) == 1
+    assert before + NEW in result
+
+
+def test_section_added_when_absent():
+    assert make_lib.replace_section(None, NEW) == "# Benchmarks\n\n" + NEW
+    assert make_lib.replace_section("# Benchmarks\n\n## other\n\ntext\n", NEW) == (
+        "# Benchmarks\n\n## other\n\ntext\n\n" + NEW)
+
+
+def test_section_table_and_goal():
+    row = {"workers": 8, "wall": 100.0, "cpu": 720.0, "per_worker": 0.9, "run": 509, "ngspice_share": 0.8}
+    text = make_lib.section([row], "bench/make_lib.py", "abc", "2000-01-01 00:00 UTC", 8)
+    assert "| 8 | 100.0 | 720.0 | 0.90 | 509 | 0.80 |" in text
+    assert "one worker per core is met (0.90 at 8 workers)" in text
+    text = make_lib.section([dict(row, per_worker=0.5)], "bench/make_lib.py", "abc", "2000-01-01 00:00 UTC", 8)
+    assert "is not met (0.50 at 8 workers)" in text
+    text = make_lib.section([dict(row, workers=2)], "bench/make_lib.py", "abc", "2000-01-01 00:00 UTC", 8)
+    assert "is not checked, because no run used 8 workers" in text
