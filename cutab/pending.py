@@ -7,8 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 MISSES_HEADER = [
-    "# Written by cutab timing and cutab power: tables left out of the written library because",
-    "# their check between grid points misses the bound, each with its worst share and point.",
+    "# Written by cutab timing and cutab power: tables left out of the written library because their",
+    "# check between grid points or the second simulation of their step misses its bound, with the figures.",
 ]
 ROW = re.compile(r"(\S+)\s+(\S.*)")
 

@@ -42,10 +42,15 @@ def use_of(edge_set, kind: str):
     return found
 
 
-def made_up(output_rise: bool, delay: float = 50e-12, transition: float = 40e-12, energy: float = 2e-15) -> dict:
+MAX_STEP = 1e-12
+
+
+def made_up(output_rise: bool, delay: float = 50e-12, transition: float = 40e-12, energy: float = 2e-15,
+            window_points: int = 50) -> dict:
     return {"delay": {"Y": delay}, "transition": {"Y": transition}, "output_rise": {"Y": output_rise},
             "short_circuit_charge": {"Y": 0.0}, "internal_energy": energy, "input_charge": 1e-15,
-            "supply_energy": energy, "leakage_energy": 0.0, "stop": 2e-9}
+            "supply_energy": energy, "leakage_energy": 0.0, "stop": 2e-9,
+            "window_points": {"Y": window_points}, "max_step": MAX_STEP}
 
 
 def put(flow: Characterisation, edge_set, state: tuple, input_rise: bool, point: dict, record: dict) -> None:
@@ -64,6 +69,13 @@ def fill(flow: Characterisation, edge_set, transition_per_farad: float = 6e3) ->
             for state, input_rise in use.states:
                 put(flow, edge_set, state, input_rise, point, record)
     edge_set.worst = flow.judge(edge_set, flow.centres(edge_set))
+    # every run holds as many points in its window, so the step comparison takes the first grid point;
+    # its second run agrees exactly
+    first = flow.grid_points(edge_set)[0]
+    second = dict(first, max_step=MAX_STEP * flow_module.STEP_SHARE)
+    for state, input_rise in flow.states_of(edge_set):
+        put(flow, edge_set, state, input_rise, second, flow.record(edge_set.related, state, input_rise, first))
+    flow.check_steps_of([edge_set])
 
 
 def midpoint(axis: np.ndarray, interval: int, unit: float = 1e-9) -> float:
@@ -593,3 +605,96 @@ def test_max_capacitance_stays_at_the_largest_load_under_the_limit(flow):
     pin = flow.cell.cell.group("pin", "Y")
     assert pin.get("max_capacitance") == writer.number(0.128184)
     assert float(pin.get("max_transition")) == 1.5
+
+
+# the second simulation of the step
+def test_step_comparison_runs_the_coarsest_point_at_a_quarter_step(flow):
+    edge_set = edge(flow, "Y from A2 fall")
+    fill(flow, edge_set)
+    assert edge_set.step.point == flow.grid_points(edge_set)[0]
+    assert edge_set.step.max_step == MAX_STEP and edge_set.step.window_points == 50
+    assert edge_set.step.misses() == {}
+
+
+@pytest.mark.parametrize("order", ["fewer_first", "fewer_last"])
+def test_coarsest_takes_the_fewest_window_points(flow, order):
+    edge_set = edge(flow, "Y from A2 fall")
+    fill(flow, edge_set)
+    points = flow.grid_points(edge_set) + flow.centres(edge_set)
+    early, late = points[3], points[-2]
+    fewer, more = (early, late) if order == "fewer_first" else (late, early)
+    state, input_rise = flow.states_of(edge_set)[0]
+    for point, count in ((fewer, 41), (more, 42)):
+        record = dict(flow.record(edge_set.related, state, input_rise, point), window_points={"Y": count})
+        put(flow, edge_set, state, input_rise, point, record)
+    assert flow.coarsest(edge_set, points)[2] == fewer
+
+
+def test_coarsest_of_equal_counts_is_the_first(flow):
+    edge_set = edge(flow, "Y from A2 fall")
+    fill(flow, edge_set)
+    points = flow.grid_points(edge_set)
+    assert flow.coarsest(edge_set, points)[:3] == (*flow.states_of(edge_set)[0], points[0])
+
+
+def test_run_without_a_window_count_fails(flow):
+    edge_set = edge(flow, "Y from A2 fall")
+    fill(flow, edge_set)
+    point = flow.grid_points(edge_set)[4]
+    state, input_rise = flow.states_of(edge_set)[0]
+    record = dict(flow.record(edge_set.related, state, input_rise, point))
+    del record["window_points"]
+    put(flow, edge_set, state, input_rise, point, record)
+    with pytest.raises(CellError, match="no count of simulator points"):
+        flow.coarsest(edge_set, flow.grid_points(edge_set))
+
+
+def plant_step(flow: Characterisation, edge_set, figure: str, factor: float) -> None:
+    """Make the second run of the edge's step comparison differ in one figure."""
+    first = flow.grid_points(edge_set)[0]
+    second = dict(first, max_step=MAX_STEP * flow_module.STEP_SHARE)
+    for state, input_rise in flow.states_of(edge_set):
+        record = dict(flow.record(edge_set.related, state, input_rise, first))
+        if figure == "energy":
+            record["internal_energy"] += factor
+        else:
+            record[figure] = {"Y": record[figure]["Y"] * factor}
+        put(flow, edge_set, state, input_rise, second, record)
+    flow.check_steps_of([edge_set])
+
+
+def test_step_miss_leaves_the_timing_out(flow):
+    filled(flow)
+    plant_step(flow, edge(flow, "Y from B1 fall"), "transition", 1.0025)
+    rows = flow.write_tables({"delay", "transition"})
+    assert [name for name, _ in rows] == [f"miss:timing:{CELL}/Y/B1/fall"]
+    assert rows[0][1].startswith("second simulation at a quarter of the step")
+    assert "transition 0.250% apart (bound 0.2%)" in rows[0][1]
+    assert flow.write_tables({"energy"}) == []
+    assert tables_of(flow, "B1")["timing"] == {"cell_rise", "rise_transition"}
+
+
+def test_step_miss_of_energy_leaves_the_power_out(flow):
+    filled(flow)
+    plant_step(flow, edge(flow, "Y from B1 fall"), "energy", 0.11e-15)
+    assert flow.write_tables({"delay", "transition"}) == []
+    [(name, reason)] = flow.write_tables({"energy"})
+    assert name == f"miss:power:{CELL}/Y/B1/fall" and "energy 0.110 fJ apart" in reason
+    assert tables_of(flow, "B1")["internal_power"] == {"rise_power"}
+
+
+def test_both_checks_missing_give_both_reasons(flow):
+    filled(flow)
+    edge_set = edge(flow, "Y from A1 fall")
+    plant(flow, edge_set, "delay", 1.5)
+    plant_step(flow, edge_set, "delay", 1.01)
+    [(name, reason)] = flow.write_tables({"delay", "transition"})
+    assert reason.startswith("1.50 of the bound between grid points") and "; second simulation" in reason
+
+
+def test_write_before_the_step_comparison_is_refused(flow):
+    edge_set = edge(flow, "Y from A1 rise")
+    fill(flow, edge_set)
+    edge_set.step = None
+    with pytest.raises(CellError, match="no second simulation of its step"):
+        flow.write_tables({"delay", "transition"})

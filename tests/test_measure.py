@@ -10,9 +10,12 @@ from cutab.characterise.measure import (
     delay,
     internal_energy,
     leakage_energy,
+    points_inside,
     settled,
+    slew_window,
     supply_energy,
     transition,
+    window,
 )
 
 VDD = 1.8
@@ -56,12 +59,42 @@ def test_empty_input_raises_measure_error():
             call()
 
 
-def test_empty_input_to_settled_and_energies_raises():
-    for call in (lambda: settled(EMPTY, EMPTY, EMPTY, VDD, True),
-                 lambda: supply_energy(EMPTY, EMPTY, VDD, 0.0, 1 * NS),
-                 lambda: leakage_energy(EMPTY, EMPTY, VDD, 0.0, 1 * NS, 2 * NS)):
-        with pytest.raises((ValueError, IndexError)):
+@pytest.mark.parametrize("count", [0, 1], ids=["empty", "one_sample"])
+def test_short_run_to_settled_and_energies_raises(count):
+    time, values = TIME[:count], V_OUT[:count]
+    calls = {"settled": lambda: settled(time, values, values, VDD, True),
+             "supply_energy": lambda: supply_energy(time, values, VDD, 0.0, 1 * NS),
+             "leakage_energy": lambda: leakage_energy(time, values, VDD, 0.0, 1 * NS, 2 * NS),
+             "window": lambda: window(time, values, 0.0, 1 * NS),
+             "crossing": lambda: crossing(time, values, 0.9, True)}
+    for name, call in calls.items():
+        with pytest.raises(MeasureError, match=f"holds {count} time point"):
             call()
+
+
+def test_vectors_of_unequal_length_raise():
+    with pytest.raises(MeasureError, match="unequal lengths"):
+        settled(TIME, V_OUT[:-1], V_OUT, VDD, False)
+    with pytest.raises(MeasureError, match="unequal lengths"):
+        supply_energy(TIME, V_OUT[:-1], VDD, 0.0, 1 * NS)
+
+
+def test_slew_window_of_a_fall():
+    # falls VDD to 0 from 3 to 5 ns: through 80 % at 3.4 ns and 20 % at 4.6 ns
+    assert slew_window(TIME, V_OUT, VDD, False, ODD) == pytest.approx((3.4 * NS, 4.6 * NS))
+
+
+def test_points_inside_count_both_ends():
+    # grid points at 3.5, 3.75, 4.0, 4.25 and 4.5 ns, and the ends themselves
+    assert points_inside(TIME, 3.4 * NS, 4.6 * NS) == 5
+    assert points_inside(TIME, 3.5 * NS, 4.5 * NS) == 5
+    assert points_inside(TIME, 3.5 * NS + 1e-15, 4.5 * NS) == 4
+    assert points_inside(TIME, 3.6 * NS, 3.7 * NS) == 0
+
+
+def test_points_inside_window_that_ends_first_raises():
+    with pytest.raises(MeasureError, match="ends before it starts"):
+        points_inside(TIME, 4.6 * NS, 3.4 * NS)
 
 
 def test_delay_on_ramps():

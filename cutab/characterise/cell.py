@@ -14,10 +14,20 @@ from ..liberty.header import Corner, DriverWaveform, Header, read_header, resolv
 from ..liberty.tree import Group
 from ..spice import models, netlist
 from ..spice.deck import EDGE_START, ArcDeck, Device
-from ..spice.runner import NotSettled
+from ..spice.runner import Attempt, CoarseStep, NotSettled
 from . import measure
 
-MEASURE_VERSION = "3"
+MEASURE_VERSION = "4"
+
+# the first run's maximum step: a twentieth of the input ramp, at most 1/400 of the stop time
+RAMP_STEPS = 20
+STOP_STEPS = 400
+LEAST_STEP = 0.5e-12
+# a switching output's slew window (20 to 80% in sky130) must hold this many simulator points;
+# a point with fewer is run once more with a maximum step of the window's length over
+# RERUN_MARGIN times this count, because the finer run's window comes out a little shorter
+WINDOW_POINTS = 40
+RERUN_MARGIN = 1.25
 
 # rough on-resistance of a 1 um wide device, used only for the stop time of a run
 OHM_MICRON = {"pfet": 12e3, "nfet": 6e3}
@@ -231,11 +241,23 @@ class ArcJob:
                   for output in self.deck.outputs for rise in (True, False))
         return EDGE_START + 2.0 * ramp + 10.0 * (tau + 20e-12)
 
-    def point_text(self, point: dict, raw: str, stretch: float) -> str:
+    def max_step(self, point: dict, attempt: Attempt) -> float:
+        """The point's own step where it sets one, else a rerun's, else the first run's rule."""
+        if "max_step" in point:
+            return float(point["max_step"])
+        if attempt.max_step is not None:
+            return attempt.max_step
         edge = self.waveform.edge(point["slew"])
-        return self.deck.point_text(raw, edge, self.loads(point), self.stop_time(point) * stretch)
+        ramp = edge[-1][0] - edge[0][0]
+        stop = self.stop_time(point) * attempt.stretch
+        return min(stop / STOP_STEPS, max(ramp / RAMP_STEPS, LEAST_STEP))
 
-    def measure(self, point: dict, plot, stretch: float) -> dict:
+    def point_text(self, point: dict, raw: str, attempt: Attempt) -> str:
+        edge = self.waveform.edge(point["slew"])
+        return self.deck.point_text(raw, edge, self.loads(point), self.stop_time(point) * attempt.stretch,
+                                    self.max_step(point, attempt))
+
+    def measure(self, point: dict, plot, attempt: Attempt) -> dict:
         data = plot.data
         deck = self.deck
         vdd = deck.vdd
@@ -243,10 +265,10 @@ class ArcJob:
         v_in = data[f"v({deck.net(deck.related_pin)})"]
         supply = -sum(data[f"i(v{deck.net(pin)})"] for pin in self.supply_pins)
         stop = float(time[-1])
-        edge = self.waveform.edge(point["slew"])
-        edge_end = EDGE_START + edge[-1][0]
 
-        record: dict = {"delay": {}, "transition": {}, "short_circuit_charge": {}, "output_rise": {}}
+        record: dict = {"delay": {}, "transition": {}, "short_circuit_charge": {}, "output_rise": {},
+                        "window_points": {}, "max_step": self.max_step(point, attempt)}
+        windows = []
         crossings = []
         load_terms = 0.0
         for output in deck.outputs:
@@ -263,6 +285,9 @@ class ArcJob:
             record["output_rise"][output] = rise
             record["delay"][output] = measure.delay(time, v_in, v_out, vdd, deck.input_rise, rise, self.thresholds)
             record["transition"][output] = measure.transition(time, v_out, vdd, rise, self.thresholds)
+            window = measure.slew_window(time, v_out, vdd, rise, self.thresholds)
+            record["window_points"][output] = measure.points_inside(time, *window)
+            windows.append(window[1] - window[0])
             level = (self.thresholds.output_rise if rise else self.thresholds.output_fall) * vdd
             crossings.append(measure.crossing(time, v_out, level, rise))
 
@@ -278,11 +303,16 @@ class ArcJob:
         if not crossings:
             raise measure.MeasureError(f"{self.name}: no output switched at slew {point['slew']:.4g} s, "
                                        f"load {point['load']:.4g} F")
+        least = min(record["window_points"].values())
+        if least < WINDOW_POINTS and "max_step" not in point:
+            raise CoarseStep(min(windows) / (WINDOW_POINTS * RERUN_MARGIN),
+                             f"{least} simulator points in the slew window, fewer than {WINDOW_POINTS}")
         cross = min(crossings)
         record["supply_energy"] = measure.supply_energy(time, supply, vdd, EDGE_START, stop)
         record["leakage_energy"] = measure.leakage_energy(time, supply, vdd, EDGE_START, cross, stop)
         record["internal_energy"] = record["supply_energy"] - record["leakage_energy"] + load_terms
-        record["input_charge"] = measure.charge(time, -data[f"i({deck.source})"], EDGE_START, edge_end)
+        # the whole event, as for the supply: a later stage's Miller coupling draws charge after the ramp
+        record["input_charge"] = measure.charge(time, -data[f"i({deck.source})"], EDGE_START, stop)
         record["stop"] = stop
         return record
 

@@ -30,6 +30,13 @@ REFINE_SHARE = 0.6
 MOST_ADDED_PER_AXIS = 6
 ROUNDS = 3
 
+# the second simulation of the step: one point per output edge run again at a quarter of its
+# first run's maximum step; delay and transition must agree within 0.2%, energy within 0.1 fJ
+STEP_SHARE = 0.25
+STEP_RELATIVE = 0.002
+STEP_ENERGY = 0.1e-15
+STEP_FIGURES = {"delay": "timing", "transition": "timing", "energy": "power"}
+
 
 def state_key(side: dict[str, bool]) -> tuple:
     return tuple(sorted(side.items()))
@@ -58,6 +65,56 @@ class Check:
 
 
 @dataclass
+class StepCheck:
+    """One point's first run against a second run at a quarter of its maximum step, in SI units."""
+
+    state: tuple
+    input_rise: bool
+    point: dict
+    window_points: int          # simulator points in the first run's slew window
+    max_step: float             # the first run's maximum step
+    first: dict[str, float]     # delay, transition and energy
+    second: dict[str, float]
+
+    def apart(self, figure: str) -> float:
+        """How far the runs lie apart: a share for delay and transition, joules for energy."""
+        first, second = self.first[figure], self.second[figure]
+        if not (np.isfinite(first) and np.isfinite(second)):
+            raise CellError(f"the {figure} of the step comparison is not a finite number: {first}, {second}")
+        if figure == "energy":
+            return abs(second - first)
+        if first == 0.0:
+            raise CellError(f"the first run's {figure} is 0, so the step comparison has no relative difference")
+        return abs(second - first) / abs(first)
+
+    def misses(self) -> dict[str, str]:
+        """By family (timing or power), what the second run finds apart past its bound."""
+        found: dict[str, list[str]] = {}
+        for figure, family in STEP_FIGURES.items():
+            apart = self.apart(figure)
+            if figure == "energy" and apart > STEP_ENERGY:
+                found.setdefault(family, []).append(f"energy {apart * 1e15:.3f} fJ apart (bound 0.1 fJ)")
+            elif figure != "energy" and apart > STEP_RELATIVE:
+                found.setdefault(family, []).append(f"{figure} {apart:.3%} apart (bound 0.2%)")
+        where = (f"a quarter of the step at {self.point['slew'] * 1e9:.4g} ns and {self.point['load'] * 1e15:.4g} fF "
+                 f"in state {dict(self.state) or '-'}, input {'rise' if self.input_rise else 'fall'}")
+        return {family: "second simulation at " + where + ": " + ", ".join(texts) for family, texts in found.items()}
+
+    def line(self) -> str:
+        figures = []
+        for figure, scale, unit in (("delay", 1e-12, "ps"), ("transition", 1e-12, "ps"), ("energy", 1e-15, "fJ")):
+            apart = self.apart(figure)
+            shown = f"{apart * 1e15:.3f} fJ" if figure == "energy" else f"{apart:.3%}"
+            figures.append(f"{figure} {self.first[figure] / scale:.4f} / {self.second[figure] / scale:.4f} {unit} "
+                           f"({shown})")
+        return (f"{self.point['slew'] * 1e9:.4g} ns, {self.point['load'] * 1e15:.4g} fF, "
+                f"state {' '.join(f'{pin}={int(level)}' for pin, level in self.state) or '-'} "
+                f"input {'rise' if self.input_rise else 'fall'} | {self.window_points} | "
+                f"{self.max_step * 1e12:.4g} ps | " + ", ".join(figures) + " | "
+                + ("miss" if self.misses() else "pass"))
+
+
+@dataclass
 class EdgeSet:
     """Every table of one output edge from one related pin, on one shared grid."""
 
@@ -73,6 +130,7 @@ class EdgeSet:
     added_loads: list[float] = field(default_factory=list)
     residual: dict[str, float] = field(default_factory=dict)
     worst: list[Check] = field(default_factory=list)    # one per table, from the check between points
+    step: StepCheck | None = None                        # the second simulation of the step
 
     @property
     def label(self) -> str:
@@ -452,6 +510,51 @@ class Characterisation:
         self.run(wanted)
         for edge_set in self.edge_sets:
             edge_set.worst = self.judge(edge_set, self.centres(edge_set))
+        self.check_steps()
+
+    def states_of(self, edge_set: EdgeSet) -> list[tuple[tuple, bool]]:
+        """The (state, input_rise) pairs of the edge's tables, each once, in table order."""
+        found = []
+        for use in edge_set.tables:
+            found += [pair for pair in use.states if pair not in found]
+        return found
+
+    def coarsest(self, edge_set: EdgeSet, points: list[dict]) -> tuple[tuple, bool, dict, dict]:
+        """The run with the fewest simulator points in the output's slew window; the first of equals."""
+        best = None
+        for state, input_rise in self.states_of(edge_set):
+            for point in points:
+                record = self.record(edge_set.related, state, input_rise, point)
+                count = record.get("window_points", {}).get(edge_set.output)
+                if not isinstance(count, int) or isinstance(count, bool):
+                    raise CellError(f"{self.cell.name}: the run of {edge_set.label} at {point} has no count of "
+                                    "simulator points in its slew window")
+                if best is None or count < best[0]:
+                    best = (count, state, input_rise, point, record)
+        if best is None:
+            raise CellError(f"{self.cell.name}: {edge_set.label} has no run for the step comparison")
+        return best[1:]
+
+    def check_steps(self) -> None:
+        self.check_steps_of(self.edge_sets)
+
+    def check_steps_of(self, edge_sets: list[EdgeSet]) -> None:
+        """Run each edge's coarsest point again at a quarter of its step, and compare."""
+        picked = {}
+        wanted: dict[tuple, list[dict]] = {}
+        for edge_set in edge_sets:
+            state, input_rise, point, record = self.coarsest(edge_set, self.grid_points(edge_set)
+                                                             + self.centres(edge_set))
+            second = dict(point, max_step=record["max_step"] * STEP_SHARE)
+            picked[edge_set.key] = (state, input_rise, point, record, second)
+            wanted.setdefault((edge_set.related, state, input_rise), []).append(second)
+        self.run(wanted)
+        for edge_set in edge_sets:
+            state, input_rise, point, record, second = picked[edge_set.key]
+            again = self.record(edge_set.related, state, input_rise, second)
+            edge_set.step = StepCheck(state, input_rise, point, record["window_points"][edge_set.output],
+                                      record["max_step"], figures(record, edge_set.output),
+                                      figures(again, edge_set.output))
 
     def failed(self, edge_set: EdgeSet) -> dict[str, tuple[TableUse, Check]]:
         """Per family (timing or power) of the edge, its worst table when that passes the bound."""
@@ -463,6 +566,20 @@ class Characterisation:
             if family not in worst or check.share > worst[family][1].share:
                 worst[family] = (use, check)
         return {family: found for family, found in worst.items() if found[1].share > 1.0}
+
+    def left_out(self, edge_set: EdgeSet) -> dict[str, str]:
+        """Per family of the edge that misses, why: the check between points, the step comparison or both."""
+        failed = self.failed(edge_set)
+        if edge_set.step is None:
+            raise CellError(f"{self.cell.name}: {edge_set.label} has no second simulation of its step")
+        families = {FAMILY[use.kind] for use in edge_set.tables}
+        reasons: dict[str, list[str]] = {}
+        for family, (use, check) in failed.items():
+            reasons.setdefault(family, []).append(self.describe(use, check))
+        for family, reason in edge_set.step.misses().items():
+            if family in families:
+                reasons.setdefault(family, []).append(reason)
+        return {family: "; ".join(texts) for family, texts in reasons.items()}
 
     # capacitance
     def capacitance(self) -> dict[str, tuple[float, float]]:
@@ -494,7 +611,7 @@ class Characterisation:
         header = self.cell.header
         rows = []
         for edge_set in self.edge_sets:
-            failed = self.failed(edge_set)
+            failed = self.left_out(edge_set)
             tables = self.tables(edge_set)
             for use, table in zip(edge_set.tables, tables):
                 if use.kind not in kinds:
@@ -510,9 +627,9 @@ class Characterisation:
                 use.group.set_complex("index_1", [", ".join(slews)])
                 use.group.set_complex("index_2", [", ".join(loads)])
                 use.group.set_complex("values", writer.values_rows(values))
-            for family, (use, check) in sorted(failed.items()):
+            for family, reason in sorted(failed.items()):
                 if any(FAMILY[kind] == family for kind in kinds):
-                    rows.append((edge_set.miss_name(self.cell.name, family), self.describe(use, check)))
+                    rows.append((edge_set.miss_name(self.cell.name, family), reason))
         self.missed = rows
         return rows
 
@@ -564,7 +681,9 @@ class Characterisation:
     def report(self, refined: bool = False) -> str:
         header = self.cell.header
         lines = [f"cell {self.cell.name} at {self.cell.corner.name}",
-                 f"points: {self.progress.run} run, {self.progress.cached} cached, {self.progress.rerun} rerun",
+                 f"points: {self.progress.run} run, {self.progress.cached} cached, "
+                 f"{self.progress.rerun} rerun to settle, {self.progress.step_rerun} rerun with a finer step; "
+                 f"ngspice CPU {self.progress.ngspice_seconds:.1f} s in {self.progress.decks} decks",
                  f"grids: {'refined from ' if refined else ''}{self.grid_source}",
                  ""]
         if refined:
@@ -585,6 +704,11 @@ class Characterisation:
             for use, check in zip(edge_set.tables, edge_set.worst):
                 lines.append(" | ".join([edge_set.label, f"{edge_set.slews.size}x{edge_set.loads.size}",
                                          use.group.kind, self.describe(use, check)]))
+        lines += ["", "second simulation of the step: each edge's run with the fewest simulator points in its slew "
+                  "window, run again at a quarter of its maximum step",
+                  "edge | point | window points | maximum step | first / second (apart) | bounds 0.2%, 0.1 fJ"]
+        for edge_set in self.edge_sets:
+            lines.append(f"{edge_set.label} | {edge_set.step.line()}")
         lines += ["", "left out of the written library:"]
         lines += [f"{name}    {reason}" for name, reason in self.missed] or ["none"]
         if self.limits:
@@ -611,6 +735,12 @@ class Characterisation:
                 cells.append(f"{slew / header.time_unit:.4g}: {short * 1e15:.2f} ({share})")
             lines.append(f"{edge_set.label} | " + ", ".join(cells))
         return "\n".join(lines) + "\n"
+
+
+def figures(record: dict, output: str) -> dict[str, float]:
+    """Delay, transition and internal energy of one run, as the step comparison takes them."""
+    return {"delay": record["delay"][output], "transition": record["transition"][output],
+            "energy": record["internal_energy"]}
 
 
 def share_of(kind: str, run: float, between: float) -> float:

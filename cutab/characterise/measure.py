@@ -17,8 +17,19 @@ class MeasureError(ValueError):
     pass
 
 
+def samples(*arrays, least: int = 2) -> None:
+    """Refuse a run with fewer than least samples, or arrays of unequal length."""
+    lengths = {len(array) for array in arrays}
+    if len(lengths) != 1:
+        raise MeasureError(f"the run's vectors have unequal lengths {sorted(lengths)}")
+    count = lengths.pop()
+    if count < least:
+        raise MeasureError(f"the run holds {count} time point{'s' if count != 1 else ''}, at least {least} are needed")
+
+
 def crossing(time: np.ndarray, signal: np.ndarray, level: float, rising: bool, last: bool = True) -> float:
     """Time at which the signal crosses level in the given direction, linearly interpolated."""
+    samples(time, signal)
     above = signal >= level
     if rising:
         indices = np.nonzero(~above[:-1] & above[1:])[0]
@@ -38,6 +49,7 @@ def value_at(time: np.ndarray, signal: np.ndarray, at: float) -> float:
 
 def window(time: np.ndarray, signal: np.ndarray, start: float, stop: float) -> float:
     """Integral of signal from start to stop on the simulator's own time points."""
+    samples(time, signal)
     if not time[0] <= start < stop <= time[-1] * (1 + 1e-12):
         raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run (0 to {time[-1]:.4g} s)")
     inside = (time > start) & (time < stop)
@@ -66,17 +78,32 @@ def delay(time, v_in, v_out, vdd: float, input_rise: bool, output_rise: bool, th
     return crossing(time, v_out, level_out, output_rise) - start
 
 
-def transition(time, v_out, vdd: float, output_rise: bool, thresholds: Thresholds) -> float:
+def slew_window(time, v_out, vdd: float, output_rise: bool, thresholds: Thresholds) -> tuple[float, float]:
+    """Times of the output's last crossings of the slew thresholds, first threshold first."""
     if output_rise:
         first = crossing(time, v_out, thresholds.slew_lower_rise * vdd, True)
         second = crossing(time, v_out, thresholds.slew_upper_rise * vdd, True)
     else:
         first = crossing(time, v_out, thresholds.slew_upper_fall * vdd, False)
         second = crossing(time, v_out, thresholds.slew_lower_fall * vdd, False)
+    return first, second
+
+
+def transition(time, v_out, vdd: float, output_rise: bool, thresholds: Thresholds) -> float:
+    first, second = slew_window(time, v_out, vdd, output_rise, thresholds)
     return (second - first) / thresholds.slew_derate
 
 
+def points_inside(time, start: float, stop: float) -> int:
+    """How many of the simulator's time points lie in the window from start to stop, both ends included."""
+    if not start <= stop:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s ends before it starts")
+    time = np.asarray(time)
+    return int(np.count_nonzero((time >= start) & (time <= stop)))
+
+
 def settled(time, v_out, supply_current, vdd: float, output_rise: bool) -> bool:
+    samples(time, v_out, supply_current)
     target = vdd if output_rise else 0.0
     if abs(v_out[-1] - target) > SETTLE_VOLTAGE * vdd:
         return False
@@ -91,6 +118,7 @@ def supply_energy(time, supply_current, vdd: float, start: float, stop: float) -
 
 def leakage_energy(time, supply_current, vdd: float, start: float, cross: float, stop: float) -> float:
     """Static power before the event up to the output's crossing, and after it from there on."""
+    samples(time, supply_current)
     before = vdd * value_at(time, supply_current, start)
     after = vdd * float(supply_current[-1])
     return before * (cross - start) + after * (stop - cross)

@@ -144,13 +144,14 @@ class ArcDeck:
         points.append((EDGE_START + edge[-1][0] + 1.0, high))
         return points
 
-    def point_text(self, raw: str, edge: list[tuple[float, float]], loads: dict[str, float], stop: float) -> str:
+    def point_text(self, raw: str, edge: list[tuple[float, float]], loads: dict[str, float], stop: float,
+                   max_step: float) -> str:
         for pin, load in loads.items():
             if load <= 0.0:
                 raise ValueError(f"{self.cell} {pin}: external load {load} F is not positive")
+        if not 0.0 < max_step <= stop:
+            raise ValueError(f"{self.cell}: maximum step {max_step} s does not lie in the run of {stop} s")
         pwl = " ".join(f"{number(time)} {number(voltage)}" for time, voltage in self.pwl(edge))
-        ramp = edge[-1][0] - edge[0][0]
-        max_step = min(stop / 400.0, max(ramp / 20.0, 0.5e-12))
         return template("arc_point.sp").substitute(
             source=self.source,
             pwl=pwl,

@@ -9,7 +9,7 @@ What is built so far is inv_8 and a21oi_2; everything else stands in signoff/pen
 
 ## Set-up
 
-The machine needs Python 3.10 or newer, make, ngspice, OpenSTA (`sta`), Yosys, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
+The machine needs Python 3.11 or newer, make, ngspice, OpenSTA (`sta`), Yosys, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
 
     make lib     # virtual environment, install, characterise the cells, merge into build/new_cells.lib
     make test    # pytest, the library again from an empty cache, its misses against signoff/pending, and signoff
