@@ -38,17 +38,20 @@ def command_subset(arguments) -> int:
 
 def command_characterise(arguments, kinds: set[str]) -> int:
     from .characterise.cell import CellFile
-    from .characterise.flow import FAMILY, Characterisation
+    from .characterise.flow import FAMILY, Characterisation, characterise_cells
     from .pending import update_misses
 
     build = Path(arguments.build)
     reports = build / "reports"
     reports.mkdir(parents=True, exist_ok=True)
     grids = Path(arguments.grids) if arguments.grids else None
+    works = []
     for path in cell_files(arguments.cells):
         cell = CellFile.load(path, arguments.corner)
-        work = Characterisation(cell, build, arguments.jobs, arguments.quiet, grids, kinds)
-        work.characterise()
+        works.append((path, Characterisation(cell, build, arguments.jobs, arguments.quiet, grids, kinds)))
+    characterise_cells([work for _, work in works])
+    for path, work in works:
+        cell = work.cell
         rows = work.write_tables(kinds)
         if "delay" in kinds:
             work.write_capacitance()

@@ -413,11 +413,12 @@ def test_lib_runs_the_grid_and_the_centres(flow, skeleton, tmp_path, monkeypatch
                              grid_folder=folder)
     seen = {}
 
-    def capture(wanted):
-        seen.update(wanted)
+    def capture(works, wanted):
+        assert works == [again]
+        seen.update(wanted[0])
         raise Stop()
 
-    monkeypatch.setattr(again, "run", capture)
+    monkeypatch.setattr(flow_module, "run_together", capture)
     with pytest.raises(Stop):
         again.characterise()
     n, m = 8, 9

@@ -14,6 +14,7 @@ from ..liberty.header import Corner, DriverWaveform, Header, read_header, resolv
 from ..liberty.tree import Group
 from ..spice import models, netlist
 from ..spice.deck import EDGE_START, ArcDeck, Device
+from ..spice import runner
 from ..spice.runner import Attempt, CoarseStep, NotSettled
 from . import measure
 
@@ -214,7 +215,16 @@ class ArcJob:
     hashes: dict[str, str]
     requested: list[dict] = field(default_factory=list)
     stages_by_output: dict[str, list[Device]] = field(default_factory=dict)
+    progress: runner.Progress | None = field(default=None, repr=False)
     _common: str | None = field(default=None, repr=False)
+    _keys: dict = field(default_factory=dict, repr=False)
+
+    def key(self, point: dict) -> str:
+        """The point's cache key, worked out once."""
+        memo = tuple(sorted(point.items()))
+        if memo not in self._keys:
+            self._keys[memo] = runner.key_of(self, point)
+        return self._keys[memo]
 
     def common(self) -> str:
         if self._common is None:

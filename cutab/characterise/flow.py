@@ -300,27 +300,32 @@ class Characterisation:
         key = (related, state, input_rise)
         if key not in self.jobs:
             self.jobs[key] = self.cell.job(related, self.states[state], input_rise)
+            self.jobs[key].progress = self.progress
         return self.jobs[key]
 
     def run(self, wanted: dict[tuple, list[dict]]) -> None:
         """Run the points that are not measured yet, by (related, state, input_rise)."""
+        run_together([self], [wanted])
+
+    def batch(self, wanted: dict[tuple, list[dict]]) -> list[ArcJob]:
+        """The jobs that hold points not measured yet, each with those points requested."""
         batch = []
         for key, points in wanted.items():
             job = self.job(*key)
-            common = job.common()
-            new = []
+            new, seen = [], set()
             for point in points:
-                if runner.key_of(job, point, common) not in self.results and point not in new:
+                found = job.key(point)
+                if found not in self.results and found not in seen:
                     new.append(point)
+                    seen.add(found)
             if new:
                 job.requested = new
                 batch.append(job)
-        if batch:
-            self.results.update(runner.run(batch, self.cache, self.build, self.workers, self.quiet, self.progress))
+        return batch
 
     def record(self, related: str, state: tuple, input_rise: bool, point: dict) -> dict:
         job = self.job(related, state, input_rise)
-        return self.results[runner.key_of(job, point)]
+        return self.results[job.key(point)]
 
     def wanted(self, edge_set: EdgeSet, points: list[dict], into: dict[tuple, list[dict]]) -> None:
         for use in edge_set.tables:
@@ -503,14 +508,18 @@ class Characterisation:
 
     # characterisation on the committed grids (make lib)
     def characterise(self) -> None:
-        """Run every grid point and the centre of every grid cell, and judge each table at the centres."""
+        characterise_cells([self])
+
+    def lib_points(self) -> dict[tuple, list[dict]]:
+        """Every grid point and the centre of every grid cell, by job."""
         wanted: dict[tuple, list[dict]] = {}
         for edge_set in self.edge_sets:
             self.wanted(edge_set, self.grid_points(edge_set) + self.centres(edge_set), wanted)
-        self.run(wanted)
+        return wanted
+
+    def judge_centres(self) -> None:
         for edge_set in self.edge_sets:
             edge_set.worst = self.judge(edge_set, self.centres(edge_set))
-        self.check_steps()
 
     def states_of(self, edge_set: EdgeSet) -> list[tuple[tuple, bool]]:
         """The (state, input_rise) pairs of the edge's tables, each once, in table order."""
@@ -535,11 +544,14 @@ class Characterisation:
             raise CellError(f"{self.cell.name}: {edge_set.label} has no run for the step comparison")
         return best[1:]
 
-    def check_steps(self) -> None:
-        self.check_steps_of(self.edge_sets)
-
     def check_steps_of(self, edge_sets: list[EdgeSet]) -> None:
         """Run each edge's coarsest point again at a quarter of its step, and compare."""
+        picked, wanted = self.step_points(edge_sets)
+        self.run(wanted)
+        self.compare_steps(edge_sets, picked)
+
+    def step_points(self, edge_sets: list[EdgeSet]) -> tuple[dict, dict[tuple, list[dict]]]:
+        """Each edge's coarsest run and its second point at a quarter of the step, by job."""
         picked = {}
         wanted: dict[tuple, list[dict]] = {}
         for edge_set in edge_sets:
@@ -548,7 +560,9 @@ class Characterisation:
             second = dict(point, max_step=record["max_step"] * STEP_SHARE)
             picked[edge_set.key] = (state, input_rise, point, record, second)
             wanted.setdefault((edge_set.related, state, input_rise), []).append(second)
-        self.run(wanted)
+        return picked, wanted
+
+    def compare_steps(self, edge_sets: list[EdgeSet], picked: dict) -> None:
         for edge_set in edge_sets:
             state, input_rise, point, record, second = picked[edge_set.key]
             again = self.record(edge_set.related, state, input_rise, second)
@@ -735,6 +749,29 @@ class Characterisation:
                 cells.append(f"{slew / header.time_unit:.4g}: {short * 1e15:.2f} ({share})")
             lines.append(f"{edge_set.label} | " + ", ".join(cells))
         return "\n".join(lines) + "\n"
+
+
+def run_together(works: list[Characterisation], wanted: list[dict[tuple, list[dict]]]) -> None:
+    """One pool for the points of several cells, so no cell waits for another's last deck."""
+    jobs = [job for work, points in zip(works, wanted) for job in work.batch(points)]
+    if not jobs:
+        return
+    first = works[0]
+    results = runner.run(jobs, first.cache, first.build, first.workers, first.quiet)
+    for work in works:
+        work.results.update(results)
+
+
+def characterise_cells(works: list[Characterisation]) -> None:
+    """make lib's runs: every grid point and cell centre, the judgement at the centres, then
+    the second simulation of each edge's step, each stage in one pool for every cell."""
+    run_together(works, [work.lib_points() for work in works])
+    for work in works:
+        work.judge_centres()
+    steps = [work.step_points(work.edge_sets) for work in works]
+    run_together(works, [wanted for _, wanted in steps])
+    for work, (picked, _) in zip(works, steps):
+        work.compare_steps(work.edge_sets, picked)
 
 
 def figures(record: dict, output: str) -> dict[str, float]:

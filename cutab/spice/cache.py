@@ -27,7 +27,8 @@ def _plain(value):
 
 
 def point_key(common_text: str, point: dict, model_hashes: dict[str, str]) -> str:
-    document = {"common": common_text, "point": point, "models": model_hashes}
+    # the deck text enters through its own hash, so the long model lines are encoded once
+    document = {"common": hashlib.sha256(common_text.encode()).hexdigest(), "point": point, "models": model_hashes}
     text = json.dumps(document, sort_keys=True, separators=(",", ":"), default=_plain)
     return hashlib.sha256(text.encode()).hexdigest()
 

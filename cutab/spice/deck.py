@@ -19,6 +19,7 @@ OPTIONS = "method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16 gmin=1e-15"
 EDGE_START = 50e-12
 
 
+@lru_cache(maxsize=None)
 def template(name: str) -> Template:
     return Template((TEMPLATES / name).read_text())
 

@@ -17,7 +17,7 @@ from .raw import read_raw
 # a point that has not settled is run again with twice the stop time, at most this often
 RERUNS = 2
 # the pool holds at least this many decks a worker when every deck can still hold the least points below
-DECKS_PER_WORKER = 2
+DECKS_PER_WORKER = 4
 LEAST_DECK_POINTS = 20
 
 
@@ -51,6 +51,7 @@ class Job(Protocol):
     name: str
 
     def common(self) -> str: ...
+    def key(self, point: dict) -> str: ...
     def model_hashes(self) -> dict[str, str]: ...
     def points(self) -> list[dict]: ...
     def point_text(self, point: dict, raw: str, attempt: Attempt) -> str: ...
@@ -75,6 +76,9 @@ class Progress:
         print(f"points: {self.run} run, {self.cached} cached, {self.rerun} rerun to settle, "
               f"{self.step_rerun} rerun with a finer step, {self.decks} decks",
               end=end, file=sys.stderr, flush=True)
+
+    def cached_point(self) -> None:
+        self.cached += 1
 
     def add(self, outcome: "Outcome") -> None:
         self.run += len(outcome.results)
@@ -226,6 +230,12 @@ def split(tasks: list[Task], workers: int) -> list[Task]:
     return sorted(decks, key=lambda deck: -len(deck.points))
 
 
+def counters(job, progress: Progress) -> list[Progress]:
+    """The run's own counter, and the job's where it keeps one, as a cell of a shared run does."""
+    own = getattr(job, "progress", None)
+    return [progress] + ([own] if own is not None and own is not progress else [])
+
+
 def run(jobs: list[Job], cache: Cache, build: Path, workers: int | None = None, quiet: bool = False,
         progress: Progress | None = None) -> dict[str, dict]:
     """Measure every point of every job, from the cache where it can; returns results by key."""
@@ -233,16 +243,16 @@ def run(jobs: list[Job], cache: Cache, build: Path, workers: int | None = None, 
     results: dict[str, dict] = {}
     tasks: list[Task] = []
     for job in jobs:
-        common = job.common()
         pending, keys = [], []
         for point in job.points():
-            key = key_of(job, point, common)
+            key = job.key(point)
             if key in results or key in keys:
                 continue
             entry = cache.get(key)
             if entry is not None:
                 results[key] = entry
-                progress.cached += 1
+                for counter in counters(job, progress):
+                    counter.cached_point()
             else:
                 pending.append(point)
                 keys.append(key)
@@ -275,7 +285,8 @@ def _dispatch(tasks: list[Task], folders: list[Path], progress: Progress) -> lis
         outcomes = []
         for task in tasks:
             outcomes.append(run_task(task, folders[0]))
-            progress.add(outcomes[-1])
+            for counter in counters(task.job, progress):
+                counter.add(outcomes[-1])
             progress.show()
         return outcomes
     context = multiprocessing.get_context("fork")
@@ -285,8 +296,9 @@ def _dispatch(tasks: list[Task], folders: list[Path], progress: Progress) -> lis
         for folder in folders:
             queue.put(str(folder))
         with context.Pool(len(folders), initializer=_start_worker, initargs=(queue,)) as pool:
-            for outcome in pool.imap(_run_task, tasks):
+            for task, outcome in zip(tasks, pool.imap(_run_task, tasks)):
                 outcomes.append(outcome)
-                progress.add(outcome)
+                for counter in counters(task.job, progress):
+                    counter.add(outcome)
                 progress.show()
     return outcomes
