@@ -27,6 +27,20 @@ def test_inv_8_lib_fills_two_decks_a_worker():
     assert min(len(deck.points) for deck in decks) >= runner.LEAST_DECK_POINTS
 
 
+@pytest.mark.parametrize("counts", [(221, 313), (313, 221)], ids=["small_first", "large_first"])
+def test_inv_8_jobs_take_every_deck_of_twenty_they_can(counts):
+    decks = runner.split(tasks_of(*counts), workers=8)
+    assert len(decks) == 221 // 20 + 313 // 20
+    assert {len(deck.points) for deck in decks} <= {20, 21}
+
+
+@pytest.mark.parametrize("counts", [(77, 260), (260, 77)], ids=["small_first", "large_first"])
+def test_floor_of_twenty_caps_the_deck_count(counts):
+    decks = runner.split(tasks_of(*counts), workers=8)
+    assert len(decks) == 77 // 20 + 260 // 20
+    assert min(len(deck.points) for deck in decks) >= runner.LEAST_DECK_POINTS
+
+
 def test_enough_points_fill_every_deck_a_worker_asks_for():
     decks = runner.split(tasks_of(400, 400), workers=8)
     assert len(decks) == runner.DECKS_PER_WORKER * 8

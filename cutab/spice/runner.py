@@ -217,14 +217,24 @@ def key_of(job: Job, point: dict, common: str | None = None) -> str:
 
 
 def split(tasks: list[Task], workers: int) -> list[Task]:
-    """Decks for the pool: each job's points dealt in turn into decks of near equal size, so the pool
-    holds DECKS_PER_WORKER decks a worker where every deck still holds LEAST_DECK_POINTS points.
+    """Decks for the pool: DECKS_PER_WORKER a worker in all where every deck can keep LEAST_DECK_POINTS
+    points, shared out among the jobs by their points, each job's points dealt in turn into its decks.
     The largest decks come first."""
+    target = DECKS_PER_WORKER * max(workers, 1)
     total = sum(len(task.points) for task in tasks)
-    size = max(LEAST_DECK_POINTS, math.ceil(total / (DECKS_PER_WORKER * max(workers, 1))))
+    room = [max(1, len(task.points) // LEAST_DECK_POINTS) for task in tasks]
+    counts = [min(limit, max(1, target * len(task.points) // max(total, 1))) for task, limit in zip(tasks, room)]
+
+    # the shortfall goes to the jobs whose decks are largest, as long as they have room
+    while sum(counts) < target:
+        open_jobs = [index for index in range(len(tasks)) if counts[index] < room[index]]
+        if not open_jobs:
+            break
+        largest = max(open_jobs, key=lambda index: (len(tasks[index].points) / counts[index], -index))
+        counts[largest] += 1
+
     decks = []
-    for task in tasks:
-        count = max(1, min(math.ceil(len(task.points) / size), len(task.points) // LEAST_DECK_POINTS))
+    for task, count in zip(tasks, counts):
         for first in range(count):
             decks.append(Task(task.job, task.points[first::count], task.keys[first::count]))
     return sorted(decks, key=lambda deck: -len(deck.points))
