@@ -289,7 +289,7 @@ The first results (inv_8 and a21oi_2, and a trial on nand2_1, o21ai_1 and buf_4)
 plan, and "Design review of the cutab architecture" holds a second round on the changed plan
 (findings 15 to 19). Its figures are that document's counts and OpenSTA runs on edited copies of
 the library, and were not simulated again here. Findings 17 and 18 concern the time step of the
-runs and are not built yet.
+runs and are built by the repair in the last table.
 
 .. list-table::
    :header-rows: 1
@@ -331,14 +331,15 @@ runs and are not built yet.
        compared a record with itself.
      - medium
      - The step factor is part of the point, so it enters the deck text and the key.
-     - Not built yet.
+     - Row 2 of the repair of the time step, below.
    * - 18
      - A maximum step taken from the stop-time estimate leaves 6 simulator points across
        inv_8's fall at 0.4665 ns and 0.290 pF.
      - medium
      - Count the simulator's points inside the measured 20 to 80% window and run again at a
-       twentieth of the measured transition when there are fewer than 20.
-     - Not built yet.
+       twentieth of the measured transition when there are fewer than 20. As built, the count
+       is 40 (row 1 of the repair of the time step, below).
+     - Row 1 of the repair of the time step, below.
    * - 19
      - Writing an output's max_transition as our largest transition only moves the violation.
        With a21oi_2's transitions scaled as nand2_1's are, a21oi_2 driving inv_8 through
@@ -395,3 +396,109 @@ the cutab architecture" reports them, and were not run again here.
        cutab_sky130_fd_sc_hd__tt_025C_1v80. A name that is not one Liberty word is refused.
      - tests/test_merge.py::test_sta_reads_named_merge_beside_the_kit (no warning) and
        test_sta_warns_on_the_kit_name_twice (the warning that the name avoids).
+
+Repair of the time step, the capacitance window and the pool
+------------------------------------------------------------
+
+Five more cases came from an independent set of ngspice runs on the first cells, and one fresh
+reviewer then read the change as built (commits 3fa53a8 and 71658fe) with only the repair's
+requirements and its plan. Rows 1 to 5 are the cases, rows 6 to 9 the reviewer's findings.
+The figures are from ngspice runs of 2026-12-22 at the points named. The reviewer's figures
+come from its own runs and reading, and were not run again here except where the last column
+names a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The maximum step followed the input ramp, so inv_8's fall at 0.4665 ns and 0.290 pF
+       had 6 simulator points across 20 to 80%, and its transition came out 1.09% above a run
+       at 1/200 of the window (1.01% at 1.5 ns and 1.035 pF), with the delay slightly low.
+       This is finding 18.
+     - medium
+     - The points inside each switching output's 20 to 80% window are counted. With fewer
+       than 40 the point runs once more at a maximum step of the window over 50, and fails
+       if it still has fewer. A count of 20 would leave 0.22% between that step and a
+       quarter of it at the same point, past the 0.2% of row 2.
+     - tests/test_step.py: test_cited_fall_agrees_with_a_converged_step (both points, and
+       the first run's step alone misses), test_a_twentieth_of_the_transition_misses_the_second_simulation,
+       test_window_count_limit (39 and 40 points), test_rerun_that_is_still_coarse_asks_again;
+       tests/test_runner.py::test_point_still_coarse_after_its_rerun_fails.
+   * - 2
+     - A quarter-step run passed the way the settling rerun's stretch is passed would have
+       the first run's cache key, and would compare a record with itself (finding 17).
+     - medium
+     - The second run's maximum step is part of its point, so it enters the deck text and
+       the key. Each output edge's run with the fewest window points is run again at a
+       quarter of its step. Delay and transition must agree within 0.2% of the first run,
+       energy within 0.1 fJ, or the family is left out with a ``miss:`` row.
+     - tests/test_step.py: test_second_simulation_has_its_own_key_and_text,
+       test_deliberately_coarse_step_fails_the_comparison, test_relative_bound and
+       test_energy_bound (just under and just past, second run larger and smaller);
+       tests/test_flow.py: the step comparison tests; the comparison table in each build report.
+   * - 3
+     - Input charge was taken over the input ramp only, so buf_4's A missed the charge that
+       the second stage's Miller coupling draws afterwards: 1.881 fF written against 2.056 fF
+       over the whole run.
+     - medium
+     - The input charge is integrated from the start of the edge to the end of the settled
+       run, as the supply charge is.
+     - tests/test_step.py::test_input_charge_counts_the_whole_event (a synthetic run whose
+       input current goes on after the ramp); ``cutab timing`` on buf_4 now writes 2.056 fF.
+   * - 4
+     - A deck held every point of one job, so inv_8's first round ran on two workers, and
+       ``make lib`` from an empty cache kept 2.4 of 8 cores busy.
+     - low
+     - A job's points are dealt into decks, at least 20 points each, and the timing and power
+       steps run all their cells in one pool. bench/make_lib.py times ``make lib`` at 2
+       workers and at one per core.
+     - tests/test_runner.py (the split); reports/bench.md.
+   * - 5
+     - settled, supply_energy and leakage_energy raised IndexError or a bare ValueError on an
+       empty or one-sample run.
+     - low
+     - Every measurement refuses a run with fewer than two samples, or vectors of unequal
+       length, with a MeasureError that says so.
+     - tests/test_measure.py::test_short_run_to_settled_and_energies_raises (empty and one
+       sample) and test_vectors_of_unequal_length_raise.
+   * - 6
+     - The pool of 3fa53a8 reached 0.66 CPU over wall per worker at 8 workers (78.3 s wall,
+       410.4 s CPU). inv_8's jobs of 221 and 313 points made 17 decks, three rounds on 8
+       workers, and the two steps spent about 16 s on one core encoding the deck text into
+       each point's key again.
+     - medium
+     - All cells of a step share one pool, four decks a worker are shared out by points, and
+       each key is worked out once from the SHA-256 of the deck text.
+     - reports/bench.md (the goal of 0.8 per worker at one worker per core).
+   * - 7
+     - Jobs of 77 and 260 points at 8 workers gave 15 decks, although 16 could each hold 20
+       points.
+     - low
+     - The decks are shared out among the jobs by their points, and a shortfall goes to the
+       jobs with room.
+     - tests/test_runner.py::test_floor_of_twenty_caps_the_deck_count (both orders) and
+       test_inv_8_jobs_take_every_deck_of_twenty_they_can.
+   * - 8
+     - Delay passes through zero at large slews. At a21oi_2's B1 rising (A1=0, A2=1), 0.6507 ns
+       and 0.5 fF, the two runs give 0.0234 and 0.0235 ps, 0.40% apart, which would leave the
+       timing tables of that edge out although the runs lie 0.1 fs apart. That point has 52
+       window points against the edge's 40, so the comparison does not pick it in this build.
+     - low
+     - None yet. The 0.2% is the requirement's, and a floor under it is for the
+       specification to set. A false miss writes nothing wrong, because the tables leave the
+       library and the miss stands on the list with its figures.
+     - tests/test_step.py::test_delay_through_zero_passes, which fails and is marked as an
+       expected failure.
+   * - 9
+     - 1,886 of the 2,192 points of ``make lib`` run twice, because their first run has fewer
+       than 40 window points.
+     - low
+     - None yet. The figures are right, only dearer. A first step from a neighbouring
+       point's measured transition would save most reruns.
+     - The rerun counts in each build report.

@@ -12,7 +12,9 @@ Decks
 Each deck is made from the template ``cutab/spice/templates/arc_transient.sp``.
 It holds the model section of ``combined/sky130.lib.spice`` as its ``.param`` and ``.include`` lines, ``.temp`` from the corner's operating_conditions, one DC source per pg_pin at its voltage_map value, the cell's subcircuit copied inline from the kit's SPICE library, the instance, the related pin's PWL source, DC sources on the side pins, and one capacitor per output.
 A ``.control`` loop alters the input source and the load capacitors for each point, runs ``tran`` and writes one binary raw file per point.
-One deck covers one related pin, one input edge and one side state.
+A job covers one related pin, one input edge and one side state.
+Its points are dealt in turn into decks, so that the pool holds four decks a worker, and no deck gets fewer than 20 points, because each deck loads the models again (0.36 s).
+``cutab timing`` and ``cutab power`` run the points of all their cells in one pool, so no cell waits for another's last deck.
 
 The corner name fixes the models.
 Its operating_conditions group gives voltage and temperature, and its leading field (tt in tt_025C_1v80) names the ``.lib`` section.
@@ -21,6 +23,7 @@ A name that the header does not offer, such as nokit, is refused with the list o
 Options are ``method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16 gmin=1e-15`` (and ``klu`` where the build has it).
 The low gmin keeps ngspice's node conductance out of the supply integrals.
 Each worker runs ``ngspice -b`` in its own folder under build/runs, whose ``.spiceinit`` sets ``num_threads=1``.
+A point that must run again (see below) runs again in the same worker, in a deck of its own.
 
 Points
 ------
@@ -32,7 +35,23 @@ A point is accepted only when the output has come within 0.1% of V_DD of its fin
 Otherwise the point is run again with twice the stop time, at most twice, and then the step fails.
 No failed point ever gets a value.
 
-Every measured point is cached in build/cache under the SHA-256 of its single-point deck (the deck's common text, the point's own lines and the content hashes of the model files), so a changed grid or an added point runs only what is new.
+The first run's maximum time step is a twentieth of the input ramp, at most 1/400 of the stop time.
+A fast output after a slow ramp is then sampled coarsely, and the linear interpolation of its crossings puts the transition high.
+We count the simulator's time points inside each switching output's 20 to 80% window.
+With fewer than 40, the point runs once more with a maximum step of the window over 50 (40 points with a margin, because the finer run's window comes out slightly shorter), and a point that still has fewer than 40 fails.
+inv_8's fall at 0.4665 ns and 0.290 pF shows the rule at work.
+The first run has 6 points in the window, and its transition is 1.09% above a run at 1/200 of the window.
+A step of a twentieth of the transition, which gives 20 points, still leaves the transition 0.22% from a run at a quarter of that step, more than the 0.2% that the second simulation below accepts, so we ask for 40.
+These figures are from ngspice runs of 2026-12-22 at that point, and tests/test_step.py asserts each of them against its bound.
+
+The step is checked by a second simulation in ``make lib``.
+For each output edge from each related pin, the run with the fewest points in its window (the first of equals, over every side state, grid point and cell centre) is run again at a quarter of its maximum step.
+Delay and transition must agree with the first run within 0.2% of the first run's figure, and internal energy within 0.1 fJ.
+A miss leaves the tables of that family out, as a miss between grid points does (see Grids), and the build report lists every comparison.
+The second run's step is part of its point, so it enters both the deck text and the cache key, and the cache can never hand the first run's record back as the second.
+
+Every measured point is cached in build/cache under the SHA-256 of its single-point deck (the SHA-256 of the deck's common text, the point's own lines and the content hashes of the model files), so a changed grid or an added point runs only what is new.
+A rerun to settle or with a finer step follows from the first run by a fixed rule, so the point's key is the first run's.
 
 Measurements
 ------------
@@ -58,7 +77,7 @@ Measurements
    * - Short-circuit charge
      - forward channel current of the output stage's rail devices (pull-ups at VPWR while the output falls, pull-downs at VGND while it rises)
    * - Input capacitance
-     - charge delivered by the input source over its edge, divided by V_DD
+     - charge delivered by the input source from the start of its edge to the end of the settled run, divided by V_DD
 
 Integrals are SciPy trapezoids on ngspice's own time points.
 C is the index value of the load, which is the total capacitance that STA books, so the load terms and the half C V^2 terms always use the same C.
@@ -67,7 +86,7 @@ Worked example: inv_8
 ---------------------
 
 inv_8 at a 1.5 ns input slew and 1.035 pF (the last point of the kit grid) shows the split model at work.
-The figures are from ``make lib`` on 2026-12-22 (measurement version 3, ngspice-45).
+The figures are from ``make lib`` on 2026-12-22 (measurement version 4, ngspice-45).
 
 .. list-table::
    :header-rows: 1
@@ -76,27 +95,27 @@ The figures are from ``make lib`` on 2026-12-22 (measurement version 3, ngspice-
      - A falls, Y rises
      - A rises, Y falls
    * - Supply energy
-     - 3.3941 pJ
-     - -0.0112 pJ
+     - 3.39608 pJ
+     - -0.01156 pJ
    * - Leakage energy
      - 0.0000 pJ
      - 0.0000 pJ
    * - V_DD times load charge, C V^2 = 1.03547 pF x 1.8^2
-     - 3.3549 pJ
+     - 3.35492 pJ
      - (not removed)
    * - Half C V^2
-     - +1.6775 pJ
-     - -1.6775 pJ
+     - +1.67746 pJ
+     - -1.67746 pJ
    * - Internal energy
-     - 1.7166 pJ
-     - -1.6886 pJ
+     - 1.71862 pJ
+     - -1.68902 pJ
    * - Kit table
      - 1.7044 pJ
      - -1.6880 pJ
 
-The rise is 3.3941 - 3.3549 + 1.6775 = 1.7166 pJ and the fall is -0.0112 - 1.6775 = -1.6886 pJ.
-STA adds half C V^2 to each transition, so a rise and a fall book 1.7166 - 1.6886 + 3.3549 = 3.383 pJ in all.
-A missing half C V^2 would write about 0.04 pJ for the rise, and a doubled one about 3.39 pJ, so the unit test of this calculation catches either.
+The rise is 3.39608 - 3.35492 + 1.67746 = 1.71862 pJ and the fall is -0.01156 - 1.67746 = -1.68902 pJ.
+STA adds half C V^2 to each transition, so a rise and a fall book 1.71862 - 1.68902 + 3.35492 = 3.38452 pJ in all.
+A missing half C V^2 would write about 0.04 pJ for the rise, and a doubled one about 3.40 pJ, so the unit test of this calculation catches either.
 
 Short-circuit charge
 --------------------
@@ -122,6 +141,10 @@ An internal_power table holds the mean over its side states.
 a21oi_2's B1 has three side states (A1 A2 = 00, 01, 10) and A1 and A2 have one each.
 
 Input pins get rise_capacitance and fall_capacitance at the middle slew of the kit grid and its smallest load, averaged over the side states, and capacitance is their mean.
+The input charge is integrated over the whole event, as the supply charge is.
+In a two-stage cell the second stage's Miller coupling keeps drawing charge from the input after the ramp has ended.
+``cutab timing`` on buf_4 wrote 1.881 fF for A with the charge over the ramp only, and writes 2.056 fF with the whole event (runs of 2026-12-22 on the kit grid, before and after the change).
+Over the whole event the charge depends only on the states before and after, so rise and fall capacitance come out nearly equal (a21oi_2's B1: 4.1127 fF both ways, where the ramp-only charge gave 4.107 and 3.748 fF).
 
 Output limits
 -------------
@@ -158,7 +181,7 @@ A timing miss takes the delay and transition tables of that edge, and a power mi
 A timing or internal_power group left with no table is removed.
 Each miss is written to the step's report and to build/reports/misses.txt as ``miss:timing:CELL/OUTPUT/RELATED/rise`` (or ``fall``, or ``miss:power:...``) with its worst share and point, and ``make test`` fails when a miss has no row in signoff/pending or a ``miss:`` row there names no table that misses.
 
-.. list-table:: Grids of ``make refine`` and worst checks of ``make lib`` on 2026-12-22 (measurement version 3), slews by loads, worst check at the cell centres as a share of the bound
+.. list-table:: Grids of ``make refine`` and worst checks of ``make lib`` on 2026-12-22 (measurement version 4), slews by loads, worst check at the cell centres as a share of the bound
    :header-rows: 1
 
    * - Edge
@@ -168,50 +191,51 @@ Each miss is written to the step's report and to build/reports/misses.txt as ``m
      - Power
    * - inv_8 Y from A rise
      - 11x11
-     - 0.50
+     - 0.49
      - 0.48
-     - 0.07
+     - 0.06
    * - inv_8 Y from A fall
-     - 12x13
-     - 0.73
+     - 13x13
+     - 0.66
      - 0.50
      - 0.11
    * - a21oi_2 Y from A1 rise
      - 7x7
      - 0.59
-     - 0.49
+     - 0.48
      - 0.10
    * - a21oi_2 Y from A1 fall
      - 11x9
-     - 0.60
-     - 0.60
+     - 0.59
+     - 0.59
      - 0.03
    * - a21oi_2 Y from A2 rise
      - 7x7
      - 0.51
-     - 0.45
+     - 0.44
      - 0.08
    * - a21oi_2 Y from A2 fall
      - 10x8
      - 0.59
-     - 0.34
-     - 0.04
+     - 0.36
+     - 0.03
    * - a21oi_2 Y from B1 rise
      - 8x7
      - 0.51
-     - 0.55
+     - 0.56
      - 0.04
    * - a21oi_2 Y from B1 fall
      - 12x13
      - 0.55
-     - 0.36
+     - 0.37
      - 0.03
 
 No table misses, so nothing is left out.
-inv_8's cell_fall, which missed at 1.14 of the bound with three added points per axis in the earlier ``make lib`` of 2026-12-22 (refinement inside the build, measurement version 3), ends at 0.73 with six added loads (its worst check is at 1.288 ns and 133.4 fF).
-From an empty cache ``make refine`` ran 4,621 points (a21oi_2 3,447 with 421 reruns after the settling check, inv_8 1,174) and wrote the committed grids again to the digit.
-``make lib`` on these grids runs 2,159 points from an empty cache (a21oi_2 1,650 with 206 reruns, inv_8 509), all in the timing step, and the power step finds every one in the cache.
-The whole CI run of 2026-12-22 (.ci/run on a clean clone with an empty HOME, pinned to 2 cores) took 4 min 8 s, including pytest and signoff with its two faults.
+inv_8's cell_fall, which missed at 1.14 of the bound with three added points per axis in an earlier ``make lib`` of 2026-12-22 (refinement inside the build, measurement version 3), ends at 0.66 with six added slews and six added loads (its worst check is at 1.394 ns and 133.4 fF).
+From an empty cache ``make refine`` ran 4,706 points (a21oi_2 3,447, inv_8 1,259), of which 422 ran again to settle and 4,102 with a finer step, in 3 min 1 s on 8 cores.
+``make lib`` on these grids runs 2,192 points from an empty cache (a21oi_2 1,656, inv_8 536, with the eight points of the second simulation), all in the timing step, and the power step finds every one in the cache.
+1,886 of them run again with a finer step and 206 to settle.
+Every second simulation passes, the farthest apart being inv_8's rise at 0.01653 ns and 37.37 fF (delay 0.062%, energy 0.064 fJ).
 
 Three-state outputs
 -------------------
