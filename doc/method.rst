@@ -236,6 +236,7 @@ From an empty cache ``make refine`` ran 4,706 points (a21oi_2 3,447, inv_8 1,259
 ``make lib`` on these grids runs 2,192 points from an empty cache (a21oi_2 1,656, inv_8 536, with the eight points of the second simulation), all in the timing step, and the power step finds every one in the cache.
 1,886 of them run again with a finer step and 206 to settle.
 Every second simulation passes, the farthest apart being inv_8's rise at 0.01653 ns and 37.37 fF (delay 0.062%, energy 0.064 fJ).
+The whole CI run of 2026-12-22 (.ci/run on a clean clone of commit 019a8ee with an empty HOME, pinned to 2 cores) took 6 min 17 s, including pytest and signoff with its two faults.
 
 Three-state outputs
 -------------------
