@@ -75,7 +75,7 @@ def fill(flow: Characterisation, edge_set, transition_per_farad: float = 6e3) ->
     second = dict(first, max_step=MAX_STEP * flow_module.STEP_SHARE)
     for state, input_rise in flow.states_of(edge_set):
         put(flow, edge_set, state, input_rise, second, flow.record(edge_set.related, state, input_rise, first))
-    flow.check_steps_of([edge_set])
+    flow.compare_steps([edge_set], flow.step_points([edge_set])[0])
 
 
 def midpoint(axis: np.ndarray, interval: int, unit: float = 1e-9) -> float:
@@ -661,7 +661,7 @@ def plant_step(flow: Characterisation, edge_set, figure: str, factor: float) -> 
         else:
             record[figure] = {"Y": record[figure]["Y"] * factor}
         put(flow, edge_set, state, input_rise, second, record)
-    flow.check_steps_of([edge_set])
+    flow.compare_steps([edge_set], flow.step_points([edge_set])[0])
 
 
 def test_step_miss_leaves_the_timing_out(flow):

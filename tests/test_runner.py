@@ -95,6 +95,7 @@ class RcJob:
     """Each point names how it behaves: fine, coarse once, always coarse, unsettled once or never settled."""
 
     name: str = "rc"
+    progress: None = None
     seen: list = field(default_factory=list)
 
     def common(self) -> str:

@@ -35,7 +35,6 @@ ROUNDS = 3
 STEP_SHARE = 0.25
 STEP_RELATIVE = 0.002
 STEP_ENERGY = 0.1e-15
-STEP_FIGURES = {"delay": "timing", "transition": "timing", "energy": "power"}
 
 
 def state_key(side: dict[str, bool]) -> tuple:
@@ -90,12 +89,12 @@ class StepCheck:
     def misses(self) -> dict[str, str]:
         """By family (timing or power), what the second run finds apart past its bound."""
         found: dict[str, list[str]] = {}
-        for figure, family in STEP_FIGURES.items():
+        for figure, family in FAMILY.items():
             apart = self.apart(figure)
             if figure == "energy" and apart > STEP_ENERGY:
-                found.setdefault(family, []).append(f"energy {apart * 1e15:.3f} fJ apart (bound 0.1 fJ)")
+                found.setdefault(family, []).append(f"energy {apart * 1e15:.3f} fJ apart (bound {STEP_ENERGY * 1e15:g} fJ)")
             elif figure != "energy" and apart > STEP_RELATIVE:
-                found.setdefault(family, []).append(f"{figure} {apart:.3%} apart (bound 0.2%)")
+                found.setdefault(family, []).append(f"{figure} {apart:.3%} apart (bound {STEP_RELATIVE:.1%})")
         where = (f"a quarter of the step at {self.point['slew'] * 1e9:.4g} ns and {self.point['load'] * 1e15:.4g} fF "
                  f"in state {dict(self.state) or '-'}, input {'rise' if self.input_rise else 'fall'}")
         return {family: "second simulation at " + where + ": " + ", ".join(texts) for family, texts in found.items()}
@@ -544,12 +543,6 @@ class Characterisation:
             raise CellError(f"{self.cell.name}: {edge_set.label} has no run for the step comparison")
         return best[1:]
 
-    def check_steps_of(self, edge_sets: list[EdgeSet]) -> None:
-        """Run each edge's coarsest point again at a quarter of its step, and compare."""
-        picked, wanted = self.step_points(edge_sets)
-        self.run(wanted)
-        self.compare_steps(edge_sets, picked)
-
     def step_points(self, edge_sets: list[EdgeSet]) -> tuple[dict, dict[tuple, list[dict]]]:
         """Each edge's coarsest run and its second point at a quarter of the step, by job."""
         picked = {}
@@ -720,7 +713,8 @@ class Characterisation:
                                          use.group.kind, self.describe(use, check)]))
         lines += ["", "second simulation of the step: each edge's run with the fewest simulator points in its slew "
                   "window, run again at a quarter of its maximum step",
-                  "edge | point | window points | maximum step | first / second (apart) | bounds 0.2%, 0.1 fJ"]
+                  f"edge | point | window points | maximum step | first / second (apart) | bounds "
+                  f"{STEP_RELATIVE:.1%}, {STEP_ENERGY * 1e15:g} fJ"]
         for edge_set in self.edge_sets:
             lines.append(f"{edge_set.label} | {edge_set.step.line()}")
         lines += ["", "left out of the written library:"]

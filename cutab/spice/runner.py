@@ -49,6 +49,7 @@ class Job(Protocol):
     """A deck with its points: what the runner needs from a kind of run."""
 
     name: str
+    progress: "Progress | None"     # a cell's own counter in a run shared by several cells
 
     def common(self) -> str: ...
     def key(self, point: dict) -> str: ...
@@ -76,9 +77,6 @@ class Progress:
         print(f"points: {self.run} run, {self.cached} cached, {self.rerun} rerun to settle, "
               f"{self.step_rerun} rerun with a finer step, {self.decks} decks",
               end=end, file=sys.stderr, flush=True)
-
-    def cached_point(self) -> None:
-        self.cached += 1
 
     def add(self, outcome: "Outcome") -> None:
         self.run += len(outcome.results)
@@ -206,13 +204,13 @@ def run_task(task: Task, folder: Path) -> Outcome:
     return outcome
 
 
-def key_of(job: Job, point: dict, common: str | None = None) -> str:
+def key_of(job: Job, point: dict) -> str:
     """Cache key of one point: the single-point deck (common text and the point's own lines) and the model hashes.
 
     The key is taken from the first run's text. Reruns to settle or with a finer step follow
     from that run by a fixed rule, so they do not change what the point is. Anything that
     the caller sets in the point itself, such as a maximum step, enters both the text and the key."""
-    text = (job.common() if common is None else common) + "\n" + job.point_text(point, "point.raw", Attempt())
+    text = job.common() + "\n" + job.point_text(point, "point.raw", Attempt())
     return point_key(text, point, job.model_hashes())
 
 
@@ -240,10 +238,9 @@ def split(tasks: list[Task], workers: int) -> list[Task]:
     return sorted(decks, key=lambda deck: -len(deck.points))
 
 
-def counters(job, progress: Progress) -> list[Progress]:
+def counters(job: Job, progress: Progress) -> list[Progress]:
     """The run's own counter, and the job's where it keeps one, as a cell of a shared run does."""
-    own = getattr(job, "progress", None)
-    return [progress] + ([own] if own is not None and own is not progress else [])
+    return [progress] + ([job.progress] if job.progress is not None and job.progress is not progress else [])
 
 
 def run(jobs: list[Job], cache: Cache, build: Path, workers: int | None = None, quiet: bool = False,
@@ -262,7 +259,7 @@ def run(jobs: list[Job], cache: Cache, build: Path, workers: int | None = None, 
             if entry is not None:
                 results[key] = entry
                 for counter in counters(job, progress):
-                    counter.cached_point()
+                    counter.cached += 1
             else:
                 pending.append(point)
                 keys.append(key)
