@@ -11,6 +11,7 @@ MISSES_HEADER = [
     "# check between grid points or the second simulation of their step misses its bound, with the figures.",
 ]
 ROW = re.compile(r"(\S+)\s+(\S.*)")
+TEST_MISS = "miss:test:"
 
 
 class PendingError(ValueError):
@@ -69,7 +70,8 @@ def compare(misses: list[Row], pending: list[Row]) -> list[str]:
         if row.key not in listed:
             problems.append(f"{row.key} misses ({row.reason}) and has no row in the pending list")
     for row in pending:
-        if row.key.startswith("miss:") and row.key not in missed:
+        # a listed test case is held by its expected failure, not by a table of the build
+        if row.key.startswith("miss:") and not row.key.startswith(TEST_MISS) and row.key not in missed:
             problems.append(f"pending row {row.key} (line {row.line}) names no table that misses in this build; "
                             "drop the row if its table now passes")
     return problems

@@ -403,7 +403,9 @@ Repair of the time step, the capacitance window and the pool
 Five more cases came from an independent set of ngspice runs on the first cells, and one fresh
 reviewer then read the change as built (commits 3fa53a8 and 71658fe) with only the repair's
 requirements and its plan. Rows 1 to 5 are the cases, rows 6 to 9 the reviewer's findings.
-The figures are from ngspice runs of 2026-12-22 at the points named. The reviewer's figures
+The figures of rows 1 and 3 are from ngspice runs of 2026-12-22 at the points named (row 1's
+are printed by bench/step_rule.py, row 3's by ``cutab timing`` on buf_4 before and after the
+change). The reviewer's figures
 come from its own runs and reading, and were not run again here except where the last column
 names a test.
 
@@ -424,7 +426,7 @@ names a test.
      - medium
      - The points inside each switching output's 20 to 80% window are counted. With fewer
        than 40 the point runs once more at a maximum step of the window over 50, and fails
-       if it still has fewer. A count of 20 would leave 0.22% between that step and a
+       if it still has fewer. A count of 20 would leave 0.23% between that step and a
        quarter of it at the same point, past the 0.2% of row 2.
      - tests/test_step.py: test_cited_fall_agrees_with_a_converged_step (both points, and
        the first run's step alone misses), test_a_twentieth_of_the_transition_misses_the_second_simulation,
@@ -468,7 +470,7 @@ names a test.
      - tests/test_measure.py::test_short_run_to_settled_and_energies_raises (empty and one
        sample) and test_vectors_of_unequal_length_raise.
    * - 6
-     - The pool of 3fa53a8 reached 0.66 CPU over wall per worker at 8 workers (78.3 s wall,
+     - bench/make_lib.py at 3fa53a8 reached 0.66 CPU over wall per worker at 8 workers (78.3 s wall,
        410.4 s CPU). inv_8's jobs of 221 and 313 points made 17 decks, three rounds on 8
        workers, and the two steps spent about 16 s on one core encoding the deck text into
        each point's key again.
@@ -493,8 +495,9 @@ names a test.
      - None yet. The 0.2% is the requirement's, and a floor under it is for the
        specification to set. A false miss writes nothing wrong, because the tables leave the
        library and the miss stands on the list with its figures.
-     - tests/test_step.py::test_delay_through_zero_passes, which fails and is marked as an
-       expected failure.
+     - tests/test_step.py::test_delay_through_zero_passes, which fails, is marked as a strict
+       expected failure and stands in signoff/pending as
+       ``miss:test:tests/test_step.py::test_delay_through_zero_passes``.
    * - 9
      - 1,886 of the 2,192 points of ``make lib`` run twice, because their first run has fewer
        than 40 window points.

@@ -40,9 +40,10 @@ A fast output after a slow ramp is then sampled coarsely, and the linear interpo
 We count the simulator's time points inside each switching output's 20 to 80% window.
 With fewer than 40, the point runs once more with a maximum step of the window over 50 (40 points with a margin, because the finer run's window comes out slightly shorter), and a point that still has fewer than 40 fails.
 inv_8's fall at 0.4665 ns and 0.290 pF shows the rule at work.
-The first run has 6 points in the window, and its transition is 1.09% above a run at 1/200 of the window.
-A step of a twentieth of the transition, which gives 20 points, still leaves the transition 0.22% from a run at a quarter of that step, more than the 0.2% that the second simulation below accepts, so we ask for 40.
-These figures are from ngspice runs of 2026-12-22 at that point, and tests/test_step.py asserts each of them against its bound.
+The first run has 6 points in the window, and its transition is 1.09% above a run at 1/200 of the window, with the delay 0.30% low.
+The rule's rerun has 49 points and comes within 0.04% of that run.
+A step of a twentieth of the transition, which gives 20 points, still leaves the transition 0.23% from a run at a quarter of that step, more than the 0.2% that the second simulation below accepts, so we ask for 40.
+These figures are printed by ``bench/step_rule.py`` (run of 2026-12-22 at measurement version 4), which also gives the second cited point (1.5 ns and 1.035 pF), and tests/test_step.py asserts each of them against its bound.
 
 The step is checked by a second simulation in ``make lib``.
 For each output edge from each related pin, the run with the fewest points in its window (the first of equals, over every side state, grid point and cell centre) is run again at a quarter of its maximum step.
@@ -144,7 +145,7 @@ Input pins get rise_capacitance and fall_capacitance at the middle slew of the k
 The input charge is integrated over the whole event, as the supply charge is.
 In a two-stage cell the second stage's Miller coupling keeps drawing charge from the input after the ramp has ended.
 ``cutab timing`` on buf_4 wrote 1.881 fF for A with the charge over the ramp only, and writes 2.056 fF with the whole event (runs of 2026-12-22 on the kit grid, before and after the change).
-Over the whole event the charge depends only on the states before and after, so rise and fall capacitance come out nearly equal (a21oi_2's B1: 4.1127 fF both ways, where the ramp-only charge gave 4.107 and 3.748 fF).
+Over the whole event the charge depends only on the states before and after, so rise and fall capacitance come out nearly equal (a21oi_2's B1 in lib/new_cells.lib: 4.1127 fF both ways from ``make sample`` at 3fa53a8, where the ramp-only charge of the sample at dddf673 gave 4.107 and 3.748 fF).
 
 Output limits
 -------------
@@ -232,8 +233,8 @@ Each miss is written to the step's report and to build/reports/misses.txt as ``m
 
 No table misses, so nothing is left out.
 inv_8's cell_fall, which missed at 1.14 of the bound with three added points per axis in an earlier ``make lib`` of 2026-12-22 (refinement inside the build, measurement version 3), ends at 0.66 with six added slews and six added loads (its worst check is at 1.394 ns and 133.4 fF).
-From an empty cache ``make refine`` ran 4,706 points (a21oi_2 3,447, inv_8 1,259), of which 422 ran again to settle and 4,102 with a finer step, in 3 min 1 s on 8 cores.
-``make lib`` on these grids runs 2,192 points from an empty cache (a21oi_2 1,656, inv_8 536, with the eight points of the second simulation), all in the timing step, and the power step finds every one in the cache.
+From an empty cache the ``make refine`` of 2026-12-22 that wrote the committed grids (measurement version 4) ran 4,706 points (a21oi_2 3,447, inv_8 1,259), of which 422 ran again to settle and 4,102 with a finer step, in 3 min 1 s on 8 cores.
+``make lib`` on these grids runs 2,192 points from an empty cache (the CI run named below and the build of 3fa53a8 agree) (a21oi_2 1,656, inv_8 536, with the eight points of the second simulation), all in the timing step, and the power step finds every one in the cache.
 1,886 of them run again with a finer step and 206 to settle.
 Every second simulation passes, the farthest apart being inv_8's rise at 0.01653 ns and 37.37 fF (delay 0.062%, energy 0.064 fJ).
 The whole CI run of 2026-12-22 (.ci/run on a clean clone of commit 019a8ee with an empty HOME, pinned to 2 cores) took 6 min 17 s, including pytest and signoff with its two faults.

@@ -1,9 +1,10 @@
+import ast
 from pathlib import Path
 
 import pytest
 
 from cutab import cli
-from cutab.pending import PendingError, Row, compare, read_rows, update_misses
+from cutab.pending import TEST_MISS, PendingError, Row, compare, read_rows, update_misses
 
 CASES = Path(__file__).parent / "cases"
 INV = "sky130_fd_sc_hd__inv_8"
@@ -71,3 +72,50 @@ def test_command_exit_status(tmp_path, capsys):
     assert "has no row" in capsys.readouterr().err
 
     assert cli.main(["misses", str(tmp_path / "absent.txt"), "--pending", str(pending)]) == 1
+
+
+# test cases that fail on purpose and their rows
+ROOT = Path(__file__).parents[1]
+
+
+def expected_failures(folder: Path) -> dict[str, str]:
+    """Every test marked xfail in the folder, by node id, with its reason; a mark that is not strict fails."""
+    found = {}
+    for path in sorted(folder.glob("test_*.py")):
+        for node in ast.walk(ast.parse(path.read_text())):
+            if not isinstance(node, ast.FunctionDef):
+                continue
+            for decorator in node.decorator_list:
+                if isinstance(decorator, ast.Call) and ast.unparse(decorator.func) == "pytest.mark.xfail":
+                    keywords = {keyword.arg: keyword.value for keyword in decorator.keywords}
+                    node_id = f"{path.relative_to(folder.parent)}::{node.name}"
+                    strict = keywords.get("strict")
+                    assert isinstance(strict, ast.Constant) and strict.value is True, f"{node_id} is not strict"
+                    found[node_id] = ast.literal_eval(keywords["reason"]) if "reason" in keywords else ""
+    return found
+
+
+def test_every_expected_failure_stands_on_the_list():
+    listed = {row.key.removeprefix(TEST_MISS) for row in read_rows(ROOT / "signoff" / "pending")
+              if row.key.startswith(TEST_MISS)}
+    failures = expected_failures(ROOT / "tests")
+    assert set(failures) == listed
+    for node_id, reason in failures.items():
+        assert f"{TEST_MISS}{node_id}" in reason
+
+
+def test_unlisted_or_loose_expected_failure_is_found(tmp_path):
+    folder = tmp_path / "tests"
+    folder.mkdir()
+    (folder / "test_one.py").write_text(
+        "import pytest\n\n\n@pytest.mark.xfail(strict=True, reason='listed')\ndef test_a():\n    assert False\n")
+    assert expected_failures(folder) == {"tests/test_one.py::test_a": "listed"}
+    (folder / "test_two.py").write_text(
+        "import pytest\n\n\n@pytest.mark.xfail(reason='loose')\ndef test_b():\n    assert False\n")
+    with pytest.raises(AssertionError, match="test_b is not strict"):
+        expected_failures(folder)
+
+
+def test_listed_test_case_needs_no_table():
+    assert compare(rows(), rows(f"{TEST_MISS}tests/test_step.py::test_x")) == []
+    assert compare(rows(), rows("miss:other:thing")) != []

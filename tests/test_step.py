@@ -226,8 +226,8 @@ def test_first_run_step_rule(inverter):
     assert job.max_step(dict(POINT, max_step=3e-12), Attempt(max_step=2e-12)) == 3e-12
 
 
-@pytest.mark.xfail(strict=True, reason="design review, repair of the time step, row 8: the 0.2% bound on delay "
-                                       "has no floor where delay passes through zero")
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as "
+                                       "miss:test:tests/test_step.py::test_delay_through_zero_passes")
 def test_delay_through_zero_passes():
     # a21oi_2's B1 rising (A1=0, A2=1) at 0.6507 ns and 0.5 fF: runs 0.1 fs apart
     first = dict(BASE, delay=0.0234e-12)

@@ -32,13 +32,13 @@ Run it again and commit its files whenever a cell, a corner or the measurement c
 | `cutab timing DIR --corner tt_025C_1v80 [--grids grids]` | delay and transition tables on the committed grids, input capacitance, and output max_transition and max_capacitance |
 | `cutab power DIR --corner tt_025C_1v80 [--grids grids]` | internal_power tables, from the same cached runs |
 | `cutab merge FILES -o LIB [--name NAME]` | one library from cell files with equal headers, under a name of our own; a table without values is refused |
-| `cutab misses build/reports/misses.txt --pending signoff/pending` | fails when a table left out has no pending row, or a `miss:` row names none |
+| `cutab misses build/reports/misses.txt --pending signoff/pending` | fails when a table left out has no pending row, or a `miss:` row names none; `miss:test:` rows name a test held as a strict expected failure, which tests/test_pending.py matches instead |
 
 Runs go to build/runs, one folder per worker (`--jobs N` or CUTAB_JOBS, by default one for each core that the process may use), and every measured point is cached in build/cache.
 Each step writes a short report to build/reports.
 A table whose check between grid points, or the second simulation of its step, misses its bound is left out of the cell file with its partner of the same kind and listed in build/reports/misses.txt.
 
-`PYTHONPATH=. .venv/bin/python bench/make_lib.py` times `make lib` from an empty cache at 2 workers and at one per core and writes reports/bench.md. It is run by hand, never in CI.
+`PYTHONPATH=. .venv/bin/python bench/make_lib.py` times `make lib` from an empty cache at 2 workers and at one per core and writes reports/bench.md. It is run by hand, never in CI, as is `bench/step_rule.py`, which prints the figures of the step rule that doc/method.rst quotes.
 
 ## Documents
 
