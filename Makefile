@@ -5,12 +5,14 @@ VENV := .venv
 CUTAB := PYTHONPATH=. $(VENV)/bin/python -m cutab
 CORNER := tt_025C_1v80
 KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(CORNER).lib
+# a second library, corner and compression for the round trip in CI
+OTHER_LIB = $(PDK_ROOT)/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__ff_100C_1v95.lib.gz
 CELLS := inv_8 a21oi_2
 BUILD := build
 GRIDS := grids
 LIBRARY_NAME := cutab_sky130_fd_sc_hd__$(CORNER)
 
-.PHONY: lib venv cells refine test pytest sample clean
+.PHONY: lib venv cells refine check test pytest sample clean
 
 lib: $(BUILD)/new_cells.lib
 
@@ -43,8 +45,14 @@ refine: venv
 pytest: venv
 	$(VENV)/bin/python -m pytest -q
 
+# the kit's own files through our reader and writer, and the peer parser on the first
+check: venv
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	$(CUTAB) check $(KIT_LIB) --peer
+	$(CUTAB) check $(OTHER_LIB)
+
 # the library from an empty cache, its misses against the pending list, then the sign-off
-test: pytest
+test: pytest check
 	rm -rf $(BUILD)/cache $(BUILD)/runs $(BUILD)/reports
 	$(MAKE) lib
 	$(CUTAB) misses $(BUILD)/reports/misses.txt --pending signoff/pending

@@ -86,7 +86,7 @@ def measure(workers: int, cells: list[str] | None, grids: Path) -> dict:
 
 def commit() -> str:
     head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
-    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT,
                             capture_output=True, text=True, check=True)
     text = head.stdout.strip()
     return f"{text} (with uncommitted changes)" if status.stdout.strip() else text
@@ -119,12 +119,12 @@ def section(rows: list[dict], command: str, revision: str, date: str, cores: int
     return "\n".join(lines) + "\n"
 
 
-def replace_section(text: str | None, new: str) -> str:
-    """text with our section swapped for new, or new added at its end; None stands for no file yet."""
+def replace_section(text: str | None, new: str, heading: str) -> str:
+    """text with the section under heading swapped for new, or new added at its end; None stands for no file yet."""
     if text is None:
         return "# Benchmarks\n\n" + new
     lines = text.splitlines(keepends=True)
-    start = next((index for index, line in enumerate(lines) if line.rstrip() == HEADING), None)
+    start = next((index for index, line in enumerate(lines) if line.rstrip() == heading), None)
     if start is None:
         return text.rstrip("\n") + "\n\n" + new
     end = next((index for index in range(start + 1, len(lines)) if lines[index].startswith("## ")), len(lines))
@@ -159,7 +159,8 @@ def main() -> None:
     command = shlex.join(["bench/make_lib.py", *sys.argv[1:]])
     text = REPORT.read_text() if REPORT.exists() else None
     REPORT.parent.mkdir(parents=True, exist_ok=True)
-    REPORT.write_text(replace_section(text, section(rows, command, revision, date, len(os.sched_getaffinity(0)))))
+    REPORT.write_text(replace_section(text, section(rows, command, revision, date, len(os.sched_getaffinity(0))),
+                                  HEADING))
     print(f"wrote {REPORT}")
 
 

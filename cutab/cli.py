@@ -102,6 +102,14 @@ def command_misses(arguments) -> int:
     return 0
 
 
+def command_check(arguments) -> int:
+    from .check import check
+
+    result = check(arguments.library, arguments.peer, arguments.output)
+    print(result.report(), end="")
+    return 0 if result.equal else 1
+
+
 def command_merge(arguments) -> int:
     from .merge import merge_files
 
@@ -113,6 +121,11 @@ def command_merge(arguments) -> int:
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="cutab", description="Characterise standard cells with ngspice and edit Liberty.")
     commands = top.add_subparsers(dest="command", required=True)
+
+    check = commands.add_parser("check", help="read, write and read back a library, and list every difference")
+    check.add_argument("library")
+    check.add_argument("--peer", action="store_true", help="also compare liberty-parser's reading of the written text")
+    check.add_argument("-o", "--output", help="keep the written text in this file (.gz is compressed)")
 
     subset = commands.add_parser("subset", help="write one library file per cell")
     subset.add_argument("library")
@@ -149,6 +162,8 @@ def parser() -> argparse.ArgumentParser:
 def main(argv: list[str] | None = None) -> int:
     arguments = parser().parse_args(argv)
     try:
+        if arguments.command == "check":
+            return command_check(arguments)
         if arguments.command == "subset":
             return command_subset(arguments)
         if arguments.command == "timing":
@@ -163,5 +178,9 @@ def main(argv: list[str] | None = None) -> int:
             return command_misses(arguments)
     except (LibertyError, HeaderError, ValueError, RuntimeError) as error:
         print(f"cutab {arguments.command}: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        where = f"{error.filename}: " if error.filename else ""
+        print(f"cutab {arguments.command}: {where}{error.strerror or error}", file=sys.stderr)
         return 1
     return 2

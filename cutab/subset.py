@@ -28,16 +28,30 @@ def prefix(library: Group) -> str:
     return names[0].split("__")[0] + "__" if "__" in names[0] else ""
 
 
+def nearest(name: str, known: list[str], lead: str) -> list[str]:
+    # Match without the library prefix, which every name shares and which would
+    # otherwise make any short name look close to every cell.
+    short = {full.removeprefix(lead).lower(): full for full in known}
+    matches = difflib.get_close_matches(name.removeprefix(lead).lower(), list(short), n=3, cutoff=0.6)
+    return [short[match] for match in matches]
+
+
 def resolve(library: Group, names: list[str]) -> list[str]:
     known = [cell.name for cell in library.groups("cell")]
     lead = prefix(library)
-    resolved = []
+    resolved, unknown = [], []
     for name in names:
         full = name if name in known else lead + name
-        if full not in known:
-            near = difflib.get_close_matches(full, known, n=3, cutoff=0.6)
-            raise SubsetError(f"no cell {name!r} in {library.name}; nearest: {', '.join(near) or 'none'}")
-        resolved.append(full)
+        if full in known:
+            resolved.append(full)
+            continue
+        near = nearest(name, known, lead)
+        if near:
+            unknown.append(f"no cell {name!r} in {library.name}; nearest: {', '.join(near)}")
+        else:
+            unknown.append(f"no cell {name!r} in {library.name}, and no cell name is close to it")
+    if unknown:
+        raise SubsetError("\n".join(unknown))
     return resolved
 
 
@@ -96,10 +110,19 @@ def subset(library: Group, names: list[str], skeleton: bool = False) -> dict[str
 
 
 def write_subset(source: Path, names: list[str], folder: Path, skeleton: bool = False) -> list[Path]:
+    if not source.is_file():
+        raise SubsetError(f"no library file {source}")
     library = reader.read(source)
-    folder.mkdir(parents=True, exist_ok=True)
+
+    # names are resolved before the folder is made, so a typo leaves nothing behind
+    ones = subset(library, names, skeleton)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise SubsetError(f"cannot make the output folder {folder}: {error.strerror}") from None
+
     written = []
-    for name, one in subset(library, names, skeleton).items():
+    for name, one in ones.items():
         path = folder / f"{name}.lib"
         writer.write(one, path)
         written.append(path)

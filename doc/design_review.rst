@@ -505,3 +505,32 @@ names a test.
      - None yet. The figures are right, only dearer. A first step from a neighbouring
        point's measured transition would save most reruns.
      - The rerun counts in each build report.
+
+Fast paths of the Liberty reader and comparison
+-----------------------------------------------
+
+``cutab check`` had to make a round trip of the kit's tt file within three times OpenSTA's
+``read_liberty``. Profiles of the first version gave 2.7 s against about 0.4 s, spent in the
+cyclic garbage collector, in one Python call per token of the reader, and in the keyed
+comparison's dictionaries. Three changes followed: the collector is off while a file is read,
+the reader takes the three common statement shapes inline and leaves everything else to the
+statement reader, and the comparison first walks two trees side by side, leaving every group
+it cannot show equal to the keyed comparison. doc/liberty.rst describes them.
+
+One fresh reviewer read the change as built (before its commit) with the requirement and the
+three claims: that both reader paths give the same tree, line numbers and errors for every
+input, that the collector's state is restored, and that the walk never accepts two groups in
+which the keyed comparison finds a difference. It tried 88 hand-written inputs (file ends,
+``}`` followed by every kind of token, CRLF continuations, escaped quotes, comments between
+every pair of tokens, empty and malformed argument lists, names starting with ``/`` or ``[``,
+200 levels of nesting, the library's own ``}`` with one or two ``;``), 390,000 generated files,
+every single-character deletion and 15 kinds of insertion at every position of three test
+files (72,982 files), a kit file with CRLF line ends, 300,000 pairs of generated trees with
+planted edits (numbers and units written differently, quoting, identifying and repeated
+attributes, reordered and duplicated items), and three kit files with 200 planted changes each,
+compared with and without the walk. It found no fault, so this review has no rows.
+
+The claims stay covered in CI by tests/test_liberty_reader.py (both paths on all 21 kit files
+and on the cases of tests/cases/, among them liberty_unusual_layout.lib, which sends four
+statements to the statement reader) and tests/test_liberty_compare.py (the walk against the
+keyed comparison on planted changes, and a when of ``1ns`` against ``1.0ns``).

@@ -1,16 +1,12 @@
-import importlib.util
 import shutil
 from pathlib import Path
 
 import pytest
 
-CASES = Path(__file__).parent / "cases"
-SCRIPT = Path(__file__).parents[1] / "bench" / "make_lib.py"
+from bench_scripts import load
 
-# bench/ is no package, so the script is loaded from its path
-spec = importlib.util.spec_from_file_location("make_lib", SCRIPT)
-make_lib = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(make_lib)
+CASES = Path(__file__).parent / "cases"
+make_lib = load("make_lib")
 
 CELL = "sky130_fd_sc_hd__inv_8.tt_025C_1v80"
 NEW = make_lib.HEADING + "\n\nnew figures\n"
@@ -58,7 +54,7 @@ def test_missing_report_raises(tmp_path):
 
 def test_section_between_others_is_replaced():
     text = (CASES / "bench_sections.md").read_text()
-    result = make_lib.replace_section(text, NEW)
+    result = make_lib.replace_section(text, NEW, make_lib.HEADING)
     before, after = text.split(make_lib.HEADING)
     assert result.startswith(before)
     assert result.endswith("\n\n## OpenSTA read of the merged library\n\nKept as well.\n")
@@ -67,8 +63,8 @@ def test_section_between_others_is_replaced():
 
 
 def test_section_added_when_absent():
-    assert make_lib.replace_section(None, NEW) == "# Benchmarks\n\n" + NEW
-    assert make_lib.replace_section("# Benchmarks\n\n## other\n\ntext\n", NEW) == (
+    assert make_lib.replace_section(None, NEW, make_lib.HEADING) == "# Benchmarks\n\n" + NEW
+    assert make_lib.replace_section("# Benchmarks\n\n## other\n\ntext\n", NEW, make_lib.HEADING) == (
         "# Benchmarks\n\n## other\n\ntext\n\n" + NEW)
 
 

@@ -1,5 +1,6 @@
 from pathlib import Path
 
+from cutab.liberty import compare
 from cutab.liberty.compare import differences
 from cutab.liberty.reader import parse, read
 from cutab.liberty.tree import Attribute, Group, Value
@@ -89,3 +90,54 @@ def test_equal_duplicates_paired_in_order():
                                                      Attribute("when", [Value("A&B", True)])]))
     next(right.group("cell").groups("leakage_power")).set("value", "0.0012000000")
     assert differences(left, right) == ["cell(small_nand2)/leakage_power(A&B)#1/value: 0.0011000000 != 0.0012000000"]
+
+
+# the side-by-side walk against the keyed comparison
+def keyed(left: Group, right: Group) -> list[str]:
+    found: list[str] = []
+    compare._compare_members("", left, right, found)
+    return found
+
+
+def test_walk_finds_a_kit_library_equal_to_its_reading_again(kit_library):
+    from cutab.liberty.writer import format_library
+
+    again = parse(format_library(kit_library))
+    assert compare._identical(kit_library, again)
+    cell = kit_library.group("cell", "sky130_fd_sc_hd__a21oi_2")
+    assert keyed(cell, again.group("cell", "sky130_fd_sc_hd__a21oi_2")) == []
+
+
+def test_walk_gives_way_to_keys_where_order_differs():
+    shuffled = read(CASES / "liberty_small_shuffled.lib")
+    assert not compare._identical(small(), shuffled)
+    assert differences(small(), shuffled) == []
+
+
+def test_walk_never_hides_a_difference_of_keys():
+    # "1ns" and "1.0ns" are equal values, but as a when they name two different groups
+    def library(when: str) -> Group:
+        return parse(f'library (x) {{\n    cell (a) {{\n        leakage_power () {{\n'
+                     f'            when : "{when}";\n            value : 1;\n        }}\n    }}\n}}\n')
+
+    left, right = library("1ns"), library("1.0ns")
+    assert not compare._identical(left, right)
+    assert differences(left, right) == ["cell(a)/leakage_power(1ns): missing on the right",
+                                        "cell(a)/leakage_power(1.0ns): missing on the left"]
+
+
+def test_walk_and_keys_agree_on_every_planted_change():
+    changes = []
+    number = small()
+    values = timing(number, "A").group("cell_rise").attribute("values")
+    values.values[0].text = values.values[0].text.replace("0.0202742000", "0.0202743000")
+    changes.append(number)
+    quoted = small()
+    quoted.group("cell", "small_nand2").group("pin", "A").set("direction", "input", quoted=False)
+    changes.append(quoted)
+    written = small()
+    written.set("nom_voltage", "1.80")
+    changes.append(written)
+    for changed in changes:
+        assert compare._identical(small(), changed) == (keyed(small(), changed) == [])
+    assert [bool(keyed(small(), changed)) for changed in changes] == [True, False, False]

@@ -1,27 +1,29 @@
 import gzip
+import os
 from pathlib import Path
 
 import pytest
 
-from cutab.liberty.reader import LibertyError, parse, read
+from cutab.liberty.reader import LibertyError, _Parser, parse, read
+from cutab.liberty.tree import Group
 
 CASES = Path(__file__).parent / "cases"
 
 
-# garbled input
-@pytest.mark.parametrize(
-    "name, position, phrase",
-    [
-        ("liberty_unclosed_group.lib", "3:5", "'cell (small_inv)' is never closed"),
-        ("liberty_stray_token.lib", "4:29", "found '1.25'"),
-        ("liberty_unterminated_string.lib", "5:26", "quoted string is not closed before the end of the file"),
-        ("liberty_unterminated_comment.lib", "3:5", "comment is not closed"),
-        ("liberty_attribute_without_value.lib", "4:9", "attribute 'area' has no value"),
-        ("liberty_not_liberty.lib", "1:1", "not a Liberty file"),
-        ("liberty_empty.lib", "1:1", "the file is empty"),
-        ("liberty_semicolon_before_brace.lib", "3:46", "expected ';' after the value of attribute 'area'"),
-    ],
-)
+# garbled input: the file, where the reader stops and what it says
+GARBLED = [
+    ("liberty_unclosed_group.lib", "3:5", "'cell (small_inv)' is never closed"),
+    ("liberty_stray_token.lib", "4:29", "expected ';' after the value of attribute 'area', found '1.25'"),
+    ("liberty_unterminated_string.lib", "5:26", "quoted string is not closed before the end of the file"),
+    ("liberty_unterminated_comment.lib", "3:5", "comment is not closed"),
+    ("liberty_attribute_without_value.lib", "4:9", "attribute 'area' has no value"),
+    ("liberty_not_liberty.lib", "1:1", "not a Liberty file"),
+    ("liberty_empty.lib", "1:1", "the file is empty"),
+    ("liberty_semicolon_before_brace.lib", "3:46", "expected ';' after the value of attribute 'area'"),
+]
+
+
+@pytest.mark.parametrize("name, position, phrase", GARBLED)
 def test_garbled_file_fails_at_its_line(name, position, phrase):
     path = CASES / name
     assert path.is_file(), f"test input {path} is missing"
@@ -96,3 +98,58 @@ def test_gzipped_file(tmp_path):
     packed = tmp_path / "small.lib.gz"
     packed.write_bytes(gzip.compress(text.encode()))
     assert read(packed) == parse(text)
+
+
+# The inline path and the statement reader must build the same tree, line numbers included
+class StatementOnly(_Parser):
+    def body(self, top, start):
+        stack, items = [(top, start)], top.items
+        while items is not None:
+            items = self.statement(stack, items)
+
+
+def statements_only(text: str) -> Group:
+    return StatementOnly(text, "<string>").library()
+
+
+@pytest.mark.parametrize("name", ["liberty_small.lib", "liberty_small_shuffled.lib",
+                                  "liberty_missing_semicolons.lib", "liberty_unusual_layout.lib"])
+def test_inline_path_builds_the_statement_tree(name):
+    text = (CASES / name).read_text()
+    assert parse(text) == statements_only(text)
+
+
+def kit_files() -> list[Path]:
+    root = Path(os.environ["PDK_ROOT"])
+    return sorted((root / "sky130A/libs.ref/sky130_fd_sc_hd/lib").glob("*.lib")) + \
+        sorted((root / "sky130_fd_sc_hdll/nldm").glob("*.lib.gz"))
+
+
+def test_kit_files_are_all_there():
+    names = [path.name for path in kit_files()]
+    assert len(names) == 21, names
+    assert sum(name.endswith("_ccsnoise.lib") for name in names) == 2
+
+
+@pytest.mark.parametrize("path", kit_files(), ids=lambda path: path.name)
+def test_inline_path_builds_the_statement_tree_of_every_kit_file(path):
+    opener = gzip.open if path.suffix == ".gz" else open
+    with opener(path, "rt") as stream:
+        text = stream.read()
+    assert parse(text) == statements_only(text)
+
+
+def test_unusual_layout_is_read_as_written():
+    library = read(CASES / "liberty_unusual_layout.lib")
+    assert library.get("nom_voltage") == "1.8"
+    assert [value.text for value in library.attribute("voltage_map").values] == ["VPWR", "1.8"]
+    template = library.group("lu_table_template", "del_1_2")
+    assert template.line == 7 and template.get("index_2") == "1, 2"
+    cell = library.group("cell", "a")
+    assert cell.get("area") == "1.0" and [pin.name for pin in cell.groups("pin")] == ["A", "Y"]
+    pin = cell.group("pin", "Y")
+    assert pin.get("function") == "!A" and pin.attribute("function").line == 19
+    timing = pin.group("timing")
+    assert timing.get("related_pin") == "A"
+    values = timing.group("cell_rise").attribute("values")
+    assert [value.text for value in values.values] == ["0.1, 0.2", "0.3, 0.4"] and values.line == 23

@@ -1,4 +1,8 @@
+import os
 import re
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -6,11 +10,13 @@ from cutab.liberty.compare import differences
 from cutab.liberty.reader import read
 from cutab.liberty.tree import Attribute, Group
 from cutab.subset import SubsetError, empty_tables, header_of, resolve, skeleton_cell, subset, write_subset
+from skeleton_rules import KEPT, TABLES, input_pins, kept, meant, touches_kept
 
 PREFIX = "sky130_fd_sc_hd__"
-TABLES = {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"}
+KIT_NAME = "sky130_fd_sc_hd__tt_025C_1v80"
 CELLS = ["inv_8", "a21oi_2"]
-KEPT = ("related_pin", "when", "pg_pin", "function", "timing_sense")
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture(scope="module")
@@ -31,9 +37,32 @@ def test_short_name_takes_the_prefix(kit):
 
 
 def test_unknown_name_names_the_nearest_cells(kit):
-    with pytest.raises(SubsetError, match="inv_99") as error:
+    with pytest.raises(SubsetError) as error:
         resolve(kit, ["inv_99"])
-    assert re.search(r"nearest: .*sky130_fd_sc_hd__inv_\d", str(error.value))
+    message = str(error.value)
+    assert message.startswith(f"no cell 'inv_99' in {KIT_NAME}; nearest: ")
+    near = message.partition("nearest: ")[2].split(", ")
+    assert near and all(re.fullmatch(r"sky130_fd_sc_hd__inv_\d+", name) for name in near), near
+
+
+def test_name_with_no_near_match_fails_clearly(kit):
+    # the shared prefix alone must not make a name look close to every cell
+    with pytest.raises(SubsetError) as error:
+        resolve(kit, ["nokit"])
+    assert str(error.value) == f"no cell 'nokit' in {KIT_NAME}, and no cell name is close to it"
+
+
+def test_every_unknown_name_is_reported(kit):
+    with pytest.raises(SubsetError) as error:
+        resolve(kit, ["inv_99", "inv_8", "nokit"])
+    lines = str(error.value).splitlines()
+    assert len(lines) == 2
+    assert lines[0].startswith("no cell 'inv_99'") and lines[1].startswith("no cell 'nokit'")
+
+
+def test_full_name_with_a_wrong_suffix_is_unknown(kit):
+    with pytest.raises(SubsetError, match=f"no cell '{PREFIX}inv_99' in {KIT_NAME}; nearest: {PREFIX}inv_"):
+        resolve(kit, [PREFIX + "inv_99"])
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -59,27 +88,42 @@ def test_skeleton_drops_pin_and_cell_numbers(kit, name):
             assert list(pin.groups("internal_power")) and list(pin.groups("timing"))
 
 
-def meant(difference: str) -> bool:
-    """A difference that the skeleton is meant to make: something of the kit missing on the right."""
-    path, _, what = difference.partition(": ")
-    if what != "missing on the right":
-        return False
-    steps = path.split("/")
-    kind = lambda step: step.split("(")[0]
-    return (steps[-1] == "values" and kind(steps[-2]) in TABLES
-            or steps[-1] in ("capacitance", "rise_capacitance", "fall_capacitance") and kind(steps[0]) == "pin"
-            or steps == ["cell_leakage_power"]
-            or len(steps) == 1 and kind(steps[0]) == "leakage_power"
-            or len(steps) == 2 and kind(steps[0]) == "pin" and kind(steps[1]) == "internal_power")
+def test_meant_refuses_what_the_skeleton_must_keep(kit):
+    inputs = input_pins(kit_cell(kit, "ebufn_1"))
+    assert meant("pin(A)/internal_power: missing on the right", inputs)
+    assert meant("pin(Z)/internal_power(TE_B,A)/rise_power/values: missing on the right", inputs)
+    assert not meant("pin(Z)/internal_power(TE_B,A): missing on the right", inputs)
+    assert not meant("pin(Z)/timing(A)/cell_rise: missing on the right", inputs)
+    assert not meant("pin(Z)/timing(A)/cell_rise/values: missing on the left", inputs)
+    assert not meant("pin(Z)/function: missing on the right", inputs)
+    assert not meant("pg_pin(VGND): missing on the right", inputs)
+    assert touches_kept("pg_pin(VGND): missing on the right")
+    assert touches_kept("pin(Z)/function: \"A\" != \"!A\"")
+    assert touches_kept("pin(Z)/timing(A)/timing_sense: positive_unate != negative_unate")
+    assert not touches_kept("leakage_power(A&!TE_B): missing on the right")
+
+
+def test_kept_notices_a_lost_attribute(kit):
+    cell = kit_cell(kit, "ebufn_1")
+    counts = {name: sum(1 for entry in kept(cell, skeleton=True) if entry[1] == name) for name in KEPT}
+    assert all(counts.values()), counts
+    for name in KEPT:
+        skeleton = skeleton_cell(cell)
+        for group in skeleton.walk():
+            group.remove(lambda item: isinstance(item, Attribute) and item.name == name
+                         or isinstance(item, Group) and item.kind == name)
+        assert kept(skeleton, skeleton=False) != kept(cell, skeleton=True), name
 
 
 @pytest.mark.parametrize("name", CELLS + ["ebufn_1"])
 def test_skeleton_differences_are_only_the_meant_ones(kit, name):
     cell = kit_cell(kit, name)
-    found = differences(cell, skeleton_cell(cell))
+    skeleton = skeleton_cell(cell)
+    found = differences(cell, skeleton)
     assert found
-    assert [difference for difference in found if not meant(difference)] == []
-    assert not [difference for difference in found if re.search(r"/(%s)[(:]" % "|".join(KEPT), difference)]
+    assert [difference for difference in found if not meant(difference, input_pins(cell))] == []
+    assert [difference for difference in found if touches_kept(difference)] == []
+    assert kept(skeleton, skeleton=False) == kept(cell, skeleton=True)
 
 
 def test_skeleton_keeps_when_of_output_power(kit):
@@ -129,3 +173,55 @@ def test_empty_tables_names_each_table_once(kit):
     paths = empty_tables(skeleton)
     assert len(paths) == len(tables(skeleton))
     assert len(set(paths)) == len(paths), sorted(paths)
+
+
+# command line
+def cutab(*arguments, cwd: Path) -> subprocess.CompletedProcess:
+    return subprocess.run([sys.executable, "-m", "cutab", *map(str, arguments)], cwd=cwd,
+                          env={**os.environ, "PYTHONPATH": str(ROOT)}, capture_output=True, text=True)
+
+
+def test_cli_subset_makes_a_nested_folder(kit, kit_path, tmp_path):
+    folder = tmp_path / "deep" / "new" / "folder"
+    result = cutab("subset", kit_path, "--cells", "inv_8", "-o", folder, cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    written = folder / f"{PREFIX}inv_8.lib"
+    assert result.stdout.split() == [str(written)]
+    assert sorted(folder.iterdir()) == [written]
+    assert differences(subset(kit, ["inv_8"])[PREFIX + "inv_8"], read(written)) == []
+
+
+def test_cli_unknown_cell_fails_and_leaves_nothing(kit_path, tmp_path):
+    folder = tmp_path / "deep" / "new" / "folder"
+    result = cutab("subset", kit_path, "--cells", "inv_8", "inv_99", "-o", folder, cwd=tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert f"no cell 'inv_99' in {KIT_NAME}; nearest: {PREFIX}inv_" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_cli_garbled_library_fails_with_its_position(tmp_path):
+    garbled = CASES / "liberty_unclosed_group.lib"
+    result = cutab("subset", garbled, "--cells", "small_inv", "-o", tmp_path / "out", cwd=tmp_path)
+    assert result.returncode == 1
+    assert re.search(re.escape(str(garbled)) + r":\d+:\d+: .*never closed", result.stderr), result.stderr
+    assert "Traceback" not in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_cli_missing_library_fails(tmp_path):
+    missing = tmp_path / "no_such.lib"
+    result = cutab("subset", missing, "--cells", "inv_8", "-o", tmp_path / "out", cwd=tmp_path)
+    assert result.returncode == 1
+    assert f"no library file {missing}" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_output_folder_under_a_file_fails(tmp_path):
+    taken = tmp_path / "taken"
+    taken.write_text("")
+    with pytest.raises(SubsetError, match=f"cannot make the output folder {taken / 'cells'}"):
+        write_subset(CASES / "liberty_small.lib", ["small_nand2"], taken / "cells")
+    assert list(tmp_path.iterdir()) == [taken]

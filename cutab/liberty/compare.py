@@ -52,12 +52,17 @@ def _join(path: str, label: str) -> str:
 
 
 # group keys and labels
+_IDENTIFYING_ORDER = {name: index for index, name in enumerate(IDENTIFYING_ATTRIBUTES)}
+
+
 def _identity(group: Group) -> tuple[tuple[str, str], ...]:
     found = []
-    for name in IDENTIFYING_ATTRIBUTES:
-        for attribute in group.attributes(name):
-            found.append((name, " ".join(_key_text(value.text) for value in attribute.values)))
-    return tuple(found)
+    for item in group.items:
+        if isinstance(item, Attribute) and item.name in _IDENTIFYING_ORDER:
+            found.append((_IDENTIFYING_ORDER[item.name], len(found), item.name,
+                          " ".join(_key_text(value.text) for value in item.values)))
+    found.sort()
+    return tuple((name, text) for _, _, name, text in found)
 
 
 def _is_unnamed(group: Group) -> bool:
@@ -195,7 +200,49 @@ def _pair(path: str, left: dict, right: dict, label, compare, out: list[str]) ->
             out.append(f"{_join(path, label(key))}: missing on the left")
 
 
+# Two trees read from the same text, or from texts written one from the other,
+# hold their items in the same order. Walking them side by side finds them equal
+# far faster than matching keys. Any pair that this walk cannot show equal goes
+# to the keyed comparison, which alone writes differences.
+def _same_value(left: Value, right: Value, keyed: bool) -> bool:
+    if keyed and _key_text(left.text) != _key_text(right.text):
+        return False
+    found: list[str] = []
+    _compare_text("", left.text, right.text, found)
+    return not found
+
+
+def _identical(left: Group, right: Group) -> bool:
+    if left.kind != right.kind or len(left.args) != len(right.args) or len(left.items) != len(right.items):
+        return False
+    for a, b in zip(left.args, right.args):
+        if a.text != b.text and _key_text(a.text) != _key_text(b.text):
+            return False
+    for a, b in zip(left.items, right.items):
+        if type(a) is not type(b):
+            return False
+        if type(a) is Group:
+            if not _identical(a, b):
+                return False
+            continue
+        left_values, right_values = a.values, b.values
+        if a.name != b.name or a.complex != b.complex or len(left_values) != len(right_values):
+            return False
+        for index, x in enumerate(left_values):
+            y = right_values[index]
+            if x.text != y.text and not _same_value(
+                    x, y, a.name in _IDENTIFYING_ORDER or (a.complex and index == 0)):
+                return False
+    return True
+
+
 def _compare_group(path: str, left: Group, right: Group, out: list[str]) -> None:
+    if _identical(left, right):
+        return
+    _compare_members(path, left, right, out)
+
+
+def _compare_members(path: str, left: Group, right: Group, out: list[str]) -> None:
     left_attributes = list(left.attributes())
     right_attributes = list(right.attributes())
     key = _attribute_keys(left_attributes, right_attributes)

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import gc
 import gzip
 import os
 import re
@@ -44,6 +45,9 @@ _PUNCTUATION = frozenset("{}():;,")
 _WORD_CHARACTERS = frozenset(
     chr(code) for code in range(0x21, 0x7F) if chr(code) not in '"(),/:;[\\{}'
 )
+# first characters that only a name or a number starts with ('/' may start a comment)
+_WORD_START = frozenset(_WORD_CHARACTERS)
+_VALUE_START = _WORD_START | {'"'}
 
 
 def _describe(token: str) -> str:
@@ -204,68 +208,183 @@ class _Parser:
         # (group, token index of its name) for every open group
         stack = [(top, start)]
         items = top.items
-        next_token = self.next
+        tokens = self.tokens
+        index, line = self.index, self.line
         while True:
-            token = next_token()
-
-            # group end
-            if token == "}":
-                stack.pop()
-                if not stack:
-                    return
-                items = stack[-1][0].items
-                if self.peek() == ";":
-                    next_token()
+            token = tokens[index]
+            if token == "\n":
+                index += 1
+                line += 1
                 continue
 
-            if not self.is_value(token) or token[0] == '"':
-                if token == "":
-                    group, index = stack[-1]
-                    label = f"{group.kind} ({', '.join(value.text for value in group.args)})"
-                    self.fail(f"group '{label}' is never closed: the file ends before its '}}'", index)
-                self.expected("an attribute or group name", token)
-            name, line, index = token, self.line, self.index - 1
+            # group end, with the ';' that may follow it
+            if token == "}" and len(stack) > 1:
+                ahead = index + 1
+                while tokens[ahead] == "\n":
+                    ahead += 1
+                following = tokens[ahead]
+                if following == ";":
+                    line += ahead - index - 1
+                    index = ahead + 1
+                    stack.pop()
+                    items = stack[-1][0].items
+                    continue
+                if following == "}" or following[:1] in _WORD_START:
+                    index += 1
+                    stack.pop()
+                    items = stack[-1][0].items
+                    continue
 
-            token = next_token(True)
+            # The common layout inline: `name : value ;` and `name(values) {` or `;`,
+            # with the values on continued lines. Anything else, errors included,
+            # is read again from the name by statement().
+            if token and token[0] in _WORD_START:
+                found = self.inline(token, index, line, items)
+                if found is not None:
+                    start = index
+                    index, line, group = found
+                    if group is not None:
+                        stack.append((group, start))
+                        items = group.items
+                    continue
 
-            # simple attribute
-            if token == ":":
-                token = next_token(True)
-                if not self.is_value(token):
-                    if token in (";", "\n", "}", ""):
-                        self.fail(f"attribute '{name}' has no value", index)
-                    self.expected(f"a value for attribute '{name}'", token)
-                value = self.value(token)
-                token = next_token(True)
-                if token != ";" and token != "\n":
-                    self.expected(f"';' after the value of attribute '{name}'", token)
-                items.append(Attribute(name, [value], False, line))
-                continue
+            self.index, self.line = index, line
+            items = self.statement(stack, items)
+            if items is None:
+                return
+            index, line = self.index, self.line
 
-            # group or complex attribute
-            if token == "(":
-                args = self.arguments(name)
-                token = next_token(True)
-                if token == "\n" and self.peek() == "{":
-                    token = next_token()
-                if token == "{":
-                    group = Group(name, args, [], line)
-                    items.append(group)
-                    stack.append((group, index))
-                    items = group.items
-                elif token == ";" or token == "\n":
-                    items.append(Attribute(name, args, True, line))
-                else:
-                    self.expected(f"'{{' or ';' after '{name}(...)'", token)
-                continue
+    def inline(self, name: str, index: int, line: int, items: list):
+        tokens = self.tokens
+        token = tokens[index + 1]
+        if token == ":":
+            token = tokens[index + 2]
+            if token[:1] not in _VALUE_START or token == '"':
+                return None
+            end = tokens[index + 3]
+            if not (end == ";" or end == "\n"):
+                return None
+            inner, lines = self.inline_value(token)
+            items.append(Attribute(name, [inner], False, line))
+            return index + 4, line + lines + (end == "\n"), None
+        if token != "(":
+            return None
 
+        # values separated by commas, blank lines and continuations
+        values = []
+        position = index + 2
+        lines = 0
+        wanted = True
+        while True:
+            token = tokens[position]
+            position += 1
+            if token == "\n" or token == "\\\n":
+                lines += 1
+            elif wanted:
+                if token == ")" and not values:
+                    break
+                if token[:1] not in _VALUE_START or token == '"':
+                    return None
+                inner, inside = self.inline_value(token)
+                values.append(inner)
+                lines += inside
+                wanted = False
+            elif token == ",":
+                wanted = True
+            elif token == ")":
+                break
+            else:
+                return None
+        end = tokens[position]
+        if end == ";":
+            items.append(Attribute(name, values, True, line))
+            return position + 1, line + lines, None
+        if end == "{":
+            group = Group(name, values, [], line)
+            items.append(group)
+            return position + 1, line + lines, group
+        return None
+
+    @staticmethod
+    def inline_value(token: str) -> tuple[Value, int]:
+        if token[0] != '"':
+            return Value(token), 0
+        inner = token[1:-1]
+        if "\\" in inner:
+            newlines = inner.count("\n")
+            if newlines:
+                return Value(_CONTINUATION.sub("", inner), True), newlines
+        return Value(inner, True), 0
+
+    def statement(self, stack: list, items: list) -> list | None:
+        """Read one statement at the current token; the items of the open group, or None at the library's end."""
+        next_token = self.next
+        token = next_token()
+
+        # group end
+        if token == "}":
+            stack.pop()
+            if not stack:
+                return None
+            if self.peek() == ";":
+                next_token()
+            return stack[-1][0].items
+
+        if not self.is_value(token) or token[0] == '"':
             if token == "":
-                self.fail(f"the file ends after '{name}'", index)
-            self.expected(f"':' or '(' after '{name}'", token)
+                group, index = stack[-1]
+                label = f"{group.kind} ({', '.join(value.text for value in group.args)})"
+                self.fail(f"group '{label}' is never closed: the file ends before its '}}'", index)
+            self.expected("an attribute or group name", token)
+        name, line, index = token, self.line, self.index - 1
+
+        token = next_token(True)
+
+        # simple attribute
+        if token == ":":
+            token = next_token(True)
+            if not self.is_value(token):
+                if token in (";", "\n", "}", ""):
+                    self.fail(f"attribute '{name}' has no value", index)
+                self.expected(f"a value for attribute '{name}'", token)
+            value = self.value(token)
+            token = next_token(True)
+            if token != ";" and token != "\n":
+                self.expected(f"';' after the value of attribute '{name}'", token)
+            items.append(Attribute(name, [value], False, line))
+            return items
+
+        # group or complex attribute
+        if token == "(":
+            args = self.arguments(name)
+            token = next_token(True)
+            if token == "\n" and self.peek() == "{":
+                token = next_token()
+            if token == "{":
+                group = Group(name, args, [], line)
+                items.append(group)
+                stack.append((group, index))
+                return group.items
+            if token == ";" or token == "\n":
+                items.append(Attribute(name, args, True, line))
+                return items
+            self.expected(f"'{{' or ';' after '{name}(...)'", token)
+
+        if token == "":
+            self.fail(f"the file ends after '{name}'", index)
+        self.expected(f"':' or '(' after '{name}'", token)
 
 
 def parse(text: str, filename: str = "<string>") -> Group:
-    return _Parser(text, filename).library()
+    # The tree holds no cycles, and the collector's passes over a growing heap
+    # of small objects took about a third of the reading time (tt kit file).
+    collecting = gc.isenabled()
+    gc.disable()
+    try:
+        return _Parser(text, filename).library()
+    finally:
+        if collecting:
+            gc.enable()
 
 
 def read(path) -> Group:

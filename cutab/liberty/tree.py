@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from typing import Iterator, Union
 
 
-@dataclass
+@dataclass(slots=True)
 class Value:
     text: str
     quoted: bool = False
@@ -21,7 +21,7 @@ class Value:
         return self.text
 
 
-@dataclass
+@dataclass(slots=True)
 class Attribute:
     """A simple attribute (`name : value ;`) or a complex one (`name(a, b);`)."""
 
@@ -39,7 +39,7 @@ class Attribute:
         return self.values[0].text
 
 
-@dataclass
+@dataclass(slots=True)
 class Group:
     kind: str
     args: list[Value] = field(default_factory=list)

@@ -76,13 +76,20 @@ def _group(group: Group, indent: str, lines: list[str]) -> None:
     inner = indent + INDENT
     after_cell = False
     for item in group.items:
-        if isinstance(item, Group):
+        if type(item) is Group:
             if item.kind == "cell":
                 lines.append("")
             _group(item, inner, lines)
-        else:
-            _attribute(item, inner, lines)
-        after_cell = isinstance(item, Group) and item.kind == "cell"
+            after_cell = item.kind == "cell"
+            continue
+        after_cell = False
+
+        # a quoted simple attribute, the commonest line, written inline
+        values = item.values
+        if not item.complex and len(values) == 1 and values[0].quoted and "\n" not in values[0].text:
+            lines.append(f'{inner}{item.name} : "{values[0].text}";')
+            continue
+        _attribute(item, inner, lines)
     if after_cell:
         lines.append("")
     lines.append(f"{indent}}}")
@@ -97,7 +104,10 @@ def format_library(group: Group, banner: list[str] | None = None) -> str:
 
 
 def write(group: Group, path, banner: list[str] | None = None) -> None:
-    text = format_library(group, banner)
+    write_text(format_library(group, banner), path)
+
+
+def write_text(text: str, path) -> None:
     name = os.fspath(path)
     if name.endswith(".gz"):
         with gzip.open(name, "wt", encoding="utf-8") as stream:

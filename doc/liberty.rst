@@ -1,0 +1,101 @@
+Reading, writing and checking Liberty
+=====================================
+
+Every command that edits a library (subset, merge, timing, power) reads the file into a tree, changes the tree and writes it out whole.
+Nothing is patched as text.
+``cutab check`` shows that this costs nothing: it reads a file, writes it, reads the result back and compares the two trees, and with ``--peer`` liberty-parser reads our text as well.
+
+The tree
+--------
+
+A library is a tree of groups and attributes (``cutab/liberty/tree.py``).
+A group has its kind (``cell``), its arguments (``sky130_fd_sc_hd__inv_8``), its items in file order and the line it starts on.
+An attribute is simple (``area : 3.75;``) or complex (``index_1("0.01, 0.02");``).
+Every value keeps its source text and whether it was quoted, so a number that no command touches is written back exactly as the kit wrote it.
+Table values become NumPy arrays only when a command asks for them.
+
+Reader
+------
+
+A compiled regular expression cuts the whole file into tokens in one pass: words and numbers, quoted strings with their backslash continuations, punctuation, line ends, continuations and comments that span lines.
+Blanks and one-line comments are dropped with the token they precede.
+
+The tokens are then read in one of two ways.
+Nearly every statement of the kit's files has one of three shapes: ``name : value ;``, ``name(values) ;`` and ``name(values) {``, with values on continued lines.
+The reader takes these inline, without a call per token.
+Anything else (a brace on the next line, a comment inside a statement, a statement ended by its line instead of a ``;``, and every error) is read again from its name by the statement reader, which knows the whole grammar and alone decides what is refused.
+Both build the same tree with the same line numbers, and tests/test_liberty_reader.py checks this on all 21 kit files and on the small cases in tests/cases/.
+
+Python's cyclic garbage collector is switched off while a file is read.
+The tree holds no cycles, and the collector's passes over the growing heap of small objects took about a third of the reading time of the tt file.
+
+A file that cannot be read stops the reader at its line and column, with a message that says what was found and what was expected.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input (tests/cases)
+     - Message
+   * - liberty_unterminated_comment.lib
+     - ``3:5: a comment is not closed: no '*/' before the end of the file``
+   * - liberty_unterminated_string.lib
+     - ``5:26: a quoted string is not closed before the end of the file``
+   * - liberty_unclosed_group.lib
+     - ``3:5: group 'cell (small_inv)' is never closed: the file ends before its '}'``
+   * - liberty_attribute_without_value.lib
+     - ``4:9: attribute 'area' has no value``
+   * - liberty_stray_token.lib
+     - ``4:29: expected ';' after the value of attribute 'area', found '1.25'``
+   * - liberty_not_liberty.lib
+     - ``1:1: not a Liberty file: expected 'library (name) {' at the start, ...``
+   * - a missing file
+     - ``No such file or directory``
+
+Gzipped files (the sky130_fd_sc_hdll libraries) are read directly.
+
+Writer
+------
+
+The writer lays a library out as the kit does: four spaces of indent, one attribute a line, a blank line around each cell, and ``values`` with one quoted row a line and a backslash continuation.
+New numbers get ten significant digits.
+A value that is not a single Liberty word must be quoted, and the writer refuses it otherwise.
+
+Comparison
+----------
+
+Two trees are equal when every group and attribute of one matches one of the other.
+Named groups match on kind and arguments, unnamed ones (timing, internal_power, leakage_power) on their related_pin, related_pg_pin, when, timing_type and timing_sense.
+Order, comments, whitespace and the quoting of words do not count, and numbers compare by value.
+Each difference is given with its path, for example::
+
+    cell(small_nand2)/pin(Y)/timing(A,combinational)/cell_rise/values[0][1]: 0.0455936000 != 0.0455937000
+
+Matching by keys costs a dictionary per group.
+A tree and its own round trip hold their items in the same order, so the comparison first walks the two trees side by side and accepts a group at once when every item matches its partner in place.
+The walk never reports anything.
+Any group that it cannot show equal goes to the keyed comparison, which alone writes differences.
+The walk is as strict as the keys: a when of ``1ns`` against ``1.0ns`` is the same value but names a different group, and the walk hands it on.
+
+The same comparison serves the tests of subset and merge.
+A subset of every one of the 428 cells of the tt file, merged again, reads back with no difference from the kit, header included.
+The skeleton of every cell differs from the kit only where it is meant to (table values, pin capacitances, leakage, input-pin internal_power and the header's wire loads), and related_pin, when, pg_pin, function and timing_sense are all still there with their values (tests/test_survival.py).
+
+cutab check
+-----------
+
+``cutab check LIB`` prints the counts read, the time of each step and the verdict (times left out here)::
+
+    sky130_fd_sc_hd__tt_025C_1v80.lib: 428 cells, 1924 pins, 1842 timing groups, 2477 internal_power groups, 11100 tables
+    time: read ... s, write ... s, read back ... s, compare ... s, round trip ... s, peer read ... s, peer compare ... s
+    round trip: equal
+    peer: equal
+    equal
+
+It exits 1 when either list of differences is not empty.
+``--peer`` reads our written text with liberty-parser, an independent implementation, and compares its tree with ours.
+``-o OUT`` keeps the written text.
+CI runs it on the tt file with ``--peer`` and on the sky130_fd_sc_hdll ff_100C_1v95 file, which is gzipped.
+
+``bench/check_kit.py`` runs ``cutab check --peer`` on every Liberty file of the kit (the 18 sky130_fd_sc_hd files, the two ccsnoise files among them, and the three sky130_fd_sc_hdll corners) and writes reports/check.md.
+reports/bench.md gives the speed of our parse and round trip against OpenSTA's ``read_liberty``, from ``bench/liberty.py``.
+Both reports name the commit and date of their run.

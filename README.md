@@ -12,7 +12,7 @@ What is built so far is inv_8 and a21oi_2; everything else stands in signoff/pen
 The machine needs Python 3.11 or newer, make, ngspice, OpenSTA (`sta`), Yosys, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
 
     make lib     # virtual environment, install, characterise the cells, merge into build/new_cells.lib
-    make test    # pytest, the library again from an empty cache, its misses against signoff/pending, and signoff
+    make test    # pytest, cutab check on two kit files, the library again from an empty cache, its misses against signoff/pending, and signoff
 
 `make test` ends with `signoff run signoff/cutab.toml`.
 Only a last line of SIGNOFF PASS means the library is signed off.
@@ -27,6 +27,7 @@ Run it again and commit its files whenever a cell, a corner or the measurement c
 
 | Command | What it does |
 |---|---|
+| `cutab check LIB [--peer] [-o OUT]` | reads a library (gzipped too), writes it, reads the result back and lists every semantic difference by its path; `--peer` also compares liberty-parser's reading of the written text; exit 1 on any difference |
 | `cutab subset LIB --cells inv_8 ... -o DIR [--skeleton]` | one library file per cell; the skeleton drops every number that characterisation produces |
 | `cutab refine DIR --corner tt_025C_1v80 --grids grids` | grows each edge's grid from the kit's and writes one grid file per cell and corner |
 | `cutab timing DIR --corner tt_025C_1v80 [--grids grids]` | delay and transition tables on the committed grids, input capacitance, and output max_transition and max_capacitance |
@@ -38,9 +39,11 @@ Runs go to build/runs, one folder per worker (`--jobs N` or CUTAB_JOBS, by defau
 Each step writes a short report to build/reports.
 A table whose check between grid points, or the second simulation of its step, misses its bound is left out of the cell file with its partner of the same kind and listed in build/reports/misses.txt.
 
-`PYTHONPATH=. .venv/bin/python bench/make_lib.py` times `make lib` from an empty cache at 2 workers and at one per core and writes reports/bench.md. It is run by hand, never in CI, as is `bench/step_rule.py`, which prints the figures of the step rule that doc/method.rst quotes.
+The scripts in bench/ are run by hand, never in CI, and those that write reports give the commit and date of their run.
+`PYTHONPATH=. .venv/bin/python bench/make_lib.py` times `make lib` from an empty cache at 2 workers and at one per core, and `bench/liberty.py` times our Liberty parse and round trip on the kit's tt file against OpenSTA's `read_liberty` and liberty-parser. Both write their own sections of reports/bench.md.
+`bench/check_kit.py` runs `cutab check --peer` on every Liberty file of the kit and writes reports/check.md, and `bench/step_rule.py` prints the figures of the step rule that doc/method.rst quotes.
 
 ## Documents
 
-doc/method.rst explains the measurements, and doc/design_review.rst keeps the review of the design.
+doc/method.rst explains the measurements, doc/liberty.rst the reading, writing and checking of Liberty, and doc/design_review.rst keeps the review of the design.
 lib/new_cells.lib is the committed sample of the written library, made by `make sample`.
