@@ -7,12 +7,12 @@ CORNER := tt_025C_1v80
 KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(CORNER).lib
 # a second library, corner and compression for the round trip in CI
 OTHER_LIB = $(PDK_ROOT)/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__ff_100C_1v95.lib.gz
-CELLS := inv_8 a21oi_2
+CELLS := inv_8 a21oi_2 mux2i_1 xor2_1
 BUILD := build
 GRIDS := grids
 LIBRARY_NAME := cutab_sky130_fd_sc_hd__$(CORNER)
 
-.PHONY: lib venv cells refine check test pytest sample clean
+.PHONY: lib venv cells refine check misses verify test pytest sample clean
 
 lib: $(BUILD)/new_cells.lib
 
@@ -30,10 +30,18 @@ cells: venv
 	rm -rf $(BUILD)/cells $(BUILD)/reports/misses.txt
 	$(CUTAB) subset $(KIT_LIB) --cells $(CELLS) -o $(BUILD)/cells --skeleton
 	$(CUTAB) timing $(BUILD)/cells --corner $(CORNER) --build $(BUILD) --grids $(GRIDS)
-	$(CUTAB) power $(BUILD)/cells --corner $(CORNER) --build $(BUILD) --grids $(GRIDS)
+	$(CUTAB) power $(BUILD)/cells --corner $(CORNER) --build $(BUILD) --grids $(GRIDS) --kit $(KIT_LIB)
 
 $(BUILD)/new_cells.lib: cells
 	$(CUTAB) merge $(BUILD)/cells/*.lib -o $@ --name $(LIBRARY_NAME)
+
+# the tables that the build left out against the pending list
+misses: venv
+	$(CUTAB) misses $(BUILD)/reports/misses.txt --pending signoff/pending
+
+# our own power gates on the written library: held-out runs, the kit comparison and the groups' structure
+verify: venv
+	$(CUTAB) verify $(BUILD)/new_cells.lib --corner $(CORNER) --kit $(KIT_LIB) --pending signoff/pending --build $(BUILD) --quiet
 
 # grows the index grids from the kit's and commits them in grids/, outside CI
 refine: venv
@@ -55,7 +63,7 @@ check: venv
 test: pytest check
 	rm -rf $(BUILD)/cache $(BUILD)/runs $(BUILD)/reports
 	$(MAKE) lib
-	$(CUTAB) misses $(BUILD)/reports/misses.txt --pending signoff/pending
+	$(MAKE) misses verify
 	signoff run signoff/cutab.toml
 
 clean:

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .liberty import writer
+from .liberty import reader, writer
 from .liberty.header import HeaderError
 from .liberty.reader import LibertyError
 
@@ -39,20 +39,28 @@ def command_subset(arguments) -> int:
 def command_characterise(arguments, kinds: set[str]) -> int:
     from .characterise.cell import CellFile
     from .characterise.flow import FAMILY, Characterisation, characterise_cells
+    from .characterise.gates import read_gates
     from .pending import update_misses
 
     build = Path(arguments.build)
     reports = build / "reports"
     reports.mkdir(parents=True, exist_ok=True)
     grids = Path(arguments.grids) if arguments.grids else None
+    kit = getattr(arguments, "kit", None)
+    kit_library = reader.read(kit) if kit else None
     works = []
     for path in cell_files(arguments.cells):
         cell = CellFile.load(path, arguments.corner)
-        works.append((path, Characterisation(cell, build, arguments.jobs, arguments.quiet, grids, kinds)))
+        work = Characterisation(cell, build, arguments.jobs, arguments.quiet, grids, kinds)
+        if "energy" in kinds:
+            work.gates = read_gates(Path(arguments.gates))
+        works.append((path, work))
     characterise_cells([work for _, work in works])
     for path, work in works:
         cell = work.cell
         rows = work.write_tables(kinds)
+        if kit_library is not None:
+            rows += work.kit_gate(kit_library)
         if "delay" in kinds:
             work.write_capacitance()
             work.write_limits()
@@ -110,6 +118,18 @@ def command_check(arguments) -> int:
     return 0 if result.equal else 1
 
 
+def command_verify(arguments) -> int:
+    from .verify import verify
+
+    build = Path(arguments.build)
+    report, problems = verify(Path(arguments.library), arguments.corner, Path(arguments.kit), Path(arguments.pending),
+                              Path(arguments.gates), build, arguments.jobs, arguments.quiet, arguments.seed)
+    (build / "reports").mkdir(parents=True, exist_ok=True)
+    (build / "reports" / "verify.txt").write_text(report)
+    print(report, end="")
+    return 1 if problems else 0
+
+
 def command_merge(arguments) -> int:
     from .merge import merge_files
 
@@ -147,6 +167,20 @@ def parser() -> argparse.ArgumentParser:
             step.add_argument("--grids", required=True, help="folder of the grid files to write")
         else:
             step.add_argument("--grids", help="folder of committed grid files (default: the kit's indices)")
+        if name == "power":
+            step.add_argument("--gates", default="spec/gates.toml", help="bounds of our own power gates")
+            step.add_argument("--kit", help="the kit's Liberty file, whose tables the power tables are compared with")
+
+    verify = commands.add_parser("verify", help="held-out power runs, the kit comparison and the power groups' structure")
+    verify.add_argument("library")
+    verify.add_argument("--corner", required=True)
+    verify.add_argument("--kit", required=True, help="the kit's Liberty file of the corner")
+    verify.add_argument("--pending", required=True, help="the pending list, whose miss:power rows name arcs left out")
+    verify.add_argument("--gates", default="spec/gates.toml")
+    verify.add_argument("--seed", type=int, help="draw other held-out points, as a score that does not gate")
+    verify.add_argument("--build", default="build")
+    verify.add_argument("--jobs", type=int, default=None)
+    verify.add_argument("--quiet", action="store_true")
 
     merge = commands.add_parser("merge", help="merge cell files of one corner")
     merge.add_argument("cells", nargs="+")
@@ -172,6 +206,8 @@ def main(argv: list[str] | None = None) -> int:
             return command_characterise(arguments, {"energy"})
         if arguments.command == "refine":
             return command_refine(arguments)
+        if arguments.command == "verify":
+            return command_verify(arguments)
         if arguments.command == "merge":
             return command_merge(arguments)
         if arguments.command == "misses":

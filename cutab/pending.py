@@ -8,7 +8,8 @@ from pathlib import Path
 
 MISSES_HEADER = [
     "# Written by cutab timing and cutab power: tables left out of the written library because their",
-    "# check between grid points or the second simulation of their step misses its bound, with the figures.",
+    "# check between grid points, the second simulation of their step, a held-out point or the kit",
+    "# comparison misses its bound, with the figures.",
 ]
 ROW = re.compile(r"(\S+)\s+(\S.*)")
 TEST_MISS = "miss:test:"

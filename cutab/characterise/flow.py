@@ -12,7 +12,7 @@ from ..liberty.table import Table, union_grid, within_ppm
 from ..liberty.tree import Group
 from ..spice import runner
 from ..spice.cache import Cache
-from . import arcs, grids, limits
+from . import arcs, gates, grids, kit, limits
 from .cell import MEASURE_VERSION, ArcJob, CellError, CellFile
 
 TIMING_TABLES = {True: ("cell_rise", "rise_transition"), False: ("cell_fall", "fall_transition")}
@@ -114,6 +114,16 @@ class StepCheck:
 
 
 @dataclass
+class HeldOut:
+    """A direct run at a held-out point of a power table against the table, in SI units."""
+
+    point: dict
+    run: float
+    between: float
+    share: float               # of the larger of the two bounds
+
+
+@dataclass
 class EdgeSet:
     """Every table of one output edge from one related pin, on one shared grid."""
 
@@ -130,6 +140,7 @@ class EdgeSet:
     residual: dict[str, float] = field(default_factory=dict)
     worst: list[Check] = field(default_factory=list)    # one per table, from the check between points
     step: StepCheck | None = None                        # the second simulation of the step
+    held_out: dict[int, list["HeldOut"]] = field(default_factory=dict)   # by index of an energy table
 
     @property
     def label(self) -> str:
@@ -168,6 +179,9 @@ class Characterisation:
                 self.grid_source = f"the kit's indices ({path} does not exist yet)"
         self.missed: list[tuple[str, str]] = []
         self.limits: dict[str, tuple[float, float]] = {}
+        self.gates: gates.Gates | None = None
+        self.seed = gates.SEED
+        self.kit_medians: dict[tuple[str, str], tuple[float, int]] = {}
 
     # arcs and tables of the skeleton
     def _edge_sets(self) -> list[EdgeSet]:
@@ -586,7 +600,91 @@ class Characterisation:
         for family, reason in edge_set.step.misses().items():
             if family in families:
                 reasons.setdefault(family, []).append(reason)
+        if self.gates is not None and "power" in families:
+            if not edge_set.held_out:
+                raise CellError(f"{self.cell.name}: {edge_set.label} has no held-out runs")
+            reason = self.held_out_miss(edge_set)
+            if reason:
+                reasons.setdefault("power", []).append(reason)
         return {family: "; ".join(texts) for family, texts in reasons.items()}
+
+    # held-out points of the power tables
+    def table_name(self, edge_set: EdgeSet, use: TableUse) -> str:
+        return table_name(self.cell.name, edge_set.output, use.parent.get("related_pin", ""),
+                          use.parent.get("when"), use.group.kind)
+
+    def held_out_points(self, edge_set: EdgeSet, use: TableUse) -> list[dict]:
+        """The held-out points of one power table, drawn on the index that the table is written with."""
+        header = self.cell.header
+        slews = [float(text) for text in _index(use.slews, edge_set.slews / header.time_unit)]
+        loads = [float(text) for text in _index(use.loads, edge_set.loads / header.capacitance_unit)]
+        drawn = gates.held_out_points(slews, loads, self.table_name(edge_set, use), self.seed, self.gates)
+        return [{"slew": slew * header.time_unit, "load": load * header.capacitance_unit} for slew, load in drawn]
+
+    def energy_uses(self, edge_set: EdgeSet) -> list[tuple[int, TableUse]]:
+        return [(index, use) for index, use in enumerate(edge_set.tables) if use.kind == "energy"]
+
+    def held_out_wanted(self) -> dict[tuple, list[dict]]:
+        wanted: dict[tuple, list[dict]] = {}
+        for edge_set in self.edge_sets:
+            for _, use in self.energy_uses(edge_set):
+                points = self.held_out_points(edge_set, use)
+                for state, input_rise in use.states:
+                    wanted.setdefault((edge_set.related, state, input_rise), []).extend(points)
+        return wanted
+
+    def judge_held_out(self) -> None:
+        for edge_set in self.edge_sets:
+            tables = self.tables(edge_set)
+            for index, use in self.energy_uses(edge_set):
+                found = []
+                for point in self.held_out_points(edge_set, use):
+                    run = self.figure(edge_set, use, point)
+                    between = tables[index].interpolate(point["slew"], point["load"])
+                    found.append(HeldOut(point, run, between, gates.held_out_share(run, between, self.gates)))
+                edge_set.held_out[index] = found
+
+    def held_out_miss(self, edge_set: EdgeSet) -> str | None:
+        """The worst held-out point of the edge's power tables, when it misses its bound."""
+        worst = None
+        for index, found in edge_set.held_out.items():
+            for held in found:
+                if worst is None or held.share > worst[1].share:
+                    worst = (edge_set.tables[index], held)
+        if worst is None or worst[1].share <= 1.0:
+            return None
+        use, held = worst
+        return (f"held-out point (seed {self.seed}) {held.share:.2f} of the bound: {use.group.kind} "
+                f"{held.run * 1e15:.2f} fJ run against {held.between * 1e15:.2f} fJ in the table "
+                f"at {held.point['slew'] * 1e9:.4g} ns and {held.point['load'] * 1e15:.4g} fF")
+
+    # the kit's tables
+    def kit_gate(self, kit_library: Group) -> list[tuple[str, str]]:
+        """Leave out the power tables of each output direction whose median error against the kit's
+        event energy is past the bound; the miss rows of those edges."""
+        if self.gates is None:
+            raise CellError(f"{self.cell.name}: the kit comparison needs the gates' bounds")
+        kit_cell = kit_library.group("cell", self.cell.name)
+        if kit_cell is None:
+            raise CellError(f"{self.cell.name} is not in the kit library")
+        already = {name for name, _ in self.missed}
+        rows = []
+        for (output, direction), values in sorted(kit.kit_errors(self.cell.cell, kit_cell, kit_library).items()):
+            middle = kit.median(values)
+            self.kit_medians[(output, direction)] = (middle, len(values))
+            if gates.kit_passes(middle, self.gates):
+                continue
+            for edge_set in self.edge_sets:
+                name = edge_set.miss_name(self.cell.name, "power")
+                if edge_set.output != output or edge_set.output_rise != (direction == "rise") or name in already:
+                    continue
+                for use in edge_set.tables:
+                    if use.kind == "energy":
+                        self._leave_out(use)
+                rows.append((name, f"kit median {middle:.1%} over the {len(values)} kit grid points of "
+                                   f"{output} {direction} (bound {self.gates.kit_median:.0%})"))
+        self.missed = self.missed + rows
+        return rows
 
     # capacitance
     def capacitance(self) -> dict[str, tuple[float, float]]:
@@ -717,6 +815,29 @@ class Characterisation:
                   f"{STEP_RELATIVE:.1%}, {STEP_ENERGY * 1e15:g} fJ"]
         for edge_set in self.edge_sets:
             lines.append(f"{edge_set.label} | {edge_set.step.line()}")
+        if self.gates is not None:
+            lines += ["", f"held-out points of the power tables (seed {self.seed}), each the mean over the "
+                      f"table's side states, bound {self.gates.relative:.0%} or "
+                      f"{self.gates.absolute * 1e15:g} fJ, whichever is larger",
+                      "table | points | in the last intervals | worst share of the bound | at"]
+            header = self.cell.header
+            for edge_set in self.edge_sets:
+                for index, found in sorted(edge_set.held_out.items()):
+                    use = edge_set.tables[index]
+                    slews = [float(text) for text in _index(use.slews, edge_set.slews / header.time_unit)]
+                    loads = [float(text) for text in _index(use.loads, edge_set.loads / header.capacitance_unit)]
+                    drawn = [(held.point["slew"] / header.time_unit, held.point["load"] / header.capacitance_unit)
+                             for held in found]
+                    worst = max(found, key=lambda held: held.share)
+                    lines.append(f"{self.table_name(edge_set, use)} | {len(found)} | "
+                                 f"{gates.in_last_intervals(drawn, slews, loads)} | {worst.share:.3f} | "
+                                 f"{worst.point['slew'] * 1e9:.4g} ns, {worst.point['load'] * 1e15:.4g} fF: "
+                                 f"{worst.run * 1e15:.3f} fJ run, {worst.between * 1e15:.3f} fJ table")
+        if self.kit_medians:
+            lines += ["", "median relative error against the kit's event energy (arc plus the related pin's "
+                      f"input-pin value) at the kit's grid points, bound {self.gates.kit_median:.0%}"]
+            lines += [f"{output} {direction} | {middle:.1%} over {count} points"
+                      for (output, direction), (middle, count) in sorted(self.kit_medians.items())]
         lines += ["", "left out of the written library:"]
         lines += [f"{name}    {reason}" for name, reason in self.missed] or ["none"]
         if self.limits:
@@ -766,6 +887,16 @@ def characterise_cells(works: list[Characterisation]) -> None:
     run_together(works, [wanted for _, wanted in steps])
     for work, (picked, _) in zip(works, steps):
         work.compare_steps(work.edge_sets, picked)
+    held = [work for work in works if work.gates is not None]
+    if held:
+        run_together(held, [work.held_out_wanted() for work in held])
+        for work in held:
+            work.judge_held_out()
+
+
+def table_name(cell: str, output: str, related: str, when: str | None, kind: str) -> str:
+    """A power table's name, which seeds its held-out draw."""
+    return f"{cell}/{output}/{related}/{when or '-'}/{kind}"
 
 
 def figures(record: dict, output: str) -> dict[str, float]:

@@ -1,0 +1,224 @@
+"""Our own gates on a written library: held-out power runs, the kit comparison and the structure of the power groups."""
+
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .characterise import arcs, gates, kit
+from .characterise.cell import MEASURE_VERSION, CellFile
+from .characterise.flow import POWER_TABLES, table_name
+from .liberty import reader, writer
+from .liberty.table import Table
+from .liberty.tree import Group
+from .pending import read_rows
+from .spice import runner
+from .spice.cache import Cache
+from .subset import subset
+
+MISS = re.compile(r"miss:power:([^/\s]+)/([^/\s]+)/([^/\s]+)/(rise|fall)")
+DIRECTIONS = {True: "rise", False: "fall"}
+# relative error bins of the kit comparison's histograms, the last open above
+BINS = [step / 10 for step in range(11)]
+
+
+class VerifyError(ValueError):
+    pass
+
+
+@dataclass
+class PowerTable:
+    cell: CellFile
+    output: str
+    related: str
+    when: str | None
+    output_rise: bool
+    table: Table                       # library units
+    states: list[tuple[dict, bool]]    # side state and input_rise
+    points: list[dict] = field(default_factory=list)     # SI
+    held: list[tuple[dict, float, float, float]] = field(default_factory=list)  # point, run, table, share
+
+    @property
+    def name(self) -> str:
+        return table_name(self.cell.name, self.output, self.related, self.when, POWER_TABLES[self.output_rise])
+
+    @property
+    def arc(self) -> tuple[str, str, str]:
+        return (self.output, self.related, DIRECTIONS[self.output_rise])
+
+
+def pending_misses(path: Path) -> dict[str, set[tuple[str, str, str]]]:
+    """The power arcs that the pending list names as left out, by cell."""
+    found: dict[str, set[tuple[str, str, str]]] = {}
+    for row in read_rows(path):
+        if not row.key.startswith("miss:power:"):
+            continue
+        match = MISS.fullmatch(row.key)
+        if not match:
+            raise VerifyError(f"{path}:{row.line}: {row.key} does not read miss:power:CELL/OUTPUT/RELATED_PIN/rise|fall")
+        cell, output, related, direction = match.groups()
+        found.setdefault(cell, set()).add((output, related, direction))
+    return found
+
+
+def kit_arcs(cell: Group) -> set[tuple[str, str, str]]:
+    found = set()
+    for pin in cell.groups("pin"):
+        if pin.get("direction") != "output":
+            continue
+        for group in pin.groups("internal_power"):
+            for rise, kind in POWER_TABLES.items():
+                if group.group(kind) is not None:
+                    found.add((pin.name, group.get("related_pin", ""), DIRECTIONS[rise]))
+    return found
+
+
+def listed_problems(cell: str, arcs_of_cell: set, written: set, left_out: set) -> list[str]:
+    """A miss row must name an arc of the cell, and that arc must be out of the written library."""
+    problems = []
+    for arc in sorted(left_out):
+        name = f"miss:power:{cell}/{'/'.join(arc)}"
+        if arc not in arcs_of_cell:
+            problems.append(f"pending list: {name} names no arc of the cell")
+        elif arc in written:
+            problems.append(f"pending list: {name} stands on the list, and its table is in the written library")
+    return problems
+
+
+def power_tables(cell: CellFile) -> list[PowerTable]:
+    inputs = cell.pins("input")
+    found = []
+    for pin in cell.cell.groups("pin"):
+        if pin.get("direction") != "output":
+            continue
+        function = pin.get("function")
+        for group in pin.groups("internal_power"):
+            related = group.get("related_pin")
+            edges = arcs.edges(function, inputs, related, group.get("when"))
+            for output_rise, kind in POWER_TABLES.items():
+                table = group.group(kind)
+                if table is None:
+                    continue
+                states = [(edge.side, edge.input_rise) for edge in edges if edge.output_rise == output_rise]
+                if not states:
+                    raise VerifyError(f"{cell.name}: {pin.name} {kind} from {related} has no side state")
+                found.append(PowerTable(cell, pin.name, related, group.get("when"), output_rise,
+                                        Table.from_group(table), states))
+    return found
+
+
+def run_held_out(tables: list[PowerTable], seed: int, bounds: gates.Gates, build: Path,
+                 workers: int | None, quiet: bool) -> None:
+    jobs = {}
+    for power in tables:
+        header = power.cell.header
+        drawn = gates.held_out_points(list(power.table.index_1), list(power.table.index_2), power.name, seed, bounds)
+        power.points = [{"slew": slew * header.time_unit, "load": load * header.capacitance_unit}
+                        for slew, load in drawn]
+        for side, input_rise in power.states:
+            key = (power.cell.name, power.related, tuple(sorted(side.items())), input_rise)
+            if key not in jobs:
+                jobs[key] = power.cell.job(power.related, side, input_rise)
+            jobs[key].requested += power.points
+    results = runner.run(list(jobs.values()), Cache(build / "cache", MEASURE_VERSION), build, workers, quiet)
+
+    for power in tables:
+        header = power.cell.header
+        for point in power.points:
+            energies = []
+            for side, input_rise in power.states:
+                job = jobs[(power.cell.name, power.related, tuple(sorted(side.items())), input_rise)]
+                record = results[job.key(point)]
+                if record["output_rise"].get(power.output) != power.output_rise:
+                    raise VerifyError(f"{power.name}: {power.output} did not make its edge in state {side}")
+                energies.append(record["internal_energy"])
+            run = float(np.mean(energies))
+            value = power.table.interpolate(point["slew"] / header.time_unit,
+                                            point["load"] / header.capacitance_unit) * header.energy_unit
+            power.held.append((point, run, value, gates.held_out_share(run, value, bounds)))
+
+
+def verify(library_path: Path, corner: str, kit_path: Path, pending_path: Path, gates_path: Path,
+           build: Path, workers: int | None = None, quiet: bool = False,
+           seed: int | None = None) -> tuple[str, list[str]]:
+    """The report and the problems that fail the gate; a seed other than SEED makes the held-out runs a score."""
+    bounds = gates.read_gates(gates_path)
+    library = reader.read(library_path)
+    kit_library = reader.read(kit_path)
+    misses = pending_misses(pending_path)
+    scored = seed is not None and seed != gates.SEED
+    seed = gates.SEED if seed is None else seed
+    problems: list[str] = []
+    lines = [f"cutab verify {library_path} at {corner}",
+             f"bounds from {gates_path}: held-out {bounds.relative:.0%} or {bounds.absolute * 1e15:g} fJ, "
+             f"whichever is larger, at {bounds.least_points} points a table ({bounds.least_in_last} in the last "
+             f"intervals); kit median {bounds.kit_median:.0%}",
+             f"held-out seed {seed}" + (" (a score, which does not gate)" if scored else ""), ""]
+
+    # one file per cell, for the decks
+    folder = build / "verify" / "cells"
+    folder.mkdir(parents=True, exist_ok=True)
+    names = [cell.name for cell in library.groups("cell")]
+    if not names:
+        raise VerifyError(f"{library_path}: the library has no cells")
+    cells = []
+    for name, one in subset(library, names).items():
+        path = folder / f"{name}.lib"
+        writer.write(one, path)
+        cells.append(CellFile.load(path, corner))
+
+    # the pending list's misses and the structure
+    lines.append("structure: one internal_power group per when for every input in each output's support")
+    for name in misses:
+        if name not in names:
+            problems.append(f"pending list: miss rows name {name}, which is not in the library")
+    for cell in cells:
+        kit_cell = kit_library.group("cell", cell.name)
+        if kit_cell is None:
+            raise VerifyError(f"{cell.name} is not in the kit library {kit_path}")
+        left_out = misses.get(cell.name, set())
+        problems += listed_problems(cell.name, kit_arcs(kit_cell), {power.arc for power in power_tables(cell)},
+                                    left_out)
+        found = kit.structure_problems(cell.cell, left_out)
+        problems += [f"structure: {problem}" for problem in found]
+        lines.append(f"{cell.name}: {'pass' if not found else f'{len(found)} problems'}")
+
+    # held-out runs
+    tables = [power for cell in cells for power in power_tables(cell)]
+    run_held_out(tables, seed, bounds, build, workers, quiet)
+    lines += ["", "held-out points: table | points | in the last intervals | worst share of the bound | at"]
+    for power in tables:
+        drawn = [(point["slew"] / power.cell.header.time_unit, point["load"] / power.cell.header.capacitance_unit)
+                 for point in power.points]
+        last = gates.in_last_intervals(drawn, list(power.table.index_1), list(power.table.index_2))
+        point, run, value, share = max(power.held, key=lambda held: held[3])
+        lines.append(f"{power.name} | {len(power.held)} | {last} | {share:.3f} | "
+                     f"{point['slew'] * 1e9:.4g} ns, {point['load'] * 1e15:.4g} fF: "
+                     f"{run * 1e15:.3f} fJ run, {value * 1e15:.3f} fJ table")
+        if share > 1.0 and not scored:
+            problems.append(f"held-out: {power.name} is outside its tolerance, {share:.2f} of the bound at "
+                            f"{point['slew'] * 1e9:.4g} ns and {point['load'] * 1e15:.4g} fF "
+                            f"({run * 1e15:.3f} fJ run, {value * 1e15:.3f} fJ in the table)")
+
+    # the kit's tables
+    lines += ["", "kit comparison: relative error of our internal power against the kit's event energy "
+              "(arc plus the related pin's input-pin value) at the kit's grid points"]
+    for cell in cells:
+        errors = kit.kit_errors(cell.cell, kit_library.group("cell", cell.name), kit_library)
+        for output, related, direction in sorted(misses.get(cell.name, set())):
+            if (output, direction) not in errors:
+                lines.append(f"{cell.name} {output} {direction}: no table written, miss:power rows on the pending list")
+        for (output, direction), values in sorted(errors.items()):
+            middle = kit.median(values)
+            verdict = "pass" if gates.kit_passes(middle, bounds) else "miss"
+            lines += [f"{cell.name} {output} {direction}: median {middle:.1%} over {len(values)} points, "
+                      f"worst {max(values):.1%}, {verdict}", kit.histogram(values, BINS).rstrip("\n")]
+            if verdict == "miss":
+                problems.append(f"kit: {cell.name} {output} {direction} median {middle:.1%} is past "
+                                f"{bounds.kit_median:.0%}")
+
+    lines += ["", "problems:"] + (problems or ["none"])
+    return "\n".join(lines) + "\n", problems

@@ -1,0 +1,7 @@
+[held_out_power]
+relative = 0.05
+least_points_per_table = 12
+least_points_in_last_intervals = 4
+
+[kit_power_median]
+relative = 0.40

@@ -1,0 +1,8 @@
+[held_out_power]
+relative = 0.05
+absolute_joule = 2e-15
+least_points_per_table = 3
+least_points_in_last_intervals = 4
+
+[kit_power_median]
+relative = 0.40

@@ -1,0 +1,2 @@
+[held_out_power
+relative = 0.05
