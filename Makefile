@@ -12,7 +12,7 @@ BUILD := build
 GRIDS := grids
 LIBRARY_NAME := cutab_sky130_fd_sc_hd__$(CORNER)
 
-.PHONY: lib venv cells refine check misses verify test pytest sample clean
+.PHONY: lib venv cells refine check misses verify power-report test pytest sample clean
 
 lib: $(BUILD)/new_cells.lib
 
@@ -42,6 +42,10 @@ misses: venv
 # our own power gates on the written library: held-out runs, the kit comparison and the groups' structure
 verify: venv
 	$(CUTAB) verify $(BUILD)/new_cells.lib --corner $(CORNER) --kit $(KIT_LIB) --pending signoff/pending --build $(BUILD) --quiet
+
+# the committed summary of the power gates, from the library of the last make lib
+power-report: venv
+	$(CUTAB) verify $(BUILD)/new_cells.lib --corner $(CORNER) --kit $(KIT_LIB) --pending signoff/pending --build $(BUILD) --quiet --summary reports/power_gates.md > /dev/null
 
 # grows the index grids from the kit's and commits them in grids/, outside CI
 refine: venv

@@ -118,14 +118,36 @@ def command_check(arguments) -> int:
     return 0 if result.equal else 1
 
 
+def summary_header(arguments) -> str:
+    import datetime
+    import shlex
+    import subprocess
+
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True,
+                                 check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RuntimeError(f"the summary names its commit, and git could not give it: {error}") from None
+    revision = head + (" (with uncommitted changes)" if changed else "")
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    command = shlex.join(["cutab", *sys.argv[1:]]) if sys.argv[1:2] == ["verify"] else "cutab verify"
+    return ("# Power gates of the written library\n\n"
+            f"Written by `{command}` at commit {revision} on {date}, from {arguments.library} as the build "
+            "of that commit left it. build/reports/verify.txt of the same run has every figure.\n\n")
+
+
 def command_verify(arguments) -> int:
     from .verify import verify
 
     build = Path(arguments.build)
-    report, problems = verify(Path(arguments.library), arguments.corner, Path(arguments.kit), Path(arguments.pending),
-                              Path(arguments.gates), build, arguments.jobs, arguments.quiet, arguments.seed)
+    report, problems, summary = verify(Path(arguments.library), arguments.corner, Path(arguments.kit),
+                                       Path(arguments.pending), Path(arguments.gates), build, arguments.jobs,
+                                       arguments.quiet, arguments.seed)
     (build / "reports").mkdir(parents=True, exist_ok=True)
     (build / "reports" / "verify.txt").write_text(report)
+    if arguments.summary:
+        Path(arguments.summary).write_text(summary_header(arguments) + summary)
     print(report, end="")
     return 1 if problems else 0
 
@@ -181,6 +203,7 @@ def parser() -> argparse.ArgumentParser:
     verify.add_argument("--build", default="build")
     verify.add_argument("--jobs", type=int, default=None)
     verify.add_argument("--quiet", action="store_true")
+    verify.add_argument("--summary", help="also write a short Markdown summary to this file")
 
     merge = commands.add_parser("merge", help="merge cell files of one corner")
     merge.add_argument("cells", nargs="+")

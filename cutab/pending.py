@@ -65,11 +65,14 @@ def update_misses(path: Path, cell: str, family: str, rows: list[tuple[str, str]
 def compare(misses: list[Row], pending: list[Row]) -> list[str]:
     """Every miss needs its own row in the pending list, and every miss row there a table that misses."""
     problems = []
-    listed = {row.key for row in pending}
+    listed = {row.key: row for row in pending}
     missed = {row.key for row in misses}
     for row in misses:
         if row.key not in listed:
             problems.append(f"{row.key} misses ({row.reason}) and has no row in the pending list")
+        elif row.reason not in listed[row.key].reason:
+            problems.append(f"pending row {row.key} (line {listed[row.key].line}) does not give the error that this "
+                            f"build measured: {row.reason}")
     for row in pending:
         # a listed test case is held by its expected failure, not by a table of the build
         if row.key.startswith("miss:") and not row.key.startswith(TEST_MISS) and row.key not in missed:

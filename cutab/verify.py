@@ -141,9 +141,31 @@ def run_held_out(tables: list[PowerTable], seed: int, bounds: gates.Gates, build
             power.held.append((point, run, value, gates.held_out_share(run, value, bounds)))
 
 
+def draw_histograms(drawings: list[tuple[str, list[float]]], folder: Path) -> str:
+    """PNG histograms of the kit comparison where a plotting package is installed; a line that says which."""
+    try:
+        import matplotlib
+    except ImportError:
+        return "PNG histograms: not drawn, because no plotting package (matplotlib) is installed"
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, values in drawings:
+        figure, axes = pyplot.subplots(figsize=(5, 3))
+        axes.hist(np.minimum(values, BINS[-1] + 0.1), bins=BINS + [BINS[-1] + 0.2])
+        axes.set_xlabel("relative error against the kit's event energy (last bar: 100% and more)")
+        axes.set_ylabel("grid points")
+        axes.set_title(name)
+        figure.tight_layout()
+        figure.savefig(folder / f"kit.{name}.png")
+        pyplot.close(figure)
+    return f"PNG histograms: {len(drawings)} drawn in {folder}"
+
+
 def verify(library_path: Path, corner: str, kit_path: Path, pending_path: Path, gates_path: Path,
            build: Path, workers: int | None = None, quiet: bool = False,
-           seed: int | None = None) -> tuple[str, list[str]]:
+           seed: int | None = None) -> tuple[str, list[str], str]:
     """The report and the problems that fail the gate; a seed other than SEED makes the held-out runs a score."""
     bounds = gates.read_gates(gates_path)
     library = reader.read(library_path)
@@ -206,19 +228,51 @@ def verify(library_path: Path, corner: str, kit_path: Path, pending_path: Path, 
     # the kit's tables
     lines += ["", "kit comparison: relative error of our internal power against the kit's event energy "
               "(arc plus the related pin's input-pin value) at the kit's grid points"]
+    summary = ["## Kit comparison", "",
+               "Relative error of our internal power against the kit's event energy (the arc plus the related "
+               "pin's input-pin value for the input edge of the event) at the kit's grid points, one for each "
+               "input edge that makes the output edge, per cell and output direction. "
+               f"The bound on the median is {bounds.kit_median:.0%}.", "",
+               "| cell | output | direction | events | median | worst | result |", "|---|---|---|---:|---:|---:|---|"]
+    histograms = []
+    drawings: list[tuple[str, list[float]]] = []
     for cell in cells:
         errors = kit.kit_errors(cell.cell, kit_library.group("cell", cell.name), kit_library)
-        for output, related, direction in sorted(misses.get(cell.name, set())):
+        for output, direction in sorted({(output, direction) for output, _, direction in misses.get(cell.name, set())}):
             if (output, direction) not in errors:
                 lines.append(f"{cell.name} {output} {direction}: no table written, miss:power rows on the pending list")
+                summary.append(f"| {cell.name} | {output} | {direction} | - | - | - | left out, on the pending list |")
         for (output, direction), values in sorted(errors.items()):
             middle = kit.median(values)
             verdict = "pass" if gates.kit_passes(middle, bounds) else "miss"
-            lines += [f"{cell.name} {output} {direction}: median {middle:.1%} over {len(values)} points, "
-                      f"worst {max(values):.1%}, {verdict}", kit.histogram(values, BINS).rstrip("\n")]
+            bars = kit.histogram(values, BINS).rstrip("\n")
+            lines += [f"{cell.name} {output} {direction}: median {middle:.1%} over {len(values)} events, "
+                      f"worst {max(values):.1%}, {verdict}", bars]
+            summary.append(f"| {cell.name} | {output} | {direction} | {len(values)} | {middle:.1%} | "
+                           f"{max(values):.0%} | {verdict} |")
+            histograms += ["", f"{cell.name} {output} {direction}:", "", "```", bars, "```"]
+            drawings.append((f"{cell.name}.{output}.{direction}", values))
             if verdict == "miss":
                 problems.append(f"kit: {cell.name} {output} {direction} median {middle:.1%} is past "
                                 f"{bounds.kit_median:.0%}")
 
+    lines.append(draw_histograms(drawings, build / "reports"))
+    summary += histograms
+    summary += ["", "## Held-out points", "",
+                f"Seed {seed}, {bounds.least_points} points a table, each the mean over the table's side states, "
+                f"against the table. The bound is {bounds.relative:.0%} or {bounds.absolute * 1e15:g} fJ, "
+                "whichever is larger.", "",
+                "| table | points | in the last intervals | worst share of the bound | its error |",
+                "|---|---:|---:|---:|---:|"]
+    for power in tables:
+        drawn = [(point["slew"] / power.cell.header.time_unit, point["load"] / power.cell.header.capacitance_unit)
+                 for point in power.points]
+        last = gates.in_last_intervals(drawn, list(power.table.index_1), list(power.table.index_2))
+        point, run, value, share = max(power.held, key=lambda held: held[3])
+        relative = f" ({abs(value - run) / abs(run):.2%})" if run else ""
+        summary.append(f"| {power.name} | {len(power.held)} | {last} | {share:.3f} | "
+                       f"{abs(value - run) * 1e15:.3f} fJ{relative} |")
+
     lines += ["", "problems:"] + (problems or ["none"])
-    return "\n".join(lines) + "\n", problems
+    summary += ["", "Problems: " + ("; ".join(problems) if problems else "none") + "."]
+    return "\n".join(lines) + "\n", problems, "\n".join(summary) + "\n"

@@ -534,3 +534,59 @@ The claims stay covered in CI by tests/test_liberty_reader.py (both paths on all
 and on the cases of tests/cases/, among them liberty_unusual_layout.lib, which sends four
 statements to the statement reader) and tests/test_liberty_compare.py (the walk against the
 keyed comparison on planted changes, and a when of ``1ns`` against ``1.0ns``).
+
+Review of the power gates
+-------------------------
+
+The held-out power gate, the kit comparison, the structure gate and ``cutab verify`` were
+read as built (commit 4b3db6f) by one fresh reviewer with the requirement only. It reran
+the held-out points from a copy of the cache (336 points, all cached, and a report equal to
+the build's byte for byte), recomputed inv_8's Y rise from A at 1.388 ns and 4.681 fF with a
+deck of its own (63.548 fJ, the reported run) and xor2_1's X rise from A at 0.09472 ns and
+3.258 fF in both side states (13.02 fJ against the reported 12.986 fJ), and ran verify on
+edited copies of the library for both planted faults. Its figures were not run again here
+except where the last column names a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - An arc that is not unate was compared as the mean of its events. mux2i_1's Y falls
+       on S rising and on S falling, and STA books the kit's arc plus S's rise_power or its
+       fall_power for each (3.92 and 20.34 fJ at 0.01 ns and 0.5 fF), where our table books
+       its mean for both. The mean of the two kit events gave mux2i_1's Y fall a median of
+       37.8%, a pass; one event for each input edge gives 61.9%.
+     - high
+     - Each input edge that makes the output edge is one event of the comparison. mux2i_1's
+       Y fall now misses and its three tables stand on the pending list with the median.
+     - tests/test_kit.py::test_non_unate_arc_is_one_event_per_input_edge, and the build's
+       misses against signoff/pending.
+   * - 2
+     - Nothing checked the error that a ``miss:`` row gives. A row whose figure was made up
+       passed ``cutab misses`` and verify, because both match the key only.
+     - medium
+     - ``cutab misses`` wants the build's own reason, figure included, inside the pending
+       row's text.
+     - tests/test_pending.py::test_listed_miss_must_give_the_measured_error.
+   * - 3
+     - The fault xor2_1_rise_fall_swapped swaps nothing: the kit comparison has already left
+       out xor2_1's fall tables, so the patch writes the rise table under the name
+       fall_power. verify catches it (44.72 of the bound), but a swap of two written tables
+       is not exercised.
+     - low
+     - The patch's first line now says what it does. No xor2_1 arc keeps both tables while
+       its fall direction misses the kit comparison.
+     - signoff's faults check.
+   * - 4
+     - The kit comparison prints only relative errors, which hide an offset: xor2_1's X rise
+       passes at 35.7% with our values 8.3 to 10.7 fJ below the kit's at every point.
+     - low
+     - None yet. doc/method.rst gives the offsets of xor2_1 by hand, and a signed median in
+       fJ beside each median would show them in every report.
+     - None.

@@ -147,6 +147,42 @@ In a two-stage cell the second stage's Miller coupling keeps drawing charge from
 ``cutab timing`` on buf_4 wrote 1.881 fF for A with the charge over the ramp only, and writes 2.056 fF with the whole event (runs of 2026-12-22 on the kit grid, before and after the change).
 Over the whole event the charge depends only on the states before and after, so rise and fall capacitance come out nearly equal (a21oi_2's B1 in lib/new_cells.lib: 4.1127 fF both ways from ``make sample`` at 3fa53a8, where the ramp-only charge of the sample at dddf673 gave 4.107 and 3.748 fF).
 
+Power gates
+-----------
+
+Three gates of our own guard every internal_power table.
+Their bounds are the specification's, in spec/gates.toml.
+
+Held-out points.
+Each power table gets 12 points drawn inside its grid cells, the first four in its last slew or last load interval by turns.
+A drawn point lies between 10% and 45% or between 55% and 90% of its interval along each axis, so it is never a grid point, a refinement check or a cell centre, and it is rounded to four digits in the library's units.
+The draw is seeded by 20261222 and the table's name (cell, output, related pin, when and kind), so every build runs the same points.
+At each point every side state of the table is run, the energies are averaged as the table averages them, and the run must lie within 5% or 2 fJ of the table, whichever is larger.
+``cutab verify --seed N`` draws other points as a score that does not gate.
+
+Kit comparison.
+At every grid point of the kit's table we compare our table with the energy that STA books for the event in the kit's library: its arc value plus the related pin's own internal_power value for the input edge that makes the event.
+The kit keeps part of each event in the input pins (a21oi_2's A1 carries -7.0 fJ for a rising input), and our arcs hold the whole event, so only the sum compares.
+An arc that is not unate makes its output edge from both input edges (mux2i_1's Y falls on S rising with A0=0 and A1=1, and on S falling with A0=1 and A1=0).
+STA books our one table for both, and the kit's arc plus a different input-pin value for each, so each input edge is an event of its own.
+The median of the relative error over all events of a cell and output direction must be at most 40%.
+Where the kit's event energy passes through zero at large loads the relative error runs into thousands of percent, which is why the gate takes the median.
+
+Structure.
+Every input in an output's function has exactly one internal_power group per when, with that input as related_pin and both tables filled, except for arcs that the pending list names as left out.
+
+``cutab power`` runs the held-out points with the rest of the build, and with ``--kit`` it also makes the kit comparison.
+A table that misses is left out of the cell file and listed in build/reports/misses.txt with its figure, as the other checks do, and ``cutab misses`` wants a row for it in signoff/pending.
+``cutab verify`` runs all three gates again on the written library and fails on any table that misses, on a structure fault and on a ``miss:power`` row that names no arc of the cell or an arc that the library still holds.
+Its held-out runs are the power step's own points, so they come from the cache.
+``make power-report`` writes the summary reports/power_gates.md, which names the build it comes from.
+
+Two output directions miss the kit comparison in the build that reports/power_gates.md names.
+xor2_1's X fall has a median of 67.2%.
+Our fall energies lie 6 to 8 fJ above the kit's at every load, and our rise energies 8 to 10 fJ below, while both slopes with load agree (the 123 fJ of half C V squared over the kit's load range), so the split of the event energy between the output's rise and fall differs, and the fall tables, whose kit values pass near zero, take the larger relative error.
+mux2i_1's Y fall has a median of 61.9%.
+The tables of both directions are left out and stand on the pending list with their medians, and the rise directions pass (xor2_1 35.7%, mux2i_1 18.3%).
+
 Output limits
 -------------
 

@@ -281,3 +281,29 @@ def test_conditional_input_power_raises(kit_library):
     kit.group("pin", "B1").items.append(copy.deepcopy(kit.group("pin", "A1").group("internal_power")))
     with pytest.raises(KitError, match="pin B1 \\(input\\): 2 internal_power groups"):
         kit_errors(kit_cell(kit_library, "a21oi_2"), kit, kit_library)
+
+
+def test_non_unate_arc_is_one_event_per_input_edge(kit_library):
+    # mux2i_1's Y falls on S rising (A0=0, A1=1) and on S falling (A0=1, A1=0), and STA books
+    # the arc plus S's own rise_power or fall_power for each, while the arc is one table
+    kit = kit_cell(kit_library, "mux2i_1")
+    arc = Table.from_group(power_group(kit, "S").group("fall_power"))
+    s_power = kit.group("pin", "S").group("internal_power")
+    rise_term = Table.from_group(s_power.group("rise_power")).interpolate(arc.index_1[0])
+    fall_term = Table.from_group(s_power.group("fall_power")).interpolate(arc.index_1[0])
+    assert rise_term != fall_term
+
+    ours = edited(kit_library, "mux2i_1")
+    table = power_group(ours, "S").group("fall_power")
+    mean = [[value + (rise_term + fall_term) / 2 for value in row] for row in arc.values.tolist()]
+    set_values(table, mean)
+    errors = kit_errors(ours, kit, kit_library)["Y", "fall"]
+
+    # A0 and A1 give one event a point, S two, and S's first slew row comes after A0's and A1's 98
+    loads = arc.index_2.size
+    assert len(errors) == 2 * 49 + 2 * 49
+    first = arc.values[0, 0] + (rise_term + fall_term) / 2
+    by_hand = [abs(first - (arc.values[0, 0] + term)) / abs(arc.values[0, 0] + term) for term in (fall_term, rise_term)]
+    assert errors[98] == pytest.approx(by_hand[0], rel=1e-9)
+    assert errors[98 + loads] == pytest.approx(by_hand[1], rel=1e-9)
+    assert by_hand[0] > 0 and by_hand[1] > 0

@@ -49,6 +49,13 @@ def test_listed_miss_passes():
     assert compare(rows(FALL), rows("todo:scale", FALL)) == []
 
 
+def test_listed_miss_must_give_the_measured_error():
+    build = [Row(FALL, "kit median 67.2% over 196 points", 1)]
+    assert compare(build, [Row(FALL, "left out, kit median 67.2% over 196 points; by hand", 3)]) == []
+    [problem] = compare(build, [Row(FALL, "left out, kit median 61.9% over 196 points", 3)])
+    assert problem.startswith(f"pending row {FALL} (line 3) does not give the error") and "67.2%" in problem
+
+
 def test_miss_without_a_row_fails():
     [problem] = compare(rows(FALL), rows("todo:scale"))
     assert problem.startswith(FALL) and "has no row" in problem

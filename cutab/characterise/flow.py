@@ -681,8 +681,8 @@ class Characterisation:
                 for use in edge_set.tables:
                     if use.kind == "energy":
                         self._leave_out(use)
-                rows.append((name, f"kit median {middle:.1%} over the {len(values)} kit grid points of "
-                                   f"{output} {direction} (bound {self.gates.kit_median:.0%})"))
+                rows.append((name, f"kit median {middle:.1%} over the {len(values)} events of {output} {direction} "
+                                   f"at the kit's grid points (bound {self.gates.kit_median:.0%})"))
         self.missed = self.missed + rows
         return rows
 
@@ -836,7 +836,7 @@ class Characterisation:
         if self.kit_medians:
             lines += ["", "median relative error against the kit's event energy (arc plus the related pin's "
                       f"input-pin value) at the kit's grid points, bound {self.gates.kit_median:.0%}"]
-            lines += [f"{output} {direction} | {middle:.1%} over {count} points"
+            lines += [f"{output} {direction} | {middle:.1%} over {count} events"
                       for (output, direction), (middle, count) in sorted(self.kit_medians.items())]
         lines += ["", "left out of the written library:"]
         lines += [f"{name}    {reason}" for name, reason in self.missed] or ["none"]

@@ -126,7 +126,8 @@ def _table_trouble(group: Group, kind: str, left_out: bool) -> str | None:
 
 # kit comparison
 def kit_errors(ours: Group, kit: Group, kit_library: Group) -> dict[tuple[str, str], list[float]]:
-    """Relative error of our internal energy against the kit's event energy at every point of the kit's grid."""
+    """Relative error of our internal energy against the kit's event energy at every point of the kit's grid,
+    one for each input edge that makes the output edge."""
     inputs = [pin.name for pin in ours.groups("pin") if pin.get("direction") == "input"]
     errors: dict[tuple[str, str], list[float]] = {}
     for pin in ours.groups("pin"):
@@ -167,17 +168,18 @@ def kit_errors(ours: Group, kit: Group, kit_library: Group) -> dict[tuple[str, s
                 states = [edge.input_rise for edge in found if edge.output_rise == (direction == "rise")]
                 if not states:
                     raise KitError(f"{where} {kind}: no side state makes this output edge")
+                # STA books the arc plus the input pin's value of each input edge that makes this output
+                # edge, and our table books its mean for every one of them, so each edge is one event
                 for row, slew in enumerate(kit_values.index_1):
-                    term = 0.0
-                    if input_tables is not None:
-                        term = sum(input_tables[rise].interpolate(slew) for rise in states) / len(states)
-                    for column, load in enumerate(kit_values.index_2):
-                        event = float(kit_values.values[row, column]) + term
-                        if event == 0:
-                            raise KitError(f"{where} {kind}: the kit's event energy is exactly 0 "
-                                           f"at slew {slew:g} and load {load:g}")
-                        ours_value = our_table.interpolate(slew, load)
-                        errors.setdefault((pin.name, direction), []).append(abs(ours_value - event) / abs(event))
+                    for rise in sorted(set(states)):
+                        term = 0.0 if input_tables is None else input_tables[rise].interpolate(slew)
+                        for column, load in enumerate(kit_values.index_2):
+                            event = float(kit_values.values[row, column]) + term
+                            if event == 0:
+                                raise KitError(f"{where} {kind}: the kit's event energy is exactly 0 "
+                                               f"at slew {slew:g} and load {load:g}")
+                            ours_value = our_table.interpolate(slew, load)
+                            errors.setdefault((pin.name, direction), []).append(abs(ours_value - event) / abs(event))
     return errors
 
 

@@ -5,14 +5,14 @@ Every delay, transition, capacitance and internal_power value in a library it wr
 It also edits Liberty files (subset, merge) through its own reader and writer, which change the parsed tree and write it out whole.
 
 The first release covers inv_8, a21oi_2, mux2i_1, fa_1, xor2_1 and ebufn_2 at tt_025C_1v80.
-What is built so far is inv_8 and a21oi_2; everything else stands in signoff/pending.
+What is built so far is inv_8, a21oi_2, mux2i_1 and xor2_1; everything else stands in signoff/pending.
 
 ## Set-up
 
 The machine needs Python 3.11 or newer, make, ngspice, OpenSTA (`sta`), Yosys, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
 
     make lib     # virtual environment, install, characterise the cells, merge into build/new_cells.lib
-    make test    # pytest, cutab check on two kit files, the library again from an empty cache, its misses against signoff/pending, and signoff
+    make test    # pytest, cutab check on two kit files, the library again from an empty cache, its misses against signoff/pending, cutab verify, and signoff
 
 `make test` ends with `signoff run signoff/cutab.toml`.
 Only a last line of SIGNOFF PASS means the library is signed off.
@@ -31,7 +31,8 @@ Run it again and commit its files whenever a cell, a corner or the measurement c
 | `cutab subset LIB --cells inv_8 ... -o DIR [--skeleton]` | one library file per cell; the skeleton drops every number that characterisation produces |
 | `cutab refine DIR --corner tt_025C_1v80 --grids grids` | grows each edge's grid from the kit's and writes one grid file per cell and corner |
 | `cutab timing DIR --corner tt_025C_1v80 [--grids grids]` | delay and transition tables on the committed grids, input capacitance, and output max_transition and max_capacitance |
-| `cutab power DIR --corner tt_025C_1v80 [--grids grids]` | internal_power tables, from the same cached runs |
+| `cutab power DIR --corner tt_025C_1v80 [--grids grids] [--kit KIT]` | internal_power tables, from the same cached runs, with their held-out points and, given the kit's library, the kit comparison |
+| `cutab verify LIB --corner tt_025C_1v80 --kit KIT --pending signoff/pending [--seed N] [--summary FILE]` | our power gates on a written library: held-out ngspice runs of every internal_power table, the median error against the kit's event energy, the structure of the power groups and the pending list's `miss:power` rows |
 | `cutab merge FILES -o LIB [--name NAME]` | one library from cell files with equal headers, under a name of our own; a table without values is refused |
 | `cutab misses build/reports/misses.txt --pending signoff/pending` | fails when a table left out has no pending row, or a `miss:` row names none; `miss:test:` rows name a test held as a strict expected failure, which tests/test_pending.py matches instead |
 
