@@ -1,0 +1,136 @@
+# Power gates of the written library
+
+Written by `cutab verify build/new_cells.lib --corner tt_025C_1v80 --kit /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --pending signoff/pending --build build --quiet --summary reports/power_gates.md` at commit abeb3b12ecdf5d332bbfc2fadbec1cb1086af3cb on 2026-12-22 23:19 UTC, from build/new_cells.lib as the build of that commit left it. build/reports/verify.txt of the same run has every figure.
+
+## Kit comparison
+
+Relative error of our internal power against the kit's event energy (the arc plus the related pin's input-pin value for the input edge of the event) at the kit's grid points, one for each input edge that makes the output edge, per cell and output direction. The bound on the median is 40%.
+
+| cell | output | direction | events | median | worst | result |
+|---|---|---|---:|---:|---:|---|
+| sky130_fd_sc_hd__a21oi_2 | Y | fall | 147 | 5.5% | 9261% | pass |
+| sky130_fd_sc_hd__a21oi_2 | Y | rise | 147 | 14.1% | 38% | pass |
+| sky130_fd_sc_hd__inv_8 | Y | fall | 49 | 1.2% | 59% | pass |
+| sky130_fd_sc_hd__inv_8 | Y | rise | 49 | 13.5% | 25% | pass |
+| sky130_fd_sc_hd__mux2i_1 | Y | fall | - | - | - | left out, on the pending list |
+| sky130_fd_sc_hd__mux2i_1 | Y | rise | 196 | 18.3% | 52% | pass |
+| sky130_fd_sc_hd__xor2_1 | X | fall | - | - | - | left out, on the pending list |
+| sky130_fd_sc_hd__xor2_1 | X | rise | 196 | 35.7% | 59% | pass |
+
+sky130_fd_sc_hd__a21oi_2 Y fall:
+
+```
+       0-10%     89 ##################################################
+      10-20%     10 ######
+      20-30%      5 ###
+      30-40%      0 
+      40-50%      1 #
+      50-60%      6 ###
+      60-70%      4 ##
+      70-80%      2 #
+      80-90%      0 
+     90-100%      0 
+      >=100%     30 #################
+```
+
+sky130_fd_sc_hd__a21oi_2 Y rise:
+
+```
+       0-10%     56 ##################################################
+      10-20%     48 ###########################################
+      20-30%     26 #######################
+      30-40%     17 ###############
+      40-50%      0 
+      50-60%      0 
+      60-70%      0 
+      70-80%      0 
+      80-90%      0 
+     90-100%      0 
+      >=100%      0 
+```
+
+sky130_fd_sc_hd__inv_8 Y fall:
+
+```
+       0-10%     44 ############################################
+      10-20%      2 ##
+      20-30%      0 
+      30-40%      1 #
+      40-50%      0 
+      50-60%      2 ##
+      60-70%      0 
+      70-80%      0 
+      80-90%      0 
+     90-100%      0 
+      >=100%      0 
+```
+
+sky130_fd_sc_hd__inv_8 Y rise:
+
+```
+       0-10%     21 #####################
+      10-20%     16 ################
+      20-30%     12 ############
+      30-40%      0 
+      40-50%      0 
+      50-60%      0 
+      60-70%      0 
+      70-80%      0 
+      80-90%      0 
+     90-100%      0 
+      >=100%      0 
+```
+
+sky130_fd_sc_hd__mux2i_1 Y rise:
+
+```
+       0-10%     64 ##################################################
+      10-20%     42 #################################
+      20-30%     54 ##########################################
+      30-40%     15 ############
+      40-50%     14 ###########
+      50-60%      7 #####
+      60-70%      0 
+      70-80%      0 
+      80-90%      0 
+     90-100%      0 
+      >=100%      0 
+```
+
+sky130_fd_sc_hd__xor2_1 X rise:
+
+```
+       0-10%     28 ############################
+      10-20%     28 ############################
+      20-30%     28 ############################
+      30-40%     28 ############################
+      40-50%     34 ##################################
+      50-60%     50 ##################################################
+      60-70%      0 
+      70-80%      0 
+      80-90%      0 
+     90-100%      0 
+      >=100%      0 
+```
+
+## Held-out points
+
+Seed 20261222, 12 points a table, each the mean over the table's side states, against the table. The bound is 5% or 2 fJ, whichever is larger.
+
+| table | points | in the last intervals | worst share of the bound | its error |
+|---|---:|---:|---:|---:|
+| sky130_fd_sc_hd__a21oi_2/Y/A1/-/rise_power | 12 | 7 | 0.096 | 0.192 fJ (1.12%) |
+| sky130_fd_sc_hd__a21oi_2/Y/A1/-/fall_power | 12 | 6 | 0.022 | 0.043 fJ (0.27%) |
+| sky130_fd_sc_hd__a21oi_2/Y/A2/-/rise_power | 12 | 7 | 0.079 | 0.158 fJ (0.71%) |
+| sky130_fd_sc_hd__a21oi_2/Y/A2/-/fall_power | 12 | 5 | 0.017 | 0.034 fJ (0.22%) |
+| sky130_fd_sc_hd__a21oi_2/Y/B1/-/rise_power | 12 | 6 | 0.026 | 0.051 fJ (0.21%) |
+| sky130_fd_sc_hd__a21oi_2/Y/B1/-/fall_power | 12 | 6 | 0.020 | 0.053 fJ (0.10%) |
+| sky130_fd_sc_hd__inv_8/Y/A/-/rise_power | 12 | 6 | 0.046 | 0.147 fJ (0.23%) |
+| sky130_fd_sc_hd__inv_8/Y/A/-/fall_power | 12 | 4 | 0.026 | 0.053 fJ (0.18%) |
+| sky130_fd_sc_hd__mux2i_1/Y/A0/-/rise_power | 12 | 7 | 0.017 | 0.033 fJ (0.13%) |
+| sky130_fd_sc_hd__mux2i_1/Y/A1/-/rise_power | 12 | 6 | 0.012 | 0.025 fJ (0.15%) |
+| sky130_fd_sc_hd__mux2i_1/Y/S/-/rise_power | 12 | 6 | 0.020 | 0.040 fJ (0.24%) |
+| sky130_fd_sc_hd__xor2_1/X/A/-/rise_power | 12 | 7 | 0.008 | 0.016 fJ (0.13%) |
+| sky130_fd_sc_hd__xor2_1/X/B/-/rise_power | 12 | 8 | 0.016 | 0.032 fJ (0.41%) |
+
+Problems: none.
