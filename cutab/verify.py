@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from .characterise import arcs, gates, kit
-from .characterise.cell import MEASURE_VERSION, CellFile
-from .characterise.flow import POWER_TABLES, table_name
+from .characterise.cell import MEASURE_VERSION, CellError, CellFile
+from .characterise.flow import POWER_TABLES, split_energy, table_name
 from .liberty import reader, writer
 from .liberty.table import Table
 from .liberty.tree import Group
@@ -38,6 +38,8 @@ class PowerTable:
     output_rise: bool
     table: Table                       # library units
     states: list[tuple[dict, bool]]    # side state and input_rise
+    subtract: list[tuple[dict, bool]]  # events of another output alone, taken off
+    other: str | None
     points: list[dict] = field(default_factory=list)     # SI
     held: list[tuple[dict, float, float, float]] = field(default_factory=list)  # point, run, table, share
 
@@ -90,23 +92,23 @@ def listed_problems(cell: str, arcs_of_cell: set, written: set, left_out: set) -
 
 def power_tables(cell: CellFile) -> list[PowerTable]:
     inputs = cell.pins("input")
+    outputs = [pin for pin in cell.cell.groups("pin") if pin.get("direction") == "output"]
+    functions = {pin.name: pin.get("function") for pin in outputs if pin.get("function")}
     found = []
-    for pin in cell.cell.groups("pin"):
-        if pin.get("direction") != "output":
-            continue
-        function = pin.get("function")
+    for pin in outputs:
         for group in pin.groups("internal_power"):
             related = group.get("related_pin")
-            edges = arcs.edges(function, inputs, related, group.get("when"))
             for output_rise, kind in POWER_TABLES.items():
                 table = group.group(kind)
                 if table is None:
                     continue
-                states = [(edge.side, edge.input_rise) for edge in edges if edge.output_rise == output_rise]
-                if not states:
+                split = arcs.power_states(functions, inputs, pin.name, related, group.get("when"), output_rise)
+                if not split.states:
                     raise VerifyError(f"{cell.name}: {pin.name} {kind} from {related} has no side state")
                 found.append(PowerTable(cell, pin.name, related, group.get("when"), output_rise,
-                                        Table.from_group(table), states))
+                                        Table.from_group(table),
+                                        [(edge.side, edge.input_rise) for edge in split.states],
+                                        [(edge.side, edge.input_rise) for edge in split.subtract], split.other))
     return found
 
 
@@ -118,24 +120,29 @@ def run_held_out(tables: list[PowerTable], seed: int, bounds: gates.Gates, build
         drawn = gates.held_out_points(list(power.table.index_1), list(power.table.index_2), power.name, seed, bounds)
         power.points = [{"slew": slew * header.time_unit, "load": load * header.capacitance_unit}
                         for slew, load in drawn]
-        for side, input_rise in power.states:
+        for side, input_rise in power.states + power.subtract:
             key = (power.cell.name, power.related, tuple(sorted(side.items())), input_rise)
             if key not in jobs:
                 jobs[key] = power.cell.job(power.related, side, input_rise)
             jobs[key].requested += power.points
     results = runner.run(list(jobs.values()), Cache(build / "cache", MEASURE_VERSION), build, workers, quiet)
 
+    def records(power: PowerTable, pairs: list[tuple[dict, bool]], point: dict) -> list[dict]:
+        return [results[jobs[(power.cell.name, power.related, tuple(sorted(side.items())), input_rise)].key(point)]
+                for side, input_rise in pairs]
+
     for power in tables:
         header = power.cell.header
         for point in power.points:
-            energies = []
-            for side, input_rise in power.states:
-                job = jobs[(power.cell.name, power.related, tuple(sorted(side.items())), input_rise)]
-                record = results[job.key(point)]
+            events = records(power, power.states, point)
+            for record, (side, _) in zip(events, power.states):
                 if record["output_rise"].get(power.output) != power.output_rise:
                     raise VerifyError(f"{power.name}: {power.output} did not make its edge in state {side}")
-                energies.append(record["internal_energy"])
-            run = float(np.mean(energies))
+            try:
+                run = split_energy(events, records(power, power.subtract, point), power.output, power.other,
+                                   power.name)
+            except CellError as error:
+                raise VerifyError(str(error)) from None
             value = power.table.interpolate(point["slew"] / header.time_unit,
                                             point["load"] / header.capacitance_unit) * header.energy_unit
             power.held.append((point, run, value, gates.held_out_share(run, value, bounds)))

@@ -275,6 +275,24 @@ From an empty cache the ``make refine`` of 2026-12-22 that wrote the committed g
 Every second simulation passes, the farthest apart being inv_8's rise at 0.01653 ns and 37.37 fF (delay 0.062%, energy 0.064 fJ).
 The whole CI run of 2026-12-22 (.ci/run on a clean clone of commit 019a8ee with an empty HOME, pinned to 2 cores) took 6 min 17 s, including pytest and signoff with its two faults.
 
+Two outputs
+-----------
+
+In fa_1 one input event can switch both outputs.
+A rising A with B != CIN raises COUT and lowers SUM, and every output carries the point's load, as signoff loads them.
+A power table books the events in which its output switches alone where it has any (SUM from A in the states B == CIN).
+Where every event of the table switches the other output as well (COUT from A), the table books the event energy less the other output's own energy for the edge that it makes, taken from the other output's events alone at the same slew and load.
+So COUT rise_power from A is the event less SUM fall_power from A, and COUT rise_power plus SUM fall_power is the event (tests/test_fa_1_split.py runs both at one grid point).
+The runs of SUM alone are made at COUT's own points, so the subtraction never interpolates, although the kit's COUT and SUM load grids differ by up to 0.6%.
+Held-out points and ``cutab verify`` split their runs in the same way.
+
+Before fa_1 was written, ``bench/fa_1_study.py`` ran its A arcs on the kit grid with both outputs loaded and compared the event and its split with the kit (run of STUDY_RUN).
+Our event energy (COUT rise with SUM fall) stays between 9.5 and 11.5 fJ over the whole load range, as it should, because the rising output's half C V squared and the falling output's cancel when both carry the same load.
+The kit's COUT rise_power plus SUM fall_power grows from 1.6 to 29 fJ over the same range (0.01 ns slew), and for the opposite event from 3.9 to 69 fJ where ours stays between 22.4 and 24.2 fJ.
+No split of an event whose energy is flat gives two tables whose sum grows with load, so no attribution of our runs reproduces the kit's, and the kit's sum is not the energy of a run with both outputs loaded.
+The subtraction rule therefore stands.
+Over all 98 points of both edges the median relative error is 60.0% for the event sum, 75.5% for COUT and 38.5% for SUM.
+
 Three-state outputs
 -------------------
 

@@ -141,3 +141,49 @@ def slowest(values_by_state: dict[Key, float]) -> Key:
         if best is None or value > values_by_state[best]:
             best = key
     return best
+
+
+@dataclass
+class PowerStates:
+    """The events that one power table books, and the events of another output whose energy comes off."""
+
+    states: list[Edge]
+    subtract: list[Edge]
+    other: str | None = None
+    other_rise: bool | None = None
+
+
+def _switching(functions: dict[str, Expr], edge: Edge, skip: str) -> list[tuple[str, bool]]:
+    """The outputs other than skip that an edge switches, each with its direction."""
+    found = []
+    for name, tree in functions.items():
+        if name == skip:
+            continue
+        low, high = _output_pair(tree, edge.related_pin, edge.side)
+        if low != high:
+            found.append((name, high if edge.input_rise else low))
+    return found
+
+
+def power_states(functions: dict[str, str], pins: list[str], output: str, related_pin: str,
+                 when: str | None, output_rise: bool) -> PowerStates:
+    """A power table books the events in which its output switches alone. Where every event
+    switches another output too (fa_1's COUT from A), the table books the event less the
+    other output's own energy for the edge it makes, from its events alone."""
+    trees = {name: parse(function) for name, function in functions.items()}
+    found = [edge for edge in edges(functions[output], pins, related_pin, when) if edge.output_rise == output_rise]
+    alone = [edge for edge in found if not _switching(trees, edge, output)]
+    if alone:
+        return PowerStates(alone, [])
+
+    others = {pair for edge in found for pair in _switching(trees, edge, output)}
+    if len(others) != 1:
+        raise ArcError(f"the {'rise' if output_rise else 'fall'} of {output} from {related_pin} switches "
+                       f"{sorted(others)} as well, and only one other output edge can be split off")
+    other, other_rise = others.pop()
+    subtract = [edge for edge in edges(functions[other], pins, related_pin)
+                if edge.output_rise == other_rise and not _switching(trees, edge, other)]
+    if not subtract:
+        raise ArcError(f"{other} never makes its {'rise' if other_rise else 'fall'} from {related_pin} alone, "
+                       f"so the event of {output} cannot be split")
+    return PowerStates(found, subtract, other, other_rise)

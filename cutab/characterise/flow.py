@@ -51,6 +51,8 @@ class TableUse:
     states: list[tuple]        # (state key, input_rise) pairs
     slews: list[str]           # the table's own index texts, in library units
     loads: list[str]
+    subtract: list[tuple] = field(default_factory=list)   # events of another output alone, taken off
+    other: str | None = None
 
 
 @dataclass
@@ -188,6 +190,8 @@ class Characterisation:
         cell = self.cell
         inputs = cell.pins("input")
         sets: dict[tuple, EdgeSet] = {}
+        functions = {pin.name: pin.get("function") for pin in cell.cell.groups("pin")
+                     if pin.get("direction") == "output" and pin.get("function")}
         for pin in cell.cell.groups("pin"):
             if pin.get("direction") != "output":
                 continue
@@ -212,14 +216,18 @@ class Characterisation:
 
             for power in pin.groups("internal_power"):
                 related = self._related(power, pin)
-                found = arcs.edges(function, inputs, related, power.get("when"))
                 for output_rise in (True, False):
-                    states = self._states(found, output_rise)
                     table = power.group(POWER_TABLES[output_rise])
-                    if table is not None:
-                        if not states:
-                            raise CellError(f"{cell.name}: {pin.name} {table.kind} from {related} has no side state")
-                        self._use(sets, pin.name, related, output_rise, table, power, "energy", states)
+                    if table is None:
+                        continue
+                    split = arcs.power_states(functions, inputs, pin.name, related, power.get("when"), output_rise)
+                    states = self._states(split.states, output_rise)
+                    if not states:
+                        raise CellError(f"{cell.name}: {pin.name} {table.kind} from {related} has no side state")
+                    self._use(sets, pin.name, related, output_rise, table, power, "energy", states)
+                    use = sets[(pin.name, related, output_rise)].tables[-1]
+                    use.subtract = self._states(split.subtract, split.other_rise) if split.other else []
+                    use.other = split.other
 
         self.all_edges = set(sets)
         found = []
@@ -342,7 +350,7 @@ class Characterisation:
 
     def wanted(self, edge_set: EdgeSet, points: list[dict], into: dict[tuple, list[dict]]) -> None:
         for use in edge_set.tables:
-            for state, input_rise in use.states:
+            for state, input_rise in use.states + use.subtract:
                 into.setdefault((edge_set.related, state, input_rise), []).extend(points)
 
     # figures
@@ -355,11 +363,9 @@ class Characterisation:
                 raise CellError(f"{self.cell.name}: {output} did not make the {edge_set.label} edge "
                                 f"in state {dict(state[0])}")
         if use.kind == "energy":
-            switched = {name for record, _ in records for name in record["output_rise"]}
-            if switched != {output}:
-                raise CellError(f"{self.cell.name}: the event of {edge_set.label} switches {sorted(switched)}, "
-                                "and the split of a two-output event is not built yet")
-            return float(np.mean([record["internal_energy"] for record, _ in records]))
+            events = [record for record, _ in records]
+            alone = [self.record(edge_set.related, state, rise, point) for state, rise in use.subtract]
+            return split_energy(events, alone, output, use.other, f"{self.cell.name}: {edge_set.label}")
         delays = {index: record["delay"][output] for index, (record, _) in enumerate(records)}
         slowest = arcs.slowest(delays)
         if use.kind == "delay":
@@ -629,7 +635,7 @@ class Characterisation:
         for edge_set in self.edge_sets:
             for _, use in self.energy_uses(edge_set):
                 points = self.held_out_points(edge_set, use)
-                for state, input_rise in use.states:
+                for state, input_rise in use.states + use.subtract:
                     wanted.setdefault((edge_set.related, state, input_rise), []).extend(points)
         return wanted
 
@@ -892,6 +898,25 @@ def characterise_cells(works: list[Characterisation]) -> None:
         run_together(held, [work.held_out_wanted() for work in held])
         for work in held:
             work.judge_held_out()
+
+
+def split_energy(events: list[dict], alone: list[dict], output: str, other: str | None, where: str) -> float:
+    """The mean internal energy of a table's events, less the other output's mean energy alone where
+    each event switches both."""
+    wanted = {output} if other is None else {output, other}
+    for record in events:
+        if set(record["output_rise"]) != wanted:
+            raise CellError(f"{where}: an event switches {sorted(record['output_rise'])}, the table wants "
+                            f"{sorted(wanted)}")
+    for record in alone:
+        if set(record["output_rise"]) != {other}:
+            raise CellError(f"{where}: a run of {other} alone switches {sorted(record['output_rise'])}")
+    energy = float(np.mean([record["internal_energy"] for record in events]))
+    if other is None:
+        return energy
+    if not alone:
+        raise CellError(f"{where}: no run of {other} alone to take off the event")
+    return energy - float(np.mean([record["internal_energy"] for record in alone]))
 
 
 def table_name(cell: str, output: str, related: str, when: str | None, kind: str) -> str:
