@@ -286,7 +286,7 @@ So COUT rise_power from A is the event less SUM fall_power from A, and COUT rise
 The runs of SUM alone are made at COUT's own points, so the subtraction never interpolates, although the kit's COUT and SUM load grids differ by up to 0.6%.
 Held-out points and ``cutab verify`` split their runs in the same way.
 
-Before fa_1 was written, ``bench/fa_1_study.py`` ran its A arcs on the kit grid with both outputs loaded and compared the event and its split with the kit (run of STUDY_RUN).
+Before fa_1 was written, ``bench/fa_1_study.py`` ran its A arcs on the kit grid with both outputs loaded and compared the event and its split with the kit (`PYTHONPATH=. .venv/bin/python bench/fa_1_study.py` at commit f85d128 on 2026-12-22).
 Our event energy (COUT rise with SUM fall) stays between 9.5 and 11.5 fJ over the whole load range, as it should, because the rising output's half C V squared and the falling output's cancel when both carry the same load.
 The kit's COUT rise_power plus SUM fall_power grows from 1.6 to 29 fJ over the same range (0.01 ns slew), and for the opposite event from 3.9 to 69 fJ where ours stays between 22.4 and 24.2 fJ.
 No split of an event whose energy is flat gives two tables whose sum grows with load, so no attribution of our runs reproduces the kit's, and the kit's sum is not the energy of a run with both outputs loaded.
