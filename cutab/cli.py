@@ -61,6 +61,8 @@ def command_characterise(arguments, kinds: set[str]) -> int:
         rows = work.write_tables(kinds)
         if kit_library is not None:
             rows += work.kit_gate(kit_library)
+        if "energy" in kinds:
+            rows += work.pair_power()
         if "delay" in kinds:
             work.write_capacitance()
             work.write_limits()

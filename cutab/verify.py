@@ -240,23 +240,28 @@ def verify(library_path: Path, corner: str, kit_path: Path, pending_path: Path, 
                "pin's input-pin value for the input edge of the event) at the kit's grid points, one for each "
                "input edge that makes the output edge, per cell and output direction. "
                f"The bound on the median is {bounds.kit_median:.0%}.", "",
-               "| cell | output | direction | events | median | worst | result |", "|---|---|---|---:|---:|---:|---|"]
+               "The offset is the median of our energy less the kit's event energy.", "",
+               "| cell | output | direction | events | median | worst | offset | result |",
+               "|---|---|---|---:|---:|---:|---:|---|"]
     histograms = []
     drawings: list[tuple[str, list[float]]] = []
     for cell in cells:
         errors = kit.kit_errors(cell.cell, kit_library.group("cell", cell.name), kit_library)
+        offsets = kit.kit_offsets(cell.cell, kit_library.group("cell", cell.name), kit_library)
+        energy = cell.header.energy_unit
         for output, direction in sorted({(output, direction) for output, _, direction in misses.get(cell.name, set())}):
             if (output, direction) not in errors:
                 lines.append(f"{cell.name} {output} {direction}: no table written, miss:power rows on the pending list")
-                summary.append(f"| {cell.name} | {output} | {direction} | - | - | - | left out, on the pending list |")
+                summary.append(f"| {cell.name} | {output} | {direction} | - | - | - | - | left out, on the pending list |")
         for (output, direction), values in sorted(errors.items()):
             middle = kit.median(values)
             verdict = "pass" if gates.kit_passes(middle, bounds) else "miss"
             bars = kit.histogram(values, BINS).rstrip("\n")
+            offset = float(np.median(offsets[(output, direction)])) * energy
             lines += [f"{cell.name} {output} {direction}: median {middle:.1%} over {len(values)} events, "
-                      f"worst {max(values):.1%}, {verdict}", bars]
+                      f"worst {max(values):.1%}, median of ours less the kit's {offset * 1e15:+.2f} fJ, {verdict}", bars]
             summary.append(f"| {cell.name} | {output} | {direction} | {len(values)} | {middle:.1%} | "
-                           f"{max(values):.0%} | {verdict} |")
+                           f"{max(values):.0%} | {offset * 1e15:+.2f} fJ | {verdict} |")
             histograms += ["", f"{cell.name} {output} {direction}:", "", "```", bars, "```"]
             drawings.append((f"{cell.name}.{output}.{direction}", values))
             if verdict == "miss":

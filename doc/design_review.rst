@@ -103,11 +103,14 @@ and what will cover it.
        0.1224745 ns), so a 1 ppm sharing rule never matched and every point ran twice.
      - medium
      - Index values within 10 ppm share one run, and each table keeps its own index. Each
-       edge starts from the union of its tables' kit indices. The two outputs of fa_1 and
-       the two grids of ebufn_2 run as unions in one deck.
-     - tests/test_table.py::test_union_grid_merges_within_ten_ppm and the count of points
-       run and cached in the build report. The union tests on fa_1 and ebufn_2 come with
-       those cells.
+       edge starts from the union of its tables' kit indices. For fa_1, the runs of SUM alone
+       that COUT's tables take off are made at COUT's own points instead of running the union
+       of both load grids, so no subtraction interpolates. The two grids of ebufn_2 are still
+       to come.
+     - tests/test_table.py::test_union_grid_merges_within_ten_ppm, the count of points
+       run and cached in the build report, and tests/test_fa_1_split.py, which runs COUT
+       rise from A and SUM fall from A at the same point. The test for ebufn_2 comes with
+       that cell.
    * - 10
      - The timing grid of ebufn_2 is its power grid plus Z's own 2.754 fF, so loading Z with
        the whole index value counted that capacitance twice (87.8 ps became 114.5 ps, 30%
@@ -587,6 +590,77 @@ except where the last column names a run.
      - The kit comparison prints only relative errors, which hide an offset: xor2_1's X rise
        passes at 35.7% with our values 8.3 to 10.7 fJ below the kit's at every point.
      - low
-     - None yet. doc/method.rst gives the offsets of xor2_1 by hand, and a signed median in
-       fJ beside each median would show them in every report.
+     - Beside each median, the power report, verify's report and reports/power_gates.md give
+       the median of our energy less the kit's in fJ, and so does each miss row.
+     - tests/test_kit.py::test_offsets_keep_their_sign.
+
+Review of the two-output split of fa_1
+--------------------------------------
+
+fa_1's split of two-output events (commit f85d128) was read by one fresh reviewer with the
+plan's text on multi-output cells. It worked one event by hand from a raw file (A rising
+with B=1 and CIN=0 at 0.05313 ns and 8.8477 fF: supply 38.8137 fJ, leakage 0.0105 fJ,
+COUT's load charge 28.6667 fJ, and the two half C V^2 terms of 14.3333 fJ cancelling, which
+gives the record's 10.1365 fJ), reran ``bench/fa_1_study.py`` and got every figure that
+doc/method.rst quotes, and ran both outputs at unequal loads (0.5 fF on the other output),
+where no attribution reproduced the kit either. Its figures were not run again here except
+where the last column names a test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The test of COUT rise_power plus SUM fall_power takes its direct run from the records
+       that the split uses, so it holds by construction. A copy of the measurement that adds
+       the load terms of the first output only passed every test, and wrote SUM fall_power
+       5.5 fJ high at 0.023 ns and 3.395 fF.
+     - medium
+     - The test now also checks each event against the supply energy less leakage less
+       C V^2, worked by hand from the record.
+     - tests/test_fa_1_split.py::test_cout_rise_plus_sum_fall_is_the_event.
+   * - 2
+     - The kit comparison left out COUT's power tables and kept SUM's rise tables. For A
+       falling with B != CIN at 0.01 ns and 156.6 fF, STA would then book SUM's 256.42 fJ for
+       an event of 24.21 fJ.
+     - medium
+     - A table left out takes the table that books the other half of its events along, with
+       a miss row that names it.
+     - tests/test_fa_1_split.py::test_a_left_out_table_takes_its_partner_along (both
+       orders), and the build's misses against signoff/pending.
+   * - 3
+     - COUT rise from CIN misses its check between grid points (1.03 of the bound) because
+       the slowest of its two states changes between 4.758 and 5.44 fF while their delays
+       differ by 0.10 ps, so the transition of the slowest state steps by about 8 ps.
+       Adding grid points cannot mend that.
+     - medium
+     - None yet. The transition table holds the transition of the slowest state by design,
+       and the miss row names the cause.
+     - The miss row of COUT rise from CIN in signoff/pending.
+   * - 4
+     - The second simulation of the step for SUM fall from A and from CIN picks a run of a
+       two-output event, which no SUM table uses, and the subtracted runs of COUT are never
+       checked. The reviewer's own quarter-step runs of the right states differ by 0.0009
+       to 0.0064 fJ, so nothing wrong reaches the library.
+     - low
+     - None yet.
      - None.
+   * - 5
+     - SUM's delay depends on COUT's load, and both carry the point's load: A falling at
+       0.01 ns with SUM at 8.85 fF gives 385.00 ps with COUT at 8.85 fF and 397.00 ps with
+       COUT at 0.5 fF, so the table is 1 to 3% fast where COUT is lightly loaded.
+     - low
+     - None. Both outputs carry the point's load as signoff loads them, and doc/method.rst
+       gives the figure.
+     - None.
+   * - 6
+     - Row 9 of the first table still promised a union of fa_1's load grids and a test that
+       does not exist.
+     - low
+     - Row 9 now names the runs at COUT's points and their test.
+     - This table.

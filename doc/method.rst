@@ -167,6 +167,7 @@ An arc that is not unate makes its output edge from both input edges (mux2i_1's 
 STA books our one table for both, and the kit's arc plus a different input-pin value for each, so each input edge is an event of its own.
 The median of the relative error over all events of a cell and output direction must be at most 40%.
 Where the kit's event energy passes through zero at large loads the relative error runs into thousands of percent, which is why the gate takes the median.
+Because a relative error hides an offset, every report also gives the median of our energy less the kit's in fJ.
 
 Structure.
 Every input in an output's function has exactly one internal_power group per when, with that input as related_pin and both tables filled, except for arcs that the pending list names as left out.
@@ -285,8 +286,11 @@ Where every event of the table switches the other output as well (COUT from A), 
 So COUT rise_power from A is the event less SUM fall_power from A, and COUT rise_power plus SUM fall_power is the event (tests/test_fa_1_split.py runs both at one grid point).
 The runs of SUM alone are made at COUT's own points, so the subtraction never interpolates, although the kit's COUT and SUM load grids differ by up to 0.6%.
 Held-out points and ``cutab verify`` split their runs in the same way.
+The two tables of such an event stay or go together, because STA adds both for the event, so a table left out takes its partner along (COUT fall from A and SUM rise from A).
+Every output carries the point's load, as signoff loads them, so SUM's delay is taken with COUT as heavily loaded as SUM.
+A lightly loaded COUT makes SUM 1 to 3% slower (A falling at 0.01 ns with SUM at 8.85 fF gives 385.00 ps with COUT at the same load and 397.00 ps with COUT at 0.5 fF, runs of the review of the fa_1 split).
 
-Before fa_1 was written, ``bench/fa_1_study.py`` ran its A arcs on the kit grid with both outputs loaded and compared the event and its split with the kit (`PYTHONPATH=. .venv/bin/python bench/fa_1_study.py` at commit f85d128 on 2026-12-22).
+Before fa_1 was written, ``bench/fa_1_study.py`` ran its A arcs on the kit grid with both outputs loaded and compared the event and its split with the kit (``PYTHONPATH=. .venv/bin/python bench/fa_1_study.py`` at commit f85d128 on 2026-12-22).
 Our event energy (COUT rise with SUM fall) stays between 9.5 and 11.5 fJ over the whole load range, as it should, because the rising output's half C V squared and the falling output's cancel when both carry the same load.
 The kit's COUT rise_power plus SUM fall_power grows from 1.6 to 29 fJ over the same range (0.01 ns slew), and for the opposite event from 3.9 to 69 fJ where ours stays between 22.4 and 24.2 fJ.
 No split of an event whose energy is flat gives two tables whose sum grows with load, so no attribution of our runs reproduces the kit's, and the kit's sum is not the energy of a run with both outputs loaded.

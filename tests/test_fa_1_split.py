@@ -89,7 +89,45 @@ def test_cout_rise_plus_sum_fall_is_the_event(tmp_path):
     assert [event["output_rise"] for event in events] == [{"COUT": True, "SUM": False}] * 2
     direct = float(np.mean([event["internal_energy"] for event in events]))
     total = work.figure(cout, cout_use, point) + work.figure(sum_fall, sum_use, point)
+
+    # each event by hand: COUT's load charge comes off, and the half C V^2 of the rising COUT
+    # and of the falling SUM cancel, as both carry the same load
+    vdd = 1.8
+    for event in events:
+        by_hand = event["supply_energy"] - event["leakage_energy"] - point["load"] * vdd ** 2
+        assert event["internal_energy"] == pytest.approx(by_hand, rel=2e-3, abs=0)
     assert total == pytest.approx(direct, rel=1e-12, abs=0)
 
     # SUM's share is no rounding error: COUT keeps a small part of the event
     assert abs(work.figure(cout, cout_use, point) - direct) > 0.5 * abs(direct)
+
+
+# the two tables of one event stay or go together
+@pytest.fixture
+def work(tmp_path):
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+    [path] = write_subset(kit, ["fa_1"], tmp_path / "cells", skeleton=True)
+    return Characterisation(CellFile.load(path, "tt_025C_1v80"), tmp_path, workers=1, quiet=True, kinds={"energy"})
+
+
+def energy_use(work, key):
+    edge_set = {edge_set.key: edge_set for edge_set in work.edge_sets}[key]
+    return [use for use in edge_set.tables if use.kind == "energy"][0]
+
+
+@pytest.mark.parametrize("first, partner", [(("COUT", "A", False), ("SUM", "A", True)),
+                                            (("SUM", "A", True), ("COUT", "A", False))])
+def test_a_left_out_table_takes_its_partner_along(work, first, partner):
+    work._leave_out(energy_use(work, first))
+    rows = work.pair_power()
+    gone = energy_use(work, partner)
+    assert gone.group not in list(gone.parent.groups())
+    name = f"miss:power:sky130_fd_sc_hd__fa_1/{partner[0]}/A/{'rise' if partner[2] else 'fall'}"
+    assert [row[0] for row in rows] == [name]
+    assert "book one two-output event together" in rows[0][1]
+    kept = energy_use(work, ("SUM", "A", False))
+    assert kept.group in list(kept.parent.groups())
+
+
+def test_nothing_left_out_keeps_every_pair(work):
+    assert work.pair_power() == []

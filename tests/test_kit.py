@@ -2,7 +2,7 @@ import copy
 
 import pytest
 
-from cutab.characterise.kit import KitError, histogram, kit_errors, median, structure_problems
+from cutab.characterise.kit import KitError, histogram, kit_errors, kit_offsets, median, structure_problems
 from cutab.liberty.table import Table
 from cutab.liberty.tree import Group
 
@@ -307,3 +307,16 @@ def test_non_unate_arc_is_one_event_per_input_edge(kit_library):
     assert errors[98] == pytest.approx(by_hand[0], rel=1e-9)
     assert errors[98 + loads] == pytest.approx(by_hand[1], rel=1e-9)
     assert by_hand[0] > 0 and by_hand[1] > 0
+
+
+def test_offsets_keep_their_sign(kit_library):
+    kit = kit_cell(kit_library, "inv_8")
+    ours = edited(kit_library, "inv_8")
+    for kind in ("rise_power", "fall_power"):
+        table = ours.group("pin", "Y").group("internal_power").group(kind)
+        set_values(table, (Table.from_group(table).values * 1.25).tolist())
+    offsets = kit_offsets(ours, kit, kit_library)
+    for direction, kind in (("rise", "rise_power"), ("fall", "fall_power")):
+        values = Table.from_group(kit.group("pin", "Y").group("internal_power").group(kind)).values.ravel()
+        assert offsets["Y", direction] == pytest.approx((0.25 * values).tolist(), rel=1e-9, abs=0)
+    assert min(offsets["Y", "fall"]) < 0 < max(offsets["Y", "rise"])

@@ -53,6 +53,7 @@ class TableUse:
     loads: list[str]
     subtract: list[tuple] = field(default_factory=list)   # events of another output alone, taken off
     other: str | None = None
+    other_rise: bool | None = None
 
 
 @dataclass
@@ -183,7 +184,8 @@ class Characterisation:
         self.limits: dict[str, tuple[float, float]] = {}
         self.gates: gates.Gates | None = None
         self.seed = gates.SEED
-        self.kit_medians: dict[tuple[str, str], tuple[float, int]] = {}
+        self.kit_medians: dict[tuple[str, str], tuple[float, int, float]] = {}
+        self.left_out_uses: set[int] = set()
 
     # arcs and tables of the skeleton
     def _edge_sets(self) -> list[EdgeSet]:
@@ -228,6 +230,7 @@ class Characterisation:
                     use = sets[(pin.name, related, output_rise)].tables[-1]
                     use.subtract = self._states(split.subtract, split.other_rise) if split.other else []
                     use.other = split.other
+                    use.other_rise = split.other_rise
 
         self.all_edges = set(sets)
         found = []
@@ -675,9 +678,11 @@ class Characterisation:
             raise CellError(f"{self.cell.name} is not in the kit library")
         already = {name for name, _ in self.missed}
         rows = []
+        offsets = kit.kit_offsets(self.cell.cell, kit_cell, kit_library)
         for (output, direction), values in sorted(kit.kit_errors(self.cell.cell, kit_cell, kit_library).items()):
             middle = kit.median(values)
-            self.kit_medians[(output, direction)] = (middle, len(values))
+            offset = float(np.median(offsets[(output, direction)])) * self.cell.header.energy_unit
+            self.kit_medians[(output, direction)] = (middle, len(values), offset)
             if gates.kit_passes(middle, self.gates):
                 continue
             for edge_set in self.edge_sets:
@@ -688,7 +693,40 @@ class Characterisation:
                     if use.kind == "energy":
                         self._leave_out(use)
                 rows.append((name, f"kit median {middle:.1%} over the {len(values)} events of {output} {direction} "
-                                   f"at the kit's grid points (bound {self.gates.kit_median:.0%})"))
+                                   f"at the kit's grid points (bound {self.gates.kit_median:.0%}), median of ours "
+                                   f"less the kit's {offset * 1e15:+.2f} fJ"))
+        self.missed = self.missed + rows
+        return rows
+
+    def pair_power(self) -> list[tuple[str, str]]:
+        """Leave out the partner of each split power table that is left out, and its miss rows.
+
+        A two-output event is booked by two tables, the one that takes the other's energy off
+        (fa_1's COUT fall from A) and the other output's own table for its edge (SUM rise from A).
+        STA adds both for the event, so one of them alone would book a wrong event energy."""
+        energy = {(edge_set.output, edge_set.related, edge_set.output_rise): (edge_set, use)
+                  for edge_set in self.edge_sets for use in edge_set.tables if use.kind == "energy"}
+        already = {name for name, _ in self.missed}
+        rows = []
+        for (output, related, rise), (edge_set, use) in energy.items():
+            if use.other is None:
+                continue
+            partner = energy.get((use.other, related, use.other_rise))
+            if partner is None:
+                raise CellError(f"{self.cell.name}: {edge_set.label} takes off {use.other}'s energy, "
+                                f"which has no power table from {related}")
+            pair = [(edge_set, use), partner]
+            gone = [item for item in pair if id(item[1]) in self.left_out_uses]
+            for kept_set, kept_use in pair:
+                if not gone or id(kept_use) in self.left_out_uses:
+                    continue
+                self._leave_out(kept_use)
+                name = kept_set.miss_name(self.cell.name, "power")
+                if name not in already:
+                    partner_set = gone[0][0]
+                    rows.append((name, f"left out with {partner_set.label} ({partner_set.miss_name(self.cell.name, 'power')}), "
+                                       "because the two tables book one two-output event together"))
+                    already.add(name)
         self.missed = self.missed + rows
         return rows
 
@@ -745,6 +783,7 @@ class Characterisation:
         return rows
 
     def _leave_out(self, use: TableUse) -> None:
+        self.left_out_uses.add(id(use))
         use.parent.remove(lambda item: item is use.group)
         if any(group.kind in TABLE_KINDS for group in use.parent.groups()):
             return
@@ -842,8 +881,9 @@ class Characterisation:
         if self.kit_medians:
             lines += ["", "median relative error against the kit's event energy (arc plus the related pin's "
                       f"input-pin value) at the kit's grid points, bound {self.gates.kit_median:.0%}"]
-            lines += [f"{output} {direction} | {middle:.1%} over {count} events"
-                      for (output, direction), (middle, count) in sorted(self.kit_medians.items())]
+            lines += [f"{output} {direction} | {middle:.1%} over {count} events, median of ours less the kit's "
+                      f"{offset * 1e15:+.2f} fJ"
+                      for (output, direction), (middle, count, offset) in sorted(self.kit_medians.items())]
         lines += ["", "left out of the written library:"]
         lines += [f"{name}    {reason}" for name, reason in self.missed] or ["none"]
         if self.limits:

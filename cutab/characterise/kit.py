@@ -128,8 +128,22 @@ def _table_trouble(group: Group, kind: str, left_out: bool) -> str | None:
 def kit_errors(ours: Group, kit: Group, kit_library: Group) -> dict[tuple[str, str], list[float]]:
     """Relative error of our internal energy against the kit's event energy at every point of the kit's grid,
     one for each input edge that makes the output edge."""
-    inputs = [pin.name for pin in ours.groups("pin") if pin.get("direction") == "input"]
     errors: dict[tuple[str, str], list[float]] = {}
+    for key, value, event in _events(ours, kit, kit_library):
+        errors.setdefault(key, []).append(abs(value - event) / abs(event))
+    return errors
+
+
+def kit_offsets(ours: Group, kit: Group, kit_library: Group) -> dict[tuple[str, str], list[float]]:
+    """Our internal energy less the kit's event energy, in the library's energy unit, event by event."""
+    offsets: dict[tuple[str, str], list[float]] = {}
+    for key, value, event in _events(ours, kit, kit_library):
+        offsets.setdefault(key, []).append(value - event)
+    return offsets
+
+
+def _events(ours: Group, kit: Group, kit_library: Group):
+    inputs = [pin.name for pin in ours.groups("pin") if pin.get("direction") == "input"]
     for pin in ours.groups("pin"):
         if pin.get("direction") != "output":
             continue
@@ -178,9 +192,7 @@ def kit_errors(ours: Group, kit: Group, kit_library: Group) -> dict[tuple[str, s
                             if event == 0:
                                 raise KitError(f"{where} {kind}: the kit's event energy is exactly 0 "
                                                f"at slew {slew:g} and load {load:g}")
-                            ours_value = our_table.interpolate(slew, load)
-                            errors.setdefault((pin.name, direction), []).append(abs(ours_value - event) / abs(event))
-    return errors
+                            yield (pin.name, direction), our_table.interpolate(slew, load), event
 
 
 def _kit_pin(kit: Group, name: str, direction: str) -> Group:

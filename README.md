@@ -42,7 +42,7 @@ A table whose check between grid points, or the second simulation of its step, m
 
 The scripts in bench/ are run by hand, never in CI, and those that write reports give the commit and date of their run.
 `PYTHONPATH=. .venv/bin/python bench/make_lib.py` times `make lib` from an empty cache at 2 workers and at one per core, and `bench/liberty.py` times our Liberty parse and round trip on the kit's tt file against OpenSTA's `read_liberty` and liberty-parser. Both write their own sections of reports/bench.md.
-`bench/check_kit.py` runs `cutab check --peer` on every Liberty file of the kit and writes reports/check.md, and `bench/step_rule.py` prints the figures of the step rule that doc/method.rst quotes.
+`bench/check_kit.py` runs `cutab check --peer` on every Liberty file of the kit and writes reports/check.md. `bench/step_rule.py` and `bench/fa_1_study.py` print the figures of the step rule and of the fa_1 study that doc/method.rst quotes.
 
 ## Documents
 
