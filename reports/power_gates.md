@@ -1,21 +1,27 @@
 # Power gates of the written library
 
-Written by `cutab verify build/new_cells.lib --corner tt_025C_1v80 --kit /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --pending signoff/pending --build build --quiet --summary reports/power_gates.md` at commit abeb3b12ecdf5d332bbfc2fadbec1cb1086af3cb on 2026-12-22 23:19 UTC, from build/new_cells.lib as the build of that commit left it. build/reports/verify.txt of the same run has every figure.
+Written by `cutab verify build/new_cells.lib --corner tt_025C_1v80 --kit /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --pending signoff/pending --build build --quiet --summary reports/power_gates.md` at commit 383ccc83f01a530983129e75f65858810c9fdb90 on 2026-12-23 00:17 UTC, from build/new_cells.lib as the build of that commit left it. build/reports/verify.txt of the same run has every figure.
 
 ## Kit comparison
 
 Relative error of our internal power against the kit's event energy (the arc plus the related pin's input-pin value for the input edge of the event) at the kit's grid points, one for each input edge that makes the output edge, per cell and output direction. The bound on the median is 40%.
 
-| cell | output | direction | events | median | worst | result |
-|---|---|---|---:|---:|---:|---|
-| sky130_fd_sc_hd__a21oi_2 | Y | fall | 147 | 5.5% | 9261% | pass |
-| sky130_fd_sc_hd__a21oi_2 | Y | rise | 147 | 14.1% | 38% | pass |
-| sky130_fd_sc_hd__inv_8 | Y | fall | 49 | 1.2% | 59% | pass |
-| sky130_fd_sc_hd__inv_8 | Y | rise | 49 | 13.5% | 25% | pass |
-| sky130_fd_sc_hd__mux2i_1 | Y | fall | - | - | - | left out, on the pending list |
-| sky130_fd_sc_hd__mux2i_1 | Y | rise | 196 | 18.3% | 52% | pass |
-| sky130_fd_sc_hd__xor2_1 | X | fall | - | - | - | left out, on the pending list |
-| sky130_fd_sc_hd__xor2_1 | X | rise | 196 | 35.7% | 59% | pass |
+The offset is the median of our energy less the kit's event energy.
+
+| cell | output | direction | events | median | worst | offset | result |
+|---|---|---|---:|---:|---:|---:|---|
+| sky130_fd_sc_hd__a21oi_2 | Y | fall | 147 | 5.5% | 9261% | -2.05 fJ | pass |
+| sky130_fd_sc_hd__a21oi_2 | Y | rise | 147 | 14.1% | 38% | -5.27 fJ | pass |
+| sky130_fd_sc_hd__fa_1 | COUT | fall | - | - | - | - | left out, on the pending list |
+| sky130_fd_sc_hd__fa_1 | COUT | rise | - | - | - | - | left out, on the pending list |
+| sky130_fd_sc_hd__fa_1 | SUM | fall | - | - | - | - | left out, on the pending list |
+| sky130_fd_sc_hd__fa_1 | SUM | rise | - | - | - | - | left out, on the pending list |
+| sky130_fd_sc_hd__inv_8 | Y | fall | 49 | 1.2% | 59% | -0.69 fJ | pass |
+| sky130_fd_sc_hd__inv_8 | Y | rise | 49 | 13.5% | 25% | -11.26 fJ | pass |
+| sky130_fd_sc_hd__mux2i_1 | Y | fall | - | - | - | - | left out, on the pending list |
+| sky130_fd_sc_hd__mux2i_1 | Y | rise | 196 | 18.3% | 52% | -3.07 fJ | pass |
+| sky130_fd_sc_hd__xor2_1 | X | fall | - | - | - | - | left out, on the pending list |
+| sky130_fd_sc_hd__xor2_1 | X | rise | 196 | 35.7% | 59% | -8.79 fJ | pass |
 
 sky130_fd_sc_hd__a21oi_2 Y fall:
 
