@@ -148,7 +148,7 @@ In a two-stage cell the second stage's Miller coupling keeps drawing charge from
 Over the whole event the charge depends only on the states before and after, so rise and fall capacitance come out nearly equal (a21oi_2's B1 in lib/new_cells.lib: 4.1127 fF both ways from ``make sample`` at 3fa53a8, where the ramp-only charge of the sample at dddf673 gave 4.107 and 3.748 fF).
 A second method checks the figure at one pin of inv_8 and of a21oi_2: the AC admittance of the pin held at each rail (tests/cases/ac_admittance.sp, at 100 MHz).
 The event charge also carries the Miller charge of the gate-drain overlap, which a quiet rail does not show, so our capacitance must lie between the smaller rail value and 1.35 times the mean of the two, a window that a factor of 2 either way leaves.
-In the test run of 2026-12-23 inv_8's A gave 15.341 fF at 0 V and 12.764 fF at 1.8 V against our 16.451 fF, and a21oi_2's B1 (A1=0, A2=1) 3.835 and 3.191 fF against our 4.113 fF (tests/test_second_simulation.py).
+A run of that deck on 2026-12-23 (the tree of commit 850d66a) gave, for inv_8's A, 15.341 fF at 0 V and 12.764 fF at 1.8 V against our 16.451 fF, and a21oi_2's B1 (A1=0, A2=1) 3.835 and 3.191 fF against our 4.113 fF (tests/test_second_simulation.py).
 
 Power gates
 -----------
