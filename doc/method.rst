@@ -271,13 +271,16 @@ Each miss is written to the step's report and to build/reports/misses.txt as ``m
      - 0.37
      - 0.03
 
-No table misses, so nothing is left out.
+In that build no table of the two cells missed, so nothing was left out.
 inv_8's cell_fall, which missed at 1.14 of the bound with three added points per axis in an earlier ``make lib`` of 2026-12-22 (refinement inside the build, measurement version 3), ends at 0.66 with six added slews and six added loads (its worst check is at 1.394 ns and 133.4 fF).
 From an empty cache the ``make refine`` of 2026-12-22 that wrote the committed grids (measurement version 4) ran 4,706 points (a21oi_2 3,447, inv_8 1,259), of which 422 ran again to settle and 4,102 with a finer step, in 3 min 1 s on 8 cores.
 ``make lib`` on these grids runs 2,192 points from an empty cache (the CI run named below and the build of 3fa53a8 agree) (a21oi_2 1,656, inv_8 536, with the eight points of the second simulation), all in the timing step, and the power step finds every one in the cache.
 1,886 of them run again with a finer step and 206 to settle.
 Every second simulation passes, the farthest apart being inv_8's rise at 0.01653 ns and 37.37 fF (delay 0.062%, energy 0.064 fJ).
 The whole CI run of 2026-12-22 (.ci/run on a clean clone of commit 019a8ee with an empty HOME, pinned to 2 cores) took 6 min 17 s, including pytest and signoff with its two faults.
+The ``make refine`` runs of 2026-12-22 for the next cells wrote their grids in grids/ from an empty cache for each cell: mux2i_1 2,652 points, xor2_1 1,794 and fa_1 8,584 (6,922 s of ngspice CPU for fa_1 alone, 6,727 of its points run again with a finer step).
+The grid files list every added point.
+One edge misses its check between grid points in ``make lib``: fa_1's COUT rise from CIN, at 1.03 of the bound on rise_transition, for the reason given in "Review of the two-output split of fa_1", row 3, and its timing tables stand on the pending list.
 
 Two outputs
 -----------
