@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -134,6 +135,10 @@ def summary_header(arguments) -> str:
     revision = head + (" (with uncommitted changes)" if changed else "")
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     command = shlex.join(["cutab", *sys.argv[1:]]) if sys.argv[1:2] == ["verify"] else "cutab verify"
+    # the kit's place differs between machines
+    root = os.environ.get("PDK_ROOT")
+    if root:
+        command = command.replace(root.rstrip("/") + "/", "$PDK_ROOT/")
     return ("# Power gates of the written library\n\n"
             f"Written by `{command}` at commit {revision} on {date}, from {arguments.library} as the build "
             "of that commit left it. build/reports/verify.txt of the same run has every figure.\n\n")

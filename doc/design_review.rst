@@ -513,7 +513,7 @@ Fast paths of the Liberty reader and comparison
 -----------------------------------------------
 
 ``cutab check`` had to make a round trip of the kit's tt file within three times OpenSTA's
-``read_liberty``. Profiles of the first version gave 2.7 s against about 0.4 s, spent in the
+``read_liberty``. Profiles of the first version (2026-12-22, commit 3664808) gave a round trip of 2.7 s against about 0.4 s for OpenSTA, spent in the
 cyclic garbage collector, in one Python call per token of the reader, and in the keyed
 comparison's dictionaries. Three changes followed: the collector is off while a file is read,
 the reader takes the three common statement shapes inline and leaves everything else to the

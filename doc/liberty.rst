@@ -27,7 +27,7 @@ Anything else (a brace on the next line, a comment inside a statement, a stateme
 Both build the same tree with the same line numbers, and tests/test_liberty_reader.py checks this on all 21 kit files and on the small cases in tests/cases/.
 
 Python's cyclic garbage collector is switched off while a file is read.
-The tree holds no cycles, and the collector's passes over the growing heap of small objects took about a third of the reading time of the tt file.
+The tree holds no cycles, and the collector's passes over the growing heap of small objects slow the reading down: a profile of the tt file on 2026-12-22 at commit 3664808 gave 1.00 s with the collector and 0.75 s without it.
 
 A file that cannot be read stops the reader at its line and column, with a message that says what was found and what was expected.
 

@@ -8,9 +8,9 @@ from bench_scripts import load
 CASES = Path(__file__).parent / "cases"
 check_kit = load("check_kit")
 
-HD = Path("/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
-HDLL = Path("/opt/pdk/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz")
-BROKEN = Path("/opt/pdk/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__ff_100C_1v95.lib.gz")
+HD = Path("pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
+HDLL = Path("pdk/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz")
+BROKEN = Path("pdk/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__ff_100C_1v95.lib.gz")
 
 
 def case(name: str) -> str:
@@ -220,9 +220,9 @@ def test_commit_comes_from_make_lib():
 
 # arguments
 def test_worker_count_below_one_is_refused(capsys):
-    assert check_kit.parse_arguments(["--workers", "1", "--pdk-root", "/opt/pdk"]).workers == 1
+    assert check_kit.parse_arguments(["--workers", "1", "--pdk-root", "pdk"]).workers == 1
     with pytest.raises(SystemExit) as stop:
-        check_kit.parse_arguments(["--workers", "0", "--pdk-root", "/opt/pdk"])
+        check_kit.parse_arguments(["--workers", "0", "--pdk-root", "pdk"])
     assert stop.value.code == 2
     assert "the worker count must be at least 1" in capsys.readouterr().err
 

@@ -377,7 +377,7 @@ class _Parser:
 
 def parse(text: str, filename: str = "<string>") -> Group:
     # The tree holds no cycles, and the collector's passes over a growing heap
-    # of small objects took about a third of the reading time (tt kit file).
+    # of small objects slow the reading of a kit file by about a quarter.
     collecting = gc.isenabled()
     gc.disable()
     try:
