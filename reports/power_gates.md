@@ -1,6 +1,6 @@
 # Power gates of the written library
 
-Written by `cutab verify build/new_cells.lib --corner tt_025C_1v80 --kit /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --pending signoff/pending --build build --quiet --summary reports/power_gates.md` at commit 383ccc83f01a530983129e75f65858810c9fdb90 on 2026-12-23 00:17 UTC, from build/new_cells.lib as the build of that commit left it. build/reports/verify.txt of the same run has every figure.
+Written by `cutab verify build/new_cells.lib --corner tt_025C_1v80 --kit $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --pending signoff/pending --build build --quiet --summary reports/power_gates.md` at commit a4c3f93977c3444e0d1454337b8cdb4f52e26abb on 2026-12-23 01:17 UTC, from build/new_cells.lib as the build of that commit left it. build/reports/verify.txt of the same run has every figure.
 
 ## Kit comparison
 
