@@ -2,7 +2,7 @@
 PYTHON ?= python3
 VENV := .venv
 # the source tree comes first on the path, so a patched copy of the project runs its own code
-CUTAB := PYTHONPATH=. $(VENV)/bin/python -m cutab
+CUTAB := env PYTHONPATH=. $(VENV)/bin/python -m cutab
 CORNER := tt_025C_1v80
 KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(CORNER).lib
 # a second library, corner and compression for the round trip in CI
@@ -11,6 +11,8 @@ CELLS := inv_8 a21oi_2 mux2i_1 xor2_1 fa_1
 BUILD := build
 GRIDS := grids
 LIBRARY_NAME := cutab_sky130_fd_sc_hd__$(CORNER)
+# runs a command and prints its wall time as one line, "stage NAME: S s"
+STAGE := tools/stage
 
 .PHONY: lib venv cells refine check misses verify power-report test pytest sample clean
 
@@ -29,11 +31,11 @@ cells: venv
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	rm -rf $(BUILD)/cells $(BUILD)/reports/misses.txt
 	$(CUTAB) subset $(KIT_LIB) --cells $(CELLS) -o $(BUILD)/cells --skeleton
-	$(CUTAB) timing $(BUILD)/cells --corner $(CORNER) --build $(BUILD) --grids $(GRIDS)
-	$(CUTAB) power $(BUILD)/cells --corner $(CORNER) --build $(BUILD) --grids $(GRIDS) --kit $(KIT_LIB)
+	$(STAGE) timing $(CUTAB) timing $(BUILD)/cells --corner $(CORNER) --build $(BUILD) --grids $(GRIDS)
+	$(STAGE) power $(CUTAB) power $(BUILD)/cells --corner $(CORNER) --build $(BUILD) --grids $(GRIDS) --kit $(KIT_LIB)
 
 $(BUILD)/new_cells.lib: cells
-	$(CUTAB) merge $(BUILD)/cells/*.lib -o $@ --name $(LIBRARY_NAME)
+	$(STAGE) merge $(CUTAB) merge $(BUILD)/cells/*.lib -o $@ --name $(LIBRARY_NAME)
 
 # the tables that the build left out against the pending list
 misses: venv
@@ -41,11 +43,11 @@ misses: venv
 
 # our own power gates on the written library: held-out runs, the kit comparison and the groups' structure
 verify: venv
-	$(CUTAB) verify $(BUILD)/new_cells.lib --corner $(CORNER) --kit $(KIT_LIB) --pending signoff/pending --build $(BUILD) --quiet
+	$(CUTAB) verify $(BUILD)/new_cells.lib --corner $(CORNER) --kit $(KIT_LIB) --pending signoff/pending --grids $(GRIDS) --build $(BUILD) --quiet
 
 # the committed summary of the power gates, from the library of the last make lib
 power-report: venv
-	$(CUTAB) verify $(BUILD)/new_cells.lib --corner $(CORNER) --kit $(KIT_LIB) --pending signoff/pending --build $(BUILD) --quiet --summary reports/power_gates.md > /dev/null
+	$(CUTAB) verify $(BUILD)/new_cells.lib --corner $(CORNER) --kit $(KIT_LIB) --pending signoff/pending --grids $(GRIDS) --build $(BUILD) --quiet --summary reports/power_gates.md > /dev/null
 
 # grows the index grids from the kit's and commits them in grids/, outside CI
 refine: venv
@@ -63,12 +65,18 @@ check: venv
 	$(CUTAB) check $(KIT_LIB) --peer
 	$(CUTAB) check $(OTHER_LIB)
 
-# the library from an empty cache, its misses against the pending list, then the sign-off
-test: pytest check
+# the library from an empty cache, its misses against the pending list, then the sign-off;
+# each stage prints its wall time as one line
+test:
+	$(STAGE) install $(MAKE) --no-print-directory venv
+	$(STAGE) pytest $(MAKE) --no-print-directory pytest
+	$(STAGE) check $(MAKE) --no-print-directory check
 	rm -rf $(BUILD)/cache $(BUILD)/runs $(BUILD)/reports
-	$(MAKE) lib
-	$(MAKE) misses verify
-	signoff run signoff/cutab.toml
+	$(MAKE) --no-print-directory lib
+	$(STAGE) misses $(MAKE) --no-print-directory misses
+	$(STAGE) verify $(MAKE) --no-print-directory verify
+	$(STAGE) signoff signoff run signoff/cutab.toml
+	tools/fault_points $(BUILD)/signoff/cutab/faults
 
 clean:
 	rm -rf $(BUILD)

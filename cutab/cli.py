@@ -89,8 +89,11 @@ def command_refine(arguments) -> int:
     for path in cell_files(arguments.cells):
         cell = CellFile.load(path, arguments.corner)
         work = Characterisation(cell, build, arguments.jobs, arguments.quiet)
-        work.refine()
         target = grids.path_for(Path(arguments.grids), cell.name, cell.corner.name)
+        # the committed window estimates steer the first step, so refinement asks make lib's keys
+        if target.exists():
+            work.use_windows(grids.read(target), target)
+        work.refine()
         grids.write(target, work.grid_file(), (cell.header.time_unit, cell.header.capacitance_unit))
         report = work.report(refined=True) + f"written: {target}\n"
         (reports / f"{cell.name}.{cell.corner.name}.refine.txt").write_text(report)
@@ -150,7 +153,8 @@ def command_verify(arguments) -> int:
     build = Path(arguments.build)
     report, problems, summary = verify(Path(arguments.library), arguments.corner, Path(arguments.kit),
                                        Path(arguments.pending), Path(arguments.gates), build, arguments.jobs,
-                                       arguments.quiet, arguments.seed)
+                                       arguments.quiet, arguments.seed,
+                                       Path(arguments.grids) if arguments.grids else None)
     (build / "reports").mkdir(parents=True, exist_ok=True)
     (build / "reports" / "verify.txt").write_text(report)
     if arguments.summary:
@@ -207,6 +211,7 @@ def parser() -> argparse.ArgumentParser:
     verify.add_argument("--pending", required=True, help="the pending list, whose miss:power rows name arcs left out")
     verify.add_argument("--gates", default="spec/gates.toml")
     verify.add_argument("--seed", type=int, help="draw other held-out points, as a score that does not gate")
+    verify.add_argument("--grids", help="the committed grid folder, whose estimates set each run's step and stop")
     verify.add_argument("--build", default="build")
     verify.add_argument("--jobs", type=int, default=None)
     verify.add_argument("--quiet", action="store_true")

@@ -8,9 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .characterise import arcs, gates, kit
+from .characterise import arcs, gates, grids, kit
 from .characterise.cell import MEASURE_VERSION, CellError, CellFile
-from .characterise.flow import POWER_TABLES, split_energy, table_name
+from .characterise.flow import POWER_TABLES, estimates, split_energy, table_name
 from .liberty import reader, writer
 from .liberty.table import Table
 from .liberty.tree import Group
@@ -113,7 +113,7 @@ def power_tables(cell: CellFile) -> list[PowerTable]:
 
 
 def run_held_out(tables: list[PowerTable], seed: int, bounds: gates.Gates, build: Path,
-                 workers: int | None, quiet: bool) -> None:
+                 workers: int | None, quiet: bool) -> runner.Progress:
     jobs = {}
     for power in tables:
         header = power.cell.header
@@ -125,7 +125,9 @@ def run_held_out(tables: list[PowerTable], seed: int, bounds: gates.Gates, build
             if key not in jobs:
                 jobs[key] = power.cell.job(power.related, side, input_rise)
             jobs[key].requested += power.points
-    results = runner.run(list(jobs.values()), Cache(build / "cache", MEASURE_VERSION), build, workers, quiet)
+    progress = runner.Progress(quiet=quiet)
+    results = runner.run(list(jobs.values()), Cache(build / "cache", MEASURE_VERSION), build, workers, quiet,
+                         progress)
 
     def records(power: PowerTable, pairs: list[tuple[dict, bool]], point: dict) -> list[dict]:
         return [results[jobs[(power.cell.name, power.related, tuple(sorted(side.items())), input_rise)].key(point)]
@@ -146,6 +148,7 @@ def run_held_out(tables: list[PowerTable], seed: int, bounds: gates.Gates, build
             value = power.table.interpolate(point["slew"] / header.time_unit,
                                             point["load"] / header.capacitance_unit) * header.energy_unit
             power.held.append((point, run, value, gates.held_out_share(run, value, bounds)))
+    return progress
 
 
 def draw_histograms(drawings: list[tuple[str, list[float]]], folder: Path) -> str:
@@ -172,7 +175,7 @@ def draw_histograms(drawings: list[tuple[str, list[float]]], folder: Path) -> st
 
 def verify(library_path: Path, corner: str, kit_path: Path, pending_path: Path, gates_path: Path,
            build: Path, workers: int | None = None, quiet: bool = False,
-           seed: int | None = None) -> tuple[str, list[str], str]:
+           seed: int | None = None, grid_folder: Path | None = None) -> tuple[str, list[str], str]:
     """The report and the problems that fail the gate; a seed other than SEED makes the held-out runs a score."""
     bounds = gates.read_gates(gates_path)
     library = reader.read(library_path)
@@ -185,7 +188,7 @@ def verify(library_path: Path, corner: str, kit_path: Path, pending_path: Path, 
              f"bounds from {gates_path}: held-out {bounds.relative:.0%} or {bounds.absolute * 1e15:g} fJ, "
              f"whichever is larger, at {bounds.least_points} points a table ({bounds.least_in_last} in the last "
              f"intervals); kit median {bounds.kit_median:.0%}",
-             f"held-out seed {seed}" + (" (a score, which does not gate)" if scored else ""), ""]
+             f"held-out seed {seed}" + (" (a score, which does not gate)" if scored else "")]
 
     # one file per cell, for the decks
     folder = build / "verify" / "cells"
@@ -198,6 +201,17 @@ def verify(library_path: Path, corner: str, kit_path: Path, pending_path: Path, 
         path = folder / f"{name}.lib"
         writer.write(one, path)
         cells.append(CellFile.load(path, corner))
+
+    # the committed estimates give each run the first step and stop of make lib, and so its key
+    for cell in cells:
+        committed = None if grid_folder is None else grids.path_for(grid_folder, cell.name, cell.corner.name)
+        if committed is not None and committed.exists():
+            cell.use_estimates(*estimates(grids.read(committed), cell.header))
+            lines.append(f"{cell.name}: first step and stop from the estimates in {committed}")
+        else:
+            lines.append(f"{cell.name}: first step and stop by the rule without estimates "
+                         f"({'no grid folder given' if committed is None else f'{committed} does not exist'})")
+    lines.append("")
 
     # the pending list's misses and the structure
     lines.append("structure: one internal_power group per when for every input in each output's support")
@@ -217,8 +231,10 @@ def verify(library_path: Path, corner: str, kit_path: Path, pending_path: Path, 
 
     # held-out runs
     tables = [power for cell in cells for power in power_tables(cell)]
-    run_held_out(tables, seed, bounds, build, workers, quiet)
-    lines += ["", "held-out points: table | points | in the last intervals | worst share of the bound | at"]
+    progress = run_held_out(tables, seed, bounds, build, workers, quiet)
+    lines += ["", f"held-out runs: {progress.run} run, {progress.cached} cached, {progress.rerun} rerun to settle, "
+              f"{progress.step_rerun} rerun with a finer step; ngspice CPU {progress.ngspice_seconds:.1f} s",
+              "held-out points: table | points | in the last intervals | worst share of the bound | at"]
     for power in tables:
         drawn = [(point["slew"] / power.cell.header.time_unit, point["load"] / power.cell.header.capacitance_unit)
                  for point in power.points]

@@ -505,8 +505,8 @@ names a test.
      - 1,886 of the 2,192 points of ``make lib`` run twice, because their first run has fewer
        than 40 window points.
      - low
-     - None yet. The figures are right, only dearer. A first step from a neighbouring
-       point's measured transition would save most reruns.
+     - None at the time. The figures were right, only dearer. Fixed in the repair of CI's
+       cost below (row 1), by committed estimates of each edge's slew window.
      - The rerun counts in each build report.
 
 Fast paths of the Liberty reader and comparison
@@ -664,3 +664,72 @@ where the last column names a test or run.
      - low
      - Row 9 now names the runs at COUT's points and their test.
      - This table.
+
+Repair of CI's cost
+-------------------
+
+CI on a clean clone of 4155296 with an empty HOME, pinned to two cores, took 49 min 23 s, of
+which the timing step ran 8,990 points and 7,216 of them again at a finer step, with 4,488 s of
+ngspice CPU. The repair gives each run a first step and a stop time from estimates that
+``make refine`` commits in the grid files (doc/method.rst, Points). Rows 1 to 5 were found while
+building it, from the cases named and from reading; rows 6 onwards are the findings of one fresh
+reviewer who read the change as built (before its commit) with only the repair's requirement.
+The reviewer's figures come from its own runs and reading and were not run again here except
+where the last column names a test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Row 9 of the repair of the time step. The first step followed the input ramp, so most
+       points ran twice: inv_8 alone ran 536 points and 468 of them again at a finer step,
+       186.1 s of ngspice CPU (``make lib`` of inv_8 at 4155296, 2 workers, 2026-12-23).
+     - medium
+     - The first step is the ramp times the power of two that puts 50 steps into the least
+       committed window estimate of the edges the job makes. The same build on the new grids
+       runs 538 points, none of them again, in 62.7 s.
+     - tests/test_first_step.py (the power of two, the least of two estimates in both orders,
+       interpolation off the grid and in the last interval); the rerun counts in each build
+       report and in reports/bench.md.
+   * - 2
+     - The rough stop time ran far past the settled output. inv_8's fall at 0.6507 ns and
+       662.8 fF settles 1.942 ns after the edge starts, and the rough stop was 32.42 ns.
+     - medium
+     - The run stops at twice the committed settle estimate (at least two ramps). Each edge's
+       run that settled closest to its stop runs again at the rough stop with the same step,
+       under the bounds of the step comparison.
+     - tests/test_first_step.py (stop rule, both orders of two estimates) and tests/test_flow.py
+       (the stop comparison, a case just inside and just past 0.2%); the comparison table in
+       each timing report.
+   * - 3
+     - The rough stop was too short for 205 of a21oi_2's 1,662 points, which then ran again at
+       twice the stop (the first build on the new grids, which still capped the stop at the
+       rough one).
+     - low
+     - The stop follows the settle estimate also where that lies past the rough stop. The
+       same cells then ran with no rerun to settle.
+     - The rerun counts in each build report.
+   * - 4
+     - ``cutab verify`` built its held-out jobs from the written library without the grid
+       files, so it would have asked other keys than the power step for the same points and
+       run every held-out point again by the rule without estimates (found by reading).
+     - medium
+     - Estimates belong to the cell file, and a job takes those of the output edges that its
+       input edge makes by the functions. verify takes ``--grids``, which the Makefile passes,
+       and its report gives its points run and cached.
+     - tests/test_flow.py::test_timing_power_and_verify_ask_the_same_key; the verify report in
+       the CI log.
+   * - 5
+     - The first build's stop comparison took a21oi_2's A1 fall at a run that had gone to the
+       rough stop, so it compared a run with the same deck.
+     - low
+     - Only runs that stopped before the rough stop are compared. An edge with none says so in
+       its report line.
+     - tests/test_flow.py::test_a_run_at_the_rough_stop_is_never_the_one_compared and
+       test_an_edge_whose_runs_all_went_to_the_rough_stop_has_nothing_to_compare.

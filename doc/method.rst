@@ -30,16 +30,26 @@ Points
 
 The input edge follows normalized_driver_waveform at the point's slew, interpolated between the waveform's own slews, and starts at 50 ps.
 The output carries the index value of the load, less the pin's own capacitance where the pin has one.
-The stop time is the input edge plus ten times a rough RC estimate of the output stage.
 A point is accepted only when the output has come within 0.1% of V_DD of its final rail and the supply current has fallen to 1/1000 of its peak.
 Otherwise the point is run again with twice the stop time, at most twice, and then the step fails.
 No failed point ever gets a value.
 
-The first run's maximum time step is a twentieth of the input ramp, at most 1/400 of the stop time.
-A fast output after a slow ramp is then sampled coarsely, and the linear interpolation of its crossings puts the transition high.
+The stop time and the first run's maximum time step come from two estimates that ``make refine`` commits in each edge's grid file.
+For every kit grid point, ``window`` is the least 20 to 80% window of the output over the edge's side states, and ``settle`` the greatest time from the start of the input edge after which every output stays within 0.1% of V_DD of its final level and the supply current within 1/1000 of its peak.
+A job (one related pin, side state and input edge) takes the estimates of the output edges that its input edge makes by the cells' functions, interpolated bilinearly at the point's slew and load and held at the edge of the kit grid beyond it.
+Timing, power, ``cutab verify`` and each fault copy of the build read the same committed files, so they give a point the same deck and the same cache key.
+
+The run stops at twice the greatest settle estimate after the edge starts, but not before two input ramps have passed.
+Without estimates it stops at the rough stop time, two ramps plus ten times a rough RC estimate of the output stage.
+The first run's maximum step is the input ramp times the largest power of two (of either sign) that puts at least 50 steps into the least window estimate, at most 1/400 of the stop time.
+The power of two keeps the step, and with it the key, where it was when an estimate moves a little.
+A cell or edge without estimates (a grid file from before them, or no grid file) takes a twentieth of the input ramp, at least 0.5 ps and at most 1/400 of the stop time.
+``make refine`` itself runs with the estimates of the grid file it is about to replace, whatever its measurement version, so a second ``make refine`` asks the same keys as ``make lib``.
+
+A fast output after a slow ramp sampled coarsely puts the transition high, because the crossings are interpolated linearly.
 We count the simulator's time points inside each switching output's 20 to 80% window.
 With fewer than 40, the point runs once more with a maximum step of the window over 50 (40 points with a margin, because the finer run's window comes out slightly shorter), and a point that still has fewer than 40 fails.
-inv_8's fall at 0.4665 ns and 0.290 pF shows the rule at work.
+inv_8's fall at 0.4665 ns and 0.290 pF shows why, under the step rule without estimates.
 The first run has 6 points in the window, and its transition is 1.09% above a run at 1/200 of the window, with the delay 0.30% low.
 The rule's rerun has 49 points and comes within 0.04% of that run.
 A step of a twentieth of the transition, which gives 20 points, still leaves the transition 0.23% from a run at a quarter of that step, more than the 0.2% that the second simulation below accepts, so we ask for 40.
@@ -50,6 +60,11 @@ For each output edge from each related pin, the run with the fewest points in it
 Delay and transition must agree with the first run within 0.2% of the first run's figure, and internal energy within 0.1 fJ.
 A miss leaves the tables of that family out, as a miss between grid points does (see Grids), and the build report lists every comparison.
 The second run's step is part of its point, so it enters both the deck text and the cache key, and the cache can never hand the first run's record back as the second.
+
+The stop time is checked in the same way.
+For each output edge from each related pin, the run whose settle time takes the largest share of its stop (over every side state, grid point and cell centre whose run stopped before the rough stop time) is run again at the rough stop time with the first run's maximum step.
+An edge none of whose runs stopped before the rough stop time has nothing to compare, and its report line says so.
+The same bounds apply, and a miss leaves the family out in the same way.
 
 Every measured point is cached in build/cache under the SHA-256 of its single-point deck (the SHA-256 of the deck's common text, the point's own lines and the content hashes of the model files), so a changed grid or an added point runs only what is new.
 A rerun to settle or with a finer step follows from the first run by a fixed rule, so the point's key is the first run's.
@@ -222,7 +237,7 @@ A timing miss takes the delay and transition tables of that edge, and a power mi
 A timing or internal_power group left with no table is removed.
 Each miss is written to the step's report and to build/reports/misses.txt as ``miss:timing:CELL/OUTPUT/RELATED/rise`` (or ``fall``, or ``miss:power:...``) with its worst share and point, and ``make test`` fails when a miss has no row in signoff/pending or a ``miss:`` row there names no table that misses.
 
-.. list-table:: Grids of ``make refine`` and worst checks of ``make lib`` on 2026-12-22 (measurement version 4), slews by loads, worst check at the cell centres as a share of the bound
+.. list-table:: Grids of ``make refine`` and worst checks of ``make lib`` on 2026-12-23 (measurement version 5), slews by loads, worst check at the cell centres as a share of the bound
    :header-rows: 1
 
    * - Edge
@@ -259,7 +274,7 @@ Each miss is written to the step's report and to build/reports/misses.txt as ``m
      - 10x8
      - 0.59
      - 0.36
-     - 0.03
+     - 0.02
    * - a21oi_2 Y from B1 rise
      - 8x7
      - 0.51
@@ -273,12 +288,11 @@ Each miss is written to the step's report and to build/reports/misses.txt as ``m
 
 In that build no table of the two cells missed, so nothing was left out.
 inv_8's cell_fall, which missed at 1.14 of the bound with three added points per axis in an earlier ``make lib`` of 2026-12-22 (refinement inside the build, measurement version 3), ends at 0.66 with six added slews and six added loads (its worst check is at 1.394 ns and 133.4 fF).
-From an empty cache the ``make refine`` of 2026-12-22 that wrote the committed grids (measurement version 4) ran 4,706 points (a21oi_2 3,447, inv_8 1,259), of which 422 ran again to settle and 4,102 with a finer step, in 3 min 1 s on 8 cores.
-``make lib`` on these grids runs 2,192 points from an empty cache (the CI run named below and the build of 3fa53a8 agree) (a21oi_2 1,656, inv_8 536, with the eight points of the second simulation), all in the timing step, and the power step finds every one in the cache.
-1,886 of them run again with a finer step and 206 to settle.
-Every second simulation passes, the farthest apart being inv_8's rise at 0.01653 ns and 37.37 fF (delay 0.062%, energy 0.064 fJ).
-The whole CI run of 2026-12-22 (.ci/run on a clean clone of commit 019a8ee with an empty HOME, pinned to 2 cores) took 6 min 17 s, including pytest and signoff with its two faults.
-The ``make refine`` runs of 2026-12-22 for the next cells wrote their grids in grids/ from an empty cache for each cell: mux2i_1 2,652 points, xor2_1 1,794 and fa_1 8,584 (6,922 s of ngspice CPU for fa_1 alone, 6,727 of its points run again with a finer step).
+The ``make refine`` runs of 2026-12-23 at measurement version 5 started from grid files without estimates, so every first run took the step rule without estimates, and they chose exactly the added points of version 4.
+From an empty cache for each cell they ran inv_8 1,259 points, a21oi_2 3,447, mux2i_1 2,652, xor2_1 1,794 and fa_1 9,312, of which 721 ran again to settle and 14,833 with a finer step (fa_1 alone 10,222 s of ngspice CPU on 4 workers).
+``make lib`` on these grids from an empty cache (8 workers, 2026-12-23, the build that wrote lib/new_cells.lib) ran 9,050 points in the timing step and 1,330 more in the power step (held-out points and fa_1's runs of one output alone), and none of them ran again, to settle or with a finer step.
+Every second simulation of the step and of the stop time passes.
+The farthest apart are energies at the stop time of fa_1, 0.068 fJ at COUT rise from A and 0.065 fJ at COUT rise from CIN, against the 0.1 fJ bound, and a transition 0.045% apart in the step comparison of xor2_1's X fall from B.
 The grid files list every added point.
 One edge misses its check between grid points in ``make lib``: fa_1's COUT rise from CIN, at 1.03 of the bound on rise_transition, for the reason given in "Review of the two-output split of fa_1", row 3, and its timing tables stand on the pending list.
 

@@ -11,6 +11,7 @@ from cutab.liberty import writer
 from cutab.liberty.table import within_ppm
 from cutab.spice import runner
 from cutab.spice.cache import Cache
+from cutab.spice.deck import EDGE_START
 from cutab.subset import TABLE_GROUPS, write_subset
 
 CORNER = "tt_025C_1v80"
@@ -49,7 +50,7 @@ def made_up(output_rise: bool, delay: float = 50e-12, transition: float = 40e-12
             window_points: int = 50) -> dict:
     return {"delay": {"Y": delay}, "transition": {"Y": transition}, "output_rise": {"Y": output_rise},
             "short_circuit_charge": {"Y": 0.0}, "internal_energy": energy, "input_charge": 1e-15,
-            "supply_energy": energy, "leakage_energy": 0.0, "stop": 2e-9,
+            "supply_energy": energy, "leakage_energy": 0.0, "stop": 2e-9, "settle": 1e-9,
             "window_points": {"Y": window_points}, "max_step": MAX_STEP}
 
 
@@ -65,6 +66,9 @@ def fill(flow: Characterisation, edge_set, transition_per_farad: float = 6e3) ->
         delay = 20e-12 + 0.4 * slew + 3e3 * load
         transition = 10e-12 + 0.8 * slew + transition_per_farad * load
         record = made_up(edge_set.output_rise, delay, transition, 1e-15 + 1e-6 * slew)
+        # every run stops half way to the rough stop time and settles half way to its stop
+        rough = flow.job(edge_set.related, *flow.states_of(edge_set)[0]).rough_stop(point) - EDGE_START
+        record.update(stop=EDGE_START + rough / 2, settle=rough / 4)
         for use in edge_set.tables:
             for state, input_rise in use.states:
                 put(flow, edge_set, state, input_rise, point, record)
@@ -76,6 +80,12 @@ def fill(flow: Characterisation, edge_set, transition_per_farad: float = 6e3) ->
     for state, input_rise in flow.states_of(edge_set):
         put(flow, edge_set, state, input_rise, second, flow.record(edge_set.related, state, input_rise, first))
     flow.compare_steps([edge_set], flow.step_points([edge_set])[0])
+    # likewise every run settles as close to its stop, so the stop comparison takes the first grid point too
+    picked, _ = flow.stop_points([edge_set])
+    for state, input_rise in flow.states_of(edge_set):
+        again = dict(first, max_step=MAX_STEP, stop=picked[edge_set.key][4]["stop"])
+        put(flow, edge_set, state, input_rise, again, flow.record(edge_set.related, state, input_rise, first))
+    flow.compare_stops([edge_set], picked)
 
 
 def midpoint(axis: np.ndarray, interval: int, unit: float = 1e-9) -> float:
@@ -382,7 +392,7 @@ class Stop(Exception):
 
 def committed(flow: Characterisation, folder: Path, added_slews=(), added_loads=()) -> Path:
     """A grid file for the skeleton: its kit indices and the added points given, on every edge."""
-    found = flow.grid_file()
+    found = flow.grid_file(windows=False)
     for grid in found.edges.values():
         grid.added_slews, grid.added_loads = list(added_slews), list(added_loads)
     grids.write(grids.path_for(folder, CELL, CORNER), found, (1e-9, 1e-12))
@@ -443,7 +453,7 @@ def test_refinement_checks_every_midpoint(flow):
     ("extra", "edges the cell does not have"),
 ])
 def test_stale_grid_file_is_refused(flow, skeleton, tmp_path, damage, message):
-    found = flow.grid_file()
+    found = flow.grid_file(windows=False)
     if damage == "kit":
         found.edges[("Y", "A1", True)].kit_slews[3] *= 1.001
     elif damage == "edge":
@@ -664,6 +674,20 @@ def plant_step(flow: Characterisation, edge_set, figure: str, factor: float) -> 
     flow.compare_steps([edge_set], flow.step_points([edge_set])[0])
 
 
+def plant_stop(flow: Characterisation, edge_set, figure: str, factor: float) -> None:
+    """Make the second run of the edge's stop comparison differ in one figure."""
+    picked, _ = flow.stop_points([edge_set])
+    second = picked[edge_set.key][4]
+    for state, input_rise in flow.states_of(edge_set):
+        record = dict(flow.record(edge_set.related, state, input_rise, flow.grid_points(edge_set)[0]))
+        if figure == "energy":
+            record["internal_energy"] += factor
+        else:
+            record[figure] = {"Y": record[figure]["Y"] * factor}
+        put(flow, edge_set, state, input_rise, second, record)
+    flow.compare_stops([edge_set], picked)
+
+
 def test_step_miss_leaves_the_timing_out(flow):
     filled(flow)
     plant_step(flow, edge(flow, "Y from B1 fall"), "transition", 1.0025)
@@ -699,3 +723,230 @@ def test_write_before_the_step_comparison_is_refused(flow):
     edge_set.step = None
     with pytest.raises(CellError, match="no second simulation of its step"):
         flow.write_tables({"delay", "transition"})
+
+
+# the second simulation at the rough stop time
+def test_stop_comparison_runs_the_point_closest_to_its_stop_at_the_rough_stop(flow):
+    edge_set = edge(flow, "Y from A2 fall")
+    fill(flow, edge_set)
+    point = flow.grid_points(edge_set)[0]
+    state, input_rise = flow.states_of(edge_set)[0]
+    assert edge_set.stop.point == point and edge_set.stop.misses() == {}
+    assert edge_set.stop.rough == pytest.approx(flow.job("A2", state, input_rise).rough_stop(point) - EDGE_START)
+    assert edge_set.stop.settle == pytest.approx(edge_set.stop.rough / 4)
+    assert edge_set.stop.stop == pytest.approx(edge_set.stop.rough / 2)
+    assert edge_set.stop.max_step == MAX_STEP
+
+
+def test_an_edge_whose_runs_all_went_to_the_rough_stop_has_nothing_to_compare(flow):
+    edge_set = edge(flow, "Y from A2 fall")
+    fill(flow, edge_set)
+    points = flow.grid_points(edge_set) + flow.centres(edge_set)
+    for state, input_rise in flow.states_of(edge_set):
+        job = flow.job(edge_set.related, state, input_rise)
+        for point in points:
+            record = dict(flow.record(edge_set.related, state, input_rise, point), stop=job.rough_stop(point))
+            put(flow, edge_set, state, input_rise, point, record)
+    assert flow.closest_to_stop(edge_set, points) is None
+    picked, wanted = flow.stop_points([edge_set])
+    assert wanted == {}
+    flow.compare_stops([edge_set], picked)
+    assert edge_set.stop.misses() == {} and "nothing to compare" in edge_set.stop.line()
+
+
+@pytest.mark.parametrize("order", ["closer_first", "closer_last"])
+def test_closest_to_stop_takes_the_greatest_share(flow, order):
+    edge_set = edge(flow, "Y from A2 fall")
+    fill(flow, edge_set)
+    points = flow.grid_points(edge_set) + flow.centres(edge_set)
+    early, late = points[3], points[-2]
+    closer, farther = (early, late) if order == "closer_first" else (late, early)
+    state, input_rise = flow.states_of(edge_set)[0]
+    for point, share in ((closer, 0.6), (farther, 0.55)):
+        record = flow.record(edge_set.related, state, input_rise, point)
+        record = dict(record, settle=share * (record["stop"] - EDGE_START))
+        put(flow, edge_set, state, input_rise, point, record)
+    assert flow.closest_to_stop(edge_set, points)[2] == closer
+
+
+def test_run_without_a_settle_time_fails_the_stop_comparison(flow):
+    edge_set = edge(flow, "Y from A2 fall")
+    fill(flow, edge_set)
+    point = flow.grid_points(edge_set)[4]
+    state, input_rise = flow.states_of(edge_set)[0]
+    record = dict(flow.record(edge_set.related, state, input_rise, point))
+    del record["settle"]
+    put(flow, edge_set, state, input_rise, point, record)
+    with pytest.raises(CellError, match="no time to settle or no stop"):
+        flow.closest_to_stop(edge_set, flow.grid_points(edge_set))
+
+
+@pytest.mark.parametrize("factor, missed", [(1.0019, False), (1.0021, True)])
+def test_stop_miss_leaves_the_timing_out(flow, factor, missed):
+    filled(flow)
+    plant_stop(flow, edge(flow, "Y from B1 fall"), "delay", factor)
+    rows = flow.write_tables({"delay", "transition"})
+    if not missed:
+        assert rows == []
+        return
+    assert [name for name, _ in rows] == [f"miss:timing:{CELL}/Y/B1/fall"]
+    assert rows[0][1].startswith("second simulation at the rough stop time of")
+    assert "delay 0.210% apart (bound 0.2%)" in rows[0][1]
+
+
+def test_stop_miss_of_energy_leaves_the_power_out(flow):
+    filled(flow)
+    plant_stop(flow, edge(flow, "Y from B1 fall"), "energy", -0.11e-15)
+    assert flow.write_tables({"delay", "transition"}) == []
+    [(name, reason)] = flow.write_tables({"energy"})
+    assert name == f"miss:power:{CELL}/Y/B1/fall" and "energy 0.110 fJ apart" in reason
+
+
+def test_write_before_the_stop_comparison_is_refused(flow):
+    edge_set = edge(flow, "Y from A1 rise")
+    fill(flow, edge_set)
+    edge_set.stop = None
+    with pytest.raises(CellError, match="no second simulation at the rough stop time"):
+        flow.write_tables({"delay", "transition"})
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["greatest-last", "greatest-first"])
+def test_committed_settle_is_the_greatest_over_the_side_states(flow, reverse):
+    edge_set = edge(flow, "Y from B1 rise")
+    states = flow.states_of(edge_set)
+    values = [1e-9 + 0.5e-9 * number for number in range(len(states))]
+    if reverse:
+        values.reverse()
+    for slew in edge_set.kit_slews:
+        for load in edge_set.kit_loads:
+            point = {"slew": float(slew), "load": float(load)}
+            for (state, input_rise), value in zip(states, values):
+                flow.results[flow.job("B1", state, input_rise).key(point)] = {"settle": value + float(slew)}
+    rows = flow.greatest_settles(edge_set)
+    for slew, row in zip(edge_set.kit_slews, rows):
+        assert row == [pytest.approx((max(values) + float(slew)) / 1e-9, rel=1e-9)] * edge_set.kit_loads.size
+
+
+# the committed slew window estimates and the first run's step
+def windowed(flow: Characterisation, folder: Path, skip: tuple | None = None) -> Path:
+    """A grid file with a window estimate on every edge but skip, each edge's values its own."""
+    found = flow.grid_file(windows=False)
+    for number, (key, grid) in enumerate(sorted(found.edges.items())):
+        if key != skip:
+            grid.window = [[0.01 * (number + 1) + 0.001 * (i * len(grid.kit_loads) + j)
+                            for j in range(len(grid.kit_loads))] for i in range(len(grid.kit_slews))]
+            grid.settle = [[value * 20 for value in row] for row in grid.window]
+    grids.write(grids.path_for(folder, CELL, CORNER), found, (1e-9, 1e-12))
+    return folder
+
+
+def test_each_job_takes_the_windows_of_the_edges_it_switches(flow, skeleton, tmp_path):
+    folder = windowed(flow, tmp_path / "grids")
+    again = Characterisation(CellFile.load(skeleton, CORNER), tmp_path / "build", workers=1, quiet=True,
+                             grid_folder=folder)
+    assert "windows of 6 and settle times of 6 of 6 edges" in again.window_source
+    for edge_set in again.edge_sets:
+        for state, input_rise in again.states_of(edge_set):
+            job = again.job(edge_set.related, state, input_rise)
+            # an inverting cell's job switches Y one way only
+            assert job.windows == [again.cell.windows[edge_set.key]]
+            assert job.settles == [again.cell.settles[edge_set.key]]
+
+
+def test_timing_power_and_verify_ask_the_same_key(flow, skeleton, tmp_path):
+    folder = windowed(flow, tmp_path / "grids")
+    timing = Characterisation(CellFile.load(skeleton, CORNER), tmp_path / "build", workers=1, quiet=True,
+                              grid_folder=folder, kinds={"delay", "transition"})
+    power = Characterisation(CellFile.load(skeleton, CORNER), tmp_path / "build", workers=1, quiet=True,
+                             grid_folder=folder, kinds={"energy"})
+    held = CellFile.load(skeleton, CORNER)
+    held.use_estimates(*flow_module.estimates(grids.read(grids.path_for(folder, CELL, CORNER)), held.header))
+    point = {"slew": 0.2e-9, "load": 0.02e-12}
+    for edge_set in timing.edge_sets:
+        for state, input_rise in timing.states_of(edge_set):
+            key = (edge_set.related, state, input_rise)
+            first = timing.job(*key)
+            assert first.windows and first.settles
+            assert first.key(point) == power.job(*key).key(point)
+            assert first.key(point) == held.job(edge_set.related, timing.states[state], input_rise).key(point)
+
+
+def test_an_edge_without_a_window_leaves_its_jobs_on_the_plain_rule(flow, skeleton, tmp_path):
+    folder = windowed(flow, tmp_path / "grids", skip=("Y", "A1", True))
+    again = Characterisation(CellFile.load(skeleton, CORNER), tmp_path / "build", workers=1, quiet=True,
+                             grid_folder=folder)
+    assert "windows of 5 and settle times of 5 of 6 edges" in again.window_source
+    for state, input_rise in again.states_of(edge(again, "Y from A1 rise")):
+        job = again.job("A1", state, input_rise)
+        assert job.windows == [] and job.settles == []
+    for state, input_rise in again.states_of(edge(again, "Y from A1 fall")):
+        job = again.job("A1", state, input_rise)
+        assert job.windows and job.settles
+
+
+def test_estimates_come_before_the_first_job(flow, skeleton, tmp_path):
+    folder = windowed(flow, tmp_path / "grids")
+    path = grids.path_for(folder, CELL, CORNER)
+    flow.job(*next(iter(flow.lib_points())))
+    with pytest.raises(CellError, match="before the first job"):
+        flow.use_windows(grids.read(path), path)
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["least-first", "least-last"])
+def test_committed_window_is_the_least_over_the_side_states(flow, reverse):
+    edge_set = edge(flow, "Y from B1 rise")
+    states = flow.states_of(edge_set)
+    assert len(states) > 1
+    values = [30e-12 + 10e-12 * number for number in range(len(states))]
+    if reverse:
+        values.reverse()
+    for slew in edge_set.kit_slews:
+        for load in edge_set.kit_loads:
+            point = {"slew": float(slew), "load": float(load)}
+            for (state, input_rise), value in zip(states, values):
+                job = flow.job("B1", state, input_rise)
+                flow.results[job.key(point)] = {"window": {"Y": value * (1 + float(load) / 1e-12)}}
+    rows = flow.least_windows(edge_set)
+    assert len(rows) == edge_set.kit_slews.size and all(len(row) == edge_set.kit_loads.size for row in rows)
+    for row in rows:
+        for load, value in zip(edge_set.kit_loads, row):
+            assert value == pytest.approx(30e-3 * (1 + float(load) / 1e-12), rel=1e-9)
+
+
+def test_a_run_without_a_window_fails_the_grid_file(flow):
+    edge_set = edge(flow, "Y from A1 rise")
+    for slew in edge_set.kit_slews:
+        for load in edge_set.kit_loads:
+            point = {"slew": float(slew), "load": float(load)}
+            for state, input_rise in flow.states_of(edge_set):
+                flow.results[flow.job("A1", state, input_rise).key(point)] = {"window": {}}
+    with pytest.raises(CellError, match="has no slew window"):
+        flow.least_windows(edge_set)
+
+
+def test_refinement_takes_windows_of_an_earlier_measurement_version(flow, skeleton, tmp_path):
+    folder = windowed(flow, tmp_path / "grids")
+    path = grids.path_for(folder, CELL, CORNER)
+    found = grids.read(path)
+    found.measure_version = "1"
+    again = characterisation(skeleton, tmp_path / "build")
+    again.use_windows(found, path)
+    assert len(again.cell.windows) == len(again.cell.settles) == 6 and "measurement version 1" in again.window_source
+    found.cell = "sky130_fd_sc_hd__inv_8"
+    with pytest.raises(CellError, match="not sky130_fd_sc_hd__a21oi_2"):
+        characterisation(skeleton, tmp_path / "other").use_windows(found, path)
+
+
+def test_a_run_at_the_rough_stop_is_never_the_one_compared(flow):
+    edge_set = edge(flow, "Y from A2 fall")
+    fill(flow, edge_set)
+    points = flow.grid_points(edge_set) + flow.centres(edge_set)
+    state, input_rise = flow.states_of(edge_set)[0]
+    job = flow.job(edge_set.related, state, input_rise)
+    unshortened, shortened = points[2], points[-3]
+    record = flow.record(edge_set.related, state, input_rise, unshortened)
+    put(flow, edge_set, state, input_rise, unshortened,
+        dict(record, stop=job.rough_stop(unshortened), settle=0.99 * (job.rough_stop(unshortened) - EDGE_START)))
+    record = flow.record(edge_set.related, state, input_rise, shortened)
+    put(flow, edge_set, state, input_rise, shortened, dict(record, settle=0.6 * (record["stop"] - EDGE_START)))
+    assert flow.closest_to_stop(edge_set, points)[2] == shortened

@@ -14,6 +14,9 @@ def test_good_file_reads():
     assert rise.slews == [0.01, 0.1, 0.8, 1.5] and rise.loads == [0.0005, 0.02, 1.0]
     assert fall.slews == [0.01, 0.1, 1.5] and fall.loads == [0.0005, 0.01, 0.02, 0.5, 1.0]
     assert rise.worst == {"cell_rise": 0.5} and fall.worst == {}
+    assert rise.window is None and rise.settle is None
+    assert fall.settle == [[0.5, 0.6, 9.0], [0.7, 0.8, 9.5], [2.0, 2.1, 11.0]]
+    assert fall.window == [[0.004, 0.03, 1.2], [0.02, 0.05, 1.25], [0.3, 0.33, 1.5]]
 
 
 def test_written_file_reads_back(tmp_path):
@@ -27,6 +30,9 @@ def test_written_file_reads_back(tmp_path):
     again = grids.read(path)
     assert again.edges[("Y", "A", True)].added_loads == [0.3333333333]
     assert again.edges[("Y", "A", False)].loads == found.edges[("Y", "A", False)].loads
+    assert again.edges[("Y", "A", False)].window == found.edges[("Y", "A", False)].window
+    assert again.edges[("Y", "A", False)].settle == found.edges[("Y", "A", False)].settle
+    assert again.edges[("Y", "A", True)].window is None
     assert not list(path.parent.glob("*.new"))
 
 
@@ -42,6 +48,10 @@ def test_written_file_reads_back(tmp_path):
     ("grids_pin_not_a_name.toml", "related must be a pin name"),
     ("grids_share_not_a_number.toml", "worst must map table kinds to shares"),
     ("grids_absent.toml", "no such grid file"),
+    ("grids_window_shape.toml", "window must be 3 rows of 3 numbers"),
+    ("grids_window_zero.toml", "window holds 0.0, which is no length of time"),
+    ("grids_window_not_a_number.toml", "window holds '0.05'"),
+    ("grids_settle_negative.toml", "settle holds -0.8, which is no length of time"),
 ])
 def test_garbled_file_fails(name, message):
     with pytest.raises(grids.GridError) as error:

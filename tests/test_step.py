@@ -198,7 +198,10 @@ def test_window_count_limit(inverter, count, coarse):
         expected = by_hand["window"] / (cell_module.WINDOW_POINTS * cell_module.RERUN_MARGIN)
         assert raised.value.max_step == pytest.approx(expected, rel=1e-9)
     else:
-        assert job.measure(POINT, plot, Attempt())["window_points"] == {"Y": count}
+        record = job.measure(POINT, plot, Attempt())
+        assert record["window_points"] == {"Y": count}
+        # the window that refinement commits for the first step, against the synthetic fall by hand
+        assert record["window"]["Y"] == pytest.approx(by_hand["window"], rel=1e-9)
 
 
 def test_rerun_that_is_still_coarse_asks_again(inverter):

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 import os
 from dataclasses import dataclass, field
 from functools import cached_property
@@ -10,7 +11,9 @@ from pathlib import Path
 import numpy as np
 
 from ..liberty import reader
+from ..liberty.expr import parse
 from ..liberty.header import Corner, DriverWaveform, Header, read_header, resolve_corner
+from ..liberty.table import Table
 from ..liberty.tree import Group
 from ..spice import models, netlist
 from ..spice.deck import EDGE_START, ArcDeck, Device
@@ -18,9 +21,12 @@ from ..spice import runner
 from ..spice.runner import Attempt, CoarseStep, NotSettled
 from . import measure
 
-MEASURE_VERSION = "4"
+MEASURE_VERSION = "5"
 
-# the first run's maximum step: a twentieth of the input ramp, at most 1/400 of the stop time
+# the first run's maximum step where the grid file commits an estimate of the output's slew window:
+# the ramp times the power of two that puts at least WINDOW_POINTS * RERUN_MARGIN steps into the
+# estimated window, at most 1/400 of the stop time. Without an estimate: a twentieth of the input
+# ramp, at least LEAST_STEP, at most 1/400 of the stop time.
 RAMP_STEPS = 20
 STOP_STEPS = 400
 LEAST_STEP = 0.5e-12
@@ -30,10 +36,13 @@ LEAST_STEP = 0.5e-12
 WINDOW_POINTS = 40
 RERUN_MARGIN = 1.25
 
-# rough on-resistance of a 1 um wide device, used only for the stop time of a run
+# rough on-resistance of a 1 um wide device, used only for the rough stop time of a run
 OHM_MICRON = {"pfet": 12e3, "nfet": 6e3}
 SERIES_ALLOWANCE = 3.0
 SELF_CAPACITANCE = 5e-15
+# where the grid file commits an estimate of the time a run takes to settle, the run stops at this
+# many times that estimate after the edge starts, or two ramps, whichever is later
+SETTLE_MARGIN = 2.0
 
 
 class CellError(ValueError):
@@ -66,6 +75,10 @@ class CellFile:
     corner: Corner
     subckt: netlist.Subckt
     section: models.ModelSection
+    # committed estimates of each output edge's slew window and time to settle, by
+    # (output, related pin, output rise), over slew and load in SI units
+    windows: dict[tuple[str, str, bool], Table] = field(default_factory=dict)
+    settles: dict[tuple[str, str, bool], Table] = field(default_factory=dict)
 
     @classmethod
     def load(cls, path: Path, corner_name: str) -> "CellFile":
@@ -87,6 +100,32 @@ class CellFile:
 
     def pins(self, direction: str) -> list[str]:
         return [pin.name for pin in self.cell.groups("pin") if pin.get("direction") == direction]
+
+    def switched(self, related: str, side: dict[str, bool], input_rise: bool) -> list[tuple[str, str, bool]]:
+        """The output edges, as (output, related pin, output rise), that the input edge makes by the functions."""
+        found = []
+        for pin in self.cell.groups("pin"):
+            function = pin.get("function") if pin.get("direction") == "output" else None
+            if not function:
+                continue
+            tree = parse(function)
+            before = tree.evaluate({**side, related: not input_rise})
+            after = tree.evaluate({**side, related: input_rise})
+            if before != after:
+                found.append((pin.name, related, bool(after)))
+        return found
+
+    def use_estimates(self, windows: dict, settles: dict) -> None:
+        self.windows, self.settles = dict(windows), dict(settles)
+
+    def estimates(self, related: str, side: dict[str, bool], input_rise: bool) -> tuple[list[Table], list[Table]]:
+        """The window and settle estimates of every output edge that the job makes; a kind that lacks
+        one of them gives none at all, so the job falls back to the rule without estimates."""
+        edges = sorted(self.switched(related, side, input_rise))
+        found = []
+        for tables in (self.windows, self.settles):
+            found.append([tables[edge] for edge in edges] if edges and all(edge in tables for edge in edges) else [])
+        return found[0], found[1]
 
     @cached_property
     def supplies(self) -> dict[str, float]:
@@ -171,6 +210,9 @@ class CellFile:
                                   header.slew_lower_fall, header.slew_upper_fall, header.slew_derate)
 
     def job(self, related: str, side: dict[str, bool], input_rise: bool) -> "ArcJob":
+        """The job's first step follows the least committed window estimate of the edges it makes,
+        and its stop the greatest settle estimate."""
+        windows, settles = self.estimates(related, side, input_rise)
         deck = ArcDeck(
             cell=self.name,
             corner=self.corner.name,
@@ -199,6 +241,8 @@ class CellFile:
             resistance=self.resistance,
             hashes=self.section.hashes(),
             stages_by_output=self.stage,
+            windows=windows,
+            settles=settles,
         )
 
 
@@ -215,6 +259,8 @@ class ArcJob:
     hashes: dict[str, str]
     requested: list[dict] = field(default_factory=list)
     stages_by_output: dict[str, list[Device]] = field(default_factory=dict)
+    windows: list[Table] = field(default_factory=list)
+    settles: list[Table] = field(default_factory=list)
     progress: runner.Progress | None = field(default=None, repr=False)
     _common: str | None = field(default=None, repr=False)
     _keys: dict = field(default_factory=dict, repr=False)
@@ -244,12 +290,28 @@ class ArcJob:
         """External load of each output: the index value less the pin's own capacitance."""
         return {output: point["load"] - self.pin_capacitance[output] for output in self.deck.outputs}
 
-    def stop_time(self, point: dict) -> float:
+    def rough_stop(self, point: dict) -> float:
+        """The stop time from the drive of the output stage alone, ten rough time constants past two ramps."""
         edge = self.waveform.edge(point["slew"])
         ramp = edge[-1][0] - edge[0][0]
         tau = max(self.resistance[(output, rise)] * (point["load"] + SELF_CAPACITANCE)
                   for output in self.deck.outputs for rise in (True, False))
         return EDGE_START + 2.0 * ramp + 10.0 * (tau + 20e-12)
+
+    def stop_time(self, point: dict) -> float:
+        """The point's own stop where it sets one; else SETTLE_MARGIN times the committed settle
+        estimate, at least two ramps; else the rough stop."""
+        if "stop" in point:
+            return float(point["stop"])
+        if not self.settles:
+            return self.rough_stop(point)
+        edge = self.waveform.edge(point["slew"])
+        ramp = edge[-1][0] - edge[0][0]
+        settle = max(window_at(table, point["slew"], point["load"]) for table in self.settles)
+        if not settle > 0:
+            raise CellError(f"{self.name}: the committed settle time at slew {point['slew']:.4g} s, "
+                            f"load {point['load']:.4g} F is {settle:.4g} s, not a time")
+        return EDGE_START + max(2.0 * ramp, SETTLE_MARGIN * settle)
 
     def max_step(self, point: dict, attempt: Attempt) -> float:
         """The point's own step where it sets one, else a rerun's, else the first run's rule."""
@@ -260,7 +322,19 @@ class ArcJob:
         edge = self.waveform.edge(point["slew"])
         ramp = edge[-1][0] - edge[0][0]
         stop = self.stop_time(point) * attempt.stretch
-        return min(stop / STOP_STEPS, max(ramp / RAMP_STEPS, LEAST_STEP))
+        if not self.windows:
+            return min(stop / STOP_STEPS, max(ramp / RAMP_STEPS, LEAST_STEP))
+        window = self.window_estimate(point)
+        target = min(window / (WINDOW_POINTS * RERUN_MARGIN), stop / STOP_STEPS)
+        return first_step(ramp, target)
+
+    def window_estimate(self, point: dict) -> float:
+        """The least committed estimate of the output's slew window at the point, in seconds."""
+        found = min(window_at(table, point["slew"], point["load"]) for table in self.windows)
+        if not found > 0:
+            raise CellError(f"{self.name}: the committed slew window at slew {point['slew']:.4g} s, "
+                            f"load {point['load']:.4g} F is {found:.4g} s, not a time")
+        return found
 
     def point_text(self, point: dict, raw: str, attempt: Attempt) -> str:
         edge = self.waveform.edge(point["slew"])
@@ -277,7 +351,7 @@ class ArcJob:
         stop = float(time[-1])
 
         record: dict = {"delay": {}, "transition": {}, "short_circuit_charge": {}, "output_rise": {},
-                        "window_points": {}, "max_step": self.max_step(point, attempt)}
+                        "window": {}, "window_points": {}, "max_step": self.max_step(point, attempt)}
         windows = []
         crossings = []
         load_terms = 0.0
@@ -296,6 +370,7 @@ class ArcJob:
             record["delay"][output] = measure.delay(time, v_in, v_out, vdd, deck.input_rise, rise, self.thresholds)
             record["transition"][output] = measure.transition(time, v_out, vdd, rise, self.thresholds)
             window = measure.slew_window(time, v_out, vdd, rise, self.thresholds)
+            record["window"][output] = window[1] - window[0]
             record["window_points"][output] = measure.points_inside(time, *window)
             windows.append(window[1] - window[0])
             level = (self.thresholds.output_rise if rise else self.thresholds.output_fall) * vdd
@@ -310,6 +385,10 @@ class ArcJob:
                 measure.charge(time, device.rail_current(data[device.raw_name], data[device.other_vector], rail_voltage),
                                EDGE_START, stop) for device in devices)
 
+        levels = [(data[f"v({deck.net(output)})"],
+                   (vdd if record["output_rise"][output] else 0.0) if output in record["output_rise"]
+                   else float(data[f"v({deck.net(output)})"][0])) for output in deck.outputs]
+        record["settle"] = measure.settle_time(time, supply, levels, vdd) - EDGE_START
         if not crossings:
             raise measure.MeasureError(f"{self.name}: no output switched at slew {point['slew']:.4g} s, "
                                        f"load {point['load']:.4g} F")
@@ -326,3 +405,26 @@ class ArcJob:
         record["stop"] = stop
         return record
 
+
+
+def first_step(ramp: float, target: float) -> float:
+    """The ramp times the greatest power of two (of either sign) that is at most target, so that a
+    small change of the estimate leaves the step, and with it the cache key, as it was."""
+    if not (ramp > 0 and target > 0 and math.isfinite(ramp) and math.isfinite(target)):
+        raise CellError(f"no first step for a ramp of {ramp!r} s and a target of {target!r} s")
+    exponent = math.floor(math.log2(target / ramp))
+    step = math.ldexp(ramp, exponent)
+    # log2 may round across a power of two; the step must not exceed the target
+    while step > target:
+        step /= 2.0
+    while step * 2.0 <= target:
+        step *= 2.0
+    return step
+
+
+def window_at(table: Table, slew: float, load: float) -> float:
+    """Bilinear interpolation of a window estimate, with slew and load held to the table's range:
+    past the last index the estimate stays at the edge of the table rather than extrapolate."""
+    slew = min(max(slew, table.index_1[0]), table.index_1[-1])
+    load = min(max(load, table.index_2[0]), table.index_2[-1])
+    return table.interpolate(slew, load)

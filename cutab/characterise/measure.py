@@ -111,6 +111,21 @@ def settled(time, v_out, supply_current, vdd: float, output_rise: bool) -> bool:
     return abs(float(supply_current[-1])) <= SETTLE_CURRENT * peak
 
 
+def settle_time(time, supply_current, outputs: list[tuple[np.ndarray, float]], vdd: float) -> float:
+    """The time from which every output stays within SETTLE_VOLTAGE of its level and the supply
+    current within SETTLE_CURRENT of its peak: the sample after the last one outside either band.
+    outputs pairs each output's voltage with the level it must hold at the end."""
+    samples(time, supply_current, *[voltage for voltage, _ in outputs])
+    current = np.abs(np.asarray(supply_current, dtype=float))
+    outside = current > SETTLE_CURRENT * float(np.max(current))
+    for voltage, level in outputs:
+        outside |= np.abs(np.asarray(voltage, dtype=float) - level) > SETTLE_VOLTAGE * vdd
+    found = np.nonzero(outside)[0]
+    if found.size == 0:
+        return float(time[0])
+    return float(time[min(int(found[-1]) + 1, len(time) - 1)])
+
+
 def supply_energy(time, supply_current, vdd: float, start: float, stop: float) -> float:
     """V_DD times the charge drawn from the supply over the event window."""
     return vdd * window(time, supply_current, start, stop)

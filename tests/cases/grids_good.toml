@@ -22,3 +22,5 @@ kit_loads = [0.0005, 0.02, 1.0]
 added_slews = []
 added_loads = [0.01, 0.5]
 worst = {}
+window = [[0.004, 0.03, 1.2], [0.02, 0.05, 1.25], [0.3, 0.33, 1.5]]
+settle = [[0.5, 0.6, 9.0], [0.7, 0.8, 9.5], [2.0, 2.1, 11.0]]

@@ -19,9 +19,11 @@ Only a last line of SIGNOFF PASS means the library is signed off.
 SIGNOFF OPEN means that only rows of signoff/pending are still open, and anything else is a failure.
 
 CI runs `.ci/run`, which checks the tools, runs `make test` and prints the pending list.
+`make test` prints the wall time of each stage (install, pytest, check, timing, power, merge, misses, verify, signoff with its fault builds) as one line, `stage NAME: S s`, and `.ci/run` prints the total at the end.
 
 The index grids are chosen once by `make refine`, which adds points to the kit's grids where interpolation misses our runs, and writes them to grids/ for each cell and corner.
 Run it again and commit its files whenever a cell, a corner or the measurement changes; `make lib` refuses a grid file that no longer fits.
+The grid files also hold each edge's measured slew window and time to settle, from which every run takes its first time step and its stop time.
 
 ## Commands
 
@@ -32,7 +34,7 @@ Run it again and commit its files whenever a cell, a corner or the measurement c
 | `cutab refine DIR --corner tt_025C_1v80 --grids grids` | grows each edge's grid from the kit's and writes one grid file per cell and corner |
 | `cutab timing DIR --corner tt_025C_1v80 [--grids grids]` | delay and transition tables on the committed grids, input capacitance, and output max_transition and max_capacitance |
 | `cutab power DIR --corner tt_025C_1v80 [--grids grids] [--kit KIT]` | internal_power tables, from the same cached runs, with their held-out points and, given the kit's library, the kit comparison |
-| `cutab verify LIB --corner tt_025C_1v80 --kit KIT --pending signoff/pending [--seed N] [--summary FILE]` | our power gates on a written library: held-out ngspice runs of every internal_power table, the median error against the kit's event energy, the structure of the power groups and the pending list's `miss:power` rows |
+| `cutab verify LIB --corner tt_025C_1v80 --kit KIT --pending signoff/pending [--grids grids] [--seed N] [--summary FILE]` | our power gates on a written library: held-out ngspice runs of every internal_power table, the median error against the kit's event energy, the structure of the power groups and the pending list's `miss:power` rows |
 | `cutab merge FILES -o LIB [--name NAME]` | one library from cell files with equal headers, under a name of our own; a table without values is refused |
 | `cutab misses build/reports/misses.txt --pending signoff/pending` | fails when a table left out has no pending row, or a `miss:` row names none; `miss:test:` rows name a test held as a strict expected failure, which tests/test_pending.py matches instead |
 
@@ -41,7 +43,7 @@ Each step writes a short report to build/reports.
 A table whose check between grid points, or the second simulation of its step, misses its bound is left out of the cell file with its partner of the same kind and listed in build/reports/misses.txt.
 
 The scripts in bench/ are run by hand, never in CI, and those that write reports give the commit and date of their run.
-`PYTHONPATH=. .venv/bin/python bench/make_lib.py` times `make lib` from an empty cache at 2 workers and at one per core, and `bench/liberty.py` times our Liberty parse and round trip on the kit's tt file against OpenSTA's `read_liberty` and liberty-parser. Both write their own sections of reports/bench.md.
+`PYTHONPATH=. .venv/bin/python bench/make_lib.py` times `make lib` from an empty cache at 2 workers and at one per core, with the points run, the reruns and ngspice's CPU time, and builds an earlier commit (`--before`, by default 4155296) in a worktree in the same run for comparison, and `bench/liberty.py` times our Liberty parse and round trip on the kit's tt file against OpenSTA's `read_liberty` and liberty-parser. Both write their own sections of reports/bench.md.
 `bench/check_kit.py` runs `cutab check --peer` on every Liberty file of the kit and writes reports/check.md. `bench/step_rule.py` and `bench/fa_1_study.py` print the figures of the step rule and of the fa_1 study that doc/method.rst quotes.
 
 ## Documents
