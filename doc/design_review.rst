@@ -733,3 +733,21 @@ where the last column names a test or run.
        its report line.
      - tests/test_flow.py::test_a_run_at_the_rough_stop_is_never_the_one_compared and
        test_an_edge_whose_runs_all_went_to_the_rough_stop_has_nothing_to_compare.
+   * - 6
+     - A run stopped at twice its settle estimate books the tail current that still flows as
+       leakage and misses the tail after the stop. A probe ran every kit grid point of fa_1's
+       A pin (560 runs), of xor2_1's A and B (392) and of mux2i_1's A0, A1 and S (588) again
+       at the rough stop with the same step. Three fa_1 runs move by more than 0.1 fJ, all at
+       A falling with B=0 CIN=0 (SUM falls alone) and 0.01 ns, the worst at 22.97 fF
+       (-22.0655 fJ against -21.9556 fJ). There the peak supply current is 229 uA, the current
+       at the stop (2.12 ns) 19.5 nA and at the rough stop 3.8 nA. The worst of xor2_1 is
+       0.0993 fJ and of mux2i_1 0.079 fJ. No delay or transition moves by more than 0.006%.
+       The build's one run per edge ranks from 7th to 186th of its edge's runs by the gap, so
+       it does not find the worst.
+     - medium
+     - None yet. The three runs make SUM fall alone, so they feed only fa_1's SUM fall from A,
+       whose power table is left out for the kit comparison, and no written figure moves by
+       more than 0.1 fJ in the runs probed. A stop that bounds the tail's energy needs the
+       final state's own leakage, which no run records yet.
+     - The probe's runs (listed here, not run in CI); the stop comparison in each timing report.
+

@@ -197,9 +197,9 @@ Its held-out runs are the power step's own points, so they come from the cache.
 ``make power-report`` writes the summary reports/power_gates.md, which names the build it comes from.
 
 Two output directions miss the kit comparison in the build that reports/power_gates.md names.
-xor2_1's X fall has a median of 67.2%.
+xor2_1's X fall has a median of 67.3% in the build of 2026-12-23 at measurement version 5 (67.2% at version 4).
 Our fall energies lie 6 to 8 fJ above the kit's at every load, and our rise energies 8 to 10 fJ below, while both slopes with load agree (the 123 fJ of half C V squared over the kit's load range), so the split of the event energy between the output's rise and fall differs, and the fall tables, whose kit values pass near zero, take the larger relative error.
-mux2i_1's Y fall has a median of 61.9%.
+mux2i_1's Y fall has a median of 62.0% (61.9% at version 4).
 The tables of both directions are left out and stand on the pending list with their medians, and the rise directions pass (xor2_1 35.7%, mux2i_1 18.3%).
 
 Output limits

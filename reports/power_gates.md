@@ -1,6 +1,6 @@
 # Power gates of the written library
 
-Written by `cutab verify build/new_cells.lib --corner tt_025C_1v80 --kit $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --pending signoff/pending --grids grids --build build --quiet --summary reports/power_gates.md` at commit 415529649026330929bcdc43a1b0f74075de3bae (with uncommitted changes) on 2026-12-23 05:18 UTC, from build/new_cells.lib as the build of that commit left it. build/reports/verify.txt of the same run has every figure.
+Written by `cutab verify build/new_cells.lib --corner tt_025C_1v80 --kit $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --pending signoff/pending --grids grids --build build --quiet --summary reports/power_gates.md` at commit ca0b9fe6fac67c77bcea258228186895082e3eed on 2026-12-23 05:32 UTC, from build/new_cells.lib as the build of that commit left it. build/reports/verify.txt of the same run has every figure.
 
 ## Kit comparison
 
