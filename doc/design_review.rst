@@ -670,12 +670,15 @@ Repair of CI's cost
 
 CI on a clean clone of 4155296 with an empty HOME, pinned to two cores, took 49 min 23 s, of
 which the timing step ran 8,990 points and 7,216 of them again at a finer step, with 4,488 s of
-ngspice CPU. The repair gives each run a first step and a stop time from estimates that
-``make refine`` commits in the grid files (doc/method.rst, Points). Rows 1 to 5 were found while
-building it, from the cases named and from reading; rows 6 onwards are the findings of one fresh
-reviewer who read the change as built (before its commit) with only the repair's requirement.
-The reviewer's figures come from its own runs and reading and were not run again here except
-where the last column names a test or run.
+ngspice CPU. The repair gives each run a first step from estimates of the slew window that
+``make refine`` commits in the grid files, and lengthens a run whose rough stop would cut it
+short by an estimate of its settle time (doc/method.rst, Points). Rows 1 to 3 were found while
+building it, from the cases named and from reading. Row 4 comes from a probe that ran whole kit
+grids of three cells again at the rough stop time. Rows 5 to 8 are the findings of one fresh
+reviewer who read the change as built (commit ca0b9fe and the working tree before it) with only
+the repair's requirement, and ran its own cases one ngspice at a time. The probe's and the
+reviewer's figures come from their own runs and were not run again here except where the last
+column names a test or run.
 
 .. list-table::
    :header-rows: 1
@@ -688,34 +691,22 @@ where the last column names a test or run.
      - Covered by
    * - 1
      - Row 9 of the repair of the time step. The first step followed the input ramp, so most
-       points ran twice: inv_8 alone ran 536 points and 468 of them again at a finer step,
-       186.1 s of ngspice CPU (``make lib`` of inv_8 at 4155296, 2 workers, 2026-12-23).
+       points ran twice: ``make lib`` at 4155296 ran 10,349 points and 8,290 of them again at
+       a finer step, with 9,019 s of ngspice CPU (bench/make_lib.py, 6 workers, 2026-12-23).
      - medium
      - The first step is the ramp times the power of two that puts 50 steps into the least
-       committed window estimate of the edges the job makes. The same build on the new grids
-       runs 538 points, none of them again, in 62.7 s.
+       committed window estimate of the edges the job makes. BENCH_AFTER
      - tests/test_first_step.py (the power of two, the least of two estimates in both orders,
-       interpolation off the grid and in the last interval); the rerun counts in each build
-       report and in reports/bench.md.
+       interpolation off the grid and in the last interval); reports/bench.md.
    * - 2
-     - The rough stop time ran far past the settled output. inv_8's fall at 0.6507 ns and
-       662.8 fF settles 1.942 ns after the edge starts, and the rough stop was 32.42 ns.
-     - medium
-     - The run stops at twice the committed settle estimate (at least two ramps). Each edge's
-       run that settled closest to its stop runs again at the rough stop with the same step,
-       under the bounds of the step comparison.
-     - tests/test_first_step.py (stop rule, both orders of two estimates) and tests/test_flow.py
-       (the stop comparison, a case just inside and just past 0.2%); the comparison table in
-       each timing report.
-   * - 3
-     - The rough stop was too short for 205 of a21oi_2's 1,662 points, which then ran again at
-       twice the stop (the first build on the new grids, which still capped the stop at the
-       rough one).
+     - The rough stop was too short for 205 of a21oi_2's 1,662 points and 119 of xor2_1's 896,
+       which then ran again at twice the stop (builds of 2026-12-23 at the rough stop).
      - low
-     - The stop follows the settle estimate also where that lies past the rough stop. The
-       same cells then ran with no rerun to settle.
-     - The rerun counts in each build report.
-   * - 4
+     - The stop follows twice the committed settle estimate where that lies past the rough
+       stop. SETTLE_AFTER
+     - tests/test_first_step.py (the stop just either side of the rough stop, and the greater
+       of two estimates in both orders); the rerun counts in each build report.
+   * - 3
      - ``cutab verify`` built its held-out jobs from the written library without the grid
        files, so it would have asked other keys than the power step for the same points and
        run every held-out point again by the rule without estimates (found by reading).
@@ -725,29 +716,58 @@ where the last column names a test or run.
        and its report gives its points run and cached.
      - tests/test_flow.py::test_timing_power_and_verify_ask_the_same_key; the verify report in
        the CI log.
+   * - 4
+     - A first version also stopped runs early, at twice the settle estimate, with one run per
+       edge compared against the rough stop. Such a run books the tail current that still
+       flows as leakage and misses the tail after the stop. A probe ran every kit grid point of
+       fa_1's A pin (560 runs), of xor2_1's A and B (392) and of mux2i_1's A0, A1 and S (588)
+       again at the rough stop with the same step. Three fa_1 runs moved by more than 0.1 fJ,
+       all at A falling with B=0 CIN=0 (SUM falls alone) and 0.01 ns, the worst at 22.97 fF
+       (-22.0655 fJ against -21.9556 fJ), where the peak supply current is 229 uA, the current
+       at the stop (2.12 ns) 19.5 nA and at the rough stop 3.8 nA. The compared run of each edge
+       ranked from 7th to 186th of its edge's runs by the gap.
+     - high
+     - The early stop and its comparison are withdrawn, so every run goes at least to the
+       rough stop, as before the repair. A bound on the tail from the run itself (the secant of
+       the supply current at the stop times the time still to go) sent 3,648 of fa_1's 4,634
+       points back to the rough stop in a trial build, which cost more than it saved.
+     - tests/test_first_step.py::test_stop_is_never_before_the_rough_stop.
    * - 5
-     - The first build's stop comparison took a21oi_2's A1 fall at a run that had gone to the
-       rough stop, so it compared a run with the same deck.
-     - low
-     - Only runs that stopped before the rough stop are compared. An edge with none says so in
-       its report line.
-     - tests/test_flow.py::test_a_run_at_the_rough_stop_is_never_the_one_compared and
-       test_an_edge_whose_runs_all_went_to_the_rough_stop_has_nothing_to_compare.
+     - The reviewer's case of row 4 on a written table: a21oi_2's Y fall from A2 (A1=1, B1=0),
+       0.01 ns, 50.86 fF, stopped at 1.483 ns, gave -82.2471 fJ against -82.0835 fJ at the
+       rough stop of 5.311 ns, and 25 a21oi_2 runs lay past 0.1 fJ. fa_1's SUM fall from B
+       (A=0, CIN=0), 0.01 ns, 156.6 fF, lay 0.127 fJ apart with a settle share of only 0.19, so
+       the comparison's pick by that share could not find it. At the a21oi_2 point the energy
+       still drifts past the rough stop (-82.012 fJ at twice and -81.951 fJ at four times it).
+     - high
+     - As row 4. The drift past the rough stop is older than the repair and is not mended
+       here.
+     - As row 4.
    * - 6
-     - A run stopped at twice its settle estimate books the tail current that still flows as
-       leakage and misses the tail after the stop. A probe ran every kit grid point of fa_1's
-       A pin (560 runs), of xor2_1's A and B (392) and of mux2i_1's A0, A1 and S (588) again
-       at the rough stop with the same step. Three fa_1 runs move by more than 0.1 fJ, all at
-       A falling with B=0 CIN=0 (SUM falls alone) and 0.01 ns, the worst at 22.97 fF
-       (-22.0655 fJ against -21.9556 fJ). There the peak supply current is 229 uA, the current
-       at the stop (2.12 ns) 19.5 nA and at the rough stop 3.8 nA. The worst of xor2_1 is
-       0.0993 fJ and of mux2i_1 0.079 fJ. No delay or transition moves by more than 0.006%.
-       The build's one run per edge ranks from 7th to 186th of its edge's runs by the gap, so
-       it does not find the worst.
+     - The reviewer's paired samples gave a smaller saving than a third: a21oi_2's grid points
+       and centres 335.3 s of ngspice CPU by the rule without estimates against 241.1 s (-28%),
+       and two fa_1 jobs 322.9 s against 244.3 s (-24%), under a varying load. The first step
+       puts 76 points (median) into a21oi_2's windows and 150 to 198 into SUM's where a job
+       follows COUT's window, because of the power of two and the least over side states.
      - medium
-     - None yet. The three runs make SUM fall alone, so they feed only fa_1's SUM fall from A,
-       whose power table is left out for the kit comparison, and no written figure moves by
-       more than 0.1 fJ in the runs probed. A stop that bounds the tail's energy needs the
-       final state's own leakage, which no run records yet.
-     - The probe's runs (listed here, not run in CI); the stop comparison in each timing report.
-
+     - The whole build is compared in one run of bench/make_lib.py at one worker count, which
+       reports/bench.md keeps. A finer ladder than powers of two is not taken, because the
+       requirement asks for powers of two.
+     - reports/bench.md.
+   * - 7
+     - The settle estimates are sample times, so a second ``make refine`` measures them again
+       up to 0.39% apart (a21oi_2 A2 fall, 0.0531 ns, 8.006 fF: 1.2929 against 1.2879 ns), the
+       grid files do not reproduce, and the next ``make lib`` asks new keys wherever the settle
+       term sets the stop.
+     - low
+     - None. The keys change only when the committed grid files change, which a build from
+       an empty cache, as in CI, never sees, and the settle term sets the stop only where the
+       rough stop is too short.
+     - None.
+   * - 8
+     - The step comparison breaks ties of window points by grid order, so a point where the
+       delay passes through zero (row 8 of the repair of the time step) can still be picked.
+       In the reviewer's build the weak a21oi_2 point had 64 window points and the picks 50 or 51.
+     - low
+     - None beyond row 8 of the repair of the time step, which stands on the pending list.
+     - tests/test_step.py::test_delay_through_zero_passes (a strict expected failure).

@@ -39,12 +39,13 @@ For every kit grid point, ``window`` is the least 20 to 80% window of the output
 A job (one related pin, side state and input edge) takes the estimates of the output edges that its input edge makes by the cells' functions, interpolated bilinearly at the point's slew and load and held at the edge of the kit grid beyond it.
 Timing, power, ``cutab verify`` and each fault copy of the build read the same committed files, so they give a point the same deck and the same cache key.
 
-The run stops at twice the greatest settle estimate after the edge starts, but not before two input ramps have passed.
-Without estimates it stops at the rough stop time, two ramps plus ten times a rough RC estimate of the output stage.
+The run stops at the rough stop time, two ramps plus ten times a rough RC estimate of the output stage, or at twice the greatest settle estimate after the edge starts where that is later, so a point whose rough stop would cut it short settles in its first run.
+A stop before the rough one was tried and withdrawn, because a slow supply tail far below 1/1000 of the peak still moves the internal energy: the run books its last current as leakage from the output's crossing on and misses what flows after the stop.
+Runs at twice the settle estimate lay up to 0.164 fJ from runs at the rough stop (a21oi_2's Y fall from A2 at 0.01 ns and 50.86 fF) and 0.110 fJ (fa_1's SUM fall from A), against the 0.1 fJ that the step comparison accepts (design review, "Repair of CI's cost", rows 4 and 5), and a bound on the tail drawn from the run itself sent 3,648 of fa_1's 4,634 points back to the rough stop in a build of 2026-12-23.
 The first run's maximum step is the input ramp times the largest power of two (of either sign) that puts at least 50 steps into the least window estimate, at most 1/400 of the stop time.
 The power of two keeps the step, and with it the key, where it was when an estimate moves a little.
-A cell or edge without estimates (a grid file from before them, or no grid file) takes a twentieth of the input ramp, at least 0.5 ps and at most 1/400 of the stop time.
-``make refine`` itself runs with the estimates of the grid file it is about to replace, whatever its measurement version, so a second ``make refine`` asks the same keys as ``make lib``.
+A cell or edge without estimates (a grid file from before them, or no grid file) takes a twentieth of the input ramp, at least 0.5 ps and at most 1/400 of the stop time, and stops at the rough stop time.
+``make refine`` itself runs with the estimates of the grid file it is about to replace, whatever its measurement version.
 
 A fast output after a slow ramp sampled coarsely puts the transition high, because the crossings are interpolated linearly.
 We count the simulator's time points inside each switching output's 20 to 80% window.
@@ -60,11 +61,6 @@ For each output edge from each related pin, the run with the fewest points in it
 Delay and transition must agree with the first run within 0.2% of the first run's figure, and internal energy within 0.1 fJ.
 A miss leaves the tables of that family out, as a miss between grid points does (see Grids), and the build report lists every comparison.
 The second run's step is part of its point, so it enters both the deck text and the cache key, and the cache can never hand the first run's record back as the second.
-
-The stop time is checked in the same way.
-For each output edge from each related pin, the run whose settle time takes the largest share of its stop (over every side state, grid point and cell centre whose run stopped before the rough stop time) is run again at the rough stop time with the first run's maximum step.
-An edge none of whose runs stopped before the rough stop time has nothing to compare, and its report line says so.
-The same bounds apply, and a miss leaves the family out in the same way.
 
 Every measured point is cached in build/cache under the SHA-256 of its single-point deck (the SHA-256 of the deck's common text, the point's own lines and the content hashes of the model files), so a changed grid or an added point runs only what is new.
 A rerun to settle or with a finer step follows from the first run by a fixed rule, so the point's key is the first run's.

@@ -138,32 +138,34 @@ def test_a_window_that_is_no_time_fails(inverter):
 
 
 # the stop time from a committed estimate of the time to settle
-def test_stop_follows_the_greatest_settle_estimate(inverter):
+def test_stop_follows_the_greatest_settle_estimate_past_the_rough_stop(inverter):
     point = {"slew": 0.325e-9, "load": 50.5e-15}
-    small = Table(corners().index_1, corners().index_2, corners().values * 3)
-    large = Table(corners().index_1, corners().index_2, corners().values * 5)
+    small = Table(corners().index_1, corners().index_2, corners().values * 300)
+    large = Table(corners().index_1, corners().index_2, corners().values * 500)
     for order in ([small, large], [large, small]):
         job = steered(inverter, settles=order)
-        ramp = ramp_of(job, point)
-        expected = EDGE_START + max(2 * ramp, cell_module.SETTLE_MARGIN * window_at(large, **point))
+        expected = EDGE_START + cell_module.SETTLE_MARGIN * window_at(large, **point)
+        assert expected > job.rough_stop(point)
         assert job.stop_time(point) == pytest.approx(expected, rel=1e-12)
-        assert job.stop_time(point) < job.rough_stop(point)
 
 
-def test_stop_is_at_least_two_ramps(inverter):
-    point = {"slew": 1e-9, "load": 1e-15}
+def test_stop_is_never_before_the_rough_stop(inverter):
+    point = {"slew": 0.1e-9, "load": 1e-15}
     tiny = Table(corners().index_1, corners().index_2, corners().values / 100)
     job = steered(inverter, settles=[tiny])
-    assert job.stop_time(point) == pytest.approx(EDGE_START + 2 * ramp_of(job, point), rel=1e-12)
+    assert job.stop_time(point) == job.rough_stop(point)
 
 
-def test_stop_passes_the_rough_stop_where_the_estimate_says_so(inverter):
-    # a run that the rough stop would cut before it settles takes the estimate's stop at once
+@pytest.mark.parametrize("share, longer", [(0.999, False), (1.001, True)])
+def test_stop_just_either_side_of_the_rough_stop(inverter, share, longer):
     point = {"slew": 0.1e-9, "load": 1e-15}
-    huge = Table(corners().index_1, corners().index_2, corners().values * 1e4)
-    job = steered(inverter, settles=[huge])
-    assert job.stop_time(point) == pytest.approx(EDGE_START + cell_module.SETTLE_MARGIN * 100e-9, rel=1e-12)
-    assert job.stop_time(point) > job.rough_stop(point)
+    job = steered(inverter)
+    rough = job.rough_stop(point)
+    settle = share * (rough - EDGE_START) / cell_module.SETTLE_MARGIN
+    flat = Table(corners().index_1, corners().index_2, np.full((2, 2), settle))
+    job = steered(inverter, settles=[flat])
+    assert job.stop_time(point) == (pytest.approx(EDGE_START + share * (rough - EDGE_START), rel=1e-12)
+                                    if longer else rough)
 
 
 def test_without_an_estimate_the_stop_is_the_rough_one(inverter):

@@ -11,7 +11,6 @@ from cutab.liberty import writer
 from cutab.liberty.table import within_ppm
 from cutab.spice import runner
 from cutab.spice.cache import Cache
-from cutab.spice.deck import EDGE_START
 from cutab.subset import TABLE_GROUPS, write_subset
 
 CORNER = "tt_025C_1v80"
@@ -50,7 +49,7 @@ def made_up(output_rise: bool, delay: float = 50e-12, transition: float = 40e-12
             window_points: int = 50) -> dict:
     return {"delay": {"Y": delay}, "transition": {"Y": transition}, "output_rise": {"Y": output_rise},
             "short_circuit_charge": {"Y": 0.0}, "internal_energy": energy, "input_charge": 1e-15,
-            "supply_energy": energy, "leakage_energy": 0.0, "stop": 2e-9, "settle": 1e-9,
+            "supply_energy": energy, "leakage_energy": 0.0, "stop": 2e-9,
             "window_points": {"Y": window_points}, "max_step": MAX_STEP}
 
 
@@ -66,9 +65,6 @@ def fill(flow: Characterisation, edge_set, transition_per_farad: float = 6e3) ->
         delay = 20e-12 + 0.4 * slew + 3e3 * load
         transition = 10e-12 + 0.8 * slew + transition_per_farad * load
         record = made_up(edge_set.output_rise, delay, transition, 1e-15 + 1e-6 * slew)
-        # every run stops half way to the rough stop time and settles half way to its stop
-        rough = flow.job(edge_set.related, *flow.states_of(edge_set)[0]).rough_stop(point) - EDGE_START
-        record.update(stop=EDGE_START + rough / 2, settle=rough / 4)
         for use in edge_set.tables:
             for state, input_rise in use.states:
                 put(flow, edge_set, state, input_rise, point, record)
@@ -80,12 +76,6 @@ def fill(flow: Characterisation, edge_set, transition_per_farad: float = 6e3) ->
     for state, input_rise in flow.states_of(edge_set):
         put(flow, edge_set, state, input_rise, second, flow.record(edge_set.related, state, input_rise, first))
     flow.compare_steps([edge_set], flow.step_points([edge_set])[0])
-    # likewise every run settles as close to its stop, so the stop comparison takes the first grid point too
-    picked, _ = flow.stop_points([edge_set])
-    for state, input_rise in flow.states_of(edge_set):
-        again = dict(first, max_step=MAX_STEP, stop=picked[edge_set.key][4]["stop"])
-        put(flow, edge_set, state, input_rise, again, flow.record(edge_set.related, state, input_rise, first))
-    flow.compare_stops([edge_set], picked)
 
 
 def midpoint(axis: np.ndarray, interval: int, unit: float = 1e-9) -> float:
@@ -674,20 +664,6 @@ def plant_step(flow: Characterisation, edge_set, figure: str, factor: float) -> 
     flow.compare_steps([edge_set], flow.step_points([edge_set])[0])
 
 
-def plant_stop(flow: Characterisation, edge_set, figure: str, factor: float) -> None:
-    """Make the second run of the edge's stop comparison differ in one figure."""
-    picked, _ = flow.stop_points([edge_set])
-    second = picked[edge_set.key][4]
-    for state, input_rise in flow.states_of(edge_set):
-        record = dict(flow.record(edge_set.related, state, input_rise, flow.grid_points(edge_set)[0]))
-        if figure == "energy":
-            record["internal_energy"] += factor
-        else:
-            record[figure] = {"Y": record[figure]["Y"] * factor}
-        put(flow, edge_set, state, input_rise, second, record)
-    flow.compare_stops([edge_set], picked)
-
-
 def test_step_miss_leaves_the_timing_out(flow):
     filled(flow)
     plant_step(flow, edge(flow, "Y from B1 fall"), "transition", 1.0025)
@@ -722,91 +698,6 @@ def test_write_before_the_step_comparison_is_refused(flow):
     fill(flow, edge_set)
     edge_set.step = None
     with pytest.raises(CellError, match="no second simulation of its step"):
-        flow.write_tables({"delay", "transition"})
-
-
-# the second simulation at the rough stop time
-def test_stop_comparison_runs_the_point_closest_to_its_stop_at_the_rough_stop(flow):
-    edge_set = edge(flow, "Y from A2 fall")
-    fill(flow, edge_set)
-    point = flow.grid_points(edge_set)[0]
-    state, input_rise = flow.states_of(edge_set)[0]
-    assert edge_set.stop.point == point and edge_set.stop.misses() == {}
-    assert edge_set.stop.rough == pytest.approx(flow.job("A2", state, input_rise).rough_stop(point) - EDGE_START)
-    assert edge_set.stop.settle == pytest.approx(edge_set.stop.rough / 4)
-    assert edge_set.stop.stop == pytest.approx(edge_set.stop.rough / 2)
-    assert edge_set.stop.max_step == MAX_STEP
-
-
-def test_an_edge_whose_runs_all_went_to_the_rough_stop_has_nothing_to_compare(flow):
-    edge_set = edge(flow, "Y from A2 fall")
-    fill(flow, edge_set)
-    points = flow.grid_points(edge_set) + flow.centres(edge_set)
-    for state, input_rise in flow.states_of(edge_set):
-        job = flow.job(edge_set.related, state, input_rise)
-        for point in points:
-            record = dict(flow.record(edge_set.related, state, input_rise, point), stop=job.rough_stop(point))
-            put(flow, edge_set, state, input_rise, point, record)
-    assert flow.closest_to_stop(edge_set, points) is None
-    picked, wanted = flow.stop_points([edge_set])
-    assert wanted == {}
-    flow.compare_stops([edge_set], picked)
-    assert edge_set.stop.misses() == {} and "nothing to compare" in edge_set.stop.line()
-
-
-@pytest.mark.parametrize("order", ["closer_first", "closer_last"])
-def test_closest_to_stop_takes_the_greatest_share(flow, order):
-    edge_set = edge(flow, "Y from A2 fall")
-    fill(flow, edge_set)
-    points = flow.grid_points(edge_set) + flow.centres(edge_set)
-    early, late = points[3], points[-2]
-    closer, farther = (early, late) if order == "closer_first" else (late, early)
-    state, input_rise = flow.states_of(edge_set)[0]
-    for point, share in ((closer, 0.6), (farther, 0.55)):
-        record = flow.record(edge_set.related, state, input_rise, point)
-        record = dict(record, settle=share * (record["stop"] - EDGE_START))
-        put(flow, edge_set, state, input_rise, point, record)
-    assert flow.closest_to_stop(edge_set, points)[2] == closer
-
-
-def test_run_without_a_settle_time_fails_the_stop_comparison(flow):
-    edge_set = edge(flow, "Y from A2 fall")
-    fill(flow, edge_set)
-    point = flow.grid_points(edge_set)[4]
-    state, input_rise = flow.states_of(edge_set)[0]
-    record = dict(flow.record(edge_set.related, state, input_rise, point))
-    del record["settle"]
-    put(flow, edge_set, state, input_rise, point, record)
-    with pytest.raises(CellError, match="no time to settle or no stop"):
-        flow.closest_to_stop(edge_set, flow.grid_points(edge_set))
-
-
-@pytest.mark.parametrize("factor, missed", [(1.0019, False), (1.0021, True)])
-def test_stop_miss_leaves_the_timing_out(flow, factor, missed):
-    filled(flow)
-    plant_stop(flow, edge(flow, "Y from B1 fall"), "delay", factor)
-    rows = flow.write_tables({"delay", "transition"})
-    if not missed:
-        assert rows == []
-        return
-    assert [name for name, _ in rows] == [f"miss:timing:{CELL}/Y/B1/fall"]
-    assert rows[0][1].startswith("second simulation at the rough stop time of")
-    assert "delay 0.210% apart (bound 0.2%)" in rows[0][1]
-
-
-def test_stop_miss_of_energy_leaves_the_power_out(flow):
-    filled(flow)
-    plant_stop(flow, edge(flow, "Y from B1 fall"), "energy", -0.11e-15)
-    assert flow.write_tables({"delay", "transition"}) == []
-    [(name, reason)] = flow.write_tables({"energy"})
-    assert name == f"miss:power:{CELL}/Y/B1/fall" and "energy 0.110 fJ apart" in reason
-
-
-def test_write_before_the_stop_comparison_is_refused(flow):
-    edge_set = edge(flow, "Y from A1 rise")
-    fill(flow, edge_set)
-    edge_set.stop = None
-    with pytest.raises(CellError, match="no second simulation at the rough stop time"):
         flow.write_tables({"delay", "transition"})
 
 
@@ -936,17 +827,3 @@ def test_refinement_takes_windows_of_an_earlier_measurement_version(flow, skelet
     with pytest.raises(CellError, match="not sky130_fd_sc_hd__a21oi_2"):
         characterisation(skeleton, tmp_path / "other").use_windows(found, path)
 
-
-def test_a_run_at_the_rough_stop_is_never_the_one_compared(flow):
-    edge_set = edge(flow, "Y from A2 fall")
-    fill(flow, edge_set)
-    points = flow.grid_points(edge_set) + flow.centres(edge_set)
-    state, input_rise = flow.states_of(edge_set)[0]
-    job = flow.job(edge_set.related, state, input_rise)
-    unshortened, shortened = points[2], points[-3]
-    record = flow.record(edge_set.related, state, input_rise, unshortened)
-    put(flow, edge_set, state, input_rise, unshortened,
-        dict(record, stop=job.rough_stop(unshortened), settle=0.99 * (job.rough_stop(unshortened) - EDGE_START)))
-    record = flow.record(edge_set.related, state, input_rise, shortened)
-    put(flow, edge_set, state, input_rise, shortened, dict(record, settle=0.6 * (record["stop"] - EDGE_START)))
-    assert flow.closest_to_stop(edge_set, points)[2] == shortened

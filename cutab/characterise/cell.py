@@ -41,7 +41,7 @@ OHM_MICRON = {"pfet": 12e3, "nfet": 6e3}
 SERIES_ALLOWANCE = 3.0
 SELF_CAPACITANCE = 5e-15
 # where the grid file commits an estimate of the time a run takes to settle, the run stops at this
-# many times that estimate after the edge starts, or two ramps, whichever is later
+# many times that estimate after the edge starts where that is later than the rough stop time
 SETTLE_MARGIN = 2.0
 
 
@@ -299,19 +299,22 @@ class ArcJob:
         return EDGE_START + 2.0 * ramp + 10.0 * (tau + 20e-12)
 
     def stop_time(self, point: dict) -> float:
-        """The point's own stop where it sets one; else SETTLE_MARGIN times the committed settle
-        estimate, at least two ramps; else the rough stop."""
+        """The point's own stop where it sets one; else the rough stop, or SETTLE_MARGIN times the
+        committed settle estimate where that is later.
+
+        A stop before the rough one would book a slow supply tail as leakage and miss what flows
+        after it, which moves the energy by more than 0.1 fJ at some points, so the estimate only
+        lengthens a run that would otherwise run again to settle."""
         if "stop" in point:
             return float(point["stop"])
+        rough = self.rough_stop(point)
         if not self.settles:
-            return self.rough_stop(point)
-        edge = self.waveform.edge(point["slew"])
-        ramp = edge[-1][0] - edge[0][0]
+            return rough
         settle = max(window_at(table, point["slew"], point["load"]) for table in self.settles)
         if not settle > 0:
             raise CellError(f"{self.name}: the committed settle time at slew {point['slew']:.4g} s, "
                             f"load {point['load']:.4g} F is {settle:.4g} s, not a time")
-        return EDGE_START + max(2.0 * ramp, SETTLE_MARGIN * settle)
+        return max(rough, EDGE_START + SETTLE_MARGIN * settle)
 
     def max_step(self, point: dict, attempt: Attempt) -> float:
         """The point's own step where it sets one, else a rerun's, else the first run's rule."""

@@ -13,7 +13,6 @@ from ..liberty.tree import Group
 from ..spice import runner
 from ..spice.cache import Cache
 from . import arcs, gates, grids, kit, limits
-from ..spice.deck import EDGE_START
 from .cell import MEASURE_VERSION, ArcJob, CellError, CellFile
 
 TIMING_TABLES = {True: ("cell_rise", "rise_transition"), False: ("cell_fall", "fall_transition")}
@@ -99,59 +98,22 @@ class StepCheck:
                 found.setdefault(family, []).append(f"energy {apart * 1e15:.3f} fJ apart (bound {STEP_ENERGY * 1e15:g} fJ)")
             elif figure != "energy" and apart > STEP_RELATIVE:
                 found.setdefault(family, []).append(f"{figure} {apart:.3%} apart (bound {STEP_RELATIVE:.1%})")
-        where = (f"{self.against()} at {self.point['slew'] * 1e9:.4g} ns and {self.point['load'] * 1e15:.4g} fF "
+        where = (f"a quarter of the step at {self.point['slew'] * 1e9:.4g} ns and {self.point['load'] * 1e15:.4g} fF "
                  f"in state {dict(self.state) or '-'}, input {'rise' if self.input_rise else 'fall'}")
         return {family: "second simulation at " + where + ": " + ", ".join(texts) for family, texts in found.items()}
 
-    def against(self) -> str:
-        return "a quarter of the step"
-
-    def figures_text(self) -> str:
+    def line(self) -> str:
         figures = []
         for figure, scale, unit in (("delay", 1e-12, "ps"), ("transition", 1e-12, "ps"), ("energy", 1e-15, "fJ")):
             apart = self.apart(figure)
             shown = f"{apart * 1e15:.3f} fJ" if figure == "energy" else f"{apart:.3%}"
             figures.append(f"{figure} {self.first[figure] / scale:.4f} / {self.second[figure] / scale:.4f} {unit} "
                            f"({shown})")
-        return ", ".join(figures) + " | " + ("miss" if self.misses() else "pass")
-
-    def where_text(self) -> str:
         return (f"{self.point['slew'] * 1e9:.4g} ns, {self.point['load'] * 1e15:.4g} fF, "
                 f"state {' '.join(f'{pin}={int(level)}' for pin, level in self.state) or '-'} "
-                f"input {'rise' if self.input_rise else 'fall'}")
-
-    def line(self) -> str:
-        return (f"{self.where_text()} | {self.window_points} | {self.max_step * 1e12:.4g} ps | "
-                + self.figures_text())
-
-
-@dataclass
-class StopCheck(StepCheck):
-    """One point's first run against a second run at the rough stop time, at the same step."""
-
-    settle: float = 0.0         # the first run's time to settle after the edge starts
-    stop: float = 0.0           # the first run's stop, after the edge starts
-    rough: float = 0.0          # the second run's stop, after the edge starts
-
-    def against(self) -> str:
-        return f"the rough stop time of {self.rough * 1e9:.4g} ns"
-
-    def line(self) -> str:
-        return (f"{self.where_text()} | {self.settle * 1e9:.4g} / {self.stop * 1e9:.4g} ns | "
-                f"{self.rough * 1e9:.4g} ns | " + self.figures_text())
-
-
-class Unshortened:
-    """The stop comparison of an edge none of whose runs stopped before the rough stop time."""
-
-    def misses(self) -> dict[str, str]:
-        return {}
-
-    def line(self) -> str:
-        return "no run stopped before the rough stop time, so there is nothing to compare"
-
-
-UNSHORTENED = Unshortened()
+                f"input {'rise' if self.input_rise else 'fall'} | {self.window_points} | "
+                f"{self.max_step * 1e12:.4g} ps | " + ", ".join(figures) + " | "
+                + ("miss" if self.misses() else "pass"))
 
 
 @dataclass
@@ -181,7 +143,6 @@ class EdgeSet:
     residual: dict[str, float] = field(default_factory=dict)
     worst: list[Check] = field(default_factory=list)    # one per table, from the check between points
     step: StepCheck | None = None                        # the second simulation of the step
-    stop: StopCheck | Unshortened | None = None          # the second simulation at the rough stop time
     held_out: dict[int, list["HeldOut"]] = field(default_factory=dict)   # by index of an energy table
 
     @property
@@ -663,54 +624,6 @@ class Characterisation:
             wanted.setdefault((edge_set.related, state, input_rise), []).append(second)
         return picked, wanted
 
-    def closest_to_stop(self, edge_set: EdgeSet, points: list[dict]) -> tuple[tuple, bool, dict, dict] | None:
-        """Of the runs that stopped before the rough stop time, the one whose time to settle came
-        closest to its stop (the first of equals); None when every run went to the rough stop."""
-        best = None
-        for state, input_rise in self.states_of(edge_set):
-            job = self.job(edge_set.related, state, input_rise)
-            for point in points:
-                record = self.record(edge_set.related, state, input_rise, point)
-                settle, stop = record.get("settle"), record.get("stop")
-                if not isinstance(settle, float) or not isinstance(stop, float) or not stop > EDGE_START:
-                    raise CellError(f"{self.cell.name}: the run of {edge_set.label} at {point} has no time to "
-                                    "settle or no stop")
-                if stop >= job.rough_stop(point) * (1 - 1e-9):
-                    continue
-                share = settle / (stop - EDGE_START)
-                if best is None or share > best[0]:
-                    best = (share, state, input_rise, point, record)
-        return None if best is None else best[1:]
-
-    def stop_points(self, edge_sets: list[EdgeSet]) -> tuple[dict, dict[tuple, list[dict]]]:
-        """Each edge's run closest to its stop, and its second point at the rough stop time with the
-        first run's step, by job."""
-        picked = {}
-        wanted: dict[tuple, list[dict]] = {}
-        for edge_set in edge_sets:
-            found = self.closest_to_stop(edge_set, self.grid_points(edge_set) + self.centres(edge_set))
-            if found is None:
-                picked[edge_set.key] = None
-                continue
-            state, input_rise, point, record = found
-            rough = self.job(edge_set.related, state, input_rise).rough_stop(point)
-            second = dict(point, max_step=record["max_step"], stop=rough)
-            picked[edge_set.key] = (state, input_rise, point, record, second)
-            wanted.setdefault((edge_set.related, state, input_rise), []).append(second)
-        return picked, wanted
-
-    def compare_stops(self, edge_sets: list[EdgeSet], picked: dict) -> None:
-        for edge_set in edge_sets:
-            if picked[edge_set.key] is None:
-                edge_set.stop = UNSHORTENED
-                continue
-            state, input_rise, point, record, second = picked[edge_set.key]
-            again = self.record(edge_set.related, state, input_rise, second)
-            edge_set.stop = StopCheck(state, input_rise, point, record["window_points"][edge_set.output],
-                                      record["max_step"], figures(record, edge_set.output),
-                                      figures(again, edge_set.output), settle=record["settle"],
-                                      stop=record["stop"] - EDGE_START, rough=second["stop"] - EDGE_START)
-
     def compare_steps(self, edge_sets: list[EdgeSet], picked: dict) -> None:
         for edge_set in edge_sets:
             state, input_rise, point, record, second = picked[edge_set.key]
@@ -739,12 +652,9 @@ class Characterisation:
         reasons: dict[str, list[str]] = {}
         for family, (use, check) in failed.items():
             reasons.setdefault(family, []).append(self.describe(use, check))
-        if edge_set.stop is None:
-            raise CellError(f"{self.cell.name}: {edge_set.label} has no second simulation at the rough stop time")
-        for check in (edge_set.step, edge_set.stop):
-            for family, reason in check.misses().items():
-                if family in families:
-                    reasons.setdefault(family, []).append(reason)
+        for family, reason in edge_set.step.misses().items():
+            if family in families:
+                reasons.setdefault(family, []).append(reason)
         if self.gates is not None and "power" in families:
             if not edge_set.held_out:
                 raise CellError(f"{self.cell.name}: {edge_set.label} has no held-out runs")
@@ -971,7 +881,7 @@ class Characterisation:
                  f"{self.progress.rerun} rerun to settle, {self.progress.step_rerun} rerun with a finer step; "
                  f"ngspice CPU {self.progress.ngspice_seconds:.1f} s in {self.progress.decks} decks",
                  f"grids: {'refined from ' if refined else ''}{self.grid_source}",
-                 f"first-run step from slew window estimates: {self.window_source}",
+                 f"first step and stop from committed estimates: {self.window_source}",
                  ""]
         if refined:
             lines.append("edge | grid | added slews (ns) | added loads (pF) | worst refinement check, share of the bound")
@@ -997,12 +907,6 @@ class Characterisation:
                   f"{STEP_RELATIVE:.1%}, {STEP_ENERGY * 1e15:g} fJ"]
         for edge_set in self.edge_sets:
             lines.append(f"{edge_set.label} | {edge_set.step.line()}")
-        lines += ["", "second simulation of the stop time: each edge's run whose time to settle came closest to its "
-                  "stop, run again at the rough stop time with the same step",
-                  f"edge | point | settle / stop after the edge starts | rough stop | first / second (apart) | bounds "
-                  f"{STEP_RELATIVE:.1%}, {STEP_ENERGY * 1e15:g} fJ"]
-        for edge_set in self.edge_sets:
-            lines.append(f"{edge_set.label} | {edge_set.stop.line()}")
         if self.gates is not None:
             lines += ["", f"held-out points of the power tables (seed {self.seed}), each the mean over the "
                       f"table's side states, bound {self.gates.relative:.0%} or "
@@ -1073,11 +977,9 @@ def characterise_cells(works: list[Characterisation]) -> None:
     for work in works:
         work.judge_centres()
     steps = [work.step_points(work.edge_sets) for work in works]
-    stops = [work.stop_points(work.edge_sets) for work in works]
-    run_together(works, [merged(step, stop) for (_, step), (_, stop) in zip(steps, stops)])
-    for work, (picked, _), (stopped, _) in zip(works, steps, stops):
+    run_together(works, [wanted for _, wanted in steps])
+    for work, (picked, _) in zip(works, steps):
         work.compare_steps(work.edge_sets, picked)
-        work.compare_stops(work.edge_sets, stopped)
     held = [work for work in works if work.gates is not None]
     if held:
         run_together(held, [work.held_out_wanted() for work in held])
@@ -1094,15 +996,6 @@ def estimates(committed: grids.GridFile, header) -> tuple[dict, dict]:
                 into[key] = Table(np.array(grid.kit_slews) * header.time_unit,
                                   np.array(grid.kit_loads) * header.capacitance_unit,
                                   np.array(getattr(grid, name)) * header.time_unit)
-    return found
-
-
-def merged(*wanted: dict[tuple, list[dict]]) -> dict[tuple, list[dict]]:
-    """The points of several requests by job, in one request."""
-    found: dict[tuple, list[dict]] = {}
-    for one in wanted:
-        for key, points in one.items():
-            found.setdefault(key, []).extend(points)
     return found
 
 
