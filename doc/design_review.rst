@@ -695,7 +695,14 @@ column names a test or run.
        a finer step, with 9,019 s of ngspice CPU (bench/make_lib.py, 6 workers, 2026-12-23).
      - medium
      - The first step is the ramp times the power of two that puts 50 steps into the least
-       committed window estimate of the edges the job makes. BENCH_AFTER
+       committed window estimate of the edges the job makes. In one run of bench/make_lib.py
+       (6 workers, 2026-12-23 08:09 UTC, beside the pinned CI run on the other two cores)
+       4155296 ran 10,349 points, 8,290 of them again at a finer step, with 6,260.2 s of
+       ngspice CPU, and e89aa59 the same points with none again and 6,730.7 s. The reruns are
+       gone, but the CPU is not cut: the first step puts 50 to 100 points into every window
+       where the rule without estimates ran most points coarsely and again at 50. The saving
+       of the first version (0.53 of 4155296's CPU in the run of 06:14 UTC) came from its early
+       stop, which row 4 withdraws. This row's cost stays open.
      - tests/test_first_step.py (the power of two, the least of two estimates in both orders,
        interpolation off the grid and in the last interval); reports/bench.md.
    * - 2
@@ -703,7 +710,7 @@ column names a test or run.
        which then ran again at twice the stop (builds of 2026-12-23 at the rough stop).
      - low
      - The stop follows twice the committed settle estimate where that lies past the rough
-       stop. SETTLE_AFTER
+       stop. The same build of e89aa59 ran no point again to settle.
      - tests/test_first_step.py (the stop just either side of the rough stop, and the greater
        of two estimates in both orders); the rerun counts in each build report.
    * - 3
@@ -750,9 +757,10 @@ column names a test or run.
        puts 76 points (median) into a21oi_2's windows and 150 to 198 into SUM's where a job
        follows COUT's window, because of the power of two and the least over side states.
      - medium
-     - The whole build is compared in one run of bench/make_lib.py at one worker count, which
-       reports/bench.md keeps. A finer ladder than powers of two is not taken, because the
-       requirement asks for powers of two.
+     - None yet. The whole build is compared in one run of bench/make_lib.py at one worker
+       count, which reports/bench.md keeps, and it confirms the finding: without the early stop
+       the CPU is 1.08 of 4155296's. A finer ladder than powers of two is not taken, because
+       the requirement asks for powers of two.
      - reports/bench.md.
    * - 7
      - The settle estimates are sample times, so a second ``make refine`` measures them again

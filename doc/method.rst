@@ -286,9 +286,8 @@ In that build no table of the two cells missed, so nothing was left out.
 inv_8's cell_fall, which missed at 1.14 of the bound with three added points per axis in an earlier ``make lib`` of 2026-12-22 (refinement inside the build, measurement version 3), ends at 0.66 with six added slews and six added loads (its worst check is at 1.394 ns and 133.4 fF).
 The ``make refine`` runs of 2026-12-23 at measurement version 5 started from grid files without estimates, so every first run took the step rule without estimates, and they chose exactly the added points of version 4.
 From an empty cache for each cell they ran inv_8 1,259 points, a21oi_2 3,447, mux2i_1 2,652, xor2_1 1,794 and fa_1 9,312, of which 721 ran again to settle and 14,833 with a finer step (fa_1 alone 10,222 s of ngspice CPU on 4 workers).
-``make lib`` on these grids from an empty cache (8 workers, 2026-12-23, the build that wrote lib/new_cells.lib) ran 9,050 points in the timing step and 1,330 more in the power step (held-out points and fa_1's runs of one output alone), and none of them ran again, to settle or with a finer step.
-Every second simulation of the step and of the stop time passes.
-The farthest apart are energies at the stop time of fa_1, 0.068 fJ at COUT rise from A and 0.065 fJ at COUT rise from CIN, against the 0.1 fJ bound, and a transition 0.045% apart in the step comparison of xor2_1's X fall from B.
+``make lib`` on these grids from an empty cache (8 workers, 2026-12-23, at e89aa59, the build that wrote lib/new_cells.lib) ran 9,020 points in the timing step and 1,329 more in the power step (held-out points and fa_1's runs of one output alone), and none of them ran again, to settle or with a finer step.
+Every second simulation of the step passes, the farthest apart being a transition 0.045% apart at xor2_1's X fall from B and an energy 0.018 fJ apart at mux2i_1's Y rise from S.
 The grid files list every added point.
 One edge misses its check between grid points in ``make lib``: fa_1's COUT rise from CIN, at 1.03 of the bound on rise_transition, for the reason given in "Review of the two-output split of fa_1", row 3, and its timing tables stand on the pending list.
 
@@ -320,3 +319,33 @@ ebufn_2 is not characterised yet.
 When it is, its disable energy will be measured in a run with the load but without the resistive pull that serves the disable delay, for tables and held-out points alike, because the pull draws current from VPWR until the driver turns off (1.8^2 / 10 kOhm x 100 ps = 32 fJ for a 10 kOhm pull), which depends on the bench and not on the cell.
 Z's own capacitance will be taken into the load charge and the half C V^2 terms through the index value, as for every output, so its C V^2 is booked once.
 The external load in the deck is the index value less Z's capacitance, which must come from our own measurement with TE_B high, because the skeleton drops the kit's value.
+
+The cost of CI
+--------------
+
+CI must end within an hour on two cores, and we plan it to end within 45 minutes, so that a slower machine of the same kind still passes.
+The stages below are those that ``make test`` times, one line each, in the CI log.
+The measured minutes come from ``.ci/run`` on a clean clone of COMMIT_CI with an empty HOME, pinned to cores 0 and 1 with taskset, on 2026-12-23, while bench/make_lib.py ran on the other six cores, so the timing and power stages ran slower than they would alone.
+
+.. list-table:: CI stages on two cores
+   :header-rows: 1
+
+   * - Stage
+     - Minutes
+     - Basis
+STAGE_ROWS
+   * - ebufn_2 (timing and power)
+     - EBUFN
+     - estimate: mux2i_1's share of the ngspice CPU of the timing and power stages (one output, three inputs), times 1.5 for the disable runs with their pull and the capacitance of Z
+   * - Timed paths
+     - 1.0
+     - estimate: four transistor-level runs of chains of six cells (two chains, both edges), each about six fa_1 points, and OpenSTA's report on each
+   * - Mapping
+     - MAPPING
+     - estimate: the companion cells buf_1 and nand2_1 from an empty cache as inv_8's and a21oi_2's shares, and Yosys with ABC on a small design in seconds
+   * - Fit
+     - 1.0
+     - estimate: DC sweeps of two devices in two decks and least-squares fits over the cached records
+   * - Total
+     - TOTAL
+     -
