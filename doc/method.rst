@@ -323,9 +323,9 @@ The external load in the deck is the index value less Z's capacitance, which mus
 The cost of CI
 --------------
 
-CI must end within an hour on two cores, and we plan it to end within 45 minutes, so that a slower machine of the same kind still passes.
+CI must end within an hour on two cores, and the plan is 45 minutes with ebufn_2, the timed paths, the mapping and fit included.
 The stages below are those that ``make test`` times, one line each, in the CI log.
-The measured minutes come from ``.ci/run`` on a clean clone of COMMIT_CI with an empty HOME, pinned to cores 0 and 1 with taskset, on 2026-12-23, while bench/make_lib.py ran on the other six cores, so the timing and power stages ran slower than they would alone.
+The measured minutes come from ``.ci/run`` on a clean clone of e89aa59 with an empty HOME, pinned to cores 0 and 1 with taskset, on 2026-12-23, while bench/make_lib.py ran on the other six cores, so the timing and power stages ran slower than they would alone.
 
 .. list-table:: CI stages on two cores
    :header-rows: 1
@@ -333,19 +333,46 @@ The measured minutes come from ``.ci/run`` on a clean clone of COMMIT_CI with an
    * - Stage
      - Minutes
      - Basis
-STAGE_ROWS
+   * - install
+     - 0.5
+     - measured
+   * - pytest
+     - 2.6
+     - measured
+   * - check
+     - 0.2
+     - measured
+   * - timing
+     - 46.9
+     - measured
+   * - power
+     - 7.6
+     - measured
+   * - merge, misses and verify
+     - 0.0
+     - measured
+   * - signoff with its four fault builds
+     - 2.2
+     - measured
    * - ebufn_2 (timing and power)
-     - EBUFN
+     - 2.9
      - estimate: mux2i_1's share of the ngspice CPU of the timing and power stages (one output, three inputs), times 1.5 for the disable runs with their pull and the capacitance of Z
    * - Timed paths
      - 1.0
      - estimate: four transistor-level runs of chains of six cells (two chains, both edges), each about six fa_1 points, and OpenSTA's report on each
    * - Mapping
-     - MAPPING
+     - 4.1
      - estimate: the companion cells buf_1 and nand2_1 from an empty cache as inv_8's and a21oi_2's shares, and Yosys with ABC on a small design in seconds
    * - Fit
      - 1.0
      - estimate: DC sweeps of two devices in two decks and least-squares fits over the cached records
    * - Total
-     - TOTAL
+     - 69.1
      -
+
+The run took 60 min 8 s in all (``.ci/run`` exited 0), against the 35 minutes that the repair asked for, and with the estimates the total is 69.1 minutes, over the 45-minute plan and the hour itself.
+Its timing and power stages share the cores' hosts with the benchmark, so they are slower than alone, and the figure of a pinned run alone is not measured yet.
+The first step from the window estimates removed every rerun at a finer step (8,290 of 10,349 points at 4155296, none at e89aa59) but not the CPU time (6,730.7 s against 6,260.2 s in the benchmark's run beside this one), because every first run now takes the fine step that only the reruns took before.
+The early stop that made a first version cheaper (0.53 of 4155296's CPU) moved energies past 0.1 fJ and is withdrawn (Points above), so the cost of CI is still open.
+In each fault build only inv_8_pmos_length_doubled runs points, 560 of them, which are inv_8's own, and the three others find every point in the cache.
+
