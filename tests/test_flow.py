@@ -701,6 +701,16 @@ def test_write_before_the_step_comparison_is_refused(flow):
         flow.write_tables({"delay", "transition"})
 
 
+def on_kit_grid(flow: Characterisation, edge_set, values: list[float], record) -> None:
+    """A made-up record at every kit grid point of the edge, one value per side state in order."""
+    for slew in edge_set.kit_slews:
+        for load in edge_set.kit_loads:
+            point = {"slew": float(slew), "load": float(load)}
+            for (state, input_rise), value in zip(flow.states_of(edge_set), values):
+                job = flow.job(edge_set.related, state, input_rise)
+                flow.results[job.key(point)] = record(value, float(slew), float(load))
+
+
 @pytest.mark.parametrize("reverse", [False, True], ids=["greatest-last", "greatest-first"])
 def test_committed_settle_is_the_greatest_over_the_side_states(flow, reverse):
     edge_set = edge(flow, "Y from B1 rise")
@@ -708,11 +718,7 @@ def test_committed_settle_is_the_greatest_over_the_side_states(flow, reverse):
     values = [1e-9 + 0.5e-9 * number for number in range(len(states))]
     if reverse:
         values.reverse()
-    for slew in edge_set.kit_slews:
-        for load in edge_set.kit_loads:
-            point = {"slew": float(slew), "load": float(load)}
-            for (state, input_rise), value in zip(states, values):
-                flow.results[flow.job("B1", state, input_rise).key(point)] = {"settle": value + float(slew)}
+    on_kit_grid(flow, edge_set, values, lambda value, slew, load: {"settle": value + slew})
     rows = flow.greatest_settles(edge_set)
     for slew, row in zip(edge_set.kit_slews, rows):
         assert row == [pytest.approx((max(values) + float(slew)) / 1e-9, rel=1e-9)] * edge_set.kit_loads.size
@@ -791,12 +797,7 @@ def test_committed_window_is_the_least_over_the_side_states(flow, reverse):
     values = [30e-12 + 10e-12 * number for number in range(len(states))]
     if reverse:
         values.reverse()
-    for slew in edge_set.kit_slews:
-        for load in edge_set.kit_loads:
-            point = {"slew": float(slew), "load": float(load)}
-            for (state, input_rise), value in zip(states, values):
-                job = flow.job("B1", state, input_rise)
-                flow.results[job.key(point)] = {"window": {"Y": value * (1 + float(load) / 1e-12)}}
+    on_kit_grid(flow, edge_set, values, lambda value, slew, load: {"window": {"Y": value * (1 + load / 1e-12)}})
     rows = flow.least_windows(edge_set)
     assert len(rows) == edge_set.kit_slews.size and all(len(row) == edge_set.kit_loads.size for row in rows)
     for row in rows:

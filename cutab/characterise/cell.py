@@ -409,7 +409,6 @@ class ArcJob:
         return record
 
 
-
 def first_step(ramp: float, target: float) -> float:
     """The ramp times the greatest power of two (of either sign) that is at most target, so that a
     small change of the estimate leaves the step, and with it the cache key, as it was."""

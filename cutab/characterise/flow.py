@@ -322,8 +322,9 @@ class Characterisation:
         self.use_windows(committed, path)
 
     def use_windows(self, committed: grids.GridFile, path: Path) -> None:
-        """Take the committed slew window estimates of every edge that has one. They steer only the
-        first run's step, so refinement may take them from a file of an earlier measurement version."""
+        """Take the committed window and settle estimates of every edge that has them. They set only
+        the first run's step and stop, so refinement may take them from a file of an earlier
+        measurement version."""
         if committed.cell != self.cell.name or committed.corner != self.cell.corner.name:
             raise CellError(f"{path} holds {committed.cell} at {committed.corner}, not {self.cell.name} "
                             f"at {self.cell.corner.name}")
