@@ -676,9 +676,13 @@ short by an estimate of its settle time (doc/method.rst, Points). Rows 1 to 3 we
 building it, from the cases named and from reading. Row 4 comes from a probe that ran whole kit
 grids of three cells again at the rough stop time. Rows 5 to 8 are the findings of one fresh
 reviewer who read the change as built (commit ca0b9fe and the working tree before it) with only
-the repair's requirement, and ran its own cases one ngspice at a time. The probe's and the
-reviewer's figures come from their own runs and were not run again here except where the last
-column names a test or run.
+the repair's requirement, and ran its own cases one ngspice at a time. Rows 9 to 11 were found
+while building the marks of measurement version 6 (doc/method.rst, Points), which replace the
+first step of rows 1 and 6. Rows 12 to 14 are the findings of a second fresh reviewer, who read
+the marks as first built (a tree of be90d45 with the change applied, 12 gaps to the window, marks
+to two windows past its end, a tail at 1/400 of the stop) and ran single-point decks against
+uniform runs. The probe's and the reviewers' figures come from their own runs and were not run
+again here except where the last column names a test or run.
 
 .. list-table::
    :header-rows: 1
@@ -779,3 +783,63 @@ column names a test or run.
      - low
      - None beyond row 8 of the repair of the time step, which stands on the pending list.
      - tests/test_step.py::test_delay_through_zero_passes (a strict expected failure).
+   * - 9
+     - Row 1 left the CPU where it was: a uniform fine step over the whole run spends most of its
+       steps on the settled tail. An xor2_1 deck of 12 points took 6.28 s of ngspice CPU at that
+       step and 0.45 s at a step of 1/400 of the stop, but the latter had 9 to 23 points in its
+       windows (runs of 2026-12-23).
+     - high
+     - Marks: breakpoints on a lattice of gaps of the ramp over a power of two, every gap around
+       the estimated window and every fourth gap before it, with ngspice's error control between
+       and after them. Grid files of version 6 commit window start and end estimates as well.
+     - tests/test_first_step.py (the gap from the least window in both orders, the stretch from the
+       least start and greatest end in both orders, the fallbacks, the cap); reports/bench.md.
+   * - 10
+     - ngspice answers an ``alter`` of more than about a thousand words with "alter: too many
+       args." and runs on without it, exit status 0: a first build ran xor2_1 points with no marks
+       at all (xor2_1's X rise from A, B=1, at 0.2823 ns and 0.5 fF asked 560 marks and had 16
+       points in its window).
+     - high
+     - The runner fails a deck whose output holds a fault line (an error, an ``alter:`` message,
+       too many args, a timestep too small), and the marks are shared among six sources of at
+       most 400 each.
+     - tests/test_runner.py::test_alter_that_ngspice_does_not_carry_out_fails_the_deck (400 and
+       600 corners), tests/test_first_step.py::test_deck_shares_the_marks_among_its_sources_and_refuses_more.
+   * - 11
+     - A mark that falls on a corner of the input's waveform but for the rounding of the deck text
+       left ngspice a step of 4e-23 s and it gave up the run ("Timestep too small"): a21oi_2's B1
+       rise (A1=0, A2=1) at 0.0531 ns and 128 fF in the first ``make refine`` at version 6.
+     - high
+     - No mark within a quarter of a gap of a corner of the input.
+     - tests/test_first_step.py::test_no_mark_within_a_quarter_gap_of_a_corner_of_the_input.
+   * - 12
+     - Marks on through a slow tail restart the integration at first order after each one, which
+       moves the energy at heavy loads: inv_8's Y rise at 0.1225 ns and 1.035 pF lay 1.26 fJ from
+       a converged run, fa_1's SUM rise from A (B=0, CIN=0) at 0.01 ns and 156.6 fF 0.27 fJ, and
+       43 of 74 heavy inv_8 points lay more than 0.1 fJ from their own quarter-step runs. The
+       second simulation picks a lighter point and passed.
+     - high
+     - Marks end half a window past the estimated end, and the tail step is at most 1/1500 of
+       the stop time. Both heavy cases now keep to the step comparison's bounds against a uniform
+       run at a quarter of their longest step in the window (inv_8 0.020 fJ, fa_1 0.048 fJ).
+     - tests/test_marks_heavy.py; bench/marks.py, cases A and B.
+   * - 13
+     - The count of points overstates the resolution: after each mark ngspice steps at about 0.1,
+       0.2, 0.4 and 0.3 of the gap, so a21oi_2's Y fall from B1 (A1=1, A2=0) at 1.5 ns and 0.5 fF
+       had 83 window points and its delay lay 0.29% from a converged run, past the 0.2% bound.
+     - medium
+     - 32 gaps to the window, and a run whose longest step reaching into its window exceeds a 40th
+       of the window runs again at a uniform step, as one with fewer than 40 points does. The
+       second simulation takes a quarter of that longest step.
+     - tests/test_step.py::test_longest_step_in_the_window_limit (a 40th and 5% past it),
+       tests/test_measure.py (the longest step at either end and inside); bench/marks.py, cases C
+       and D.
+   * - 14
+     - The cap of 400 marks doubled the gap at 368 of the 8,939 points of make lib, 348 of them
+       fa_1's, whose stretch spans every side state and both outputs; 85 ran again.
+     - low
+     - The cap is 2,400 marks over six sources, and a run over it drops its coarse marks before
+       the gap doubles. A stretch per side state would cut fa_1's marks further (about a quarter
+       on the records of the build) and is not built.
+     - tests/test_first_step.py::test_marks_over_the_most_drop_the_coarse_ones_before_the_gap_doubles;
+       bench/marks.py, cases F and I.

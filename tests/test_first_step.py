@@ -1,4 +1,4 @@
-"""The first run's step from a committed estimate of the output's slew window."""
+"""The first run's marks and step from the committed estimates of the output's slew window."""
 
 import dataclasses
 import math
@@ -10,7 +10,7 @@ from cutab.characterise import cell as cell_module
 from cutab.characterise import measure
 from cutab.characterise.cell import CellError, CellFile, first_step, window_at
 from cutab.liberty.table import Table
-from cutab.spice.deck import EDGE_START
+from cutab.spice.deck import EDGE_START, MARK_SOURCES, MARKS_PER_SOURCE
 from cutab.spice.runner import Attempt
 from cutab.subset import write_subset
 
@@ -25,10 +25,11 @@ def inverter(kit_path, tmp_path_factory):
     return CellFile.load(path, CORNER)
 
 
-def steered(cell, windows=(), settles=()):
+def steered(cell, windows=(), settles=(), starts=(), ends=()):
     """inv_8's job of A rising with the estimates given, as the committed files would give them."""
     job = cell.job("A", {}, True)
-    return dataclasses.replace(job, windows=list(windows), settles=list(settles), _keys={}, _common=None)
+    return dataclasses.replace(job, windows=list(windows), settles=list(settles), starts=list(starts),
+                               ends=list(ends), _keys={}, _common=None)
 
 
 def ramp_of(job, point: dict) -> float:
@@ -91,50 +92,175 @@ def test_window_estimate_stays_at_the_edge_past_the_table():
     assert window_at(table, 5e-9, 0.1e-15) == pytest.approx(40e-12)
 
 
-def test_first_run_step_follows_the_least_estimate(inverter):
+def constant(value: float) -> Table:
+    return Table(corners().index_1, corners().index_2, np.full((2, 2), value))
+
+
+def marked_job(inverter, window=corners(), starts=(), ends=(), settle=5e-9):
+    return steered(inverter, [window], [constant(settle)], starts=starts, ends=ends)
+
+
+def test_marked_run_steps_at_most_a_1500th_of_the_stop(inverter):
+    point = {"slew": 0.325e-9, "load": 50.5e-15}
+    job = marked_job(inverter)
+    assert job.max_step(point, Attempt()) == job.stop_time(point) / 1500
+
+
+def test_gap_follows_the_least_estimate(inverter):
     point = {"slew": 0.325e-9, "load": 50.5e-15}
     small = Table(corners().index_1, corners().index_2, corners().values / 3)
     for order in ([corners(), small], [small, corners()]):
-        job = steered(inverter, order)
-        ramp = ramp_of(job, point)
-        expected = first_step(ramp, min(window_at(small, **point) / MARGIN, job.stop_time(point) / 400))
-        assert job.max_step(point, Attempt()) == expected
+        job = steered(inverter, order, [constant(5e-9)], ends=[constant(100e-12)])
+        gap, _ = job.marks(point, Attempt())
+        assert gap == first_step(ramp_of(job, point), window_at(small, **point) / cell_module.MARK_GAPS)
 
 
-def test_first_run_step_puts_the_margin_into_the_window(inverter):
+def test_gap_puts_its_share_into_the_window(inverter):
+    # the window estimate at the table's first corner is 10 ps
     point = {"slew": 0.1e-9, "load": 1e-15}
-    job = steered(inverter, [corners()])
-    step = job.max_step(point, Attempt())
-    assert 10e-12 / (2 * MARGIN) < step <= 10e-12 / MARGIN
+    gap, _ = marked_job(inverter, ends=[constant(100e-12)]).marks(point, Attempt())
+    assert 10e-12 / (2 * cell_module.MARK_GAPS) < gap <= 10e-12 / cell_module.MARK_GAPS
 
 
-def test_first_run_step_keeps_the_stop_time_bound(inverter):
+def indices(marks: list[float], gap: float) -> list[int]:
+    found = [round((mark - EDGE_START) / gap) for mark in marks]
+    assert marks == [EDGE_START + index * gap for index in found]
+    return found
+
+
+def test_marks_every_gap_around_the_window_and_every_fourth_before(inverter):
+    # window 10 ps at this corner, start 200 ps and end 260 ps: every gap from 180 to 265 ps
     point = {"slew": 0.1e-9, "load": 1e-15}
-    huge = Table(corners().index_1, corners().index_2, corners().values * 1e6)
-    job = steered(inverter, [huge])
-    assert job.max_step(point, Attempt()) <= job.stop_time(point) / 400
+    job = marked_job(inverter, starts=[constant(200e-12)], ends=[constant(260e-12)])
+    gap, marks = job.marks(point, Attempt())
+    begin, until = 200e-12 - 2 * 10e-12, 260e-12 + 0.5 * 10e-12
+    assert job.stretch(point) == (pytest.approx(begin, rel=1e-12), pytest.approx(until, rel=1e-12))
+    last = math.ceil(until / gap - 1e-9)
+    corners = [time for time, _ in job.waveform.edge(point["slew"])]
+    expected = [index for index in range(1, last + 1) if index * gap >= begin or index % cell_module.COARSE_MARKS == 0]
+    expected = [index for index in expected if all(abs(index * gap - corner) > gap / 4 for corner in corners)]
+    assert indices(marks, gap) == expected
+    assert (last - 1) * gap < until <= last * gap
 
 
-def test_a_rerun_or_the_point_own_step_overrides_the_estimate(inverter):
-    job = steered(inverter, [corners()])
+def test_no_mark_within_a_quarter_gap_of_a_corner_of_the_input(inverter):
+    # the gap is the ramp over a power of two, so the end of the ramp lies on the marks' lattice
     point = {"slew": 0.1e-9, "load": 1e-15}
+    job = marked_job(inverter, ends=[constant(260e-12)])
+    gap, marks = job.marks(point, Attempt())
+    corners = [time for time, _ in job.waveform.edge(point["slew"])]
+    ramp = corners[-1] - corners[0]
+    assert ramp / gap == round(ramp / gap) and ramp < 260e-12
+    assert EDGE_START + ramp not in marks
+    assert EDGE_START + ramp - gap in marks and EDGE_START + ramp + gap in marks
+    for corner in corners:
+        assert min(abs(mark - EDGE_START - corner) for mark in marks) > gap / 4
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["extreme-last", "extreme-first"])
+def test_stretch_takes_the_least_start_and_the_greatest_end(inverter, reverse):
+    point = {"slew": 0.1e-9, "load": 1e-15}
+    starts, ends = [constant(200e-12), constant(150e-12)], [constant(260e-12), constant(300e-12)]
+    if reverse:
+        starts.reverse()
+        ends.reverse()
+    job = marked_job(inverter, starts=starts, ends=ends)
+    begin, until = job.stretch(point)
+    assert begin == pytest.approx(150e-12 - 20e-12, rel=1e-12) and until == pytest.approx(300e-12 + 5e-12, rel=1e-12)
+
+
+def test_without_a_start_every_gap_is_marked_from_the_edge(inverter):
+    point = {"slew": 0.1e-9, "load": 1e-15}
+    job = marked_job(inverter, ends=[constant(260e-12)])
+    gap, marks = job.marks(point, Attempt())
+    corners = [time for time, _ in job.waveform.edge(point["slew"])]
+    last = math.ceil(job.stretch(point)[1] / gap - 1e-9)
+    assert indices(marks, gap) == [index for index in range(1, last + 1)
+                                   if all(abs(index * gap - corner) > gap / 4 for corner in corners)]
+
+
+def test_without_an_end_the_settle_estimate_ends_the_stretch(inverter):
+    point = {"slew": 0.1e-9, "load": 1e-15}
+    job = marked_job(inverter, settle=400e-12)
+    assert job.stretch(point)[1] == pytest.approx(400e-12 + 5e-12, rel=1e-12)
+
+
+def test_a_start_before_the_margin_begins_at_the_edge(inverter):
+    point = {"slew": 0.1e-9, "load": 1e-15}
+    job = marked_job(inverter, starts=[constant(15e-12)], ends=[constant(60e-12)])
+    assert job.stretch(point)[0] == 0.0
+
+
+def test_marks_keep_to_the_most_by_doubling_the_gap(inverter):
+    # a window of 10 ps and an end of 30 ns want some 96,000 marks at the first gap
+    point = {"slew": 0.1e-9, "load": 1e-15}
+    job = marked_job(inverter, ends=[constant(30e-9)], settle=60e-9)
+    first = first_step(ramp_of(job, point), 10e-12 / cell_module.MARK_GAPS)
+    gap, marks = job.marks(point, Attempt())
+    assert len(marks) <= cell_module.MOST_MARKS
+    doublings = math.log2(gap / first)
+    assert doublings == round(doublings) and doublings >= 1
+    # the gap before the last doubling held more than the most
+    half = gap / 2
+    assert math.ceil(job.stretch(point)[1] / half - 1e-9) > cell_module.MOST_MARKS
+
+
+def test_marks_over_the_most_drop_the_coarse_ones_before_the_gap_doubles(inverter, monkeypatch):
+    # every gap from 280 to 305 ps and every fourth one before: just past a most set between the two
+    point = {"slew": 0.1e-9, "load": 1e-15}
+    job = marked_job(inverter, starts=[constant(0.3e-9)], ends=[constant(0.3e-9)], settle=1e-9)
+    gap, every_fourth = job.marks(point, Attempt())
+    monkeypatch.setattr(cell_module, "MOST_MARKS", len(every_fourth) - 1)
+    same_gap, fine_only = job.marks(point, Attempt())
+    assert same_gap == gap and len(fine_only) < len(every_fourth)
+    assert min(fine_only) >= EDGE_START + job.stretch(point)[0]
+    monkeypatch.setattr(cell_module, "MOST_MARKS", len(fine_only) - 1)
+    doubled, _ = job.marks(point, Attempt())
+    assert doubled == 2 * gap
+
+
+def test_no_mark_at_or_past_the_stop(inverter):
+    point = {"slew": 0.1e-9, "load": 1e-15}
+    job = marked_job(inverter, ends=[constant(5e-9)], settle=0.1e-9)
+    stop = job.stop_time(point)
+    _, marks = job.marks(point, Attempt())
+    assert marks and max(marks) < stop
+    _, longer = job.marks(point, Attempt(stretch=2.0))
+    assert max(longer) < 2 * stop and len(longer) > len(marks)
+
+
+def test_a_rerun_or_the_point_own_step_is_not_marked(inverter):
+    job = marked_job(inverter)
+    point = {"slew": 0.1e-9, "load": 1e-15}
+    assert job.marks(point, Attempt(max_step=2e-12)) == (0.0, [])
+    assert job.marks(dict(point, max_step=3e-12), Attempt()) == (0.0, [])
     assert job.max_step(point, Attempt(max_step=2e-12)) == 2e-12
     assert job.max_step(dict(point, max_step=3e-12), Attempt()) == 3e-12
 
 
-def test_the_step_is_in_the_key(inverter):
+def test_the_marks_are_in_the_deck_and_the_key(inverter):
     point = {"slew": 0.1e-9, "load": 1e-15}
     plain = inverter.job("A", {}, True)
-    estimated = steered(inverter, [corners()])
-    assert plain.max_step(point, Attempt()) != estimated.max_step(point, Attempt())
+    estimated = marked_job(inverter)
+    assert plain.marks(point, Attempt()) == (0.0, [])
+    assert "alter @vmarks0[pwl] = [ 0 0 1 0 ]" in plain.point_text(point, "p.raw", Attempt())
+    _, marks = estimated.marks(point, Attempt())
+    text = estimated.point_text(point, "p.raw", Attempt())
+    assert f"{marks[0]:.10g} 0 {marks[1]:.10g} 0" in text
     assert plain.key(point) != estimated.key(point)
 
 
 def test_a_window_that_is_no_time_fails(inverter):
     zero = Table(corners().index_1, corners().index_2, np.zeros((2, 2)))
-    job = steered(inverter, [zero])
+    job = marked_job(inverter, window=zero)
     with pytest.raises(CellError, match="not a time"):
-        job.max_step({"slew": 0.1e-9, "load": 1e-15}, Attempt())
+        job.marks({"slew": 0.1e-9, "load": 1e-15}, Attempt())
+
+
+def test_an_end_that_is_no_time_fails(inverter):
+    job = marked_job(inverter, ends=[constant(-1e-12)])
+    with pytest.raises(CellError, match="end of the slew window .* not a time"):
+        job.marks({"slew": 0.1e-9, "load": 1e-15}, Attempt())
 
 
 # the stop time from a committed estimate of the time to settle
@@ -239,3 +365,40 @@ def test_a_job_with_one_kind_of_estimate_missing_falls_back_for_that_kind(invert
     assert job.windows and job.settles == []
     point = {"slew": 0.1e-9, "load": 1e-15}
     assert job.stop_time(point) == job.rough_stop(point)
+
+
+@pytest.mark.parametrize("marks", [[2e-12, 1e-12], [1e-12, 1e-12], [0.0], [1e-9], [-1e-12]],
+                         ids=["falling", "repeated", "at-zero", "at-the-stop", "negative"])
+def test_deck_refuses_marks_out_of_order_or_outside_the_run(inverter, marks):
+    deck = inverter.job("A", {}, True).deck
+    edge = inverter.header.waveform.edge(0.1e-9)
+    with pytest.raises(ValueError, match="marks must rise"):
+        deck.point_text("p.raw", edge, {"Y": 1e-15}, 1e-9, 1e-12, marks)
+
+
+def test_deck_writes_the_marks_as_corners_of_the_mark_sources(inverter):
+    deck = inverter.job("A", {}, True).deck
+    edge = inverter.header.waveform.edge(0.1e-9)
+    text = deck.point_text("p.raw", edge, {"Y": 1e-15}, 1e-9, 1e-12, [0.1e-9, 0.25e-9])
+    assert "alter @vmarks0[pwl] = [ 0 0 1e-10 0 2.5e-10 0 1 0 ]" in text
+    assert f"alter @vmarks{MARK_SOURCES - 1}[pwl] = [ 0 0 1 0 ]" in text
+    for index in range(MARK_SOURCES):
+        assert f"vmarks{index} vmarks{index}_node 0 pwl(0 0 1 0)" in deck.common()
+
+
+@pytest.mark.parametrize("extra, fails", [(0, False), (1, True)], ids=["all-held", "one-past"])
+def test_deck_shares_the_marks_among_its_sources_and_refuses_more(inverter, extra, fails):
+    deck = inverter.job("A", {}, True).deck
+    edge = inverter.header.waveform.edge(0.1e-9)
+    count = MARK_SOURCES * MARKS_PER_SOURCE + extra
+    marks = [1e-12 * (index + 1) for index in range(count)]
+    if fails:
+        with pytest.raises(ValueError, match="more than the"):
+            deck.point_text("p.raw", edge, {"Y": 1e-15}, 1e-8, 1e-12, marks)
+        return
+    text = deck.point_text("p.raw", edge, {"Y": 1e-15}, 1e-8, 1e-12, marks)
+    lines = [line for line in text.splitlines() if line.startswith("alter @vmarks")]
+    assert len(lines) == MARK_SOURCES
+    # each alter holds its marks as time and value pairs between the opening and closing corners
+    assert [(len(line.split("[ ")[1].split()) - 5) // 2 for line in lines] == [MARKS_PER_SOURCE] * MARK_SOURCES
+    assert lines[1].split("[ ")[1].split()[2] == f"{marks[MARKS_PER_SOURCE]:.10g}"

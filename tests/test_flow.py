@@ -43,6 +43,7 @@ def use_of(edge_set, kind: str):
 
 
 MAX_STEP = 1e-12
+WINDOW = 60e-12
 
 
 def made_up(output_rise: bool, delay: float = 50e-12, transition: float = 40e-12, energy: float = 2e-15,
@@ -50,7 +51,8 @@ def made_up(output_rise: bool, delay: float = 50e-12, transition: float = 40e-12
     return {"delay": {"Y": delay}, "transition": {"Y": transition}, "output_rise": {"Y": output_rise},
             "short_circuit_charge": {"Y": 0.0}, "internal_energy": energy, "input_charge": 1e-15,
             "supply_energy": energy, "leakage_energy": 0.0, "stop": 2e-9,
-            "window_points": {"Y": window_points}, "max_step": MAX_STEP}
+            "window_points": {"Y": window_points}, "window": {"Y": WINDOW}, "window_step": {"Y": MAX_STEP},
+            "max_step": MAX_STEP}
 
 
 def put(flow: Characterisation, edge_set, state: tuple, input_rise: bool, point: dict, record: dict) -> None:
@@ -613,8 +615,28 @@ def test_step_comparison_runs_the_coarsest_point_at_a_quarter_step(flow):
     edge_set = edge(flow, "Y from A2 fall")
     fill(flow, edge_set)
     assert edge_set.step.point == flow.grid_points(edge_set)[0]
-    assert edge_set.step.max_step == MAX_STEP and edge_set.step.window_points == 50
+    assert edge_set.step.step == MAX_STEP and edge_set.step.window_points == 50
     assert edge_set.step.misses() == {}
+
+
+def test_second_point_takes_a_quarter_of_the_longest_step_in_the_window(flow):
+    # a marked run: a maximum step of 5 ps in its tail, and 2 ps its longest step in the window
+    edge_set = edge(flow, "Y from A2 fall")
+    fill(flow, edge_set)
+    first = flow.grid_points(edge_set)[0]
+    for state, input_rise in flow.states_of(edge_set):
+        record = dict(flow.record(edge_set.related, state, input_rise, first), max_step=5e-12,
+                      window_step={"Y": 2e-12})
+        put(flow, edge_set, state, input_rise, first, record)
+    picked, _ = flow.step_points([edge_set])
+    assert picked[edge_set.key][4]["max_step"] == pytest.approx(2e-12 * flow_module.STEP_SHARE, rel=1e-12)
+
+
+@pytest.mark.parametrize("step", [None, 0.0, "2e-12"], ids=["missing", "zero", "text"])
+def test_run_without_its_longest_step_in_the_window_fails(step):
+    record = {"window_step": {} if step is None else {"Y": step}}
+    with pytest.raises(CellError, match="no longest step"):
+        flow_module.window_step(record, "Y")
 
 
 @pytest.mark.parametrize("order", ["fewer_first", "fewer_last"])
@@ -724,6 +746,29 @@ def test_committed_settle_is_the_greatest_over_the_side_states(flow, reverse):
         assert row == [pytest.approx((max(values) + float(slew)) / 1e-9, rel=1e-9)] * edge_set.kit_loads.size
 
 
+@pytest.mark.parametrize("reverse", [False, True], ids=["extreme-last", "extreme-first"])
+def test_committed_start_is_the_least_and_end_the_greatest_over_the_side_states(flow, reverse):
+    edge_set = edge(flow, "Y from B1 rise")
+    states = flow.states_of(edge_set)
+    values = [100e-12 + 40e-12 * number for number in range(len(states))]
+    if reverse:
+        values.reverse()
+    on_kit_grid(flow, edge_set, values, lambda value, slew, load: {"window_start": {"Y": value + slew},
+                                                                   "window_end": {"Y": 2 * value + slew}})
+    starts, ends = flow.least_starts(edge_set), flow.greatest_ends(edge_set)
+    for slew, start, end in zip(edge_set.kit_slews, starts, ends):
+        assert start == [pytest.approx((min(values) + float(slew)) / 1e-9, rel=1e-9)] * edge_set.kit_loads.size
+        assert end == [pytest.approx((2 * max(values) + float(slew)) / 1e-9, rel=1e-9)] * edge_set.kit_loads.size
+
+
+def test_a_run_without_the_end_of_its_window_fails(flow):
+    edge_set = edge(flow, "Y from B1 rise")
+    on_kit_grid(flow, edge_set, [1e-10] * len(flow.states_of(edge_set)),
+                lambda value, slew, load: {"window_start": {"Y": value}})
+    with pytest.raises(CellError, match="no end of its slew window"):
+        flow.greatest_ends(edge_set)
+
+
 # the committed slew window estimates and the first run's step
 def windowed(flow: Characterisation, folder: Path, skip: tuple | None = None) -> Path:
     """A grid file with a window estimate on every edge but skip, each edge's values its own."""
@@ -741,7 +786,8 @@ def test_each_job_takes_the_windows_of_the_edges_it_switches(flow, skeleton, tmp
     folder = windowed(flow, tmp_path / "grids")
     again = Characterisation(CellFile.load(skeleton, CORNER), tmp_path / "build", workers=1, quiet=True,
                              grid_folder=folder)
-    assert "windows of 6 and settle times of 6 of 6 edges" in again.window_source
+    assert "windows of 6, settle times of 6, window starts of 0 and window ends of 0 of 6 edges" \
+        in again.window_source
     for edge_set in again.edge_sets:
         for state, input_rise in again.states_of(edge_set):
             job = again.job(edge_set.related, state, input_rise)
@@ -772,7 +818,8 @@ def test_an_edge_without_a_window_leaves_its_jobs_on_the_plain_rule(flow, skelet
     folder = windowed(flow, tmp_path / "grids", skip=("Y", "A1", True))
     again = Characterisation(CellFile.load(skeleton, CORNER), tmp_path / "build", workers=1, quiet=True,
                              grid_folder=folder)
-    assert "windows of 5 and settle times of 5 of 6 edges" in again.window_source
+    assert "windows of 5, settle times of 5, window starts of 0 and window ends of 0 of 6 edges" \
+        in again.window_source
     for state, input_rise in again.states_of(edge(again, "Y from A1 rise")):
         job = again.job("A1", state, input_rise)
         assert job.windows == [] and job.settles == []

@@ -17,6 +17,9 @@ def test_good_file_reads():
     assert rise.window is None and rise.settle is None
     assert fall.settle == [[0.5, 0.6, 9.0], [0.7, 0.8, 9.5], [2.0, 2.1, 11.0]]
     assert fall.window == [[0.004, 0.03, 1.2], [0.02, 0.05, 1.25], [0.3, 0.33, 1.5]]
+    assert fall.start == [[0.01, 0.02, 0.3], [0.05, 0.06, 0.4], [0.6, 0.62, 0.9]]
+    assert fall.end == [[0.02, 0.05, 1.5], [0.08, 0.11, 1.6], [0.9, 0.95, 2.4]]
+    assert rise.start is None and rise.end is None
 
 
 def test_written_file_reads_back(tmp_path):
@@ -32,6 +35,8 @@ def test_written_file_reads_back(tmp_path):
     assert again.edges[("Y", "A", False)].loads == found.edges[("Y", "A", False)].loads
     assert again.edges[("Y", "A", False)].window == found.edges[("Y", "A", False)].window
     assert again.edges[("Y", "A", False)].settle == found.edges[("Y", "A", False)].settle
+    assert again.edges[("Y", "A", False)].start == found.edges[("Y", "A", False)].start
+    assert again.edges[("Y", "A", False)].end == found.edges[("Y", "A", False)].end
     assert again.edges[("Y", "A", True)].window is None
     assert not list(path.parent.glob("*.new"))
 
@@ -52,6 +57,8 @@ def test_written_file_reads_back(tmp_path):
     ("grids_window_zero.toml", "window holds 0.0, which is no length of time"),
     ("grids_window_not_a_number.toml", "window holds '0.05'"),
     ("grids_settle_negative.toml", "settle holds -0.8, which is no length of time"),
+    ("grids_start_negative.toml", "start holds -0.06, which is no length of time"),
+    ("grids_end_shape.toml", "end must be 3 rows of 3 numbers"),
 ])
 def test_garbled_file_fails(name, message):
     with pytest.raises(grids.GridError) as error:

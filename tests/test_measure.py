@@ -4,6 +4,7 @@ import pytest
 from cutab.characterise.measure import (
     SETTLE_CURRENT,
     SETTLE_VOLTAGE,
+    largest_step,
     MeasureError,
     Thresholds,
     crossing,
@@ -190,3 +191,25 @@ def test_internal_energy_fall():
 def test_internal_energy_without_change_of_rail():
     for split in (True, False):
         assert internal_energy(2e-12, 0.2e-12, VDD, C, 0.0, None, split) == pytest.approx(1.8e-12, abs=1e-18)
+
+
+# the longest step that reaches into a window
+@pytest.mark.parametrize("time, expected", [
+    ([0.0, 1.0, 4.0, 5.0, 6.0, 7.0, 8.0, 10.0], 3.0),     # the longest step across the window's start
+    ([0.0, 2.0, 3.0, 4.0, 8.0, 10.0], 4.0),               # the longest across its end
+    ([0.0, 2.0, 3.0, 4.5, 7.0, 8.0, 10.0], 2.5),          # one longest inside
+], ids=["at-start", "at-end", "inside"])
+def test_largest_step_takes_the_steps_across_the_ends(time, expected):
+    # window 2.5 to 7.5: the steps that reach into it, and no step wholly before or after it
+    assert largest_step(np.array(time), 2.5, 7.5) == expected
+
+
+def test_largest_step_of_a_window_between_two_samples_is_that_step():
+    assert largest_step(np.array([0.0, 1.0, 5.0, 6.0]), 2.0, 3.0) == 4.0
+
+
+@pytest.mark.parametrize("start, stop", [(3.0, 2.0), (-1.0, 2.0), (1.0, 11.0)],
+                         ids=["backwards", "before-the-run", "past-the-run"])
+def test_largest_step_refuses_a_window_it_cannot_measure(start, stop):
+    with pytest.raises(MeasureError):
+        largest_step(np.linspace(0.0, 10.0, 11), start, stop)

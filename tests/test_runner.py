@@ -110,7 +110,13 @@ class RcJob:
 
     def point_text(self, point: dict, raw: str, attempt: Attempt) -> str:
         step = attempt.max_step or 10e-12
-        return f"tran 1p {2e-9 * attempt.stretch:.6g} 0 {step:.6g}\nwrite {raw} v(out)\ndestroy all"
+        # an alter of more words than ngspice takes, which it reports and then runs on without
+        words = point.get("alter_pairs", 0)
+        alter = ""
+        if words:
+            corners = " ".join(f"{index * 1e-12:.6g} 0" for index in range(words))
+            alter = f"alter @v1[pwl] = [ {corners} 1 1 ]\n"
+        return alter + f"tran 1p {2e-9 * attempt.stretch:.6g} 0 {step:.6g}\nwrite {raw} v(out)\ndestroy all"
 
     def text(self, point_texts: list[str]) -> str:
         return self.common().replace("${loop}", "\n".join(point_texts))
@@ -125,9 +131,9 @@ class RcJob:
         return {"kind": kind, "stop": float(plot.data["time"][-1])}
 
 
-def run_rc(tmp_path: Path, *kinds: str) -> tuple[runner.Outcome, RcJob]:
+def run_rc(tmp_path: Path, *kinds: str, alter_pairs: int = 0) -> tuple[runner.Outcome, RcJob]:
     job = RcJob()
-    points = [{"kind": kind} for kind in kinds]
+    points = [{"kind": kind, "alter_pairs": alter_pairs} for kind in kinds]
     runner._prepare(tmp_path)
     return runner.run_task(Task(job, points, [f"key{index}" for index in range(len(points))]), tmp_path), job
 
@@ -162,3 +168,25 @@ def test_point_that_never_settles_fails_after_its_reruns(tmp_path):
 def test_no_raw_file_left_behind(tmp_path):
     run_rc(tmp_path, "fine", "coarse_once", "unsettled_once")
     assert not list(tmp_path.glob("*.raw"))
+
+
+@pytest.mark.parametrize("pairs, fails", [(400, False), (600, True)])
+def test_alter_that_ngspice_does_not_carry_out_fails_the_deck(tmp_path, pairs, fails):
+    # ngspice's alter takes some 1,000 words: 400 corners pass and 600 are refused, though it exits 0
+    outcome, _ = run_rc(tmp_path, "fine", alter_pairs=pairs)
+    if fails:
+        assert "ngspice reports 'alter: too many args.'" in outcome.error
+        assert outcome.results == {}
+    else:
+        assert outcome.error is None and set(outcome.results) == {"key0"}
+
+
+@pytest.mark.parametrize("line", ["Error: no such device or model name vfoo", "alter: too many args.",
+                                  "  error on line 3"])
+def test_fault_lines_of_ngspice_are_found(line):
+    assert runner.FAULT_LINE.search(f"Circuit: * deck\n{line}\nDoing analysis\n")
+
+
+def test_a_clean_run_has_no_fault_line():
+    text = "Circuit: * rc test deck\nDoing analysis at TEMP = 27.000000\nUsing KLU as Direct Linear Solver\n"
+    assert runner.FAULT_LINE.search(text) is None

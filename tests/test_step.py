@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +12,7 @@ from cutab.spice import runner
 from cutab.spice.cache import Cache
 from cutab.spice.deck import EDGE_START
 from cutab.spice.runner import Attempt, CoarseStep
+from cutab.liberty.table import Table
 from cutab.subset import write_subset
 
 CORNER = "tt_025C_1v80"
@@ -152,7 +153,8 @@ def synthetic(job, point: dict, window_points: int, tail: float = 200e-12) -> tu
     fall_start = ramp_end + tail + 50e-12
     length = 300e-12
     upper, lower = fall_start + 0.2 * length, fall_start + 0.8 * length
-    inside = upper + (np.arange(window_points) + 0.5) * (lower - upper) / window_points
+    # the samples lie evenly, half a spacing inside each end, with one more half a spacing outside
+    inside = upper + (np.arange(-1, window_points + 1) + 0.5) * (lower - upper) / window_points
     stop = fall_start + length + 500e-12
 
     input_knots = ([0.0, EDGE_START, EDGE_START + rise, ramp_end, ramp_end + tail, stop],
@@ -202,6 +204,60 @@ def test_window_count_limit(inverter, count, coarse):
         assert record["window_points"] == {"Y": count}
         # the window that refinement commits for the first step, against the synthetic fall by hand
         assert record["window"]["Y"] == pytest.approx(by_hand["window"], rel=1e-9)
+
+
+def constant(value: float) -> Table:
+    return Table(np.array([0.01e-9, 1.5e-9]), np.array([0.5e-15, 1e-12]), np.full((2, 2), value))
+
+
+def marked(job, window: float, end: float):
+    """The job with estimates that mark every gap from the edge to MARK_AFTER windows past end."""
+    return replace(job, windows=[constant(window)], settles=[constant(5e-9)], starts=[], ends=[constant(end)],
+                   _keys={}, _common=None)
+
+
+@pytest.mark.parametrize("past", [True, False], ids=["just-past", "just-inside"])
+def test_window_past_the_marked_stretch_runs_again(inverter, past):
+    job, _, _ = inverter
+    plot, by_hand = synthetic(job, POINT, 45)
+    window = 20e-12
+    start = job.waveform.edge(POINT["slew"])[-1][0] + 200e-12 + 50e-12 + 0.2 * 300e-12
+    window_end = start + by_hand["window"]
+    edge = job.waveform.edge(POINT["slew"])
+    gap = cell_module.first_step(edge[-1][0] - edge[0][0], window / cell_module.MARK_GAPS)
+    # the last mark lies within one gap after MARK_AFTER windows past the end estimate
+    end = window_end - cell_module.MARK_AFTER * window - (1.5 * gap if past else -0.01 * gap)
+    job = marked(job, window, end)
+    if past:
+        with pytest.raises(CoarseStep, match="leaves the marked stretch"):
+            job.measure(POINT, plot, Attempt())
+    else:
+        record = job.measure(POINT, plot, Attempt())
+        assert record["window_end"]["Y"] == pytest.approx(window_end, rel=1e-9)
+        assert record["window_start"]["Y"] == pytest.approx(start, rel=1e-9)
+        assert record["marked"][1] >= window_end and record["mark_gap"] == gap
+
+
+@pytest.mark.parametrize("stretch, coarse", [(1.0, False), (1.05, True)], ids=["a-40th", "just-past"])
+def test_longest_step_in_the_window_limit(inverter, stretch, coarse):
+    # 80 samples a 80th of the window apart; one taken out leaves a step of a 40th, and the sample
+    # after it moved on by 5% of that step makes it just too long
+    job, _, _ = inverter
+    plot, by_hand = synthetic(job, POINT, 80)
+    time = plot.data["time"]
+    spacing = by_hand["window"] / 80
+    even = np.nonzero(np.isclose(np.diff(time), spacing, rtol=1e-6))[0]
+    middle = int(even[len(even) // 2])
+    resampled = np.delete(time, middle + 1)
+    resampled[middle + 1] += (stretch - 1.0) * 2 * spacing
+    plot = Plot({name: np.interp(resampled, time, values) if name != "time" else resampled
+                 for name, values in plot.data.items()})
+    if coarse:
+        with pytest.raises(CoarseStep, match="longer than a 40th"):
+            job.measure(POINT, plot, Attempt())
+    else:
+        record = job.measure(POINT, plot, Attempt())
+        assert record["window_step"]["Y"] == pytest.approx(2 * spacing, rel=1e-9)
 
 
 def test_rerun_that_is_still_coarse_asks_again(inverter):

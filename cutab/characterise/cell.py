@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import itertools
 import math
 import os
 from dataclasses import dataclass, field
@@ -16,23 +17,46 @@ from ..liberty.header import Corner, DriverWaveform, Header, read_header, resolv
 from ..liberty.table import Table
 from ..liberty.tree import Group
 from ..spice import models, netlist
-from ..spice.deck import EDGE_START, ArcDeck, Device
+from ..spice.deck import EDGE_START, MARK_SOURCES, MARKS_PER_SOURCE, ArcDeck, Device
 from ..spice import runner
 from ..spice.runner import Attempt, CoarseStep, NotSettled
 from . import measure
 
-MEASURE_VERSION = "5"
+MEASURE_VERSION = "6"
 
-# the first run's maximum step where the grid file commits an estimate of the output's slew window:
-# the ramp times the power of two that puts at least WINDOW_POINTS * RERUN_MARGIN steps into the
-# estimated window, at most 1/400 of the stop time. Without an estimate: a twentieth of the input
-# ramp, at least LEAST_STEP, at most 1/400 of the stop time.
+# where the grid file commits estimates of the output's slew window and of when that window starts and
+# ends, the first run puts breakpoints ("marks") on the lattice of the start of the input edge plus
+# whole gaps: every gap from MARK_BEFORE window estimates before the least estimated start of the
+# window to MARK_AFTER past the greatest estimated end, and every COARSE_MARKS-th gap from the start
+# of the input edge up to there. The gap is the ramp times the greatest power of two that is at most
+# the least window estimate over MARK_GAPS. Where the deck's mark sources cannot hold them all, the
+# coarse marks are dropped, and then the gap doubles as often as it takes. ngspice steps onto each mark and cuts its next step to a tenth of the
+# gap, so steps inside a gap run at about 0.1, 0.2, 0.4 and 0.3 of it and the longest, not the count,
+# sets how well a crossing is interpolated; 12 gaps to the window left a21oi_2's Y fall from B1
+# (A1=1, A2=0) at 1.5 ns and 0.5 fF 0.22% off in delay against a uniform step of a 400th of its
+# window, 32 gaps 0.004%. Between marks and past the last one ngspice's own error control sets the
+# step, at most 1/TAIL_STEPS of the stop time. Without estimates the first run takes a uniform maximum
+# step: a twentieth of the input ramp, at least LEAST_STEP, at most 1/400 of the stop time.
+MARK_GAPS = 32
+MARK_BEFORE = 2.0
+MARK_AFTER = 0.5
+COARSE_MARKS = 4
+MOST_MARKS = MARK_SOURCES * MARKS_PER_SOURCE
+# no mark within this share of a gap of a corner of the input's waveform, where ngspice steps anyway:
+# a mark that lands on a corner but for rounding in the deck text left it a step of 4e-23 s ("Timestep
+# too small") in a21oi_2's B1 rise at 0.0531 ns and 128 fF on 2026-12-23
+MARK_CLEARANCE = 0.25
+# the supply current's tail, summed by the trapezoid rule over coarse steps, moves the energy: inv_8's
+# Y rise at 0.1225 ns and 1.035 pF lay 0.155 fJ from a uniform run at a quarter of its longest step in
+# the window at 1/1000 of the stop time and 0.020 fJ at 1/1500
+TAIL_STEPS = 1500
 RAMP_STEPS = 20
 STOP_STEPS = 400
 LEAST_STEP = 0.5e-12
-# a switching output's slew window (20 to 80% in sky130) must hold this many simulator points;
-# a point with fewer is run once more with a maximum step of the window's length over
-# RERUN_MARGIN times this count, because the finer run's window comes out a little shorter
+# a switching output's slew window (20 to 80% in sky130) must hold this many simulator points, take no
+# step longer than its length over this count, and in a marked run lie inside the stretch marked every
+# gap; a point that fails any of them is run once more with a uniform maximum step of the window's
+# length over RERUN_MARGIN times this count, because the finer run's window comes out a little shorter
 WINDOW_POINTS = 40
 RERUN_MARGIN = 1.25
 
@@ -75,10 +99,12 @@ class CellFile:
     corner: Corner
     subckt: netlist.Subckt
     section: models.ModelSection
-    # committed estimates of each output edge's slew window and time to settle, by
-    # (output, related pin, output rise), over slew and load in SI units
+    # committed estimates of each output edge's slew window, time to settle and times its slew window
+    # starts and ends, by (output, related pin, output rise), over slew and load in SI units
     windows: dict[tuple[str, str, bool], Table] = field(default_factory=dict)
     settles: dict[tuple[str, str, bool], Table] = field(default_factory=dict)
+    ends: dict[tuple[str, str, bool], Table] = field(default_factory=dict)
+    starts: dict[tuple[str, str, bool], Table] = field(default_factory=dict)
 
     @classmethod
     def load(cls, path: Path, corner_name: str) -> "CellFile":
@@ -115,17 +141,19 @@ class CellFile:
                 found.append((pin.name, related, bool(after)))
         return found
 
-    def use_estimates(self, windows: dict, settles: dict) -> None:
+    def use_estimates(self, windows: dict, settles: dict, starts: dict | None = None,
+                      ends: dict | None = None) -> None:
         self.windows, self.settles = dict(windows), dict(settles)
+        self.starts, self.ends = dict(starts or {}), dict(ends or {})
 
-    def estimates(self, related: str, side: dict[str, bool], input_rise: bool) -> tuple[list[Table], list[Table]]:
-        """The window and settle estimates of every output edge that the job makes; a kind that lacks
-        one of them gives none at all, so the job falls back to the rule without estimates."""
+    def estimates(self, related: str, side: dict[str, bool], input_rise: bool) -> tuple[list[Table], ...]:
+        """The window, settle, start and end estimates of every output edge that the job makes; a kind
+        that lacks one of them gives none at all, so the job falls back to the rule without that kind."""
         edges = sorted(self.switched(related, side, input_rise))
         found = []
-        for tables in (self.windows, self.settles):
+        for tables in (self.windows, self.settles, self.starts, self.ends):
             found.append([tables[edge] for edge in edges] if edges and all(edge in tables for edge in edges) else [])
-        return found[0], found[1]
+        return tuple(found)
 
     @cached_property
     def supplies(self) -> dict[str, float]:
@@ -210,9 +238,9 @@ class CellFile:
                                   header.slew_lower_fall, header.slew_upper_fall, header.slew_derate)
 
     def job(self, related: str, side: dict[str, bool], input_rise: bool) -> "ArcJob":
-        """The job's first step follows the least committed window estimate of the edges it makes,
-        and its stop the greatest settle estimate."""
-        windows, settles = self.estimates(related, side, input_rise)
+        """The job's marks follow the committed estimates of the edges it makes (the least window and
+        start, the greatest end), and its stop the greatest settle estimate."""
+        windows, settles, starts, ends = self.estimates(related, side, input_rise)
         deck = ArcDeck(
             cell=self.name,
             corner=self.corner.name,
@@ -243,6 +271,8 @@ class CellFile:
             stages_by_output=self.stage,
             windows=windows,
             settles=settles,
+            starts=starts,
+            ends=ends,
         )
 
 
@@ -261,6 +291,8 @@ class ArcJob:
     stages_by_output: dict[str, list[Device]] = field(default_factory=dict)
     windows: list[Table] = field(default_factory=list)
     settles: list[Table] = field(default_factory=list)
+    starts: list[Table] = field(default_factory=list)
+    ends: list[Table] = field(default_factory=list)
     progress: runner.Progress | None = field(default=None, repr=False)
     _common: str | None = field(default=None, repr=False)
     _keys: dict = field(default_factory=dict, repr=False)
@@ -316,6 +348,13 @@ class ArcJob:
                             f"load {point['load']:.4g} F is {settle:.4g} s, not a time")
         return max(rough, EDGE_START + SETTLE_MARGIN * settle)
 
+    def marked(self, point: dict, attempt: Attempt) -> bool:
+        """Whether the run is marked: a first run or a rerun to settle, with window estimates and
+        an estimate of the end (or the settle estimate in its place), and no step of the point's own
+        or from a rerun at a finer step."""
+        return bool(self.windows) and bool(self.ends or self.settles) and "max_step" not in point \
+            and attempt.max_step is None
+
     def max_step(self, point: dict, attempt: Attempt) -> float:
         """The point's own step where it sets one, else a rerun's, else the first run's rule."""
         if "max_step" in point:
@@ -325,24 +364,59 @@ class ArcJob:
         edge = self.waveform.edge(point["slew"])
         ramp = edge[-1][0] - edge[0][0]
         stop = self.stop_time(point) * attempt.stretch
-        if not self.windows:
-            return min(stop / STOP_STEPS, max(ramp / RAMP_STEPS, LEAST_STEP))
+        if self.marked(point, attempt):
+            return stop / TAIL_STEPS
+        return min(stop / STOP_STEPS, max(ramp / RAMP_STEPS, LEAST_STEP))
+
+    def estimate(self, tables: list[Table], pick, point: dict, what: str) -> float:
+        found = pick(window_at(table, point["slew"], point["load"]) for table in tables)
+        if not found > 0:
+            raise CellError(f"{self.name}: the committed {what} at slew {point['slew']:.4g} s, "
+                            f"load {point['load']:.4g} F is {found:.4g} s, not a time")
+        return found
+
+    def stretch(self, point: dict) -> tuple[float, float]:
+        """The stretch marked every gap, from the start of the input edge: MARK_BEFORE window estimates
+        before the least estimated start of the slew window (0 without start estimates) to MARK_AFTER
+        past the greatest estimated end (the settle estimate, which comes later, without end estimates)."""
         window = self.window_estimate(point)
-        target = min(window / (WINDOW_POINTS * RERUN_MARGIN), stop / STOP_STEPS)
-        return first_step(ramp, target)
+        begin = 0.0
+        if self.starts:
+            begin = max(0.0, self.estimate(self.starts, min, point, "start of the slew window") - MARK_BEFORE * window)
+        end = self.estimate(self.ends, max, point, "end of the slew window") if self.ends \
+            else self.estimate(self.settles, max, point, "settle time")
+        return begin, end + MARK_AFTER * window
+
+    def marks(self, point: dict, attempt: Attempt) -> tuple[float, list[float]]:
+        """The gap and the marks of a marked run (0 and none for a run that is not), each mark before
+        the stop time."""
+        if not self.marked(point, attempt):
+            return 0.0, []
+        edge = self.waveform.edge(point["slew"])
+        corners = [time for time, _ in edge]
+        gap = first_step(edge[-1][0] - edge[0][0], self.window_estimate(point) / MARK_GAPS)
+        begin, until = self.stretch(point)
+        stop = self.stop_time(point) * attempt.stretch - EDGE_START
+        # over the most, the coarse marks go first and then the gap doubles
+        for every in itertools.chain([COARSE_MARKS, 0], itertools.repeat(0)):
+            count = math.ceil(until / gap - 1e-9)
+            picked = [index for index in range(1, count + 1)
+                      if index * gap < stop and (index * gap >= begin or (every and index % every == 0))
+                      and all(abs(index * gap - corner) > MARK_CLEARANCE * gap for corner in corners)]
+            if len(picked) <= MOST_MARKS:
+                return gap, [EDGE_START + index * gap for index in picked]
+            if not every:
+                gap *= 2.0
+        raise AssertionError("unreachable")
 
     def window_estimate(self, point: dict) -> float:
         """The least committed estimate of the output's slew window at the point, in seconds."""
-        found = min(window_at(table, point["slew"], point["load"]) for table in self.windows)
-        if not found > 0:
-            raise CellError(f"{self.name}: the committed slew window at slew {point['slew']:.4g} s, "
-                            f"load {point['load']:.4g} F is {found:.4g} s, not a time")
-        return found
+        return self.estimate(self.windows, min, point, "slew window")
 
     def point_text(self, point: dict, raw: str, attempt: Attempt) -> str:
         edge = self.waveform.edge(point["slew"])
         return self.deck.point_text(raw, edge, self.loads(point), self.stop_time(point) * attempt.stretch,
-                                    self.max_step(point, attempt))
+                                    self.max_step(point, attempt), self.marks(point, attempt)[1])
 
     def measure(self, point: dict, plot, attempt: Attempt) -> dict:
         data = plot.data
@@ -353,8 +427,13 @@ class ArcJob:
         supply = -sum(data[f"i(v{deck.net(pin)})"] for pin in self.supply_pins)
         stop = float(time[-1])
 
+        gap, marks = self.marks(point, attempt)
+        # the stretch where the marks lie every gap: from the first mark past the start to the last mark
+        fine = [mark - EDGE_START for mark in marks if mark - EDGE_START >= self.stretch(point)[0]] if marks else []
         record: dict = {"delay": {}, "transition": {}, "short_circuit_charge": {}, "output_rise": {},
-                        "window": {}, "window_points": {}, "max_step": self.max_step(point, attempt)}
+                        "window": {}, "window_points": {}, "window_step": {}, "window_start": {}, "window_end": {},
+                        "max_step": self.max_step(point, attempt), "mark_gap": gap,
+                        "marked": [fine[0], fine[-1]] if fine else None}
         windows = []
         crossings = []
         load_terms = 0.0
@@ -375,6 +454,9 @@ class ArcJob:
             window = measure.slew_window(time, v_out, vdd, rise, self.thresholds)
             record["window"][output] = window[1] - window[0]
             record["window_points"][output] = measure.points_inside(time, *window)
+            record["window_step"][output] = measure.largest_step(time, *window)
+            record["window_start"][output] = window[0] - EDGE_START
+            record["window_end"][output] = window[1] - EDGE_START
             windows.append(window[1] - window[0])
             level = (self.thresholds.output_rise if rise else self.thresholds.output_fall) * vdd
             crossings.append(measure.crossing(time, v_out, level, rise))
@@ -399,6 +481,20 @@ class ArcJob:
         if least < WINDOW_POINTS and "max_step" not in point:
             raise CoarseStep(min(windows) / (WINDOW_POINTS * RERUN_MARGIN),
                              f"{least} simulator points in the slew window, fewer than {WINDOW_POINTS}")
+        # a part in a billion keeps evenly spaced samples of exactly 40 steps from failing on rounding
+        coarse = [output for output in record["window_step"]
+                  if record["window_step"][output] > record["window"][output] / WINDOW_POINTS * (1 + 1e-9)]
+        if coarse and "max_step" not in point:
+            output = coarse[0]
+            raise CoarseStep(min(windows) / (WINDOW_POINTS * RERUN_MARGIN),
+                             f"a step of {record['window_step'][output]:.4g} s in {output}'s slew window of "
+                             f"{record['window'][output]:.4g} s, longer than a {WINDOW_POINTS}th of it")
+        if marks:
+            earliest, latest = min(record["window_start"].values()), max(record["window_end"].values())
+            if record["marked"] is None or earliest < record["marked"][0] or latest > record["marked"][1]:
+                raise CoarseStep(min(windows) / (WINDOW_POINTS * RERUN_MARGIN),
+                                 f"the slew window from {earliest:.4g} to {latest:.4g} s after the edge starts "
+                                 f"leaves the marked stretch {record['marked']}")
         cross = min(crossings)
         record["supply_energy"] = measure.supply_energy(time, supply, vdd, EDGE_START, stop)
         record["leakage_energy"] = measure.leakage_energy(time, supply, vdd, EDGE_START, cross, stop)

@@ -30,8 +30,9 @@ REFINE_SHARE = 0.6
 MOST_ADDED_PER_AXIS = 6
 ROUNDS = 3
 
-# the second simulation of the step: one point per output edge run again at a quarter of its
-# first run's maximum step; delay and transition must agree within 0.2%, energy within 0.1 fJ
+# the second simulation of the step: one point per output edge run again with a uniform maximum step
+# of a quarter of the first run's longest step in the output's slew window; delay and transition must
+# agree within 0.2%, energy within 0.1 fJ
 STEP_SHARE = 0.25
 STEP_RELATIVE = 0.002
 STEP_ENERGY = 0.1e-15
@@ -68,13 +69,13 @@ class Check:
 
 @dataclass
 class StepCheck:
-    """One point's first run against a second run at a quarter of its maximum step, in SI units."""
+    """One point's first run against a second run at a quarter of its longest step in the window, in SI units."""
 
     state: tuple
     input_rise: bool
     point: dict
     window_points: int          # simulator points in the first run's slew window
-    max_step: float             # the first run's maximum step
+    step: float                 # the first run's longest step in the output's slew window
     first: dict[str, float]     # delay, transition and energy
     second: dict[str, float]
 
@@ -112,7 +113,7 @@ class StepCheck:
         return (f"{self.point['slew'] * 1e9:.4g} ns, {self.point['load'] * 1e15:.4g} fF, "
                 f"state {' '.join(f'{pin}={int(level)}' for pin, level in self.state) or '-'} "
                 f"input {'rise' if self.input_rise else 'fall'} | {self.window_points} | "
-                f"{self.max_step * 1e12:.4g} ps | " + ", ".join(figures) + " | "
+                f"{self.step * 1e12:.4g} ps | " + ", ".join(figures) + " | "
                 + ("miss" if self.misses() else "pass"))
 
 
@@ -322,18 +323,19 @@ class Characterisation:
         self.use_windows(committed, path)
 
     def use_windows(self, committed: grids.GridFile, path: Path) -> None:
-        """Take the committed window and settle estimates of every edge that has them. They set only
-        the first run's step and stop, so refinement may take them from a file of an earlier
-        measurement version."""
+        """Take the committed window, settle, start and end estimates of every edge that has them. They set
+        only the first run's marks, step and stop, so refinement may take them from a file of an
+        earlier measurement version."""
         if committed.cell != self.cell.name or committed.corner != self.cell.corner.name:
             raise CellError(f"{path} holds {committed.cell} at {committed.corner}, not {self.cell.name} "
                             f"at {self.cell.corner.name}")
         if self.jobs:
             raise CellError(f"{self.cell.name}: estimates must come before the first job")
-        windows, settles = estimates(committed, self.cell.header)
-        self.cell.use_estimates(windows, settles)
+        windows, settles, starts, ends = estimates(committed, self.cell.header)
+        self.cell.use_estimates(windows, settles, starts, ends)
         self.window_source = (f"{path}, measurement version {committed.measure_version}, windows of "
-                              f"{len(windows)} and settle times of {len(settles)} of {len(self.all_edges)} edges")
+                              f"{len(windows)}, settle times of {len(settles)}, window starts of {len(starts)} "
+                              f"and window ends of {len(ends)} of {len(self.all_edges)} edges")
 
     # runs
     def job(self, related: str, state: tuple, input_rise: bool) -> ArcJob:
@@ -541,6 +543,20 @@ class Characterisation:
         """The greatest time to settle over the edge's side states at each kit grid point, likewise."""
         return self.on_kit_grid(edge_set, lambda record: record.get("settle"), max, "time to settle")
 
+    def least_starts(self, edge_set: EdgeSet) -> list[list[float]]:
+        """The least time from the start of the edge to the start of the output's slew window over the
+        edge's side states at each kit grid point, likewise."""
+        def start(record: dict) -> object:
+            return record.get("window_start", {}).get(edge_set.output)
+        return self.on_kit_grid(edge_set, start, min, "start of its slew window")
+
+    def greatest_ends(self, edge_set: EdgeSet) -> list[list[float]]:
+        """The greatest time from the start of the edge to the end of the output's slew window over
+        the edge's side states at each kit grid point, likewise."""
+        def end(record: dict) -> object:
+            return record.get("window_end", {}).get(edge_set.output)
+        return self.on_kit_grid(edge_set, end, max, "end of its slew window")
+
     def on_kit_grid(self, edge_set: EdgeSet, take, pick, what: str) -> list[list[float]]:
         unit = self.cell.header.time_unit
         rows = []
@@ -572,6 +588,8 @@ class Characterisation:
                 worst=dict(edge_set.residual),
                 window=self.least_windows(edge_set) if windows else None,
                 settle=self.greatest_settles(edge_set) if windows else None,
+                start=self.least_starts(edge_set) if windows else None,
+                end=self.greatest_ends(edge_set) if windows else None,
             )
         return grids.GridFile(self.cell.name, self.cell.corner.name, MEASURE_VERSION, edges)
 
@@ -620,7 +638,7 @@ class Characterisation:
         for edge_set in edge_sets:
             state, input_rise, point, record = self.coarsest(edge_set, self.grid_points(edge_set)
                                                              + self.centres(edge_set))
-            second = dict(point, max_step=record["max_step"] * STEP_SHARE)
+            second = dict(point, max_step=window_step(record, edge_set.output) * STEP_SHARE)
             picked[edge_set.key] = (state, input_rise, point, record, second)
             wanted.setdefault((edge_set.related, state, input_rise), []).append(second)
         return picked, wanted
@@ -630,7 +648,7 @@ class Characterisation:
             state, input_rise, point, record, second = picked[edge_set.key]
             again = self.record(edge_set.related, state, input_rise, second)
             edge_set.step = StepCheck(state, input_rise, point, record["window_points"][edge_set.output],
-                                      record["max_step"], figures(record, edge_set.output),
+                                      window_step(record, edge_set.output), figures(record, edge_set.output),
                                       figures(again, edge_set.output))
 
     def failed(self, edge_set: EdgeSet) -> dict[str, tuple[TableUse, Check]]:
@@ -903,8 +921,8 @@ class Characterisation:
                 lines.append(" | ".join([edge_set.label, f"{edge_set.slews.size}x{edge_set.loads.size}",
                                          use.group.kind, self.describe(use, check)]))
         lines += ["", "second simulation of the step: each edge's run with the fewest simulator points in its slew "
-                  "window, run again at a quarter of its maximum step",
-                  f"edge | point | window points | maximum step | first / second (apart) | bounds "
+                  "window, run again with a uniform maximum step of a quarter of its longest step in that window",
+                  f"edge | point | window points | longest step in the window | first / second (apart) | bounds "
                   f"{STEP_RELATIVE:.1%}, {STEP_ENERGY * 1e15:g} fJ"]
         for edge_set in self.edge_sets:
             lines.append(f"{edge_set.label} | {edge_set.step.line()}")
@@ -988,11 +1006,11 @@ def characterise_cells(works: list[Characterisation]) -> None:
             work.judge_held_out()
 
 
-def estimates(committed: grids.GridFile, header) -> tuple[dict, dict]:
-    """The window and settle estimates of a grid file as tables over slew and load in SI units."""
-    found: tuple[dict, dict] = ({}, {})
+def estimates(committed: grids.GridFile, header) -> tuple[dict, dict, dict, dict]:
+    """The window, settle, start and end estimates of a grid file as tables over slew and load in SI units."""
+    found: tuple[dict, dict, dict, dict] = ({}, {}, {}, {})
     for key, grid in committed.edges.items():
-        for name, into in zip(("window", "settle"), found):
+        for name, into in zip(grids.ESTIMATES, found):
             if getattr(grid, name) is not None:
                 into[key] = Table(np.array(grid.kit_slews) * header.time_unit,
                                   np.array(grid.kit_loads) * header.capacitance_unit,
@@ -1022,6 +1040,14 @@ def split_energy(events: list[dict], alone: list[dict], output: str, other: str 
 def table_name(cell: str, output: str, related: str, when: str | None, kind: str) -> str:
     """A power table's name, which seeds its held-out draw."""
     return f"{cell}/{output}/{related}/{when or '-'}/{kind}"
+
+
+def window_step(record: dict, output: str) -> float:
+    """The run's longest step in the output's slew window, the steps across its ends included."""
+    step = record.get("window_step", {}).get(output)
+    if not isinstance(step, float) or not step > 0:
+        raise CellError(f"a run of {output} has no longest step in its slew window")
+    return step
 
 
 def figures(record: dict, output: str) -> dict[str, float]:

@@ -10,10 +10,11 @@ from pathlib import Path
 from ..liberty import writer
 
 EDGE_KEYS = {"output", "related", "output_edge", "kit_slews", "kit_loads", "added_slews", "added_loads", "worst"}
-# an edge may also give the least slew window and the greatest time to settle that refinement
-# measured over its side states at each kit grid point, rows by kit slew; the first run's step and
-# the stop time of make lib follow them
-OPTIONAL_EDGE_KEYS = {"window", "settle"}
+# an edge may also give the least slew window, the greatest time to settle, and the least time until its
+# slew window starts and the greatest until it ends, that refinement measured over its side states at
+# each kit grid point, rows by kit slew; the first run's marks and the stop time of make lib follow them
+ESTIMATES = ("window", "settle", "start", "end")
+OPTIONAL_EDGE_KEYS = set(ESTIMATES)
 TOP_KEYS = {"cell", "corner", "measure_version", "edge"}
 
 
@@ -38,6 +39,8 @@ class EdgeGrid:
     worst: dict[str, float] = field(default_factory=dict)
     window: list[list[float]] | None = None
     settle: list[list[float]] | None = None
+    start: list[list[float]] | None = None
+    end: list[list[float]] | None = None
 
     @property
     def key(self) -> tuple[str, str, bool]:
@@ -88,9 +91,10 @@ def format_grids(grids: GridFile, units: tuple[float, float]) -> str:
         f"# Index grids of every output edge, slews in {time_unit} and loads in {capacitance_unit}: the kit's",
         "# indices and the points refinement added. worst is the worst check between points that refinement",
         "# left, as a share of the bound, per table kind. window is the least 20-80% window of the output",
-        "# over the edge's side states at each kit grid point and settle the greatest time from the start",
-        f"# of the input edge until the run settles, in {time_unit}, one row per kit slew; they set the first",
-        "# run's time step and the stop time, and no table value.",
+        "# over the edge's side states at each kit grid point, settle the greatest time from the start of",
+        "# the input edge until the run settles, start the least time from it until the window starts and",
+        f"# end the greatest until it ends, in {time_unit}, one row per kit slew; they set the first run's",
+        "# marks and the stop time, and no table value.",
         f"cell = {_quoted(grids.cell)}",
         f"corner = {_quoted(grids.corner)}",
         f"measure_version = {_quoted(grids.measure_version)}",
@@ -109,7 +113,7 @@ def format_grids(grids: GridFile, units: tuple[float, float]) -> str:
             f"added_loads = {_numbers(sorted(edge.added_loads))}",
             f"worst = {{{worst}}}",
         ]
-        for name in ("window", "settle"):
+        for name in ESTIMATES:
             rows = getattr(edge, name)
             if rows is not None:
                 lines.append(f"{name} = [" + ", ".join(_numbers(row) for row in rows) + "]")
@@ -197,7 +201,7 @@ def read(path: Path) -> GridFile:
             added_loads=_axis(edge, "added_loads", where, True),
             worst={kind: float(share) for kind, share in worst.items()},
         )
-        for name in ("window", "settle"):
+        for name in ESTIMATES:
             if name in edge:
                 setattr(grid, name, _lattice(edge[name], name, grid, where))
         for axis in ("slews", "loads"):

@@ -102,6 +102,19 @@ def points_inside(time, start: float, stop: float) -> int:
     return int(np.count_nonzero((time >= start) & (time <= stop)))
 
 
+def largest_step(time, start: float, stop: float) -> float:
+    """The longest of the simulator's steps that reach into the window from start to stop, the two
+    steps across its ends included, since a crossing there is interpolated across them."""
+    if not start <= stop:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s ends before it starts")
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or not time[0] <= start or not stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s does not lie in the run")
+    first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
+    last = min(int(np.searchsorted(time, stop, side="left")), time.size - 1)
+    return float(np.max(np.diff(time[first:last + 1]))) if last > first else float(time[1] - time[0])
+
+
 def settled(time, v_out, supply_current, vdd: float, output_rise: bool) -> bool:
     samples(time, v_out, supply_current)
     target = vdd if output_rise else 0.0

@@ -18,6 +18,13 @@ OPTIONS = "method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16 gmin=1e-15"
 # the input edge starts after a short flat stretch, so the leakage before it can be read
 EDGE_START = 50e-12
 
+# voltage sources on nodes of their own, held at 0 V, whose waveform corners are the run's marks:
+# ngspice steps onto every corner of a source's waveform, so marks set where the steps fall. An alter
+# takes about a thousand words, so each source holds at most MARKS_PER_SOURCE marks.
+MARKS = "vmarks"
+MARK_SOURCES = 6
+MARKS_PER_SOURCE = 400
+
 
 @lru_cache(maxsize=None)
 def template(name: str) -> Template:
@@ -133,6 +140,7 @@ class ArcDeck:
             instance_nets=" ".join(self.net(port) for port in self.ports),
             inputs="\n".join(inputs),
             loads=loads,
+            marks="\n".join(f"{MARKS}{index} {MARKS}{index}_node 0 pwl(0 0 1 0)" for index in range(MARK_SOURCES)),
             options=options(),
             vectors=" ".join(self.vectors),
             loop="${loop}",
@@ -146,17 +154,32 @@ class ArcDeck:
         return points
 
     def point_text(self, raw: str, edge: list[tuple[float, float]], loads: dict[str, float], stop: float,
-                   max_step: float) -> str:
+                   max_step: float, marks: list[float] = ()) -> str:
+        """One point's lines; marks are times at which ngspice must take a step, in increasing order
+        after 0 and before the stop."""
         for pin, load in loads.items():
             if load <= 0.0:
                 raise ValueError(f"{self.cell} {pin}: external load {load} F is not positive")
         if not 0.0 < max_step <= stop:
             raise ValueError(f"{self.cell}: maximum step {max_step} s does not lie in the run of {stop} s")
+        marks = list(marks)
+        if marks != sorted(set(marks)) or any(not 0.0 < mark < stop for mark in marks):
+            raise ValueError(f"{self.cell}: marks must rise strictly between 0 and the stop time of {stop} s")
+        if len(marks) > MARK_SOURCES * MARKS_PER_SOURCE:
+            raise ValueError(f"{self.cell}: {len(marks)} marks, more than the {MARK_SOURCES * MARKS_PER_SOURCE} "
+                             "that the mark sources hold")
         pwl = " ".join(f"{number(time)} {number(voltage)}" for time, voltage in self.pwl(edge))
+        # each mark source's waveform needs its end after its last mark, like the input's
+        alter_marks = []
+        for index in range(MARK_SOURCES):
+            share = marks[index * MARKS_PER_SOURCE:(index + 1) * MARKS_PER_SOURCE]
+            corners = " ".join(["0 0"] + [f"{number(mark)} 0" for mark in share] + ["1 0"])
+            alter_marks.append(f"alter @{MARKS}{index}[pwl] = [ {corners} ]")
         return template("arc_point.sp").substitute(
             source=self.source,
             pwl=pwl,
             alter_loads="\n".join(f"alter {self.load_name(pin)} = {number(load)}" for pin, load in loads.items()),
+            alter_marks="\n".join(alter_marks),
             step=number(stop / 1000.0),
             stop=number(stop),
             max_step=number(max_step),

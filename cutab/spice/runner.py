@@ -5,6 +5,7 @@ from __future__ import annotations
 import math
 import multiprocessing
 import os
+import re
 import subprocess
 import sys
 from dataclasses import dataclass, field, replace
@@ -13,6 +14,19 @@ from typing import Protocol
 
 from .cache import Cache, point_key
 from .raw import read_raw
+
+# lines by which ngspice reports a command of the deck that it did not carry out: "alter: too many
+# args." for an alter of more than about a thousand words and "Error: ..." for an unknown device or
+# parameter, after which it runs on and exits 0, or a run that it gave up ("Timestep too small")
+FAULT_LINE = re.compile(r"^\s*(?:error\b|alter:)|too many args|timestep too small", re.IGNORECASE | re.MULTILINE)
+
+
+def fault_line(output: str) -> str | None:
+    """The first line of ngspice's output that reports a fault, stripped, or None."""
+    found = FAULT_LINE.search(output)
+    if found is None:
+        return None
+    return output[output.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip()
 
 # a point that has not settled is run again with twice the stop time, at most this often
 RERUNS = 2
@@ -164,8 +178,13 @@ def run_task(task: Task, folder: Path) -> Outcome:
             status, output, seconds = ngspice(deck)
             outcome.ngspice_seconds += seconds
             (folder / "deck.log").write_text(output)
+            fault = fault_line(output)
             if status != 0:
-                outcome.error = f"{task.job.name}: ngspice exit {status}, see {folder / 'deck.log'}"
+                outcome.error = (f"{task.job.name}: ngspice exit {status}" + (f", {fault!r}" if fault else "")
+                                 + f", see {folder / 'deck.log'}")
+                return outcome
+            if fault:
+                outcome.error = f"{task.job.name}: ngspice reports {fault!r}, see {folder / 'deck.log'}"
                 return outcome
             again = {}
             for index, raw in zip(order, raws):

@@ -24,3 +24,5 @@ added_loads = [0.01, 0.5]
 worst = {}
 window = [[0.004, 0.03, 1.2], [0.02, 0.05, 1.25], [0.3, 0.33, 1.5]]
 settle = [[0.5, 0.6, 9.0], [0.7, 0.8, 9.5], [2.0, 2.1, 11.0]]
+start = [[0.01, 0.02, 0.3], [0.05, 0.06, 0.4], [0.6, 0.62, 0.9]]
+end = [[0.02, 0.05, 1.5], [0.08, 0.11, 1.6], [0.9, 0.95, 2.4]]

@@ -15,6 +15,9 @@ ${inputs}
 * output loads
 ${loads}
 
+* marks: sources on nodes of their own whose waveform corners set where the run must step
+${marks}
+
 .options ${options}
 
 .control
