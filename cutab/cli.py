@@ -90,7 +90,7 @@ def command_refine(arguments) -> int:
         cell = CellFile.load(path, arguments.corner)
         work = Characterisation(cell, build, arguments.jobs, arguments.quiet)
         target = grids.path_for(Path(arguments.grids), cell.name, cell.corner.name)
-        # the committed estimates set the first step and stop, as they do for make lib on the same file
+        # the committed estimates set the marks and stop, as they do for make lib on the same file
         if target.exists():
             work.use_windows(grids.read(target), target)
         work.refine()

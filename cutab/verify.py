@@ -202,14 +202,14 @@ def verify(library_path: Path, corner: str, kit_path: Path, pending_path: Path, 
         writer.write(one, path)
         cells.append(CellFile.load(path, corner))
 
-    # the committed estimates give each run the first step and stop of make lib, and so its key
+    # the committed estimates give each run the marks and stop of make lib, and so its key
     for cell in cells:
         committed = None if grid_folder is None else grids.path_for(grid_folder, cell.name, cell.corner.name)
         if committed is not None and committed.exists():
             cell.use_estimates(*estimates(grids.read(committed), cell.header))
-            lines.append(f"{cell.name}: first step and stop from the estimates in {committed}")
+            lines.append(f"{cell.name}: marks and stop from the estimates in {committed}")
         else:
-            lines.append(f"{cell.name}: first step and stop by the rule without estimates "
+            lines.append(f"{cell.name}: step and stop by the rule without estimates "
                          f"({'no grid folder given' if committed is None else f'{committed} does not exist'})")
     lines.append("")
 

@@ -792,6 +792,9 @@ again here except where the last column names a test or run.
      - Marks: breakpoints on a lattice of gaps of the ramp over a power of two, every gap around
        the estimated window and every fourth gap before it, with ngspice's error control between
        and after them. Grid files of version 6 commit window start and end estimates as well.
+       In one run of bench/make_lib.py (6 workers, 2026-12-23 12:52 UTC) 4155296 took 6,027.2 s
+       of ngspice CPU and 1b5e835 3,691.4 s (0.61), with 2 of 10,349 points run again at a
+       finer step. CI pinned to two cores took 37 min 47 s, still over the 35 minutes asked.
      - tests/test_first_step.py (the gap from the least window in both orders, the stretch from the
        least start and greatest end in both orders, the fallbacks, the cap); reports/bench.md.
    * - 10

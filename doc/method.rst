@@ -243,7 +243,7 @@ A timing miss takes the delay and transition tables of that edge, and a power mi
 A timing or internal_power group left with no table is removed.
 Each miss is written to the step's report and to build/reports/misses.txt as ``miss:timing:CELL/OUTPUT/RELATED/rise`` (or ``fall``, or ``miss:power:...``) with its worst share and point, and ``make test`` fails when a miss has no row in signoff/pending or a ``miss:`` row there names no table that misses.
 
-.. list-table:: Grids of ``make refine`` and worst checks of ``make lib`` on 2026-12-23 (measurement version 5), slews by loads, worst check at the cell centres as a share of the bound
+.. list-table:: Grids of ``make refine`` and worst checks of ``make lib`` on 2026-12-23 (measurement versions 5 and 6 give the same figures to two places), slews by loads, worst check at the cell centres as a share of the bound
    :header-rows: 1
 
    * - Edge
@@ -294,10 +294,12 @@ Each miss is written to the step's report and to build/reports/misses.txt as ``m
 
 In that build no table of the two cells missed, so nothing was left out.
 inv_8's cell_fall, which missed at 1.14 of the bound with three added points per axis in an earlier ``make lib`` of 2026-12-22 (refinement inside the build, measurement version 3), ends at 0.66 with six added slews and six added loads (its worst check is at 1.394 ns and 133.4 fF).
-The ``make refine`` runs of 2026-12-23 at measurement version 5 started from grid files without estimates, so every first run took the step rule without estimates, and they chose exactly the added points of version 4.
-From an empty cache for each cell they ran inv_8 1,259 points, a21oi_2 3,447, mux2i_1 2,652, xor2_1 1,794 and fa_1 9,312, of which 721 ran again to settle and 14,833 with a finer step (fa_1 alone 10,222 s of ngspice CPU on 4 workers).
-``make lib`` on these grids from an empty cache (8 workers, 2026-12-23, at e89aa59, the build that wrote lib/new_cells.lib) ran 9,020 points in the timing step and 1,329 more in the power step (held-out points and fa_1's runs of one output alone), and none of them ran again, to settle or with a finer step.
-Every second simulation of the step passes, the farthest apart being a transition 0.045% apart at xor2_1's X fall from B and an energy 0.018 fJ apart at mux2i_1's Y rise from S.
+The ``make refine`` runs of 2026-12-23 at measurement version 5 started from grid files without estimates, and they chose exactly the added points of version 4.
+The committed grid files come from ``make refine`` at measurement version 6 (8 workers, 2026-12-23), which started from version 6 files of an earlier trial with start and end estimates, and it chose exactly the added points of version 5 again.
+From an empty cache for each cell it ran inv_8 1,259 points, a21oi_2 3,447, mux2i_1 2,652, xor2_1 1,794 and fa_1 9,312, of which 2 ran again with a finer step and none to settle, with 6,210 s of ngspice CPU (fa_1 4,851 s).
+``make lib`` on these grids from an empty cache (8 workers, 2026-12-23, at 1b5e835, the build that wrote lib/new_cells.lib) ran 9,020 points in the timing step and 1,329 more in the power step (held-out points and fa_1's runs of one output alone); 2 of them ran again with a finer step and none to settle, with 3,607 s of ngspice CPU (timing 3,050 s, power 556 s).
+All 30 second simulations of the step pass, the farthest apart being a delay 0.029%, a transition 0.045% (SUM rise from B at 1.075 ns and 0.5 fF) and an energy 0.018 fJ apart (COUT fall from A and from B at 0.6507 ns and 60.08 fF).
+``bench/compare_builds.py`` compared lib/new_cells.lib of version 5 (be90d45) with that of version 6 entry by entry: no delay or transition of 10 ps or more moved by more than 0.087% (inv_8's cell_fall at 0.6507 ns and 6.37 fF), a21oi_2's cell_fall from B1 at 1.075 ns and 1.26 fF moved from -10.79 to -10.83 ps, and the energies moved by at most 0.027 fJ except inv_8's at its largest load, 0.38 fJ of 1720 fJ at 0.2024 ns and 1.035 pF, where version 5's uniform step lay 0.31 fJ below a converged run (design review, "Repair of CI's cost", row 12).
 The grid files list every added point.
 One edge misses its check between grid points in ``make lib``: fa_1's COUT rise from CIN, at 1.03 of the bound on rise_transition, for the reason given in "Review of the two-output split of fa_1", row 3, and its timing tables stand on the pending list.
 
@@ -335,7 +337,7 @@ The cost of CI
 
 CI must end within an hour on two cores, and the plan is 45 minutes with ebufn_2, the timed paths, the mapping and fit included.
 The stages below are those that ``make test`` times, one line each, in the CI log.
-The measured minutes come from ``.ci/run`` on a clean clone of e89aa59 with an empty HOME, pinned to cores 0 and 1 with taskset, on 2026-12-23, while bench/make_lib.py ran on the other six cores, so the timing and power stages ran slower than they would alone.
+The measured minutes come from ``.ci/run`` on a clean clone of 1b5e835 with an empty HOME, pinned to cores 0 and 1 with taskset, on 2026-12-23, while bench/make_lib.py and then bench/marks.py ran on the other six cores.
 
 .. list-table:: CI stages on two cores
    :header-rows: 1
@@ -344,45 +346,50 @@ The measured minutes come from ``.ci/run`` on a clean clone of e89aa59 with an e
      - Minutes
      - Basis
    * - install
-     - 0.5
+     - 0.3
      - measured
    * - pytest
-     - 2.6
+     - 2.1
      - measured
    * - check
      - 0.2
      - measured
    * - timing
-     - 46.9
+     - 26.9
      - measured
    * - power
-     - 7.6
+     - 5.6
      - measured
    * - merge, misses and verify
      - 0.0
      - measured
    * - signoff with its four fault builds
-     - 2.2
+     - 2.7
      - measured
    * - ebufn_2 (timing and power)
-     - 2.9
-     - estimate: mux2i_1's share of the ngspice CPU of the timing and power stages (one output, three inputs), times 1.5 for the disable runs with their pull and the capacitance of Z
+     - 2.6
+     - estimate: mux2i_1's share of the ngspice CPU of the timing and power stages in the build of 1b5e835 (194 of 3,607 s; one output, three inputs), times 1.5 for the disable runs with their pull and the capacitance of Z
    * - Timed paths
      - 1.0
      - estimate: four transistor-level runs of chains of six cells (two chains, both edges), each about six fa_1 points, and OpenSTA's report on each
    * - Mapping
-     - 4.1
-     - estimate: the companion cells buf_1 and nand2_1 from an empty cache as inv_8's and a21oi_2's shares, and Yosys with ABC on a small design in seconds
+     - 3.4
+     - estimate: the companion cells buf_1 and nand2_1 from an empty cache as inv_8's and a21oi_2's shares (372 of 3,607 s), and Yosys with ABC on a small design in seconds
    * - Fit
      - 1.0
      - estimate: DC sweeps of two devices in two decks and least-squares fits over the cached records
    * - Total
-     - 69.1
+     - 45.8
      -
 
-The run took 60 min 8 s in all (``.ci/run`` exited 0), against the 35 minutes that the repair asked for, and with the estimates the total is 69.1 minutes, over the 45-minute plan and the hour itself.
-Its timing and power stages share the cores' hosts with the benchmark, so they are slower than alone, and the figure of a pinned run alone is not measured yet.
-The first step from the window estimates removed every rerun at a finer step (8,290 of 10,349 points at 4155296, none at e89aa59) but not the CPU time (6,730.7 s against 6,260.2 s in the benchmark's run beside this one), because every first run now takes the fine step that only the reruns took before.
-The early stop that made a first version cheaper (0.53 of 4155296's CPU) moved energies past 0.1 fJ and is withdrawn (Points above), so the cost of CI is still open.
+The run took 37 min 47 s in all (``.ci/run`` exited 0, SIGNOFF OPEN with liberty open for ebufn_2 as before), against 60 min 8 s at e89aa59 and the 35 minutes that the repair asks for, and with the estimates the total is 45.8 minutes, 0.8 over the plan.
+The marks cut the ngspice CPU of ``make lib`` to 0.61 of 4155296's (3,691.4 s against 6,027.2 s in one run of bench/make_lib.py at 6 workers, reports/bench.md) with 2 of 10,349 points run again at a finer step.
+fa_1 takes 2,876 s of the build's 3,607 s (timing and power), because its marked stretch spans every side state of an edge and both outputs; a stretch per side state would cut its marks by about a quarter (design review, "Repair of CI's cost", row 14) and is the next lever.
 In each fault build only inv_8_pmos_length_doubled runs points, 560 of them, which are inv_8's own, and the three others find every point in the cache.
 
+Marks
+~~~~~
+
+``bench/marks.py`` runs ten points, the cases of the design review among them, as marked first runs and as uniform runs at a 400th of each point's window.
+At the committed settings (run of 2026-12-23 12:59 UTC) no case lies farther from the uniform run than 0.018% in delay, 0.016% in transition and 0.049 fJ in energy, and no case would run again.
+With ``--set MARK_GAPS=12 --set MARK_AFTER=2 --set TAIL_STEPS=400``, the settings that the review read (with the committed cap on marks), the same run gave 0.953% in delay (mux2i_1's Y fall from A1 at 1.5 ns and 0.5 fF), 0.287% (a21oi_2's Y fall from B1, A1=1 A2=0, at 1.5 ns and 0.5 fF) and 1.308 fJ in energy (inv_8's Y rise at 0.1225 ns and 1.035 pF), and six of the ten would now run again by the rule on the longest step.

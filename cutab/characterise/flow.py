@@ -900,7 +900,7 @@ class Characterisation:
                  f"{self.progress.rerun} rerun to settle, {self.progress.step_rerun} rerun with a finer step; "
                  f"ngspice CPU {self.progress.ngspice_seconds:.1f} s in {self.progress.decks} decks",
                  f"grids: {'refined from ' if refined else ''}{self.grid_source}",
-                 f"first step and stop from committed estimates: {self.window_source}",
+                 f"marks and stop from committed estimates: {self.window_source}",
                  ""]
         if refined:
             lines.append("edge | grid | added slews (ns) | added loads (pF) | worst refinement check, share of the bound")

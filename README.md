@@ -23,7 +23,7 @@ CI runs `.ci/run`, which checks the tools, runs `make test` and prints the pendi
 
 The index grids are chosen once by `make refine`, which adds points to the kit's grids where interpolation misses our runs, and writes them to grids/ for each cell and corner.
 Run it again and commit its files whenever a cell, a corner or the measurement changes; `make lib` refuses a grid file that no longer fits.
-The grid files also hold each edge's measured slew window and time to settle, from which every run takes its first time step, and a run that the rough stop time would cut short its stop.
+The grid files also hold each edge's measured slew window, the times it starts and ends, and its time to settle, from which every run takes the marks where its steps must be dense, and a run that the rough stop time would cut short its stop.
 
 ## Commands
 

@@ -6,23 +6,23 @@ Written by bench/make_lib.py. Run it again to refresh the figures.
 
 Each row is one `make lib` in a fresh build folder with CUTAB_JOBS set to the worker count, so every point is simulated. CPU is the user and system time of make and all its descendants, and the ngspice share is the CPU time that the timing and power reports give for ngspice over that total.
 
-The figures come from `bench/make_lib.py --workers 6` at commit e89aa59ad2ed40a22ea208d89ce071df383a92a1 (with uncommitted changes), run on 2026-12-23 08:09 UTC on a machine with 6 cores.
+The figures come from `bench/make_lib.py --workers 6` at commit 1b5e8352f29f8880c44a1b94b35c4c0d14d90031 (with uncommitted changes), run on 2026-12-23 12:52 UTC on a machine with 6 cores.
 
 | workers | wall (s) | CPU (s) | CPU over wall per worker | points run | rerun to settle | rerun with a finer step | ngspice CPU (s) | CPU share in ngspice |
 |---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| 6 | 1165.2 | 6771.4 | 0.97 | 10349 | 0 | 0 | 6730.7 | 0.99 |
+| 6 | 691.5 | 3900.2 | 0.94 | 10349 | 0 | 2 | 3691.4 | 0.95 |
 
 The same run of the script built the library at commit 415529649026330929bcdc43a1b0f74075de3bae as well, in a worktree with that commit's grids, at 6 workers:
 
 | commit | workers | points run | rerun to settle | rerun with a finer step | ngspice CPU (s) |
 |---|---:|---:|---:|---:|---:|
-| 415529649026330929bcdc43a1b0f74075de3bae | 6 | 10349 | 384 | 8290 | 6260.2 |
-| e89aa59ad2ed40a22ea208d89ce071df383a92a1 (with uncommitted changes) | 6 | 10349 | 0 | 0 | 6730.7 |
+| 415529649026330929bcdc43a1b0f74075de3bae | 6 | 10349 | 384 | 8290 | 6027.2 |
+| 1b5e8352f29f8880c44a1b94b35c4c0d14d90031 (with uncommitted changes) | 6 | 10349 | 0 | 2 | 3691.4 |
 
-Points run again at a finer step: 0 of 10349 (0.0%); the target of at most 10% is met.
-ngspice CPU: 1.08 of the earlier commit's; the target of at most 0.67 is not met.
+Points run again at a finer step: 2 of 10349 (0.0%); the target of at most 10% is met.
+ngspice CPU: 0.61 of the earlier commit's; the target of at most 0.67 is met.
 
-The goal of CPU over wall at least 0.8 per worker at one worker per core is met (0.97 at 6 workers).
+The goal of CPU over wall at least 0.8 per worker at one worker per core is met (0.94 at 6 workers).
 
 ## Liberty parse and round trip
 
