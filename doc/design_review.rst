@@ -787,7 +787,7 @@ again here except where the last column names a test or run.
      - Row 1 left the CPU where it was: a uniform fine step over the whole run spends most of its
        steps on the settled tail. An xor2_1 deck of 12 points took 6.28 s of ngspice CPU at that
        step and 0.45 s at a step of 1/400 of the stop, but the latter had 9 to 23 points in its
-       windows (runs of 2026-12-23).
+       windows (scratch runs of 2026-12-23, not kept).
      - high
      - Marks: breakpoints on a lattice of gaps of the ramp over a power of two, every gap around
        the estimated window and every fourth gap before it, with ngspice's error control between
@@ -824,7 +824,9 @@ again here except where the last column names a test or run.
      - high
      - Marks end half a window past the estimated end, and the tail step is at most 1/1500 of
        the stop time. Both heavy cases now keep to the step comparison's bounds against a uniform
-       run at a quarter of their longest step in the window (inv_8 0.020 fJ, fa_1 0.048 fJ).
+       run at a quarter of their longest step in the window (tests/test_marks_heavy.py), and
+       bench/marks.py (2026-12-23 12:59 UTC) puts them 0.024 and 0.049 fJ from a uniform run at a
+       400th of the window.
      - tests/test_marks_heavy.py; bench/marks.py, cases A and B.
    * - 13
      - The count of points overstates the resolution: after each mark ngspice steps at about 0.1,
@@ -843,6 +845,7 @@ again here except where the last column names a test or run.
      - low
      - The cap is 2,400 marks over six sources, and a run over it drops its coarse marks before
        the gap doubles. A stretch per side state would cut fa_1's marks further (about a quarter
-       on the records of the build) and is not built.
+       over all cells, from a count over the records of the first build at version 6, a scratch
+       count not kept) and is not built.
      - tests/test_first_step.py::test_marks_over_the_most_drop_the_coarse_ones_before_the_gap_doubles;
        bench/marks.py, cases F and I.

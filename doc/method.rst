@@ -384,7 +384,7 @@ The measured minutes come from ``.ci/run`` on a clean clone of 1b5e835 with an e
 
 The run took 37 min 47 s in all (``.ci/run`` exited 0, SIGNOFF OPEN with liberty open for ebufn_2 as before), against 60 min 8 s at e89aa59 and the 35 minutes that the repair asks for, and with the estimates the total is 45.8 minutes, 0.8 over the plan.
 The marks cut the ngspice CPU of ``make lib`` to 0.61 of 4155296's (3,691.4 s against 6,027.2 s in one run of bench/make_lib.py at 6 workers, reports/bench.md) with 2 of 10,349 points run again at a finer step.
-fa_1 takes 2,876 s of the build's 3,607 s (timing and power), because its marked stretch spans every side state of an edge and both outputs; a stretch per side state would cut its marks by about a quarter (design review, "Repair of CI's cost", row 14) and is the next lever.
+fa_1 takes 2,876 s of the build's 3,607 s (timing and power), because its marked stretch spans every side state of an edge and both outputs; a stretch per side state would cut the marks by about a quarter over all cells, by a scratch count over the records of an earlier build that was not kept (design review, "Repair of CI's cost", row 14) and is the next lever.
 In each fault build only inv_8_pmos_length_doubled runs points, 560 of them, which are inv_8's own, and the three others find every point in the cache.
 
 Marks

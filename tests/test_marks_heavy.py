@@ -19,10 +19,10 @@ CORNER = "tt_025C_1v80"
 
 
 @pytest.mark.parametrize("name, related, side, input_rise, point, output", [
-    # inv_8's Y rise at the kit's largest load, where the run of 2026-12-23 at measurement version 6
-    # with marks to two windows past the end lay 1.26 fJ from a converged run
+    # inv_8's Y rise at the kit's largest load, which bench/marks.py (2026-12-23 12:59 UTC) put 1.308 fJ
+    # from a uniform run at a 400th of its window with marks to two windows past its end
     ("inv_8", "A", {}, False, {"slew": 0.122474e-9, "load": 1.03547e-12}, "Y"),
-    # fa_1's SUM rise from A at its largest SUM load and fastest slew, likewise 0.27 fJ
+    # fa_1's SUM rise from A at its largest SUM load and fastest slew, likewise 0.274 fJ
     ("fa_1", "A", {"B": False, "CIN": False}, True, {"slew": 0.01e-9, "load": 0.156565e-12}, "SUM"),
 ], ids=["inv_8", "fa_1"])
 def test_marked_run_at_a_heavy_load_keeps_to_the_step_bounds(kit_path, tmp_path, name, related, side, input_rise,

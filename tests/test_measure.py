@@ -213,3 +213,10 @@ def test_largest_step_of_a_window_between_two_samples_is_that_step():
 def test_largest_step_refuses_a_window_it_cannot_measure(start, stop):
     with pytest.raises(MeasureError):
         largest_step(np.linspace(0.0, 10.0, 11), start, stop)
+
+
+@pytest.mark.parametrize("at, expected", [(3.0, 4.0), (10.0, 3.0), (0.0, 1.0)], ids=["inside", "last", "first"])
+def test_largest_step_of_a_window_on_one_sample_is_a_step_beside_it(at, expected):
+    # samples 0, 1, 3, 7 and 10: a window of no length on a sample reaches into the step after it,
+    # or into the last step at the run's end
+    assert largest_step(np.array([0.0, 1.0, 3.0, 7.0, 10.0]), at, at) == expected

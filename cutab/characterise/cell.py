@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import itertools
 import math
 import os
 from dataclasses import dataclass, field
@@ -30,12 +29,14 @@ MEASURE_VERSION = "6"
 # window to MARK_AFTER past the greatest estimated end, and every COARSE_MARKS-th gap from the start
 # of the input edge up to there. The gap is the ramp times the greatest power of two that is at most
 # the least window estimate over MARK_GAPS. Where the deck's mark sources cannot hold them all, the
-# coarse marks are dropped, and then the gap doubles as often as it takes. ngspice steps onto each mark and cuts its next step to a tenth of the
-# gap, so steps inside a gap run at about 0.1, 0.2, 0.4 and 0.3 of it and the longest, not the count,
-# sets how well a crossing is interpolated; 12 gaps to the window left a21oi_2's Y fall from B1
-# (A1=1, A2=0) at 1.5 ns and 0.5 fF 0.22% off in delay against a uniform step of a 400th of its
-# window, 32 gaps 0.004%. Between marks and past the last one ngspice's own error control sets the
-# step, at most 1/TAIL_STEPS of the stop time. Without estimates the first run takes a uniform maximum
+# coarse marks are dropped, and then the gap doubles as often as it takes. ngspice steps onto each
+# mark and cuts its next step to a tenth of the gap, so steps inside a gap run at about 0.1, 0.2, 0.4
+# and 0.3 of it and the longest, not the count, sets how well a crossing is interpolated. In one run
+# of bench/marks.py (2026-12-23 12:59 UTC) 12 gaps to the window, with marks to two windows past its
+# end and a tail at 1/400 of the stop, left a21oi_2's Y fall from B1 (A1=1, A2=0) at 1.5 ns and
+# 0.5 fF 0.287% off in delay against a uniform step of a 400th of its window, and the committed
+# settings 0.004%. Between marks and past the last one ngspice's own error control sets the step, at
+# most 1/TAIL_STEPS of the stop time. Without estimates the first run takes a uniform maximum
 # step: a twentieth of the input ramp, at least LEAST_STEP, at most 1/400 of the stop time.
 MARK_GAPS = 32
 MARK_BEFORE = 2.0
@@ -46,9 +47,9 @@ MOST_MARKS = MARK_SOURCES * MARKS_PER_SOURCE
 # a mark that lands on a corner but for rounding in the deck text left it a step of 4e-23 s ("Timestep
 # too small") in a21oi_2's B1 rise at 0.0531 ns and 128 fF on 2026-12-23
 MARK_CLEARANCE = 0.25
-# the supply current's tail, summed by the trapezoid rule over coarse steps, moves the energy: inv_8's
-# Y rise at 0.1225 ns and 1.035 pF lay 0.155 fJ from a uniform run at a quarter of its longest step in
-# the window at 1/1000 of the stop time and 0.020 fJ at 1/1500
+# the supply current's tail, summed by the trapezoid rule over coarse steps, moves the energy: in runs
+# of bench/marks.py on 2026-12-23 inv_8's Y rise at 0.1225 ns and 1.035 pF lay 0.152 fJ from a uniform
+# step of a 400th of its window at 1/1000 of the stop time (13:05 UTC) and 0.024 fJ at 1/1500 (12:59 UTC)
 TAIL_STEPS = 1500
 RAMP_STEPS = 20
 STOP_STEPS = 400
@@ -398,16 +399,18 @@ class ArcJob:
         begin, until = self.stretch(point)
         stop = self.stop_time(point) * attempt.stretch - EDGE_START
         # over the most, the coarse marks go first and then the gap doubles
-        for every in itertools.chain([COARSE_MARKS, 0], itertools.repeat(0)):
+        every = COARSE_MARKS
+        while True:
             count = math.ceil(until / gap - 1e-9)
             picked = [index for index in range(1, count + 1)
                       if index * gap < stop and (index * gap >= begin or (every and index % every == 0))
                       and all(abs(index * gap - corner) > MARK_CLEARANCE * gap for corner in corners)]
             if len(picked) <= MOST_MARKS:
                 return gap, [EDGE_START + index * gap for index in picked]
-            if not every:
+            if every:
+                every = 0
+            else:
                 gap *= 2.0
-        raise AssertionError("unreachable")
 
     def window_estimate(self, point: dict) -> float:
         """The least committed estimate of the output's slew window at the point, in seconds."""

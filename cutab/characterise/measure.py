@@ -110,9 +110,10 @@ def largest_step(time, start: float, stop: float) -> float:
     time = np.asarray(time, dtype=float)
     if time.size < 2 or not time[0] <= start or not stop <= time[-1]:
         raise MeasureError(f"window {start:.4g} to {stop:.4g} s does not lie in the run")
-    first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
-    last = min(int(np.searchsorted(time, stop, side="left")), time.size - 1)
-    return float(np.max(np.diff(time[first:last + 1]))) if last > first else float(time[1] - time[0])
+    first = min(max(int(np.searchsorted(time, start, side="right")) - 1, 0), time.size - 2)
+    # a window that ends on the sample it starts on still reaches into the step after it
+    last = min(max(int(np.searchsorted(time, stop, side="left")), first + 1), time.size - 1)
+    return float(np.max(np.diff(time[first:last + 1])))
 
 
 def settled(time, v_out, supply_current, vdd: float, output_rise: bool) -> bool:
