@@ -36,7 +36,8 @@ No failed point ever gets a value.
 
 The stop time and the first run's time steps come from four estimates that ``make refine`` commits in each edge's grid file.
 For every kit grid point, ``window`` is the least 20 to 80% window of the output over the edge's side states, ``settle`` the greatest time from the start of the input edge after which every output stays within 0.1% of V_DD of its final level and the supply current within 1/1000 of its peak, ``start`` the least time from the start of the input edge to the start of the output's window, and ``end`` the greatest time to its end.
-A job (one related pin, side state and input edge) takes the estimates of the output edges that its input edge makes by the cells' functions, interpolated bilinearly at the point's slew and load and held at the edge of the kit grid beyond it.
+Each side state and input edge of the edge also has a table of its own (``[[edge.state]]``) with its own ``window``, ``start`` and ``end``, because the side states of a cell such as fa_1 switch at times far apart on a slow ramp.
+A job (one related pin, side state and input edge) takes the estimates of the output edges that its input edge makes by the cells' functions, its own state's window, start and end where the file has them and the edge's otherwise, interpolated bilinearly at the point's slew and load and held at the edge of the kit grid beyond it.
 Timing, power, ``cutab verify`` and each fault copy of the build read the same committed files, so they give a point the same deck and the same cache key.
 
 The run stops at the rough stop time, two ramps plus ten times a rough RC estimate of the output stage, or at twice the greatest settle estimate after the edge starts where that is later, so a point whose rough stop would cut it short settles in its first run.
@@ -45,8 +46,9 @@ Runs at twice the settle estimate lay up to 0.164 fJ from runs at the rough stop
 The first run does not take one fine step over the whole run, which spent most of its steps on the settled tail after the output edge (measurement version 5).
 It marks where the steps must be dense: voltage sources on nodes of their own, held at 0 V, have a corner of their waveforms at each mark, and ngspice takes a step at every corner of a source's waveform and cuts its next step after it.
 The marks lie on a lattice of whole gaps from the start of the input edge.
-The gap is the input ramp times the largest power of two (of either sign) that is at most the least window estimate over 32; the power of two keeps the gap, and with it the key, where it was when an estimate moves a little.
-Every gap is marked from two window estimates before the least estimated start of the window to half a window estimate past the greatest estimated end, and every fourth gap from the start of the input edge up to there, so the stages before the output switch are not left to the error control alone.
+Each output edge that the job makes has its own gap, the input ramp times the largest power of two (of either sign) that is at most its window estimate over 32; the power of two keeps the gap, and with it the key, where it was when an estimate moves a little, and puts the marks of every edge on the lattice of the least gap.
+Each edge marks every gap of its own from two window estimates before its estimated start to half a window estimate past its estimated end, and every sixteenth gap from the start of the input edge up to there, so the stages before the output switch are not left to the error control alone.
+fa_1's COUT and SUM thus take one stretch each, where measurement version 6 marked every gap of the faster output from the earliest start over both outputs and every side state to the latest end.
 Past the marks ngspice's own error control sets the step, at most 1/1500 of the stop time.
 After each mark ngspice steps at about 0.1, 0.2, 0.4 and 0.3 of the gap, so the longest step and not the count of points sets how well a crossing is interpolated, and the steps after a mark are taken at first order, which moves the energy where marks run on through a slow tail.
 A design review found both effects (doc/design_review.rst, "Repair of CI's cost", rows 12 and 13), and ``bench/marks.py`` runs its cases and others against uniform runs at a 400th of each window (see "Marks" below for its figures).
@@ -57,7 +59,7 @@ A cell or edge without window estimates (a grid file from before them, or no gri
 
 A fast output after a slow ramp sampled coarsely puts the transition high, because the crossings are interpolated linearly.
 We count the simulator's time points inside each switching output's 20 to 80% window.
-With fewer than 40, with a step longer than a 40th of the window (the steps across its ends included), or with a window that leaves the stretch marked every gap, the point runs once more with a uniform maximum step of the window over 50 (40 points with a margin, because the finer run's window comes out slightly shorter), and a point that still has fewer than 40 fails.
+With fewer than 40, with a step longer than a 40th of the window (the steps across its ends included), or with a window that leaves its own output's stretch marked every gap, the point runs once more with a uniform maximum step of the window over 50 (40 points with a margin, because the finer run's window comes out slightly shorter), and a point that still has fewer than 40 fails.
 inv_8's fall at 0.4665 ns and 0.290 pF shows why, under the step rule without estimates.
 The first run has 6 points in the window, and its transition is 1.09% above a run at 1/200 of the window, with the delay 0.30% low.
 The rule's rerun has 49 points and comes within 0.04% of that run.
@@ -66,7 +68,7 @@ These figures are printed by ``bench/step_rule.py`` (run of 2026-12-22 at measur
 
 The step is checked by a second simulation in ``make lib``.
 For each output edge from each related pin, the run with the fewest points in its window (the first of equals, over every side state, grid point and cell centre) is run again with a uniform maximum step of a quarter of its longest step in the window, the steps across its ends included.
-That step holds over the whole second run, where the first run had marks every gap, every fourth gap or none.
+That step holds over the whole second run, where the first run had marks every gap, every sixteenth gap or none.
 Because that run is seldom the one whose energy drifts most, tests/test_marks_heavy.py holds the marked runs of inv_8's Y rise at its largest load and of fa_1's SUM rise at its largest SUM load to the same bounds against a uniform run at a quarter of their longest step.
 Delay and transition must agree with the first run within 0.2% of the first run's figure, and internal energy within 0.1 fJ.
 A miss leaves the tables of that family out, as a miss between grid points does (see Grids), and the build report lists every comparison.

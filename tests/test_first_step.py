@@ -25,11 +25,19 @@ def inverter(kit_path, tmp_path_factory):
     return CellFile.load(path, CORNER)
 
 
-def steered(cell, windows=(), settles=(), starts=(), ends=()):
-    """inv_8's job of A rising with the estimates given, as the committed files would give them."""
+def steered(cell, windows=(), settles=(), starts=(), ends=(), outputs=None):
+    """inv_8's job of A rising with the estimates given, as the committed files would give them; a
+    second or third window stands for an edge of a made-up output Z or W, which only names its marks."""
     job = cell.job("A", {}, True)
     return dataclasses.replace(job, windows=list(windows), settles=list(settles), starts=list(starts),
-                               ends=list(ends), _keys={}, _common=None)
+                               ends=list(ends), edge_outputs=list(outputs or ["Y", "Z", "W"][:len(windows)]),
+                               _keys={}, _common=None)
+
+
+def stretch(job, point: dict) -> tuple[float, float]:
+    """The stretch of a job of one edge."""
+    [(_, _, begin, until)] = job.stretches(point)
+    return begin, until
 
 
 def ramp_of(job, point: dict) -> float:
@@ -110,7 +118,7 @@ def test_gap_follows_the_least_estimate(inverter):
     point = {"slew": 0.325e-9, "load": 50.5e-15}
     small = Table(corners().index_1, corners().index_2, corners().values / 3)
     for order in ([corners(), small], [small, corners()]):
-        job = steered(inverter, order, [constant(5e-9)], ends=[constant(100e-12)])
+        job = steered(inverter, order, [constant(5e-9)], ends=[constant(100e-12)] * 2)
         gap, _ = job.marks(point, Attempt())
         assert gap == first_step(ramp_of(job, point), window_at(small, **point) / cell_module.MARK_GAPS)
 
@@ -134,7 +142,7 @@ def test_marks_every_gap_around_the_window_and_every_fourth_before(inverter):
     job = marked_job(inverter, starts=[constant(200e-12)], ends=[constant(260e-12)])
     gap, marks = job.marks(point, Attempt())
     begin, until = 200e-12 - 2 * 10e-12, 260e-12 + 0.5 * 10e-12
-    assert job.stretch(point) == (pytest.approx(begin, rel=1e-12), pytest.approx(until, rel=1e-12))
+    assert stretch(job, point) == (pytest.approx(begin, rel=1e-12), pytest.approx(until, rel=1e-12))
     last = math.ceil(until / gap - 1e-9)
     corners = [time for time, _ in job.waveform.edge(point["slew"])]
     expected = [index for index in range(1, last + 1) if index * gap >= begin or index % cell_module.COARSE_MARKS == 0]
@@ -157,16 +165,52 @@ def test_no_mark_within_a_quarter_gap_of_a_corner_of_the_input(inverter):
         assert min(abs(mark - EDGE_START - corner) for mark in marks) > gap / 4
 
 
-@pytest.mark.parametrize("reverse", [False, True], ids=["extreme-last", "extreme-first"])
-def test_stretch_takes_the_least_start_and_the_greatest_end(inverter, reverse):
+@pytest.mark.parametrize("reverse", [False, True], ids=["Y-first", "Z-first"])
+def test_each_edge_marks_its_own_stretch_at_its_own_gap(inverter, reverse):
+    # Y: window 10 ps, start 200 ps, end 260 ps; Z: window 10/3 ps, start 400 ps, end 420 ps, so Z's
+    # gap is a power of two finer and the stretch between them is marked only every fourth gap of Z
     point = {"slew": 0.1e-9, "load": 1e-15}
-    starts, ends = [constant(200e-12), constant(150e-12)], [constant(260e-12), constant(300e-12)]
+    small = Table(corners().index_1, corners().index_2, corners().values / 3)
+    edges = [("Y", corners(), constant(200e-12), constant(260e-12)),
+             ("Z", small, constant(400e-12), constant(420e-12))]
     if reverse:
-        starts.reverse()
-        ends.reverse()
-    job = marked_job(inverter, starts=starts, ends=ends)
-    begin, until = job.stretch(point)
-    assert begin == pytest.approx(150e-12 - 20e-12, rel=1e-12) and until == pytest.approx(300e-12 + 5e-12, rel=1e-12)
+        edges.reverse()
+    job = steered(inverter, [window for _, window, _, _ in edges], [constant(5e-9)],
+                  starts=[start for _, _, start, _ in edges], ends=[end for _, _, _, end in edges],
+                  outputs=[output for output, _, _, _ in edges])
+    stretches = {output: (begin, until) for output, _, begin, until in job.stretches(point)}
+    assert stretches["Y"] == (pytest.approx(180e-12, rel=1e-12), pytest.approx(265e-12, rel=1e-12))
+    assert stretches["Z"] == (pytest.approx(400e-12 - 20e-12 / 3, rel=1e-12),
+                              pytest.approx(420e-12 + 5e-12 / 3, rel=1e-12))
+    ramp = ramp_of(job, point)
+    wide, fine = first_step(ramp, 10e-12 / cell_module.MARK_GAPS), first_step(ramp, 10e-12 / 3 / cell_module.MARK_GAPS)
+    assert fine < wide
+    gap, marks, dense = job.plan(point, Attempt())
+    assert gap == fine
+    times = [mark - EDGE_START for mark in marks]
+    corners_of = [time for time, _ in job.waveform.edge(point["slew"])]
+
+    def lattice(step, begin, until):
+        return {round(index * step / fine) for index in range(math.ceil(begin / step - 1e-9), math.floor(until / step) + 1)
+                if all(abs(index * step - corner) > step / 4 for corner in corners_of)}
+    found = set(indices(marks, gap))
+    assert lattice(wide, *stretches["Y"]) <= found and lattice(fine, *stretches["Z"]) <= found
+    # between the stretches only the coarse marks of either edge
+    between = {index for index in found if stretches["Y"][1] + wide < index * fine < stretches["Z"][0] - fine}
+    assert between and all(index % cell_module.COARSE_MARKS == 0 for index in between)
+    assert len(times) == len(set(times))
+    assert dense["Y"][0] >= stretches["Y"][0] and dense["Y"][1] >= 260e-12
+    assert dense["Z"][0] >= stretches["Z"][0] and dense["Z"][1] >= 420e-12
+    assert dense["Z"][0] - stretches["Z"][0] < fine and dense["Y"][0] - stretches["Y"][0] < wide
+
+
+def test_estimates_that_do_not_pair_with_the_outputs_fail(inverter):
+    point = {"slew": 0.1e-9, "load": 1e-15}
+    for job in (steered(inverter, [corners(), corners()], [constant(5e-9)], ends=[constant(260e-12)]),
+                steered(inverter, [corners()], [constant(5e-9)], outputs=["Y", "Z"]),
+                steered(inverter, [corners(), corners()], [constant(5e-9)], outputs=["Y", "Y"])):
+        with pytest.raises(CellError, match="for the outputs"):
+            job.marks(point, Attempt())
 
 
 def test_without_a_start_every_gap_is_marked_from_the_edge(inverter):
@@ -174,7 +218,7 @@ def test_without_a_start_every_gap_is_marked_from_the_edge(inverter):
     job = marked_job(inverter, ends=[constant(260e-12)])
     gap, marks = job.marks(point, Attempt())
     corners = [time for time, _ in job.waveform.edge(point["slew"])]
-    last = math.ceil(job.stretch(point)[1] / gap - 1e-9)
+    last = math.ceil(stretch(job, point)[1] / gap - 1e-9)
     assert indices(marks, gap) == [index for index in range(1, last + 1)
                                    if all(abs(index * gap - corner) > gap / 4 for corner in corners)]
 
@@ -182,13 +226,13 @@ def test_without_a_start_every_gap_is_marked_from_the_edge(inverter):
 def test_without_an_end_the_settle_estimate_ends_the_stretch(inverter):
     point = {"slew": 0.1e-9, "load": 1e-15}
     job = marked_job(inverter, settle=400e-12)
-    assert job.stretch(point)[1] == pytest.approx(400e-12 + 5e-12, rel=1e-12)
+    assert stretch(job, point)[1] == pytest.approx(400e-12 + 5e-12, rel=1e-12)
 
 
 def test_a_start_before_the_margin_begins_at_the_edge(inverter):
     point = {"slew": 0.1e-9, "load": 1e-15}
     job = marked_job(inverter, starts=[constant(15e-12)], ends=[constant(60e-12)])
-    assert job.stretch(point)[0] == 0.0
+    assert stretch(job, point)[0] == 0.0
 
 
 def test_marks_keep_to_the_most_by_doubling_the_gap(inverter):
@@ -202,7 +246,7 @@ def test_marks_keep_to_the_most_by_doubling_the_gap(inverter):
     assert doublings == round(doublings) and doublings >= 1
     # the gap before the last doubling held more than the most
     half = gap / 2
-    assert math.ceil(job.stretch(point)[1] / half - 1e-9) > cell_module.MOST_MARKS
+    assert math.ceil(stretch(job, point)[1] / half - 1e-9) > cell_module.MOST_MARKS
 
 
 def test_marks_over_the_most_drop_the_coarse_ones_before_the_gap_doubles(inverter, monkeypatch):
@@ -213,7 +257,7 @@ def test_marks_over_the_most_drop_the_coarse_ones_before_the_gap_doubles(inverte
     monkeypatch.setattr(cell_module, "MOST_MARKS", len(every_fourth) - 1)
     same_gap, fine_only = job.marks(point, Attempt())
     assert same_gap == gap and len(fine_only) < len(every_fourth)
-    assert min(fine_only) >= EDGE_START + job.stretch(point)[0]
+    assert min(fine_only) >= EDGE_START + stretch(job, point)[0]
     monkeypatch.setattr(cell_module, "MOST_MARKS", len(fine_only) - 1)
     doubled, _ = job.marks(point, Attempt())
     assert doubled == 2 * gap
@@ -356,6 +400,23 @@ def test_the_cell_gives_a_job_the_estimates_of_the_edge_it_makes(inverter):
     assert job.windows == [cell.windows[("Y", "A", False)]] and job.settles == [cell.settles[("Y", "A", False)]]
     assert cell.job("A", {}, False).windows == [] and cell.job("A", {}, False).settles == []
     assert cell.switched("A", {}, True) == [("Y", "A", False)] and cell.switched("A", {}, False) == [("Y", "A", True)]
+
+
+def test_the_side_state_own_estimates_take_the_place_of_the_edge_ones(inverter):
+    # the state's window, start and end replace the edge's; the settle stays the edge's, and a state
+    # of the other input edge leaves the job on the edge's tables
+    cell = dataclasses.replace(inverter)
+    edge = ("Y", "A", False)
+    own = (three_by_three(), constant(200e-12), constant(260e-12))
+    cell.use_estimates({edge: corners()}, {edge: constant(5e-9)}, {edge: constant(100e-12)},
+                       {edge: constant(300e-12)}, {(*edge, (), True): own})
+    windows, settles, starts, ends, outputs = cell.estimates("A", {}, True)
+    assert (windows, starts, ends) == ([own[0]], [own[1]], [own[2]])
+    assert settles == [cell.settles[edge]] and outputs == ["Y"]
+    cell.use_estimates({edge: corners()}, {edge: constant(5e-9)}, {edge: constant(100e-12)},
+                       {edge: constant(300e-12)}, {(*edge, (), False): own})
+    windows, _, starts, ends, _ = cell.estimates("A", {}, True)
+    assert (windows, starts, ends) == ([cell.windows[edge]], [cell.starts[edge]], [cell.ends[edge]])
 
 
 def test_a_job_with_one_kind_of_estimate_missing_falls_back_for_that_kind(inverter):

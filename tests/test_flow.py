@@ -5,7 +5,7 @@ import pytest
 
 from cutab.characterise import flow as flow_module
 from cutab.characterise import grids
-from cutab.characterise.cell import MEASURE_VERSION, CellError, CellFile
+from cutab.characterise.cell import MEASURE_VERSION, CellError, CellFile, window_at
 from cutab.characterise.flow import Characterisation, _index, _written
 from cutab.liberty import writer
 from cutab.liberty.table import within_ppm
@@ -761,6 +761,25 @@ def test_committed_start_is_the_least_and_end_the_greatest_over_the_side_states(
         assert end == [pytest.approx((2 * max(values) + float(slew)) / 1e-9, rel=1e-9)] * edge_set.kit_loads.size
 
 
+def test_each_side_state_keeps_its_own_window_start_and_end(flow, tmp_path):
+    edge_set = edge(flow, "Y from B1 rise")
+    states = flow.states_of(edge_set)
+    assert len(states) > 1
+    values = [100e-12 + 40e-12 * number for number in range(len(states))]
+    on_kit_grid(flow, edge_set, values, lambda value, slew, load: {
+        "window": {"Y": value / 4 + load * 1e3}, "window_start": {"Y": value + slew},
+        "window_end": {"Y": 2 * value + slew + load * 1e3}})
+    found = flow.state_estimates(edge_set)
+    assert [(flow_module.state_key(state.side), state.input_rise) for state in found] == states
+    for state, value in zip(found, values):
+        for i, slew in enumerate(edge_set.kit_slews):
+            for j, load in enumerate(edge_set.kit_loads):
+                assert state.window[i][j] == pytest.approx((value / 4 + float(load) * 1e3) / 1e-9, rel=1e-9)
+                assert state.start[i][j] == pytest.approx((value + float(slew)) / 1e-9, rel=1e-9)
+                assert state.end[i][j] == pytest.approx((2 * value + float(slew) + float(load) * 1e3) / 1e-9,
+                                                        rel=1e-9)
+
+
 def test_a_run_without_the_end_of_its_window_fails(flow):
     edge_set = edge(flow, "Y from B1 rise")
     on_kit_grid(flow, edge_set, [1e-10] * len(flow.states_of(edge_set)),
@@ -812,6 +831,36 @@ def test_timing_power_and_verify_ask_the_same_key(flow, skeleton, tmp_path):
             assert first.windows and first.settles
             assert first.key(point) == power.job(*key).key(point)
             assert first.key(point) == held.job(edge_set.related, timing.states[state], input_rise).key(point)
+
+
+def test_a_job_takes_its_own_side_state_estimates_from_the_committed_file(flow, skeleton, tmp_path):
+    # every state of every edge gets a window of its own, unlike the edge's and every other state's
+    found = flow.grid_file(windows=False)
+    for number, grid in enumerate(found.edges.values()):
+        rows = [[0.01 * (number + 1) + 0.001 * (i * len(grid.kit_loads) + j) for j in range(len(grid.kit_loads))]
+                for i in range(len(grid.kit_slews))]
+        grid.window, grid.settle, grid.start, grid.end = rows, [[20 * value for value in row] for row in rows], rows, rows
+        for index, (state, input_rise) in enumerate(flow.states_of(edge(flow, grid_label(grid)))):
+            own = [[value + 0.1 * (index + 1) for value in row] for row in rows]
+            grid.states.append(grids.StateGrid(dict(state), input_rise, own, own, own))
+    folder = tmp_path / "grids"
+    grids.write(grids.path_for(folder, CELL, CORNER), found, (1e-9, 1e-12))
+    again = Characterisation(CellFile.load(skeleton, CORNER), tmp_path / "build", workers=1, quiet=True,
+                             grid_folder=folder)
+    count = sum(len(flow.states_of(edge_set)) for edge_set in flow.edge_sets)
+    assert f"and {count} side states with estimates of their own" in again.window_source
+    # off the kit grid in both axes
+    point = {"slew": 0.2e-9, "load": 0.03e-12}
+    for edge_set in again.edge_sets:
+        for index, (state, input_rise) in enumerate(again.states_of(edge_set)):
+            job = again.job(edge_set.related, state, input_rise)
+            [(output, window, _, _)] = job.stretches(point)
+            edge_window = window_at(again.cell.windows[edge_set.key], **point)
+            assert output == "Y" and window == pytest.approx(edge_window + 0.1e-9 * (index + 1), rel=1e-9)
+
+
+def grid_label(grid) -> str:
+    return f"{grid.output} from {grid.related} {'rise' if grid.output_rise else 'fall'}"
 
 
 def test_an_edge_without_a_window_leaves_its_jobs_on_the_plain_rule(flow, skeleton, tmp_path):

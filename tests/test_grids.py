@@ -20,6 +20,10 @@ def test_good_file_reads():
     assert fall.start == [[0.01, 0.02, 0.3], [0.05, 0.06, 0.4], [0.6, 0.62, 0.9]]
     assert fall.end == [[0.02, 0.05, 1.5], [0.08, 0.11, 1.6], [0.9, 0.95, 2.4]]
     assert rise.start is None and rise.end is None
+    assert rise.states == []
+    [state] = fall.states
+    assert state.side == {} and state.input_rise and state.key == ((), True)
+    assert state.window[2] == [0.31, 0.34, 1.51] and state.start[0][0] == 0.011 and state.end[1][2] == 1.59
 
 
 def test_written_file_reads_back(tmp_path):
@@ -38,6 +42,8 @@ def test_written_file_reads_back(tmp_path):
     assert again.edges[("Y", "A", False)].start == found.edges[("Y", "A", False)].start
     assert again.edges[("Y", "A", False)].end == found.edges[("Y", "A", False)].end
     assert again.edges[("Y", "A", True)].window is None
+    assert again.edges[("Y", "A", False)].states == found.edges[("Y", "A", False)].states
+    assert "[[edge.state]]\nside = {}\ninput_edge = \"rise\"" in text
     assert not list(path.parent.glob("*.new"))
 
 
@@ -59,6 +65,13 @@ def test_written_file_reads_back(tmp_path):
     ("grids_settle_negative.toml", "settle holds -0.8, which is no length of time"),
     ("grids_start_negative.toml", "start holds -0.06, which is no length of time"),
     ("grids_end_shape.toml", "end must be 3 rows of 3 numbers"),
+    ("grids_state_unknown_key.toml", "state 1: unknown keys ['settle']"),
+    ("grids_state_missing_key.toml", "state 1: unknown keys [], missing keys ['end']"),
+    ("grids_state_side_level.toml", "side must map pin names to 0 or 1"),
+    ("grids_state_side_bool.toml", "side must map pin names to 0 or 1"),
+    ("grids_state_input_edge.toml", "input_edge must be rise or fall, not 'up'"),
+    ("grids_state_shape.toml", "state 1: start must be 3 rows of 3 numbers"),
+    ("grids_state_twice.toml", "state 2: side {'B': 0, 'A': 1} with the input's rise appears twice"),
 ])
 def test_garbled_file_fails(name, message):
     with pytest.raises(grids.GridError) as error:
@@ -69,3 +82,10 @@ def test_garbled_file_fails(name, message):
 def test_unit_names():
     assert grids.unit_name(1e-9, "s") == "ns" and grids.unit_name(1e-12, "F") == "pF"
     assert grids.unit_name(2e-9, "s") == "2e-09 s"
+
+
+def test_a_side_pin_that_is_no_toml_key_is_not_written(tmp_path):
+    found = grids.read(CASES / "grids_good.toml")
+    found.edges[("Y", "A", False)].states[0].side = {"A B": True}
+    with pytest.raises(grids.GridError, match="cannot write the pin name 'A B'"):
+        grids.write(tmp_path / "grid.toml", found, (1e-9, 1e-12))

@@ -229,13 +229,22 @@ def test_window_past_the_marked_stretch_runs_again(inverter, past):
     end = window_end - cell_module.MARK_AFTER * window - (1.5 * gap if past else -0.01 * gap)
     job = marked(job, window, end)
     if past:
-        with pytest.raises(CoarseStep, match="leaves the marked stretch"):
+        with pytest.raises(CoarseStep, match="Y's slew window .* leaves its marked stretch"):
             job.measure(POINT, plot, Attempt())
     else:
         record = job.measure(POINT, plot, Attempt())
         assert record["window_end"]["Y"] == pytest.approx(window_end, rel=1e-9)
         assert record["window_start"]["Y"] == pytest.approx(start, rel=1e-9)
-        assert record["marked"][1] >= window_end and record["mark_gap"] == gap
+        assert record["marked"]["Y"][1] >= window_end and record["mark_gap"] == gap
+
+
+def test_output_without_a_marked_stretch_of_its_own_runs_again(inverter):
+    # the estimates name another output than the one that switches, so Y has no stretch to lie in
+    job, _, _ = inverter
+    plot, by_hand = synthetic(job, POINT, 45)
+    job = replace(marked(job, 20e-12, 5e-9), edge_outputs=["Z"])
+    with pytest.raises(CoarseStep, match="Y's slew window .* leaves its marked stretch None"):
+        job.measure(POINT, plot, Attempt())
 
 
 @pytest.mark.parametrize("stretch, coarse", [(1.0, False), (1.05, True)], ids=["a-40th", "just-past"])

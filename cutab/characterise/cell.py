@@ -21,15 +21,16 @@ from ..spice import runner
 from ..spice.runner import Attempt, CoarseStep, NotSettled
 from . import measure
 
-MEASURE_VERSION = "6"
+MEASURE_VERSION = "7"
 
 # where the grid file commits estimates of the output's slew window and of when that window starts and
 # ends, the first run puts breakpoints ("marks") on the lattice of the start of the input edge plus
-# whole gaps: every gap from MARK_BEFORE window estimates before the least estimated start of the
-# window to MARK_AFTER past the greatest estimated end, and every COARSE_MARKS-th gap from the start
-# of the input edge up to there. The gap is the ramp times the greatest power of two that is at most
-# the least window estimate over MARK_GAPS. Where the deck's mark sources cannot hold them all, the
-# coarse marks are dropped, and then the gap doubles as often as it takes. ngspice steps onto each
+# whole gaps. Each output edge that the job makes has its own gap, the ramp times the greatest power of
+# two that is at most its window estimate over MARK_GAPS, and marks every gap from MARK_BEFORE window
+# estimates before its estimated start to MARK_AFTER past its estimated end, and every COARSE_MARKS-th
+# gap from the start of the input edge up to there; the estimates are the side state's own where the
+# grid file has them. Where the deck's mark sources cannot hold them all, the coarse marks are dropped,
+# and then every gap doubles as often as it takes. ngspice steps onto each
 # mark and cuts its next step to a tenth of the gap, so steps inside a gap run at about 0.1, 0.2, 0.4
 # and 0.3 of it and the longest, not the count, sets how well a crossing is interpolated. In one run
 # of bench/marks.py (2026-12-23 12:59 UTC) 12 gaps to the window, with marks to two windows past its
@@ -41,7 +42,10 @@ MEASURE_VERSION = "6"
 MARK_GAPS = 32
 MARK_BEFORE = 2.0
 MARK_AFTER = 0.5
-COARSE_MARKS = 4
+# every fourth gap before the window cost fa_1's slow ramps most of their marks once each side state had
+# a stretch of its own; the method document (Marks) gives bench/marks.py at every fourth, every
+# sixteenth and none
+COARSE_MARKS = 16
 MOST_MARKS = MARK_SOURCES * MARKS_PER_SOURCE
 # no mark within this share of a gap of a corner of the input's waveform, where ngspice steps anyway:
 # a mark that lands on a corner but for rounding in the deck text left it a step of 4e-23 s ("Timestep
@@ -106,6 +110,9 @@ class CellFile:
     settles: dict[tuple[str, str, bool], Table] = field(default_factory=dict)
     ends: dict[tuple[str, str, bool], Table] = field(default_factory=dict)
     starts: dict[tuple[str, str, bool], Table] = field(default_factory=dict)
+    # the window, start and end estimates of one side state and input edge, by (output, related pin,
+    # output rise, state key, input rise), where the grid file has them
+    state_estimates: dict[tuple, tuple[Table, Table, Table]] = field(default_factory=dict)
 
     @classmethod
     def load(cls, path: Path, corner_name: str) -> "CellFile":
@@ -143,18 +150,26 @@ class CellFile:
         return found
 
     def use_estimates(self, windows: dict, settles: dict, starts: dict | None = None,
-                      ends: dict | None = None) -> None:
+                      ends: dict | None = None, states: dict | None = None) -> None:
         self.windows, self.settles = dict(windows), dict(settles)
         self.starts, self.ends = dict(starts or {}), dict(ends or {})
+        self.state_estimates = dict(states or {})
 
-    def estimates(self, related: str, side: dict[str, bool], input_rise: bool) -> tuple[list[Table], ...]:
-        """The window, settle, start and end estimates of every output edge that the job makes; a kind
-        that lacks one of them gives none at all, so the job falls back to the rule without that kind."""
+    def estimates(self, related: str, side: dict[str, bool], input_rise: bool) -> tuple[list, ...]:
+        """The window, settle, start and end estimates of every output edge that the job makes, in the
+        order of the edges, and the edges' outputs. The window, start and end are the side state's own
+        where the grid file has them, else the edge's over all its states. A kind that lacks one of
+        them gives none at all, so the job falls back to the rule without that kind."""
         edges = sorted(self.switched(related, side, input_rise))
+        own = {edge: self.state_estimates.get((*edge, tuple(sorted(side.items())), input_rise)) for edge in edges}
         found = []
-        for tables in (self.windows, self.settles, self.starts, self.ends):
-            found.append([tables[edge] for edge in edges] if edges and all(edge in tables for edge in edges) else [])
-        return tuple(found)
+        for index, tables in enumerate((self.windows, self.settles, self.starts, self.ends)):
+            picked = {edge: tables[edge] for edge in edges if edge in tables}
+            if index != 1:
+                state_index = {0: 0, 2: 1, 3: 2}[index]
+                picked.update({edge: own[edge][state_index] for edge in edges if own[edge] is not None})
+            found.append([picked[edge] for edge in edges] if edges and len(picked) == len(edges) else [])
+        return (*found, [edge[0] for edge in edges])
 
     @cached_property
     def supplies(self) -> dict[str, float]:
@@ -241,7 +256,7 @@ class CellFile:
     def job(self, related: str, side: dict[str, bool], input_rise: bool) -> "ArcJob":
         """The job's marks follow the committed estimates of the edges it makes (the least window and
         start, the greatest end), and its stop the greatest settle estimate."""
-        windows, settles, starts, ends = self.estimates(related, side, input_rise)
+        windows, settles, starts, ends, outputs = self.estimates(related, side, input_rise)
         deck = ArcDeck(
             cell=self.name,
             corner=self.corner.name,
@@ -274,6 +289,7 @@ class CellFile:
             settles=settles,
             starts=starts,
             ends=ends,
+            edge_outputs=outputs,
         )
 
 
@@ -294,6 +310,8 @@ class ArcJob:
     settles: list[Table] = field(default_factory=list)
     starts: list[Table] = field(default_factory=list)
     ends: list[Table] = field(default_factory=list)
+    # the output of each edge that the job makes, in the order of the estimates
+    edge_outputs: list[str] = field(default_factory=list)
     progress: runner.Progress | None = field(default=None, repr=False)
     _common: str | None = field(default=None, repr=False)
     _keys: dict = field(default_factory=dict, repr=False)
@@ -376,45 +394,68 @@ class ArcJob:
                             f"load {point['load']:.4g} F is {found:.4g} s, not a time")
         return found
 
-    def stretch(self, point: dict) -> tuple[float, float]:
-        """The stretch marked every gap, from the start of the input edge: MARK_BEFORE window estimates
-        before the least estimated start of the slew window (0 without start estimates) to MARK_AFTER
-        past the greatest estimated end (the settle estimate, which comes later, without end estimates)."""
-        window = self.window_estimate(point)
-        begin = 0.0
-        if self.starts:
-            begin = max(0.0, self.estimate(self.starts, min, point, "start of the slew window") - MARK_BEFORE * window)
-        end = self.estimate(self.ends, max, point, "end of the slew window") if self.ends \
-            else self.estimate(self.settles, max, point, "settle time")
-        return begin, end + MARK_AFTER * window
+    def stretches(self, point: dict) -> list[tuple[str, float, float, float]]:
+        """Each edge's output, window estimate and the stretch that its own marks cover every gap, from the
+        start of the input edge: MARK_BEFORE window estimates before its estimated start (0 without start
+        estimates) to MARK_AFTER past its estimated end (the greatest settle estimate, which comes later,
+        without end estimates)."""
+        count = len(self.windows)
+        if len(self.edge_outputs) != count or len(set(self.edge_outputs)) != count \
+                or any(tables and len(tables) != count for tables in (self.starts, self.ends)):
+            raise CellError(f"{self.name}: estimates of {count} windows, {len(self.starts)} starts and "
+                            f"{len(self.ends)} ends for the outputs {self.edge_outputs}")
+        found = []
+        for index, output in enumerate(self.edge_outputs):
+            window = self.estimate([self.windows[index]], min, point, "slew window")
+            begin = 0.0
+            if self.starts:
+                begin = max(0.0, self.estimate([self.starts[index]], min, point, "start of the slew window")
+                            - MARK_BEFORE * window)
+            end = self.estimate([self.ends[index]], max, point, "end of the slew window") if self.ends \
+                else self.estimate(self.settles, max, point, "settle time")
+            found.append((output, window, begin, end + MARK_AFTER * window))
+        return found
 
     def marks(self, point: dict, attempt: Attempt) -> tuple[float, list[float]]:
-        """The gap and the marks of a marked run (0 and none for a run that is not), each mark before
-        the stop time."""
+        """The least gap and the marks of a marked run (0 and none for a run that is not), each mark
+        before the stop time."""
+        return self.plan(point, attempt)[:2]
+
+    def plan(self, point: dict, attempt: Attempt) -> tuple[float, list[float], dict[str, list[float]]]:
+        """The least gap, the marks, and for each output the first and last of its marks every gap,
+        from the start of the input edge. Each edge's gap is the ramp times the greatest power of two
+        that is at most its window estimate over MARK_GAPS, so every mark lies on the lattice of the
+        least gap."""
         if not self.marked(point, attempt):
-            return 0.0, []
+            return 0.0, [], {}
         edge = self.waveform.edge(point["slew"])
         corners = [time for time, _ in edge]
-        gap = first_step(edge[-1][0] - edge[0][0], self.window_estimate(point) / MARK_GAPS)
-        begin, until = self.stretch(point)
+        ramp = edge[-1][0] - edge[0][0]
+        stretches = self.stretches(point)
+        gaps = [first_step(ramp, window / MARK_GAPS) for _, window, _, _ in stretches]
         stop = self.stop_time(point) * attempt.stretch - EDGE_START
-        # over the most, the coarse marks go first and then the gap doubles
+        # over the most, the coarse marks go first and then every gap doubles
         every = COARSE_MARKS
         while True:
-            count = math.ceil(until / gap - 1e-9)
-            picked = [index for index in range(1, count + 1)
-                      if index * gap < stop and (index * gap >= begin or (every and index % every == 0))
-                      and all(abs(index * gap - corner) > MARK_CLEARANCE * gap for corner in corners)]
+            unit = min(gaps)
+            picked: set[int] = set()
+            fine: dict[str, list[float]] = {}
+            for (output, _, begin, until), gap in zip(stretches, gaps):
+                scale = round(gap / unit)
+                count = math.ceil(until / gap - 1e-9)
+                own = [index for index in range(1, count + 1)
+                       if index * gap < stop and (index * gap >= begin or (every and index % every == 0))
+                       and all(abs(index * gap - corner) > MARK_CLEARANCE * gap for corner in corners)]
+                dense = [index * gap for index in own if index * gap >= begin]
+                if dense:
+                    fine[output] = [dense[0], dense[-1]]
+                picked.update(index * scale for index in own)
             if len(picked) <= MOST_MARKS:
-                return gap, [EDGE_START + index * gap for index in picked]
+                return unit, [EDGE_START + index * unit for index in sorted(picked)], fine
             if every:
                 every = 0
             else:
-                gap *= 2.0
-
-    def window_estimate(self, point: dict) -> float:
-        """The least committed estimate of the output's slew window at the point, in seconds."""
-        return self.estimate(self.windows, min, point, "slew window")
+                gaps = [gap * 2.0 for gap in gaps]
 
     def point_text(self, point: dict, raw: str, attempt: Attempt) -> str:
         edge = self.waveform.edge(point["slew"])
@@ -430,13 +471,12 @@ class ArcJob:
         supply = -sum(data[f"i(v{deck.net(pin)})"] for pin in self.supply_pins)
         stop = float(time[-1])
 
-        gap, marks = self.marks(point, attempt)
-        # the stretch where the marks lie every gap: from the first mark past the start to the last mark
-        fine = [mark - EDGE_START for mark in marks if mark - EDGE_START >= self.stretch(point)[0]] if marks else []
+        # each output's stretch where the marks lie every gap of its own
+        gap, marks, fine = self.plan(point, attempt)
         record: dict = {"delay": {}, "transition": {}, "short_circuit_charge": {}, "output_rise": {},
                         "window": {}, "window_points": {}, "window_step": {}, "window_start": {}, "window_end": {},
                         "max_step": self.max_step(point, attempt), "mark_gap": gap,
-                        "marked": [fine[0], fine[-1]] if fine else None}
+                        "marked": fine}
         windows = []
         crossings = []
         load_terms = 0.0
@@ -492,12 +532,13 @@ class ArcJob:
             raise CoarseStep(min(windows) / (WINDOW_POINTS * RERUN_MARGIN),
                              f"a step of {record['window_step'][output]:.4g} s in {output}'s slew window of "
                              f"{record['window'][output]:.4g} s, longer than a {WINDOW_POINTS}th of it")
-        if marks:
-            earliest, latest = min(record["window_start"].values()), max(record["window_end"].values())
-            if record["marked"] is None or earliest < record["marked"][0] or latest > record["marked"][1]:
+        for output in record["window_start"] if marks else []:
+            earliest, latest = record["window_start"][output], record["window_end"][output]
+            stretch = fine.get(output)
+            if stretch is None or earliest < stretch[0] or latest > stretch[1]:
                 raise CoarseStep(min(windows) / (WINDOW_POINTS * RERUN_MARGIN),
-                                 f"the slew window from {earliest:.4g} to {latest:.4g} s after the edge starts "
-                                 f"leaves the marked stretch {record['marked']}")
+                                 f"{output}'s slew window from {earliest:.4g} to {latest:.4g} s after the edge "
+                                 f"starts leaves its marked stretch {stretch}")
         cross = min(crossings)
         record["supply_energy"] = measure.supply_energy(time, supply, vdd, EDGE_START, stop)
         record["leakage_energy"] = measure.leakage_energy(time, supply, vdd, EDGE_START, cross, stop)

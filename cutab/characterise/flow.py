@@ -331,11 +331,12 @@ class Characterisation:
                             f"at {self.cell.corner.name}")
         if self.jobs:
             raise CellError(f"{self.cell.name}: estimates must come before the first job")
-        windows, settles, starts, ends = estimates(committed, self.cell.header)
-        self.cell.use_estimates(windows, settles, starts, ends)
+        windows, settles, starts, ends, states = estimates(committed, self.cell.header)
+        self.cell.use_estimates(windows, settles, starts, ends, states)
         self.window_source = (f"{path}, measurement version {committed.measure_version}, windows of "
                               f"{len(windows)}, settle times of {len(settles)}, window starts of {len(starts)} "
-                              f"and window ends of {len(ends)} of {len(self.all_edges)} edges")
+                              f"and window ends of {len(ends)} of {len(self.all_edges)} edges, and "
+                              f"{len(states)} side states with estimates of their own")
 
     # runs
     def job(self, related: str, state: tuple, input_rise: bool) -> ArcJob:
@@ -557,7 +558,9 @@ class Characterisation:
             return record.get("window_end", {}).get(edge_set.output)
         return self.on_kit_grid(edge_set, end, max, "end of its slew window")
 
-    def on_kit_grid(self, edge_set: EdgeSet, take, pick, what: str) -> list[list[float]]:
+    def on_kit_grid(self, edge_set: EdgeSet, take, pick, what: str, states: list | None = None) -> list[list[float]]:
+        """A figure of the runs at each kit grid point, the pick over the edge's side states (or over
+        the states given), in the library's time unit."""
         unit = self.cell.header.time_unit
         rows = []
         for slew in edge_set.kit_slews:
@@ -565,7 +568,7 @@ class Characterisation:
             for load in edge_set.kit_loads:
                 point = {"slew": float(slew), "load": float(load)}
                 found = []
-                for state, input_rise in self.states_of(edge_set):
+                for state, input_rise in (self.states_of(edge_set) if states is None else states):
                     value = take(self.record(edge_set.related, state, input_rise, point))
                     if not isinstance(value, float) or not value > 0:
                         raise CellError(f"{self.cell.name}: the run of {edge_set.label} at {point} has no {what}")
@@ -573,6 +576,19 @@ class Characterisation:
                 row.append(float(writer.number(pick(found) / unit)))
             rows.append(row)
         return rows
+
+    def state_estimates(self, edge_set: EdgeSet) -> list[grids.StateGrid]:
+        """The slew window and the times until it starts and ends of each side state and input edge of
+        the edge alone, at each kit grid point."""
+        output = edge_set.output
+        found = []
+        for state, input_rise in self.states_of(edge_set):
+            rows = [self.on_kit_grid(edge_set, lambda record, name=name: record.get(name, {}).get(output), min,
+                                     what, [(state, input_rise)])
+                    for name, what in (("window", "slew window"), ("window_start", "start of its slew window"),
+                                       ("window_end", "end of its slew window"))]
+            found.append(grids.StateGrid(dict(self.states[state]), input_rise, *rows))
+        return found
 
     def grid_file(self, windows: bool = True) -> grids.GridFile:
         """The grids to commit; windows=False leaves out the window estimates, which need the runs."""
@@ -590,6 +606,7 @@ class Characterisation:
                 settle=self.greatest_settles(edge_set) if windows else None,
                 start=self.least_starts(edge_set) if windows else None,
                 end=self.greatest_ends(edge_set) if windows else None,
+                states=self.state_estimates(edge_set) if windows else [],
             )
         return grids.GridFile(self.cell.name, self.cell.corner.name, MEASURE_VERSION, edges)
 
@@ -1006,16 +1023,22 @@ def characterise_cells(works: list[Characterisation]) -> None:
             work.judge_held_out()
 
 
-def estimates(committed: grids.GridFile, header) -> tuple[dict, dict, dict, dict]:
-    """The window, settle, start and end estimates of a grid file as tables over slew and load in SI units."""
+def estimates(committed: grids.GridFile, header) -> tuple[dict, dict, dict, dict, dict]:
+    """The window, settle, start and end estimates of a grid file as tables over slew and load in SI units,
+    and those of each side state: (window, start, end) by (output, related pin, output rise, state key, input rise)."""
     found: tuple[dict, dict, dict, dict] = ({}, {}, {}, {})
+    states: dict = {}
     for key, grid in committed.edges.items():
+        def table(rows) -> Table:
+            return Table(np.array(grid.kit_slews) * header.time_unit,
+                         np.array(grid.kit_loads) * header.capacitance_unit,
+                         np.array(rows) * header.time_unit)
         for name, into in zip(grids.ESTIMATES, found):
             if getattr(grid, name) is not None:
-                into[key] = Table(np.array(grid.kit_slews) * header.time_unit,
-                                  np.array(grid.kit_loads) * header.capacitance_unit,
-                                  np.array(getattr(grid, name)) * header.time_unit)
-    return found
+                into[key] = table(getattr(grid, name))
+        for state in grid.states:
+            states[(*key, *state.key)] = tuple(table(getattr(state, name)) for name in grids.STATE_ESTIMATES)
+    return (*found, states)
 
 
 def split_energy(events: list[dict], alone: list[dict], output: str, other: str | None, where: str) -> float:

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import math
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,7 +15,11 @@ EDGE_KEYS = {"output", "related", "output_edge", "kit_slews", "kit_loads", "adde
 # slew window starts and the greatest until it ends, that refinement measured over its side states at
 # each kit grid point, rows by kit slew; the first run's marks and the stop time of make lib follow them
 ESTIMATES = ("window", "settle", "start", "end")
-OPTIONAL_EDGE_KEYS = set(ESTIMATES)
+# and, in [[edge.state]] tables, the window, start and end of each side state and input edge alone
+STATE_ESTIMATES = ("window", "start", "end")
+STATE_KEYS = {"side", "input_edge", *STATE_ESTIMATES}
+OPTIONAL_EDGE_KEYS = set(ESTIMATES) | {"state"}
+PIN_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 TOP_KEYS = {"cell", "corner", "measure_version", "edge"}
 
 
@@ -23,6 +28,21 @@ PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 class GridError(ValueError):
     pass
+
+
+@dataclass
+class StateGrid:
+    """The estimates of one side state and input edge of an output edge, on the edge's kit grid."""
+
+    side: dict[str, bool]
+    input_rise: bool
+    window: list[list[float]]
+    start: list[list[float]]
+    end: list[list[float]]
+
+    @property
+    def key(self) -> tuple[tuple, bool]:
+        return (tuple(sorted(self.side.items())), self.input_rise)
 
 
 @dataclass
@@ -41,6 +61,7 @@ class EdgeGrid:
     settle: list[list[float]] | None = None
     start: list[list[float]] | None = None
     end: list[list[float]] | None = None
+    states: list[StateGrid] = field(default_factory=list)
 
     @property
     def key(self) -> tuple[str, str, bool]:
@@ -116,8 +137,20 @@ def format_grids(grids: GridFile, units: tuple[float, float]) -> str:
         for name in ESTIMATES:
             rows = getattr(edge, name)
             if rows is not None:
-                lines.append(f"{name} = [" + ", ".join(_numbers(row) for row in rows) + "]")
+                lines.append(_rows(name, rows))
+        for state in edge.states:
+            for pin in state.side:
+                if not PIN_NAME.fullmatch(pin):
+                    raise GridError(f"cannot write the pin name {pin!r} as a TOML key")
+            side = ", ".join(f"{pin} = {int(level)}" for pin, level in sorted(state.side.items()))
+            lines += ["", "[[edge.state]]", f"side = {{{side}}}",
+                      f"input_edge = {_quoted('rise' if state.input_rise else 'fall')}"]
+            lines += [_rows(name, getattr(state, name)) for name in STATE_ESTIMATES]
     return "\n".join(lines) + "\n"
+
+
+def _rows(name: str, rows: list[list[float]]) -> str:
+    return f"{name} = [" + ", ".join(_numbers(row) for row in rows) + "]"
 
 
 def write(path: Path, grids: GridFile, units: tuple[float, float]) -> None:
@@ -153,6 +186,32 @@ def _lattice(rows, name: str, grid: EdgeGrid, where: str) -> list[list[float]]:
                     or value <= 0:
                 raise GridError(f"{where}: {name} holds {value!r}, which is no length of time")
         found.append([float(value) for value in row])
+    return found
+
+
+def _states(tables, grid: EdgeGrid, where: str) -> list[StateGrid]:
+    if not isinstance(tables, list):
+        raise GridError(f"{where}: state must be a list of [[edge.state]] tables")
+    found: list[StateGrid] = []
+    for number, table in enumerate(tables, 1):
+        at = f"{where}, state {number}"
+        if not isinstance(table, dict):
+            raise GridError(f"{at}: not a table")
+        unknown, missing = set(table) - STATE_KEYS, STATE_KEYS - set(table)
+        if unknown or missing:
+            raise GridError(f"{at}: unknown keys {sorted(unknown)}, missing keys {sorted(missing)}")
+        side = table["side"]
+        if not isinstance(side, dict) or not all(
+                PIN_NAME.fullmatch(pin) and not isinstance(level, bool) and level in (0, 1)
+                for pin, level in side.items()):
+            raise GridError(f"{at}: side must map pin names to 0 or 1, not {side!r}")
+        if table["input_edge"] not in ("rise", "fall"):
+            raise GridError(f"{at}: input_edge must be rise or fall, not {table['input_edge']!r}")
+        state = StateGrid({pin: bool(level) for pin, level in side.items()}, table["input_edge"] == "rise",
+                          *(_lattice(table[name], name, grid, at) for name in STATE_ESTIMATES))
+        if any(other.key == state.key for other in found):
+            raise GridError(f"{at}: side {side} with the input's {table['input_edge']} appears twice")
+        found.append(state)
     return found
 
 
@@ -204,6 +263,7 @@ def read(path: Path) -> GridFile:
         for name in ESTIMATES:
             if name in edge:
                 setattr(grid, name, _lattice(edge[name], name, grid, where))
+        grid.states = _states(edge.get("state", []), grid, where)
         for axis in ("slews", "loads"):
             values = getattr(grid, axis)
             if any(later <= earlier for earlier, later in zip(values, values[1:])):

@@ -1,6 +1,6 @@
 # Power gates of the written library
 
-Written by `cutab verify build/new_cells.lib --corner tt_025C_1v80 --kit $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --pending signoff/pending --grids grids --build build --quiet --summary reports/power_gates.md` at commit be90d45df69f915f0e9347a09eb19d009e23bd86 (with uncommitted changes) on 2026-12-23 12:22 UTC, from build/new_cells.lib as the build of that commit left it. build/reports/verify.txt of the same run has every figure.
+Written by `cutab verify build/new_cells.lib --corner tt_025C_1v80 --kit $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --pending signoff/pending --grids grids --build build --quiet --summary reports/power_gates.md` at commit 012d4bac7d6398b99039fc1b03a0bab35dd229e5 (with uncommitted changes) on 2026-12-23 15:43 UTC, from build/new_cells.lib as the build of that commit left it. build/reports/verify.txt of the same run has every figure.
 
 ## Kit comparison
 
@@ -10,7 +10,7 @@ The offset is the median of our energy less the kit's event energy.
 
 | cell | output | direction | events | median | worst | offset | result |
 |---|---|---|---:|---:|---:|---:|---|
-| sky130_fd_sc_hd__a21oi_2 | Y | fall | 147 | 5.5% | 9112% | -2.03 fJ | pass |
+| sky130_fd_sc_hd__a21oi_2 | Y | fall | 147 | 5.5% | 9116% | -2.03 fJ | pass |
 | sky130_fd_sc_hd__a21oi_2 | Y | rise | 147 | 14.1% | 38% | -5.26 fJ | pass |
 | sky130_fd_sc_hd__fa_1 | COUT | fall | - | - | - | - | left out, on the pending list |
 | sky130_fd_sc_hd__fa_1 | COUT | rise | - | - | - | - | left out, on the pending list |
@@ -30,8 +30,8 @@ sky130_fd_sc_hd__a21oi_2 Y fall:
       10-20%     10 ######
       20-30%      5 ###
       30-40%      0 
-      40-50%      3 ##
-      50-60%      5 ###
+      40-50%      2 #
+      50-60%      6 ###
       60-70%      3 ##
       70-80%      2 #
       80-90%      0 
@@ -132,11 +132,11 @@ Seed 20261222, 12 points a table, each the mean over the table's side states, ag
 | sky130_fd_sc_hd__a21oi_2/Y/B1/-/rise_power | 12 | 6 | 0.026 | 0.052 fJ (0.22%) |
 | sky130_fd_sc_hd__a21oi_2/Y/B1/-/fall_power | 12 | 6 | 0.020 | 0.053 fJ (0.10%) |
 | sky130_fd_sc_hd__inv_8/Y/A/-/rise_power | 12 | 6 | 0.047 | 0.148 fJ (0.23%) |
-| sky130_fd_sc_hd__inv_8/Y/A/-/fall_power | 12 | 4 | 0.027 | 0.054 fJ (0.18%) |
+| sky130_fd_sc_hd__inv_8/Y/A/-/fall_power | 12 | 4 | 0.026 | 0.052 fJ (0.17%) |
 | sky130_fd_sc_hd__mux2i_1/Y/A0/-/rise_power | 12 | 7 | 0.017 | 0.034 fJ (0.13%) |
 | sky130_fd_sc_hd__mux2i_1/Y/A1/-/rise_power | 12 | 6 | 0.013 | 0.025 fJ (0.15%) |
 | sky130_fd_sc_hd__mux2i_1/Y/S/-/rise_power | 12 | 6 | 0.020 | 0.040 fJ (0.24%) |
 | sky130_fd_sc_hd__xor2_1/X/A/-/rise_power | 12 | 7 | 0.008 | 0.017 fJ (0.13%) |
-| sky130_fd_sc_hd__xor2_1/X/B/-/rise_power | 12 | 8 | 0.016 | 0.032 fJ (0.41%) |
+| sky130_fd_sc_hd__xor2_1/X/B/-/rise_power | 12 | 8 | 0.016 | 0.033 fJ (0.42%) |
 
 Problems: none.
