@@ -681,8 +681,13 @@ while building the marks of measurement version 6 (doc/method.rst, Points), whic
 first step of rows 1 and 6. Rows 12 to 14 are the findings of a second fresh reviewer, who read
 the marks as first built (a tree of be90d45 with the change applied, 12 gaps to the window, marks
 to two windows past its end, a tail at 1/400 of the stop) and ran single-point decks against
-uniform runs. The probe's and the reviewers' figures come from their own runs and were not run
-again here except where the last column names a test or run.
+uniform runs. Rows 15 to 18 were found while building measurement version 7, which gives each
+side state and output edge a stretch of its own (doc/method.rst, Points), and row 19 is the one
+fault that a third fresh reviewer could show after reading commit 1658415 with the requirement of
+the repair, running about 60 single-point decks one at a time and reading the cache records of
+its build. The reviewer also found the Marks section and a comment left with figures of version 6,
+which are brought up to date. The probe's and the reviewers' figures come from their own runs and
+were not run again here except where the last column names a test or run.
 
 .. list-table::
    :header-rows: 1
@@ -846,6 +851,66 @@ again here except where the last column names a test or run.
      - The cap is 2,400 marks over six sources, and a run over it drops its coarse marks before
        the gap doubles. A stretch per side state would cut fa_1's marks further (about a quarter
        over all cells, from a count over the records of the first build at version 6, a scratch
-       count not kept) and is not built.
+       count not kept). It is built at measurement version 7 (row 15).
      - tests/test_first_step.py::test_marks_over_the_most_drop_the_coarse_ones_before_the_gap_doubles;
        bench/marks.py, cases F and I.
+   * - 15
+     - One stretch spanned every side state and both outputs of a job. fa_1's A fall with B=0 and
+       CIN=1 at 1.5 ns and 0.5 fF (bench/marks.py, case F) marked every 0.61 ps from 1.39 to
+       2.07 ns for a SUM window of 26 ps, 1,684 marks and 8,570 time points in all (a scratch run
+       of 2026-12-23 on the grids of version 6, not kept).
+     - medium
+     - Grid files of version 7 commit each side state's own window, start and end
+       (``[[edge.state]]``), and each output edge of a job marks its own stretch at its own gap,
+       on the lattice of the least gap. The same run then had 1,034 marks and 5,658 time points
+       while every fourth gap was still marked before the stretches (a scratch run, not kept), and
+       740 of those marks were the coarse ones (row 17).
+     - tests/test_first_step.py::test_each_edge_marks_its_own_stretch_at_its_own_gap (both
+       orders of the edges), ::test_the_side_state_own_estimates_take_the_place_of_the_edge_ones;
+       tests/test_flow.py::test_each_side_state_keeps_its_own_window_start_and_end,
+       ::test_a_job_takes_its_own_side_state_estimates_from_the_committed_file;
+       tests/test_grids.py (seven garbled state tables); reports/bench.md.
+   * - 16
+     - The first build at version 7 looked the side states' estimates up under a key of another
+       shape than the one the grid reader stored them under, so every job fell back to its
+       edge's estimates without a word. The unit test of the lookup built its own key and passed.
+     - medium
+     - One key shape. A test writes a grid file with a window of its own for every side state,
+       loads it through the characterisation as ``make lib`` does, and checks each job's window
+       off the grid against its state's; it failed when run once against the earlier line.
+     - tests/test_flow.py::test_a_job_takes_its_own_side_state_estimates_from_the_committed_file.
+   * - 17
+     - Once each side state had a stretch of its own, the marks every fourth gap from the start
+       of the input edge made most of the marks of fa_1's slow ramps with light loads: 740 of
+       case F's 1,034 (a count of the marks the deck asks for at 1658415).
+     - medium
+     - Every sixteenth gap, which leaves case F 478 marks. In bench/marks.py (2026-12-23, 15:45 to 15:49 UTC) the ten cases
+       took 5.80 s of ngspice CPU, 8.74 s at every fourth gap and 5.11 s with none, and no figure
+       moved by more than 0.003% in delay, 0.004% in transition or 0.002 fJ among the three.
+     - bench/marks.py with ``--set COARSE_MARKS=4`` and ``--set COARSE_MARKS=0``.
+   * - 18
+     - A run now takes the gap of its own side state's window rather than the least over every
+       state of its edge, so some runs are sampled more coarsely than at version 6: mux2i_1's Y
+       fall from A1 (A0=1, S=1) at 1.5 ns and 0.5 fF has 179 window points instead of 356 and lies
+       0.086% from a uniform run at a 400th of its window in delay, against 0.002% at version 6.
+     - low
+     - None. The run keeps to the rules on its window's points and longest step, and to the
+       second simulation's 0.2%, which every edge's coarsest run passed in the build of
+       lib/new_cells.lib (farthest 0.030% in delay).
+     - bench/marks.py, case D; the step comparisons in each build report.
+   * - 19
+     - A well-sampled first run runs again because its window ends past its own stretch: fa_1's
+       SUM rise from CIN fall (A=0, B=1) at 1.0754 ns and 0.5 fF had 213 window points and lay
+       within 0.025% of a uniform run at a 400th of its window, but its window ends at 1629 ps
+       and its marks at 1628.2 ps. Its state's start and end are committed at the kit slews
+       only (1104.5 and 1124.7 ps at 0.6507 ns, 2086.9 and 2109.8 ps at 1.5 ns), and halfway
+       between them, where refinement adds its slews, the run comes out about 12 ps later than
+       the interpolation, past the half window (10.8 ps) that the marks run on. The rerun cost
+       2.16 s of ngspice CPU against 0.89 s, and three more SUM points at 1.0754 ns end within
+       0.05 window of their stretch. Version 6 marked the same point to the same end.
+     - low
+     - None. It is the one point of 10,349 in the build of lib/new_cells.lib that ran again at
+       a finer step, and the rerun gives the same figures as the rule always did. Estimates at
+       the added points, which refinement has runs for, would mend it at the price of another
+       grid format.
+     - The rerun count in fa_1's timing report.

@@ -297,11 +297,13 @@ Each miss is written to the step's report and to build/reports/misses.txt as ``m
 In that build no table of the two cells missed, so nothing was left out.
 inv_8's cell_fall, which missed at 1.14 of the bound with three added points per axis in an earlier ``make lib`` of 2026-12-22 (refinement inside the build, measurement version 3), ends at 0.66 with six added slews and six added loads (its worst check is at 1.394 ns and 133.4 fF).
 The ``make refine`` runs of 2026-12-23 at measurement version 5 started from grid files without estimates, and they chose exactly the added points of version 4.
-The committed grid files come from ``make refine`` at measurement version 6 (8 workers, 2026-12-23), which started from version 6 files of an earlier trial with start and end estimates, and it chose exactly the added points of version 5 again.
-From an empty cache for each cell it ran inv_8 1,259 points, a21oi_2 3,447, mux2i_1 2,652, xor2_1 1,794 and fa_1 9,312, of which 2 ran again with a finer step and none to settle, with 6,210 s of ngspice CPU (fa_1 4,851 s).
-``make lib`` on these grids from an empty cache (8 workers, 2026-12-23, at 1b5e835, the build that wrote lib/new_cells.lib) ran 9,020 points in the timing step and 1,329 more in the power step (held-out points and fa_1's runs of one output alone); 2 of them ran again with a finer step and none to settle, with 3,607 s of ngspice CPU (timing 3,050 s, power 556 s).
-All 30 second simulations of the step pass, the farthest apart being a delay 0.029%, a transition 0.045% (SUM rise from B at 1.075 ns and 0.5 fF) and an energy 0.018 fJ apart (COUT fall from A and from B at 0.6507 ns and 60.08 fF).
-``bench/compare_builds.py`` compared lib/new_cells.lib of version 5 (be90d45) with that of version 6 entry by entry: no delay or transition of 10 ps or more moved by more than 0.087% (inv_8's cell_fall at 0.6507 ns and 6.37 fF), a21oi_2's cell_fall from B1 at 1.075 ns and 1.26 fF moved from -10.79 to -10.83 ps, and the energies moved by at most 0.027 fJ except inv_8's at its largest load, 0.38 fJ of 1720 fJ at 0.2024 ns and 1.035 pF, where version 5's uniform step lay 0.31 fJ below a converged run (design review, "Repair of CI's cost", row 12).
+The committed grid files come from ``make refine`` at measurement version 7 (8 workers, 2026-12-23), which started from the version 6 files, and it chose exactly the added points of version 6 again.
+It ran while the code still marked every fourth gap before each stretch; the estimates it commits are figures of the runs, and the added points did not move.
+From an empty cache for each cell it ran inv_8 1,259 points, a21oi_2 3,447, mux2i_1 2,652, xor2_1 1,794 and fa_1 9,312, of which 2 ran again with a finer step and none to settle, with 5,447 s of ngspice CPU (fa_1 4,209 s).
+``make lib`` on these grids from an empty cache (6 workers, 2026-12-23, the tree of 1658415, the build that wrote lib/new_cells.lib, with pytest on two of the eight cores beside it) ran 9,020 points in the timing step and 1,329 more in the power step; 1 of them ran again with a finer step and none to settle, with 3,430 s of ngspice CPU (timing 2,885 s, power 545 s).
+CPU seconds from builds that shared the machine with other work differ by up to a fifth (inv_8's timing step took 86 s and 99 s of ngspice CPU for the same decks in two builds at 8 workers that day, which ended at 15:07 and 15:21 UTC), so reports/bench.md compares commits within one run of bench/make_lib.py.
+All 30 second simulations of the step pass, the farthest apart being a delay 0.030% and an energy 0.014 fJ apart (COUT fall from A at 0.01 ns and 0.5 fF) and a transition 0.028% (SUM rise from A at 0.1225 ns and 3.389 fF).
+``bench/compare_builds.py`` compared lib/new_cells.lib of version 6 (012d4ba) with that of version 7 entry by entry: no delay moved by more than 0.080% (a21oi_2's cell_fall from B1 at 1.5 ns and 2.218 fF), no transition by more than 0.037% (fa_1's SUM rise_transition from B at 1.075 ns and 0.5 fF) and no energy by more than 0.009 fJ (inv_8's fall_power at 0.01 ns and 10.47 fF).
 The grid files list every added point.
 One edge misses its check between grid points in ``make lib``: fa_1's COUT rise from CIN, at 1.03 of the bound on rise_transition, for the reason given in "Review of the two-output split of fa_1", row 3, and its timing tables stand on the pending list.
 
@@ -339,7 +341,7 @@ The cost of CI
 
 CI must end within an hour on two cores, and the plan is 45 minutes with ebufn_2, the timed paths, the mapping and fit included.
 The stages below are those that ``make test`` times, one line each, in the CI log.
-The measured minutes come from ``.ci/run`` on a clean clone of 1b5e835 with an empty HOME, pinned to cores 0 and 1 with taskset, on 2026-12-23, while bench/make_lib.py and then bench/marks.py ran on the other six cores.
+The measured minutes come from ``.ci/run`` on a clean clone of 1658415 with an empty HOME, pinned to cores 0 and 1 with taskset, on 2026-12-23 from 15:45 UTC, while bench/make_lib.py ran on the other six cores and a reviewer's single ngspice runs shared them.
 
 .. list-table:: CI stages on two cores
    :header-rows: 1
@@ -348,50 +350,53 @@ The measured minutes come from ``.ci/run`` on a clean clone of 1b5e835 with an e
      - Minutes
      - Basis
    * - install
-     - 0.3
+     - 0.4
      - measured
    * - pytest
-     - 2.1
+     - 3.1
      - measured
    * - check
      - 0.2
      - measured
    * - timing
-     - 26.9
+     - 23.3
      - measured
    * - power
-     - 5.6
+     - 3.8
      - measured
    * - merge, misses and verify
      - 0.0
      - measured
    * - signoff with its four fault builds
-     - 2.7
+     - 2.3
      - measured
    * - ebufn_2 (timing and power)
-     - 2.6
-     - estimate: mux2i_1's share of the ngspice CPU of the timing and power stages in the build of 1b5e835 (194 of 3,607 s; one output, three inputs), times 1.5 for the disable runs with their pull and the capacitance of Z
+     - 3.0
+     - estimate: mux2i_1's share of the ngspice CPU of the timing and power stages in the build of lib/new_cells.lib (253 of 3,430 s; one output, three inputs) times the 27.0 minutes of those stages, times 1.5 for the disable runs with their pull and the capacitance of Z
    * - Timed paths
      - 1.0
      - estimate: four transistor-level runs of chains of six cells (two chains, both edges), each about six fa_1 points, and OpenSTA's report on each
    * - Mapping
-     - 3.4
-     - estimate: the companion cells buf_1 and nand2_1 from an empty cache as inv_8's and a21oi_2's shares (372 of 3,607 s), and Yosys with ABC on a small design in seconds
+     - 3.7
+     - estimate: the companion cells buf_1 and nand2_1 from an empty cache as inv_8's and a21oi_2's shares (468 of 3,430 s) of the same 27.0 minutes, and Yosys with ABC on a small design in seconds
    * - Fit
      - 1.0
      - estimate: DC sweeps of two devices in two decks and least-squares fits over the cached records
    * - Total
-     - 45.8
+     - 41.9
      -
 
-The run took 37 min 47 s in all (``.ci/run`` exited 0, SIGNOFF OPEN with liberty open for ebufn_2 as before), against 60 min 8 s at e89aa59 and the 35 minutes that the repair asks for, and with the estimates the total is 45.8 minutes, 0.8 over the plan.
-The marks cut the ngspice CPU of ``make lib`` to 0.61 of 4155296's (3,691.4 s against 6,027.2 s in one run of bench/make_lib.py at 6 workers, reports/bench.md) with 2 of 10,349 points run again at a finer step.
-fa_1 takes 2,876 s of the build's 3,607 s (timing and power), because its marked stretch spans every side state of an edge and both outputs; a stretch per side state would cut the marks by about a quarter over all cells, by a scratch count over the records of an earlier build that was not kept (design review, "Repair of CI's cost", row 14) and is the next lever.
+The run took 33 min 11 s in all (``.ci/run`` exited 0, SIGNOFF OPEN with liberty open for ebufn_2 as before), against 37 min 47 s at 1b5e835, 60 min 8 s at e89aa59 and the 35 minutes that the repair asks for, and with the estimates the total is 41.9 minutes, inside the plan of 45.
+The pinned run of 1b5e835 had pytest at 2.1 minutes, and the tests added since take seconds, so most of the minute more is the load on the machine that afternoon, under which the build of 4155296 in the run of bench/make_lib.py that began at 15:45 UTC took 7,619 s of ngspice CPU against 6,027 s in the run of 12:52 UTC.
+fa_1 took 2,534 s of the build's 3,430 s (timing and power) where it took 2,876 s of 3,607 s at version 6, because a job marks each output's window and each side state's apart (design review, "Repair of CI's cost", rows 15 to 17).
 In each fault build only inv_8_pmos_length_doubled runs points, 560 of them, which are inv_8's own, and the three others find every point in the cache.
 
 Marks
 ~~~~~
 
 ``bench/marks.py`` runs ten points, the cases of the design review among them, as marked first runs and as uniform runs at a 400th of each point's window.
-At the committed settings (run of 2026-12-23 12:59 UTC) no case lies farther from the uniform run than 0.018% in delay, 0.016% in transition and 0.049 fJ in energy, and no case would run again.
-With ``--set MARK_GAPS=12 --set MARK_AFTER=2 --set TAIL_STEPS=400``, the settings that the review read (with the committed cap on marks), the same run gave 0.953% in delay (mux2i_1's Y fall from A1 at 1.5 ns and 0.5 fF), 0.287% (a21oi_2's Y fall from B1, A1=1 A2=0, at 1.5 ns and 0.5 fF) and 1.308 fJ in energy (inv_8's Y rise at 0.1225 ns and 1.035 pF), and six of the ten would now run again by the rule on the longest step.
+At the committed settings (run of 2026-12-23 15:45 UTC at 1658415, one worker) no case lies farther from the uniform run than 0.086% in delay (mux2i_1's Y fall from A1, A0=1 S=1, at 1.5 ns and 0.5 fF), 0.016% in transition and 0.041 fJ in energy, and no case would run again.
+At measurement version 6 (run of 12:59 UTC at 1b5e835) the farthest were 0.018%, 0.016% and 0.049 fJ.
+A run now takes the gap of its own side state's window, where version 6 took the least window over every state of the edge, so the mux2i_1 case has 179 points in its window instead of 356 and a longest step of a 79th of the window instead of a 156th.
+The ten marked runs took 5.80 s of ngspice CPU as committed, 8.74 s with every fourth gap marked before each stretch (``--set COARSE_MARKS=4``) and 5.11 s with none (``--set COARSE_MARKS=0``), in runs of the same tree one after the other up to 15:49 UTC, and no figure of a case moved by more than 0.003% in delay, 0.004% in transition or 0.002 fJ among the three.
+At version 6, with ``--set MARK_GAPS=12 --set MARK_AFTER=2 --set TAIL_STEPS=400``, the settings that the review read (with the committed cap on marks), the run of 12:59 UTC gave 0.953% in delay (mux2i_1's Y fall from A1 at 1.5 ns and 0.5 fF), 0.287% (a21oi_2's Y fall from B1, A1=1 A2=0, at 1.5 ns and 0.5 fF) and 1.308 fJ in energy (inv_8's Y rise at 0.1225 ns and 1.035 pF), and six of the ten would now run again by the rule on the longest step.

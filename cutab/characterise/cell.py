@@ -30,15 +30,17 @@ MEASURE_VERSION = "7"
 # estimates before its estimated start to MARK_AFTER past its estimated end, and every COARSE_MARKS-th
 # gap from the start of the input edge up to there; the estimates are the side state's own where the
 # grid file has them. Where the deck's mark sources cannot hold them all, the coarse marks are dropped,
-# and then every gap doubles as often as it takes. ngspice steps onto each
-# mark and cuts its next step to a tenth of the gap, so steps inside a gap run at about 0.1, 0.2, 0.4
-# and 0.3 of it and the longest, not the count, sets how well a crossing is interpolated. In one run
-# of bench/marks.py (2026-12-23 12:59 UTC) 12 gaps to the window, with marks to two windows past its
-# end and a tail at 1/400 of the stop, left a21oi_2's Y fall from B1 (A1=1, A2=0) at 1.5 ns and
-# 0.5 fF 0.287% off in delay against a uniform step of a 400th of its window, and the committed
-# settings 0.004%. Between marks and past the last one ngspice's own error control sets the step, at
-# most 1/TAIL_STEPS of the stop time. Without estimates the first run takes a uniform maximum
-# step: a twentieth of the input ramp, at least LEAST_STEP, at most 1/400 of the stop time.
+# and then every gap doubles as often as it takes.
+#
+# ngspice steps onto each mark and cuts its next step to a tenth of the gap, so steps inside a gap run
+# at about 0.1, 0.2, 0.4 and 0.3 of it and the longest, not the count, sets how well a crossing is
+# interpolated. In one run of bench/marks.py (2026-12-23 12:59 UTC) 12 gaps to the window, with marks
+# to two windows past its end and a tail at 1/400 of the stop, left a21oi_2's Y fall from B1 (A1=1,
+# A2=0) at 1.5 ns and 0.5 fF 0.287% off in delay against a uniform step of a 400th of its window, and
+# 32 gaps 0.004%, or 0.035% with the gap of the run's own side state (run of 15:45 UTC). Between marks
+# and past the last one ngspice's own error control sets the step, at most 1/TAIL_STEPS of the stop
+# time. Without estimates the first run takes a uniform maximum step: a twentieth of the input ramp,
+# at least LEAST_STEP, at most 1/400 of the stop time.
 MARK_GAPS = 32
 MARK_BEFORE = 2.0
 MARK_AFTER = 0.5
