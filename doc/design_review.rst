@@ -711,7 +711,10 @@ were not run again here except where the last column names a test or run.
        gone, but the CPU is not cut: the first step puts 50 to 100 points into every window
        where the rule without estimates ran most points coarsely and again at 50. The saving
        of the first version (0.53 of 4155296's CPU in the run of 06:14 UTC) came from its early
-       stop, which row 4 withdraws. This row's cost stays open.
+       stop, which row 4 withdraws. The cost was cut by the marks of rows 9 and 15: in one run of
+       bench/make_lib.py (6 workers, 2026-12-23 16:43 UTC, with no other work of ours on the machine)
+       4155296 took 5,714.3 s of ngspice CPU and a106e12 2,275.0 s (0.40), with 1 of 10,349
+       points run again at a finer step, and CI pinned to two cores took 33 min 11 s at 1658415.
      - tests/test_first_step.py (the power of two, the least of two estimates in both orders,
        interpolation off the grid and in the last interval); reports/bench.md.
    * - 2
@@ -799,7 +802,8 @@ were not run again here except where the last column names a test or run.
        and after them. Grid files of version 6 commit window start and end estimates as well.
        In one run of bench/make_lib.py (6 workers, 2026-12-23 12:52 UTC) 4155296 took 6,027.2 s
        of ngspice CPU and 1b5e835 3,691.4 s (0.61), with 2 of 10,349 points run again at a
-       finer step. CI pinned to two cores took 37 min 47 s, still over the 35 minutes asked.
+       finer step. CI pinned to two cores took 37 min 47 s, still over the 35 minutes asked, and
+       33 min 11 s with the marks of row 15.
      - tests/test_first_step.py (the gap from the least window in both orders, the stretch from the
        least start and greatest end in both orders, the fallbacks, the cap); reports/bench.md.
    * - 10
@@ -864,7 +868,10 @@ were not run again here except where the last column names a test or run.
        (``[[edge.state]]``), and each output edge of a job marks its own stretch at its own gap,
        on the lattice of the least gap. The same run then had 1,034 marks and 5,658 time points
        while every fourth gap was still marked before the stretches (a scratch run, not kept), and
-       740 of those marks were the coarse ones (row 17).
+       740 of those marks were the coarse ones (row 17). In one run of bench/make_lib.py (6
+       workers, 2026-12-23 16:43 UTC) a106e12 took 0.40 of 4155296's ngspice CPU (2,275.0 s against
+       5,714.3 s), where 1b5e835 took 0.61 in the run of 12:52 UTC, and CI pinned to two cores
+       took 33 min 11 s at 1658415 (doc/method.rst, "The cost of CI").
      - tests/test_first_step.py::test_each_edge_marks_its_own_stretch_at_its_own_gap (both
        orders of the edges), ::test_the_side_state_own_estimates_take_the_place_of_the_edge_ones;
        tests/test_flow.py::test_each_side_state_keeps_its_own_window_start_and_end,

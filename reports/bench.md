@@ -6,23 +6,23 @@ Written by bench/make_lib.py. Run it again to refresh the figures.
 
 Each row is one `make lib` in a fresh build folder with CUTAB_JOBS set to the worker count, so every point is simulated. CPU is the user and system time of make and all its descendants, and the ngspice share is the CPU time that the timing and power reports give for ngspice over that total.
 
-The figures come from `bench/make_lib.py --workers 6` at commit 1b5e8352f29f8880c44a1b94b35c4c0d14d90031 (with uncommitted changes), run on 2026-12-23 12:52 UTC on a machine with 6 cores.
+The figures come from `bench/make_lib.py --workers 6` at commit a106e123e0d209c555f2ea472b8f4eeaa1449a4b, run on 2026-12-23 16:43 UTC on a machine with 8 cores.
 
 | workers | wall (s) | CPU (s) | CPU over wall per worker | points run | rerun to settle | rerun with a finer step | ngspice CPU (s) | CPU share in ngspice |
 |---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| 6 | 691.5 | 3900.2 | 0.94 | 10349 | 0 | 2 | 3691.4 | 0.95 |
+| 6 | 414.7 | 2319.7 | 0.93 | 10349 | 0 | 1 | 2275.0 | 0.98 |
 
 The same run of the script built the library at commit 415529649026330929bcdc43a1b0f74075de3bae as well, in a worktree with that commit's grids, at 6 workers:
 
 | commit | workers | points run | rerun to settle | rerun with a finer step | ngspice CPU (s) |
 |---|---:|---:|---:|---:|---:|
-| 415529649026330929bcdc43a1b0f74075de3bae | 6 | 10349 | 384 | 8290 | 6027.2 |
-| 1b5e8352f29f8880c44a1b94b35c4c0d14d90031 (with uncommitted changes) | 6 | 10349 | 0 | 2 | 3691.4 |
+| 415529649026330929bcdc43a1b0f74075de3bae | 6 | 10349 | 384 | 8290 | 5714.3 |
+| a106e123e0d209c555f2ea472b8f4eeaa1449a4b | 6 | 10349 | 0 | 1 | 2275.0 |
 
-Points run again at a finer step: 2 of 10349 (0.0%); the target of at most 10% is met.
-ngspice CPU: 0.61 of the earlier commit's; the target of at most 0.67 is met.
+Points run again at a finer step: 1 of 10349 (0.0%); the target of at most 10% is met.
+ngspice CPU: 0.40 of the earlier commit's; the target of at most 0.67 is met.
 
-The goal of CPU over wall at least 0.8 per worker at one worker per core is met (0.94 at 6 workers).
+The goal of CPU over wall at least 0.8 per worker at one worker per core is not checked, because no run used 8 workers.
 
 ## Liberty parse and round trip
 
