@@ -387,7 +387,7 @@ The measured minutes come from ``.ci/run`` on a clean clone of 1658415 with an e
      -
 
 The run took 33 min 11 s in all (``.ci/run`` exited 0, SIGNOFF OPEN with liberty open for ebufn_2 as before), against 37 min 47 s at 1b5e835, 60 min 8 s at e89aa59 and the 35 minutes that the repair asks for, and with the estimates the total is 41.9 minutes, inside the plan of 45.
-The pinned run of 1b5e835 had pytest at 2.1 minutes, and the tests added since take seconds, so most of the minute more is the load on the machine that afternoon, under which the build of 4155296 in the run of bench/make_lib.py that began at 15:45 UTC took 7,619 s of ngspice CPU against 6,027 s in the run of 12:52 UTC.
+The pinned run of 1b5e835 had pytest at 2.1 minutes; the tests added since take seconds, and the minute more was not told apart from the load on the machine that afternoon, under which the build of 4155296 in the run of bench/make_lib.py that began at 15:45 UTC took 7,619 s of ngspice CPU against 6,027 s in the run of 12:52 UTC.
 With no other work of ours on the machine (bench/make_lib.py at 6 workers, 2026-12-23 16:43 UTC, reports/bench.md) a106e12 took 2,275.0 s of ngspice CPU for ``make lib`` against 5,714.3 s for 4155296 (0.40), with 1 of 10,349 points run again at a finer step; at 1b5e835 the share was 0.61 (3,691.4 s against 6,027.2 s at 12:52 UTC).
 fa_1 took 2,534 s of the build's 3,430 s (timing and power) where it took 2,876 s of 3,607 s at version 6, because a job marks each output's window and each side state's apart (design review, "Repair of CI's cost", rows 15 to 17).
 In each fault build only inv_8_pmos_length_doubled runs points, 560 of them, which are inv_8's own, and the three others find every point in the cache.

@@ -20,6 +20,7 @@ from ..spice.deck import EDGE_START, MARK_SOURCES, MARKS_PER_SOURCE, ArcDeck, De
 from ..spice import runner
 from ..spice.runner import Attempt, CoarseStep, NotSettled
 from . import measure
+from .grids import state_key
 
 MEASURE_VERSION = "7"
 
@@ -163,15 +164,14 @@ class CellFile:
         where the grid file has them, else the edge's over all its states. A kind that lacks one of
         them gives none at all, so the job falls back to the rule without that kind."""
         edges = sorted(self.switched(related, side, input_rise))
-        own = {edge: self.state_estimates.get((*edge, tuple(sorted(side.items())), input_rise)) for edge in edges}
-        found = []
-        for index, tables in enumerate((self.windows, self.settles, self.starts, self.ends)):
-            picked = {edge: tables[edge] for edge in edges if edge in tables}
-            if index != 1:
-                state_index = {0: 0, 2: 1, 3: 2}[index]
-                picked.update({edge: own[edge][state_index] for edge in edges if own[edge] is not None})
-            found.append([picked[edge] for edge in edges] if edges and len(picked) == len(edges) else [])
-        return (*found, [edge[0] for edge in edges])
+        own = {edge: self.state_estimates.get((*edge, state_key(side), input_rise)) for edge in edges}
+
+        def kind(tables: dict, position: int | None) -> list[Table]:
+            picked = [own[edge][position] if position is not None and own[edge] else tables.get(edge)
+                      for edge in edges]
+            return picked if edges and all(table is not None for table in picked) else []
+        return (kind(self.windows, 0), kind(self.settles, None), kind(self.starts, 1), kind(self.ends, 2),
+                [edge[0] for edge in edges])
 
     @cached_property
     def supplies(self) -> dict[str, float]:
@@ -256,8 +256,8 @@ class CellFile:
                                   header.slew_lower_fall, header.slew_upper_fall, header.slew_derate)
 
     def job(self, related: str, side: dict[str, bool], input_rise: bool) -> "ArcJob":
-        """The job's marks follow the committed estimates of the edges it makes (the least window and
-        start, the greatest end), and its stop the greatest settle estimate."""
+        """The job's marks follow the committed estimates of each edge it makes, its side state's own
+        where the grid file has them, and its stop the greatest settle estimate."""
         windows, settles, starts, ends, outputs = self.estimates(related, side, input_rise)
         deck = ArcDeck(
             cell=self.name,

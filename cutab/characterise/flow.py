@@ -13,6 +13,7 @@ from ..liberty.tree import Group
 from ..spice import runner
 from ..spice.cache import Cache
 from . import arcs, gates, grids, kit, limits
+from .grids import state_key
 from .cell import MEASURE_VERSION, ArcJob, CellError, CellFile
 
 TIMING_TABLES = {True: ("cell_rise", "rise_transition"), False: ("cell_fall", "fall_transition")}
@@ -36,10 +37,6 @@ ROUNDS = 3
 STEP_SHARE = 0.25
 STEP_RELATIVE = 0.002
 STEP_ENERGY = 0.1e-15
-
-
-def state_key(side: dict[str, bool]) -> tuple:
-    return tuple(sorted(side.items()))
 
 
 @dataclass

@@ -30,6 +30,12 @@ class GridError(ValueError):
     pass
 
 
+def state_key(side: dict[str, bool]) -> tuple:
+    """A side state as the pins and levels in pin order, the one key that the grid files, the flow and
+    a cell's estimates share."""
+    return tuple(sorted(side.items()))
+
+
 @dataclass
 class StateGrid:
     """The estimates of one side state and input edge of an output edge, on the edge's kit grid."""
@@ -42,7 +48,7 @@ class StateGrid:
 
     @property
     def key(self) -> tuple[tuple, bool]:
-        return (tuple(sorted(self.side.items())), self.input_rise)
+        return (state_key(self.side), self.input_rise)
 
 
 @dataclass
