@@ -64,6 +64,7 @@ def command_characterise(arguments, kinds: set[str]) -> int:
             rows += work.kit_gate(kit_library)
         if "energy" in kinds:
             rows += work.pair_power()
+            work.clear_missed_outputs()
         if "delay" in kinds:
             work.write_capacitance()
             work.write_limits()

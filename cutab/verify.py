@@ -10,7 +10,7 @@ import numpy as np
 
 from .characterise import arcs, gates, grids, kit
 from .characterise.cell import MEASURE_VERSION, CellError, CellFile
-from .characterise.flow import POWER_TABLES, estimates, split_energy, table_name
+from .characterise.flow import POWER_TABLES, Characterisation, estimates, split_energy, table_name
 from .liberty import reader, writer
 from .liberty.table import Table
 from .liberty.tree import Group
@@ -151,25 +151,56 @@ def run_held_out(tables: list[PowerTable], seed: int, bounds: gates.Gates, build
     return progress
 
 
-def draw_histograms(drawings: list[tuple[str, list[float]]], folder: Path) -> str:
-    """PNG histograms of the kit comparison where a plotting package is installed; a line that says which."""
-    try:
-        import matplotlib
-    except ImportError:
-        return "PNG histograms: not drawn, because no plotting package (matplotlib) is installed"
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
+def kit_states(kit_library: Group, names: list[str], corner: str, build: Path, grid_folder: Path | None,
+               workers: int | None, quiet: bool) -> tuple[dict[str, dict], int, int]:
+    """Each side state's own runs against the kit's event energy, by cell, from skeletons of the kit's
+    cells on the committed grids, so the runs are make lib's and mostly cached; points run and cached."""
+    folder = build / "verify" / "skeletons"
+    folder.mkdir(parents=True, exist_ok=True)
+    found, run, cached = {}, 0, 0
+    for name, one in subset(kit_library, names, skeleton=True).items():
+        path = folder / f"{name}.lib"
+        writer.write(one, path)
+        work = Characterisation(CellFile.load(path, corner), build, workers, quiet, grid_folder, {"energy"})
+        found[name] = work.kit_states(kit_library)
+        run += work.progress.run
+        cached += work.progress.cached
+    return found, run, cached
 
+
+def output_directions(kit_cell: Group) -> set[tuple[str, str]]:
+    return {(output, direction) for output, _, direction in kit_arcs(kit_cell)}
+
+
+def draw_histograms(drawings: list[tuple[str, list[float]]], folder: Path) -> str:
+    """PNG histograms of the kit comparison, one for each cell and output direction; a line that says how many."""
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+    from matplotlib.ticker import MaxNLocator
+
+    for name, values in drawings:
+        if not all(np.isfinite(values)) or any(value < BINS[0] for value in values):
+            raise VerifyError(f"histogram {name}: relative errors must be finite and at least {BINS[0]:g}")
+
+    # the open last bin drawn as wide as the others
+    width = BINS[-1] - BINS[-2]
+    edges = BINS + [BINS[-1] + width]
     folder.mkdir(parents=True, exist_ok=True)
     for name, values in drawings:
-        figure, axes = pyplot.subplots(figsize=(5, 3))
-        axes.hist(np.minimum(values, BINS[-1] + 0.1), bins=BINS + [BINS[-1] + 0.2])
+        # We draw on a bare Agg canvas, not through pyplot, so the global backend and
+        # any rcParams bbox or dpi setting leave the 600 x 400 pixel size alone.
+        figure = Figure(figsize=(6, 4), dpi=100)
+        canvas = FigureCanvasAgg(figure)
+        axes = figure.subplots()
+        axes.hist(np.minimum(values, BINS[-1] + width / 2), bins=edges, rwidth=0.8, color="tab:blue")
+        axes.set_xlim(edges[0], edges[-1])
+        axes.set_xticks(BINS, [f"{edge:.0%}" for edge in BINS])
+        axes.yaxis.set_major_locator(MaxNLocator(integer=True))
         axes.set_xlabel("relative error against the kit's event energy (last bar: 100% and more)")
         axes.set_ylabel("grid points")
         axes.set_title(name)
         figure.tight_layout()
-        figure.savefig(folder / f"kit.{name}.png")
-        pyplot.close(figure)
+        canvas.print_png(folder / f"kit.{name}.png")
     return f"PNG histograms: {len(drawings)} drawn in {folder}"
 
 
@@ -261,14 +292,25 @@ def verify(library_path: Path, corner: str, kit_path: Path, pending_path: Path, 
                "|---|---|---|---:|---:|---:|---:|---|"]
     histograms = []
     drawings: list[tuple[str, list[float]]] = []
+    states, state_run, state_cached = kit_states(kit_library, names, corner, build, grid_folder, workers, quiet)
+    by_state = ["", "## Kit comparison by side state", "",
+                "Each side state's own runs against the kit's event energy for its input edge at the kit's grid "
+                "points, beside the gate above. A split table's state is its event less the other output's "
+                "energy alone. This is a report and gates nothing.", "",
+                "| cell | output | direction | state | events | median | offset |",
+                "|---|---|---|---|---:|---:|---:|"]
     for cell in cells:
-        errors = kit.kit_errors(cell.cell, kit_library.group("cell", cell.name), kit_library)
-        offsets = kit.kit_offsets(cell.cell, kit_library.group("cell", cell.name), kit_library)
+        kit_cell = kit_library.group("cell", cell.name)
+        errors = kit.kit_errors(cell.cell, kit_cell, kit_library)
+        offsets = kit.kit_offsets(cell.cell, kit_cell, kit_library)
         energy = cell.header.energy_unit
-        for output, direction in sorted({(output, direction) for output, _, direction in misses.get(cell.name, set())}):
-            if (output, direction) not in errors:
-                lines.append(f"{cell.name} {output} {direction}: no table written, miss:power rows on the pending list")
-                summary.append(f"| {cell.name} | {output} | {direction} | - | - | - | - | left out, on the pending list |")
+        for output, direction in sorted(output_directions(kit_cell) - set(errors)):
+            rows = sorted(f"miss:power:{cell.name}/{'/'.join(arc)}" for arc in misses.get(cell.name, set())
+                          if arc[0] == output)
+            taken = ", ".join(rows) if rows else "no row on the pending list"
+            lines.append(f"{cell.name} {output} {direction}: not judged, no table written; taken out by {taken}")
+            summary.append(f"| {cell.name} | {output} | {direction} | - | - | - | - | not judged, "
+                           f"{'left out by its miss rows' if rows else 'no table and no miss row'} |")
         for (output, direction), values in sorted(errors.items()):
             middle = kit.median(values)
             verdict = "pass" if gates.kit_passes(middle, bounds) else "miss"
@@ -283,9 +325,20 @@ def verify(library_path: Path, corner: str, kit_path: Path, pending_path: Path, 
             if verdict == "miss":
                 problems.append(f"kit: {cell.name} {output} {direction} median {middle:.1%} is past "
                                 f"{bounds.kit_median:.0%}")
+        for (output, direction), found in sorted(states[cell.name].items()):
+            for figure in found:
+                lines.append(f"{cell.name} {output} {direction} state {figure.label()}: median {figure.median:.1%} "
+                             f"over {len(figure.errors)} events, median of ours less the kit's "
+                             f"{figure.offset * energy * 1e15:+.2f} fJ")
+                by_state.append(f"| {cell.name} | {output} | {direction} | {figure.label()} | {len(figure.errors)} | "
+                                f"{figure.median:.1%} | {figure.offset * energy * 1e15:+.2f} fJ |")
+    lines.append(f"kit states: {state_run} points run, {state_cached} cached")
 
     lines.append(draw_histograms(drawings, build / "reports"))
-    summary += histograms
+    summary += by_state
+    summary += ["", "## Histograms", "",
+                f"Relative error of each table against the kit's event energy, in bins of 10%. "
+                f"{len(drawings)} PNG pictures of the same counts are drawn in build/reports."] + histograms
     summary += ["", "## Held-out points", "",
                 f"Seed {seed}, {bounds.least_points} points a table, each the mean over the table's side states, "
                 f"against the table. The bound is {bounds.relative:.0%} or {bounds.absolute * 1e15:g} fJ, "

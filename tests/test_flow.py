@@ -7,6 +7,7 @@ from cutab.characterise import flow as flow_module
 from cutab.characterise import grids
 from cutab.characterise.cell import MEASURE_VERSION, CellError, CellFile, window_at
 from cutab.characterise.flow import Characterisation, _index, _written
+from cutab.characterise.gates import Gates
 from cutab.liberty import writer
 from cutab.liberty.table import within_ppm
 from cutab.spice import runner
@@ -924,3 +925,65 @@ def test_refinement_takes_windows_of_an_earlier_measurement_version(flow, skelet
     with pytest.raises(CellError, match="not sky130_fd_sc_hd__a21oi_2"):
         characterisation(skeleton, tmp_path / "other").use_windows(found, path)
 
+
+
+# held-out points judge the tables as written, and a power miss clears its output
+GATES = Gates(relative=0.05, absolute=2e-15, least_points=12, least_in_last=4, kit_median=0.40)
+
+
+def energy_of(output_rise: bool, slew: float, load: float) -> float:
+    """A made-up energy, linear in slew and load, 8 fJ apart between the two output edges."""
+    return (5e-15 if output_rise else -3e-15) + 1e-6 * slew + 0.2 * load
+
+
+def held_out_ready(flow: Characterisation) -> Characterisation:
+    flow.gates = GATES
+    for edge_set in flow.edge_sets:
+        fill(flow, edge_set)
+        points = flow.grid_points(edge_set) + flow.centres(edge_set)
+        for _, use in flow.energy_uses(edge_set):
+            points += flow.held_out_points(edge_set, use)
+        for point in points:
+            for state, input_rise in flow.states_of(edge_set):
+                job = flow.job(edge_set.related, state, input_rise)
+                record = dict(flow.results.get(runner.key_of(job, point)) or made_up(edge_set.output_rise))
+                record["internal_energy"] = energy_of(edge_set.output_rise, point["slew"], point["load"])
+                put(flow, edge_set, state, input_rise, point, record)
+    return flow
+
+
+def test_held_out_points_pass_on_tables_written_as_run(flow):
+    held_out_ready(flow)
+    flow.fill_tables({"energy"})
+    assert flow.leave_out_misses({"energy"}) == []
+
+
+def test_held_out_points_catch_tables_written_under_each_other_names(flow):
+    held_out_ready(flow)
+    flow.fill_tables({"energy"})
+    group = next(group for group in flow.cell.cell.group("pin", "Y").groups("internal_power")
+                 if group.get("related_pin") == "A1")
+    for table in group.groups():
+        table.kind = {"rise_power": "fall_power", "fall_power": "rise_power"}[table.kind]
+
+    rows = flow.leave_out_misses({"energy"})
+    assert [name for name, _ in rows] == [f"miss:power:{CELL}/Y/A1/rise", f"miss:power:{CELL}/Y/A1/fall"]
+    assert all(reason.startswith("held-out point") for _, reason in rows)
+
+
+def test_a_power_miss_clears_every_group_of_its_output(flow):
+    filled(flow)
+    plant(flow, edge(flow, "Y from A2 rise"), "energy", 1.2)
+    flow.write_tables({"delay", "transition"})
+    flow.write_tables({"energy"})
+    assert flow.clear_missed_outputs() == ["Y"]
+    assert not list(flow.cell.cell.group("pin", "Y").groups("internal_power"))
+    assert set(tables_of(flow, "A2")) == {"timing"}
+
+
+def test_no_power_miss_clears_nothing(flow):
+    filled(flow)
+    flow.write_tables({"delay", "transition"})
+    assert flow.write_tables({"energy"}) == []
+    assert flow.clear_missed_outputs() == []
+    assert len(list(flow.cell.cell.group("pin", "Y").groups("internal_power"))) == 3

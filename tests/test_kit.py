@@ -1,8 +1,11 @@
 import copy
+from pathlib import Path
 
 import pytest
 
-from cutab.characterise.kit import KitError, histogram, kit_errors, kit_offsets, median, structure_problems
+from cutab.characterise.kit import (KitError, histogram, kit_errors, kit_offsets, median, state_figures,
+                                  structure_problems)
+from cutab.liberty.reader import read
 from cutab.liberty.table import Table
 from cutab.liberty.tree import Group
 
@@ -47,25 +50,43 @@ def test_relabelled_group_gives_two_problems(kit_library):
     ]
 
 
-def test_removed_group_fails_unless_left_out(kit_library):
+def test_removed_group_fails_unless_its_output_is_listed(kit_library):
     cell = edited(kit_library, "a21oi_2")
     remove_group(cell, "A2")
     missing = [f"{PREFIX}a21oi_2 pin Y related_pin A2 when (any): no internal_power group related to A2"]
     assert structure_problems(cell) == missing
-    assert structure_problems(cell, {("Y", "A2", "rise")}) == missing
-    assert structure_problems(cell, {("Y", "A2", "fall")}) == missing
-    assert structure_problems(cell, {("Y", "A2", "rise"), ("Y", "A2", "fall")}) == []
+    # a listed miss of Y wants every group of Y gone, not only A2's
+    remaining = [f"{PREFIX}a21oi_2 pin Y related_pin - when -: the pending list names a power miss of Y, "
+                 "and Y still holds 2 internal_power groups"]
+    assert structure_problems(cell, {("Y", "A2", "rise")}) == remaining
+    assert structure_problems(cell, {("Y", "A2", "rise"), ("Y", "A2", "fall")}) == remaining
 
 
-def test_removed_table_fails_unless_left_out(kit_library):
+def test_removed_table_fails_even_where_listed(kit_library):
     cell = edited(kit_library, "a21oi_2")
     group = power_group(cell, "B1")
     assert group.remove(lambda item: isinstance(item, Group) and item.kind == "rise_power") == 1
-    missing = [f"{PREFIX}a21oi_2 pin Y related_pin B1 when (none): no rise_power table"]
-    assert structure_problems(cell) == missing
-    assert structure_problems(cell, {("Y", "B1", "fall")}) == missing
-    assert structure_problems(cell, {("Y", "A1", "rise")}) == missing
-    assert structure_problems(cell, {("Y", "B1", "rise")}) == []
+    assert structure_problems(cell) == [f"{PREFIX}a21oi_2 pin Y related_pin B1 when (none): no rise_power table"]
+    assert structure_problems(cell, {("Y", "B1", "rise")}) == [
+        f"{PREFIX}a21oi_2 pin Y related_pin - when -: the pending list names a power miss of Y, "
+        "and Y still holds 3 internal_power groups"]
+
+
+def test_listed_output_without_groups_passes(kit_library):
+    cell = edited(kit_library, "xor2_1")
+    for related in "AB":
+        remove_group(cell, related, "X")
+    assert structure_problems(cell, {("X", "A", "fall")}) == []
+    assert structure_problems(cell) == [
+        f"{PREFIX}xor2_1 pin X related_pin {pin} when (any): no internal_power group related to {pin}" for pin in "AB"]
+
+
+def test_one_group_left_on_a_listed_output_fails(kit_library):
+    cell = edited(kit_library, "xor2_1")
+    remove_group(cell, "B", "X")
+    assert structure_problems(cell, {("X", "B", "fall")}) == [
+        f"{PREFIX}xor2_1 pin X related_pin - when -: the pending list names a power miss of X, "
+        "and X still holds 1 internal_power group"]
 
 
 def test_table_without_values_fails(kit_library):
@@ -320,3 +341,65 @@ def test_offsets_keep_their_sign(kit_library):
         values = Table.from_group(kit.group("pin", "Y").group("internal_power").group(kind)).values.ravel()
         assert offsets["Y", direction] == pytest.approx((0.25 * values).tolist(), rel=1e-9, abs=0)
     assert min(offsets["Y", "fall"]) < 0 < max(offsets["Y", "rise"])
+
+
+# each side state's own runs against the kit's event energy
+SMALL = Path(__file__).parent / "cases" / "kit_states_small.lib"
+XOR_STATES = [("A", None, {"B": False}, True), ("A", None, {"B": True}, False)]
+
+
+def small_kit():
+    library = read(SMALL)
+    return library, library.group("cell", PREFIX + "xor2_1")
+
+
+def offset_energy(rising: float, falling: float, first_falling: float | None = None):
+    """Ours as the kit's event energy plus a fixed offset for each input edge, in pJ."""
+    terms = {True: {0.05: 0.002, 0.5: 0.004}, False: {0.05: 0.005, 0.5: 0.007}}
+    arc = {(0.05, 0.001): 0.010, (0.05, 0.03): 0.020, (0.5, 0.001): 0.030, (0.5, 0.03): 0.040}
+
+    def energy(related, side, input_rise, slew, load):
+        assert related == "A" and side == {"B": not input_rise}
+        if not input_rise and first_falling is not None and (slew, load) == (0.05, 0.001):
+            return first_falling
+        return arc[(slew, load)] + terms[input_rise][slew] + (rising if input_rise else falling)
+    return energy
+
+
+def test_state_figures_of_a_two_state_arc_by_hand():
+    library, cell = small_kit()
+    rising, falling = state_figures(cell, library, "X", "rise", XOR_STATES, offset_energy(0.003, -0.005, 0.010))
+
+    # 0.05 ns and 0.001 pF: A rising books 0.010 + 0.002 = 0.012 pJ, A falling 0.010 + 0.005 = 0.015 pJ
+    assert rising.errors[0] == pytest.approx(0.003 / 0.012)
+    assert rising.offsets[0] == pytest.approx(0.003)
+    assert falling.errors[0] == pytest.approx(0.005 / 0.015)
+    assert falling.offsets[0] == pytest.approx(-0.005)
+
+    # events 0.012, 0.022, 0.034, 0.044 rising and 0.015, 0.025, 0.037, 0.047 falling
+    assert rising.median == pytest.approx((0.003 / 0.034 + 0.003 / 0.022) / 2)
+    assert falling.median == pytest.approx((0.005 / 0.037 + 0.005 / 0.025) / 2)
+    assert (rising.offset, falling.offset) == (pytest.approx(0.003), pytest.approx(-0.005))
+    assert rising.label() == "A rising with B=0" and falling.label() == "A falling with B=1"
+
+
+def test_missing_kit_table_of_a_state_fails():
+    library, cell = small_kit()
+    group = next(cell.group("pin", "X").groups("internal_power"))
+    group.remove(lambda item: isinstance(item, Group) and item.kind == "fall_power")
+    with pytest.raises(KitError, match="the kit has no fall_power table"):
+        state_figures(cell, library, "X", "fall", XOR_STATES, offset_energy(0.0, 0.0))
+
+
+def test_garbled_kit_table_of_a_state_fails():
+    library, cell = small_kit()
+    table = next(cell.group("pin", "X").groups("internal_power")).group("rise_power")
+    table.set_complex("values", ["0.010, x", "0.030, 0.040"])
+    with pytest.raises(KitError):
+        state_figures(cell, library, "X", "rise", XOR_STATES, offset_energy(0.0, 0.0))
+
+
+def test_our_energy_that_is_not_a_number_fails():
+    library, cell = small_kit()
+    with pytest.raises(KitError, match="not a finite number"):
+        state_figures(cell, library, "X", "rise", XOR_STATES, lambda *arguments: float("nan"))

@@ -184,7 +184,9 @@ class Characterisation:
         self.gates: gates.Gates | None = None
         self.seed = gates.SEED
         self.kit_medians: dict[tuple[str, str], tuple[float, int, float]] = {}
+        self.kit_state_figures: dict[tuple[str, str], list[kit.StateFigure]] = {}
         self.left_out_uses: set[int] = set()
+        self.cleared: list[str] = []
 
     # arcs and tables of the skeleton
     def _edge_sets(self) -> list[EdgeSet]:
@@ -698,8 +700,10 @@ class Characterisation:
 
     # held-out points of the power tables
     def table_name(self, edge_set: EdgeSet, use: TableUse) -> str:
-        return table_name(self.cell.name, edge_set.output, use.parent.get("related_pin", ""),
-                          use.parent.get("when"), use.group.kind)
+        """The name that seeds the table's held-out draw, from the edge rather than the written group,
+        so the points run before the tables are written are the points judged after."""
+        return table_name(self.cell.name, edge_set.output, edge_set.related, use.parent.get("when"),
+                          POWER_TABLES[edge_set.output_rise])
 
     def held_out_points(self, edge_set: EdgeSet, use: TableUse) -> list[dict]:
         """The held-out points of one power table, drawn on the index that the table is written with."""
@@ -722,15 +726,26 @@ class Characterisation:
         return wanted
 
     def judge_held_out(self) -> None:
+        """Each power table as written, found by its edge's kind in its group, against the held-out runs."""
+        header = self.cell.header
         for edge_set in self.edge_sets:
-            tables = self.tables(edge_set)
             for index, use in self.energy_uses(edge_set):
+                written = self.written_table(edge_set, use)
                 found = []
                 for point in self.held_out_points(edge_set, use):
                     run = self.figure(edge_set, use, point)
-                    between = tables[index].interpolate(point["slew"], point["load"])
+                    between = written.interpolate(point["slew"] / header.time_unit,
+                                                  point["load"] / header.capacitance_unit) * header.energy_unit
                     found.append(HeldOut(point, run, between, gates.held_out_share(run, between, self.gates)))
                 edge_set.held_out[index] = found
+
+    def written_table(self, edge_set: EdgeSet, use: TableUse) -> Table:
+        kind = POWER_TABLES[edge_set.output_rise]
+        tables = list(use.parent.groups(kind))
+        if len(tables) != 1 or tables[0].attribute("values") is None:
+            raise CellError(f"{self.cell.name}: the internal_power group of {edge_set.label} needs one "
+                            f"{kind} table with values, and holds {len(tables)}")
+        return Table.from_group(tables[0])
 
     def held_out_miss(self, edge_set: EdgeSet) -> str | None:
         """The worst held-out point of the edge's power tables, when it misses its bound."""
@@ -742,14 +757,14 @@ class Characterisation:
         if worst is None or worst[1].share <= 1.0:
             return None
         use, held = worst
-        return (f"held-out point (seed {self.seed}) {held.share:.2f} of the bound: {use.group.kind} "
+        return (f"held-out point (seed {self.seed}) {held.share:.2f} of the bound: {POWER_TABLES[edge_set.output_rise]} "
                 f"{held.run * 1e15:.2f} fJ run against {held.between * 1e15:.2f} fJ in the table "
                 f"at {held.point['slew'] * 1e9:.4g} ns and {held.point['load'] * 1e15:.4g} fF")
 
     # the kit's tables
     def kit_gate(self, kit_library: Group) -> list[tuple[str, str]]:
         """Leave out the power tables of each output direction whose median error against the kit's
-        event energy is past the bound; the miss rows of those edges."""
+        event energy is past the bound; the miss rows of those edges, each with its states' figures."""
         if self.gates is None:
             raise CellError(f"{self.cell.name}: the kit comparison needs the gates' bounds")
         kit_cell = kit_library.group("cell", self.cell.name)
@@ -758,6 +773,7 @@ class Characterisation:
         already = {name for name, _ in self.missed}
         rows = []
         offsets = kit.kit_offsets(self.cell.cell, kit_cell, kit_library)
+        self.kit_state_figures = self.kit_states(kit_library)
         for (output, direction), values in sorted(kit.kit_errors(self.cell.cell, kit_cell, kit_library).items()):
             middle = kit.median(values)
             offset = float(np.median(offsets[(output, direction)])) * self.cell.header.energy_unit
@@ -771,11 +787,70 @@ class Characterisation:
                 for use in edge_set.tables:
                     if use.kind == "energy":
                         self._leave_out(use)
+                states = [figure for figure in self.kit_state_figures[(output, direction)]
+                          if figure.related == edge_set.related]
                 rows.append((name, f"kit median {middle:.1%} over the {len(values)} events of {output} {direction} "
                                    f"at the kit's grid points (bound {self.gates.kit_median:.0%}), median of ours "
-                                   f"less the kit's {offset * 1e15:+.2f} fJ"))
+                                   f"less the kit's {offset * 1e15:+.2f} fJ; by state, "
+                                   + ", ".join(self.state_text(figure) for figure in states)))
         self.missed = self.missed + rows
         return rows
+
+    def state_text(self, figure: kit.StateFigure) -> str:
+        energy = self.cell.header.energy_unit
+        return f"{figure.label()} {figure.median:.1%} ({figure.offset * energy * 1e15:+.2f} fJ)"
+
+    def kit_states(self, kit_library: Group) -> dict[tuple[str, str], list[kit.StateFigure]]:
+        """Each side state's own runs against the kit's event energy for its input edge at every kit grid
+        point, by output and direction; a split table's state is its event less the other output alone."""
+        kit_cell = kit_library.group("cell", self.cell.name)
+        if kit_cell is None:
+            raise CellError(f"{self.cell.name} is not in the kit library")
+        header = self.cell.header
+        energy_sets = [(edge_set, use) for edge_set in self.edge_sets for _, use in self.energy_uses(edge_set)]
+        wanted: dict[tuple, list[dict]] = {}
+        for edge_set, use in energy_sets:
+            points = [{"slew": float(slew), "load": float(load)}
+                      for slew in edge_set.kit_slews for load in edge_set.kit_loads]
+            for state, input_rise in use.states + use.subtract:
+                wanted.setdefault((edge_set.related, state, input_rise), []).extend(points)
+        self.run(wanted)
+
+        found: dict[tuple[str, str], list[kit.StateFigure]] = {}
+        for edge_set, use in energy_sets:
+            where = f"{self.cell.name}: {edge_set.label}"
+
+            def on_grid(value: float, axis: np.ndarray, unit: float) -> float:
+                match = [float(grid) for grid in axis if within_ppm(float(grid), value * unit)]
+                if not match:
+                    raise CellError(f"{where}: the kit's index value {value:g} is not on the kit grid of our runs")
+                return match[0]
+
+            def energy(related, side, input_rise, slew, load):
+                point = {"slew": on_grid(slew, edge_set.kit_slews, header.time_unit),
+                         "load": on_grid(load, edge_set.kit_loads, header.capacitance_unit)}
+                event = self.record(related, state_key(side), input_rise, point)
+                alone = [self.record(related, state, rise, point) for state, rise in use.subtract]
+                return split_energy([event], alone, edge_set.output, use.other, where) / header.energy_unit
+
+            states = [(edge_set.related, use.parent.get("when"), dict(self.states[state]), input_rise)
+                      for state, input_rise in use.states]
+            direction = "rise" if edge_set.output_rise else "fall"
+            found.setdefault((edge_set.output, direction), []).extend(
+                kit.state_figures(kit_cell, kit_library, edge_set.output, direction, states, energy))
+        return found
+
+    def clear_missed_outputs(self) -> list[str]:
+        """Take every internal_power group off each output with a power miss; the outputs cleared."""
+        outputs = sorted({name.split(":", 2)[2].split("/")[1] for name, _ in self.missed
+                          if name.startswith("miss:power:")})
+        for output in outputs:
+            remove_output_power(self.cell.cell, output)
+            for edge_set in self.edge_sets:
+                if edge_set.output == output:
+                    self.left_out_uses.update(id(use) for _, use in self.energy_uses(edge_set))
+        self.cleared = outputs
+        return outputs
 
     def pair_power(self) -> list[tuple[str, str]]:
         """Leave out the partner of each split power table that is left out, and its miss rows.
@@ -833,28 +908,42 @@ class Characterisation:
 
     # writing
     def write_tables(self, kinds: set[str]) -> list[tuple[str, str]]:
-        """Fill the tables of these kinds and leave out each family that misses between points.
+        """Fill the tables of these kinds, judge them, and leave out each family that misses.
 
         Returns the miss rows (name and reason) of the families written by this step."""
+        self.fill_tables(kinds)
+        return self.leave_out_misses(kinds)
+
+    def fill_tables(self, kinds: set[str]) -> None:
         header = self.cell.header
-        rows = []
+        # no table is written before its edge was checked
         for edge_set in self.edge_sets:
-            failed = self.left_out(edge_set)
-            tables = self.tables(edge_set)
-            for use, table in zip(edge_set.tables, tables):
+            self.failed(edge_set)
+            if edge_set.step is None:
+                raise CellError(f"{self.cell.name}: {edge_set.label} has no second simulation of its step")
+        for edge_set in self.edge_sets:
+            for use, table in zip(edge_set.tables, self.tables(edge_set)):
                 if use.kind not in kinds:
-                    continue
-                if FAMILY[use.kind] in failed:
-                    self._leave_out(use)
                     continue
                 scale = header.energy_unit if use.kind == "energy" else header.time_unit
                 slews = _index(use.slews, edge_set.slews / header.time_unit)
                 loads = _index(use.loads, edge_set.loads / header.capacitance_unit)
-                values = table.values / scale
                 use.group.remove(lambda item: getattr(item, "name", None) in ("index_1", "index_2", "values"))
                 use.group.set_complex("index_1", [", ".join(slews)])
                 use.group.set_complex("index_2", [", ".join(loads)])
-                use.group.set_complex("values", writer.values_rows(values))
+                use.group.set_complex("values", writer.values_rows(table.values / scale))
+
+    def leave_out_misses(self, kinds: set[str]) -> list[tuple[str, str]]:
+        """Judge the written tables of these kinds and leave out each family of an edge that misses,
+        by the check between points, the second simulation of the step or, for power, the held-out points."""
+        if self.gates is not None and "energy" in kinds:
+            self.judge_held_out()
+        rows = []
+        for edge_set in self.edge_sets:
+            failed = self.left_out(edge_set)
+            for use in edge_set.tables:
+                if use.kind in kinds and FAMILY[use.kind] in failed:
+                    self._leave_out(use)
             for family, reason in sorted(failed.items()):
                 if any(FAMILY[kind] == family for kind in kinds):
                     rows.append((edge_set.miss_name(self.cell.name, family), reason))
@@ -964,8 +1053,17 @@ class Characterisation:
             lines += [f"{output} {direction} | {middle:.1%} over {count} events, median of ours less the kit's "
                       f"{offset * 1e15:+.2f} fJ"
                       for (output, direction), (middle, count, offset) in sorted(self.kit_medians.items())]
+        if self.kit_state_figures:
+            lines += ["", "each side state's own runs against the kit's event energy for its input edge: "
+                      "output direction | state | median | median of ours less the kit's"]
+            for (output, direction), found in sorted(self.kit_state_figures.items()):
+                lines += [f"{output} {direction} | {figure.label()} | {figure.median:.1%} | "
+                          f"{figure.offset * header.energy_unit * 1e15:+.2f} fJ" for figure in found]
         lines += ["", "left out of the written library:"]
         lines += [f"{name}    {reason}" for name, reason in self.missed] or ["none"]
+        if self.cleared:
+            lines.append("outputs with every internal_power group taken out for a power miss: "
+                         + ", ".join(self.cleared))
         if self.limits:
             lines += ["", "output | max_transition (ns) | max_capacitance (pF), from our transition tables"]
             for output, (transition, capacitance) in self.limits.items():
@@ -1005,7 +1103,8 @@ def run_together(works: list[Characterisation], wanted: list[dict[tuple, list[di
 
 def characterise_cells(works: list[Characterisation]) -> None:
     """make lib's runs: every grid point and cell centre, the judgement at the centres, then
-    the second simulation of each edge's step, each stage in one pool for every cell."""
+    the second simulation of each edge's step and the held-out points of the power tables, each
+    stage in one pool for every cell. The held-out points are judged on the tables as written."""
     run_together(works, [work.lib_points() for work in works])
     for work in works:
         work.judge_centres()
@@ -1016,8 +1115,6 @@ def characterise_cells(works: list[Characterisation]) -> None:
     held = [work for work in works if work.gates is not None]
     if held:
         run_together(held, [work.held_out_wanted() for work in held])
-        for work in held:
-            work.judge_held_out()
 
 
 def estimates(committed: grids.GridFile, header) -> tuple[dict, dict, dict, dict, dict]:
@@ -1055,6 +1152,18 @@ def split_energy(events: list[dict], alone: list[dict], output: str, other: str 
     if not alone:
         raise CellError(f"{where}: no run of {other} alone to take off the event")
     return energy - float(np.mean([record["internal_energy"] for record in alone]))
+
+
+def remove_output_power(cell: Group, output: str) -> int:
+    """Take every internal_power group off one output pin; the count removed.
+
+    OpenSTA books a missing rise_power or fall_power table as zero and still averages it with the
+    other edge, and it spreads the weight of a removed group over the output's other groups, so
+    anything short of the whole output gives a wrong figure where none is wanted."""
+    pin = cell.group("pin", output)
+    if pin is None or pin.get("direction") != "output":
+        raise CellError(f"{cell.name}: {output} is no output pin")
+    return pin.remove(lambda item: isinstance(item, Group) and item.kind == "internal_power")
 
 
 def table_name(cell: str, output: str, related: str, when: str | None, kind: str) -> str:

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import math
 import numbers
+from dataclasses import dataclass
 from itertools import product
 
 from cutab.characterise import arcs
@@ -25,10 +26,14 @@ class KitError(ValueError):
 
 # structure gate
 def structure_problems(cell: Group, left_out: set[tuple[str, str, str]] = frozenset()) -> list[str]:
-    """One line for every missing, repeated or garbled internal_power group or table of an output."""
+    """One line for every missing, repeated or garbled internal_power group or table of an output.
+
+    An output with a power miss on the pending list (left_out names its arcs) must hold no
+    internal_power group at all, and every other output the whole set."""
     for arc in left_out:
         if len(arc) != 3 or arc[2] not in ("rise", "fall"):
             raise KitError(f"left-out arc {arc!r} must be (output, related_pin, 'rise' or 'fall')")
+    listed = {arc[0] for arc in left_out}
 
     inputs = {pin.name for pin in cell.groups("pin") if pin.get("direction") == "input"}
     problems = []
@@ -39,6 +44,14 @@ def structure_problems(cell: Group, left_out: set[tuple[str, str, str]] = frozen
 
         def problem(related: str, when: str, text: str) -> None:
             problems.append(f"{cell.name} pin {pin.name} related_pin {related} when {when}: {text}")
+
+        # a miss leaves the whole output, because OpenSTA books a missing table as zero
+        if pin.name in listed:
+            count = sum(1 for _ in pin.groups("internal_power"))
+            if count:
+                problem("-", "-", f"the pending list names a power miss of {pin.name}, and {pin.name} still "
+                                  f"holds {count} internal_power group{'s' if count > 1 else ''}")
+            continue
 
         try:
             support = parse(function).variables()
@@ -74,15 +87,14 @@ def structure_problems(cell: Group, left_out: set[tuple[str, str, str]] = frozen
                 continue
             whens[related][label] = whens[related].get(label, 0) + 1
 
-            for direction, kind in TABLES:
-                trouble = _table_trouble(group, kind, (pin.name, related, direction) in left_out)
+            for _, kind in TABLES:
+                trouble = _table_trouble(group, kind)
                 if trouble:
                     problem(related, label, trouble)
 
         for related in sorted(support):
             if not whens[related]:
-                if not {(pin.name, related, "rise"), (pin.name, related, "fall")} <= left_out:
-                    problem(related, "(any)", f"no internal_power group related to {related}")
+                problem(related, "(any)", f"no internal_power group related to {related}")
             for label, count in whens[related].items():
                 if count > 1:
                     problem(related, label, f"{COUNTS.get(count, count)} internal_power groups for when {label}")
@@ -104,10 +116,10 @@ def _when_label(when: str | None) -> str:
     return "(none)" if when is None else when.strip()
 
 
-def _table_trouble(group: Group, kind: str, left_out: bool) -> str | None:
+def _table_trouble(group: Group, kind: str) -> str | None:
     tables = list(group.groups(kind))
     if not tables:
-        return None if left_out else f"no {kind} table"
+        return f"no {kind} table"
     if len(tables) > 1:
         return f"{COUNTS.get(len(tables), len(tables))} {kind} tables"
     values = tables[0].attribute("values")
@@ -159,8 +171,6 @@ def _events(ours: Group, kit: Group, kit_library: Group):
         for group in groups:
             related, when = _arc(group, f"{ours.name} pin {pin.name}")
             where = f"{ours.name} pin {pin.name} related_pin {related} when {_when_label(when)}"
-            kit_group = _kit_group(kit_pin, related, when, f"{kit.name} pin {pin.name}")
-            input_tables = _input_tables(kit, related, kit_library)
             try:
                 found = arcs.edges(function, inputs, related, when)
             except (arcs.ArcError, ExpressionError) as error:
@@ -171,28 +181,86 @@ def _events(ours: Group, kit: Group, kit_library: Group):
                 if table is None:
                     continue
                 our_table = _table(table, None, where)
-                kit_table = _one_table(kit_group, kind, f"{kit.name} pin {pin.name} related_pin {related}")
-                if kit_table is None:
-                    raise KitError(f"the kit has no {kind} table in {kit.name} pin {pin.name} related_pin {related} "
-                                   f"when {_when_label(when)}")
-                kit_values = _table(kit_table, _template(kit_library, kit_table, OUTPUT_AXES), f"kit {where}")
-                if kit_values.dimensions != 2 or our_table.dimensions != 2:
+                if our_table.dimensions != 2:
                     raise KitError(f"{where} {kind}: both tables must be over slew and load")
-
-                states = [edge.input_rise for edge in found if edge.output_rise == (direction == "rise")]
+                states = sorted({edge.input_rise for edge in found if edge.output_rise == (direction == "rise")})
                 if not states:
                     raise KitError(f"{where} {kind}: no side state makes this output edge")
                 # STA books the arc plus the input pin's value of each input edge that makes this output
                 # edge, and our table books its mean for every one of them, so each edge is one event
-                for row, slew in enumerate(kit_values.index_1):
-                    for rise in sorted(set(states)):
-                        term = 0.0 if input_tables is None else input_tables[rise].interpolate(slew)
-                        for column, load in enumerate(kit_values.index_2):
-                            event = float(kit_values.values[row, column]) + term
-                            if event == 0:
-                                raise KitError(f"{where} {kind}: the kit's event energy is exactly 0 "
-                                               f"at slew {slew:g} and load {load:g}")
-                            yield (pin.name, direction), our_table.interpolate(slew, load), event
+                for _, slew, load, event in kit_events(kit, kit_library, pin.name, related, when, direction, states):
+                    yield (pin.name, direction), our_table.interpolate(slew, load), event
+
+
+def kit_events(kit: Group, kit_library: Group, output: str, related: str, when: str | None, direction: str,
+               input_edges: list[bool]) -> list[tuple[bool, float, float, float]]:
+    """The kit's event energy at every point of its table of one arc, for each input edge given:
+    (input rise, slew, load, energy) in library units, the energy being the arc's value plus the
+    related pin's input-pin value for that edge."""
+    kind = dict(TABLES)[direction]
+    where = f"{kit.name} pin {output} related_pin {related} when {_when_label(when)}"
+    kit_group = _kit_group(_kit_pin(kit, output, "output"), related, when, f"{kit.name} pin {output}")
+    input_tables = _input_tables(kit, related, kit_library)
+    kit_table = _one_table(kit_group, kind, where)
+    if kit_table is None:
+        raise KitError(f"the kit has no {kind} table in {where}")
+    kit_values = _table(kit_table, _template(kit_library, kit_table, OUTPUT_AXES), f"kit {where}")
+    if kit_values.dimensions != 2:
+        raise KitError(f"kit {where} {kind}: the table must be over slew and load")
+    found = []
+    for row, slew in enumerate(kit_values.index_1):
+        for rise in input_edges:
+            term = 0.0 if input_tables is None else input_tables[rise].interpolate(slew)
+            for column, load in enumerate(kit_values.index_2):
+                event = float(kit_values.values[row, column]) + term
+                if event == 0:
+                    raise KitError(f"{where} {kind}: the kit's event energy is exactly 0 "
+                                   f"at slew {slew:g} and load {load:g}")
+                found.append((rise, float(slew), float(load), event))
+    return found
+
+
+@dataclass
+class StateFigure:
+    """One side state's own runs against the kit's event energy for its input edge."""
+
+    related: str
+    side: dict[str, bool]
+    input_rise: bool
+    errors: list[float]        # relative, one per kit grid point
+    offsets: list[float]       # ours less the kit's, in the library's energy unit
+
+    @property
+    def median(self) -> float:
+        return median(self.errors)
+
+    @property
+    def offset(self) -> float:
+        return median(self.offsets)
+
+    def label(self) -> str:
+        edge = "rising" if self.input_rise else "falling"
+        side = " ".join(f"{pin}={int(level)}" for pin, level in sorted(self.side.items()))
+        return f"{self.related} {edge}" + (f" with {side}" if side else "")
+
+
+def state_figures(kit: Group, kit_library: Group, output: str, direction: str,
+                  states: list[tuple[str, str | None, dict[str, bool], bool]], energy) -> list[StateFigure]:
+    """For each (related pin, when, side state, input rise), that state's energy against the kit's event
+    energy of the same input edge at every kit grid point. energy(related, side, input_rise, slew, load)
+    gives our energy of the state in the library's energy unit at a kit index point."""
+    found = []
+    for related, when, side, input_rise in states:
+        errors, offsets = [], []
+        for _, slew, load, event in kit_events(kit, kit_library, output, related, when, direction, [input_rise]):
+            value = energy(related, side, input_rise, slew, load)
+            if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+                raise KitError(f"{kit.name} pin {output} related_pin {related}: our energy of state {side} "
+                               f"at slew {slew:g} and load {load:g} is {value!r}, not a finite number")
+            errors.append(abs(value - event) / abs(event))
+            offsets.append(value - event)
+        found.append(StateFigure(related, dict(side), input_rise, errors, offsets))
+    return found
 
 
 def _kit_pin(kit: Group, name: str, direction: str) -> Group:

@@ -34,13 +34,14 @@ The grid files also hold each edge's measured slew window, the times it starts a
 | `cutab refine DIR --corner tt_025C_1v80 --grids grids` | grows each edge's grid from the kit's and writes one grid file per cell and corner |
 | `cutab timing DIR --corner tt_025C_1v80 [--grids grids]` | delay and transition tables on the committed grids, input capacitance, and output max_transition and max_capacitance |
 | `cutab power DIR --corner tt_025C_1v80 [--grids grids] [--kit KIT]` | internal_power tables, from the same cached runs, with their held-out points and, given the kit's library, the kit comparison |
-| `cutab verify LIB --corner tt_025C_1v80 --kit KIT --pending signoff/pending [--grids grids] [--seed N] [--summary FILE]` | our power gates on a written library: held-out ngspice runs of every internal_power table, the median error against the kit's event energy, the structure of the power groups and the pending list's `miss:power` rows |
+| `cutab verify LIB --corner tt_025C_1v80 --kit KIT --pending signoff/pending [--grids grids] [--seed N] [--summary FILE]` | our power gates on a written library: held-out ngspice runs of every internal_power table, the median error against the kit's event energy, the structure of the power groups and the pending list's `miss:power` rows; beside them, each side state's runs against the kit's event energy and PNG histograms in build/reports, which gate nothing |
 | `cutab merge FILES -o LIB [--name NAME]` | one library from cell files with equal headers, under a name of our own; a table without values is refused |
 | `cutab misses build/reports/misses.txt --pending signoff/pending` | fails when a table left out has no pending row, or a `miss:` row names none; `miss:test:` rows name a test held as a strict expected failure, which tests/test_pending.py matches instead |
 
 Runs go to build/runs, one folder per worker (`--jobs N` or CUTAB_JOBS, by default one for each core that the process may use), and every measured point is cached in build/cache.
 Each step writes a short report to build/reports.
 A table whose check between grid points, or the second simulation of its step, misses its bound is left out of the cell file with its partner of the same kind and listed in build/reports/misses.txt.
+A power table that misses takes every internal_power group of its output with it, because OpenSTA would book a lone missing table as zero.
 
 The scripts in bench/ are run by hand, never in CI, and those that write reports give the commit and date of their run.
 `PYTHONPATH=. .venv/bin/python bench/make_lib.py` times `make lib` from an empty cache at 2 workers and at one per core, with the points run, the reruns and ngspice's CPU time, and builds an earlier commit (`--before`, by default 4155296) in a worktree in the same run for comparison, and `bench/liberty.py` times our Liberty parse and round trip on the kit's tt file against OpenSTA's `read_liberty` and liberty-parser. Both write their own sections of reports/bench.md.
