@@ -140,3 +140,48 @@ def test_garbled_netlists_fail(tmp_path):
 
     with pytest.raises(NetlistError, match="cannot read"):
         read_subckt(tmp_path / "absent.spice", "spice_bad")
+
+
+MAGIC = Path(__file__).parent / "cases" / "netlist_magic_c_only.spice"
+
+
+def test_magic_c_only_netlist_reads_in_metres(library):
+    cell = read_subckt(MAGIC, "magic_inv_1")
+    assert cell.ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    nfet, pfet = cell.devices
+    # the kit writes w=650000u and Magic w=0.65 for the same 0.65 um under the models' scale of 1.0u
+    kit = {device.model: device for device in read_subckt(library, "sky130_fd_sc_hd__inv_1").devices}
+    for device in (nfet, pfet):
+        for key in ("w", "l"):
+            assert device.params[key] == pytest.approx(kit[device.model].params[key], rel=1e-12)
+    assert nfet.params["w"] == pytest.approx(0.65e-6, rel=1e-12)
+    # junction areas in square metres, perimeters in metres
+    assert nfet.params["ad"] == pytest.approx(0.2e-12, rel=1e-12)
+    assert nfet.params["as"] == pytest.approx(0.15e-12, rel=1e-12)
+    assert nfet.params["pd"] == pytest.approx(1.9e-6, rel=1e-12)
+    assert pfet.params["ps"] == pytest.approx(2.5e-6, rel=1e-12)
+
+
+def test_capacitors_stand_apart_and_leave_the_stage_alone():
+    cell = read_subckt(MAGIC, "magic_inv_1")
+    assert [line.split()[0] for line in cell.capacitors] == ["C0", "C1", "C2", "C3"]
+    assert cell.instances == []
+    assert "C3 Y VNB 0.09f $ **FLOATING" in cell.text
+    # a capacitor on Y carries no channel current, so the trace goes on without it
+    assert names(output_stage(cell, "Y")) == ["X0", "X1"]
+
+
+def test_magic_lines_that_are_not_read_fail(tmp_path):
+    head = ".subckt magic_bad A Y VGND VPWR VNB\n"
+    device = "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.2 pd=1.9 as=0.15 ps=1.7 w=0.65 l=0.15"
+    for line, message in ((device + " nf=1", "unexpected parameter 'nf=1'"),
+                          (device + " w=0.7", "unexpected parameter 'w=0.7'"),
+                          (device.replace("ad=0.2", "ad=0.2.2"), "garbled ad"),
+                          (device + "\nC0 Y A", "is not 'name node node value'"),
+                          (device + "\nC0 Y A 0.1f 0.2f", "is not 'name node node value'"),
+                          (device + "\nC0 Y A small", "garbled value 'small'")):
+        # a file of its own for each case, because the reader keeps a file by its time and size
+        path = tmp_path / f"cells_{len(list(tmp_path.iterdir()))}.spice"
+        path.write_text(head + line + "\n.ends\n")
+        with pytest.raises(NetlistError, match=message):
+            read_subckt(path, "magic_bad")

@@ -15,6 +15,9 @@ class NetlistError(ValueError):
 # The kit's models set `.option scale=1.0u`, so instance geometry is in microns:
 # the library's w=1e+06u reads as 1.0 and means 1.0 um.
 GEOMETRY_SCALE = 1e-6
+# the power of the scale that each transistor parameter takes, in metres: the kit's netlist gives w and l,
+# Magic's ext2spice (without `ext2spice scale on`) also the drain and source junctions' areas and perimeters
+PARAMETER_POWERS = {"w": 1, "l": 1, "ad": 2, "as": 2, "pd": 1, "ps": 1}
 
 TRANSISTOR_MODEL = re.compile(r"sky130_fd_pr__(special_)?[np]fet_\w+")
 TERMINALS = ("d", "g", "s", "b")
@@ -41,6 +44,8 @@ class Subckt:
     text: str
     devices: list[Device] = field(default_factory=list)
     instances: list[str] = field(default_factory=list)
+    # parasitic capacitors of an extracted netlist ("C0 A B 0.2f"), which carry no channel current
+    capacitors: list[str] = field(default_factory=list)
 
 
 def spice_number(text: str) -> float:
@@ -104,15 +109,26 @@ def _device(cell: str, words: list[str]) -> Device:
     for word in words[6:]:
         key, equals, value = word.partition("=")
         key = key.lower()
-        if not equals or key not in ("w", "l"):
+        if not equals or key not in PARAMETER_POWERS or key in params:
             raise NetlistError(f"{cell}: {name} has unexpected parameter {word!r}")
         try:
-            params[key] = spice_number(value) * GEOMETRY_SCALE
+            params[key] = spice_number(value) * GEOMETRY_SCALE ** PARAMETER_POWERS[key]
         except ValueError:
             raise NetlistError(f"{cell}: {name} has garbled {key} {value!r}") from None
-    if set(params) != {"w", "l"}:
+    if not {"w", "l"} <= set(params):
         raise NetlistError(f"{cell}: {name} needs both w and l")
     return Device(name=name, nets=nets, model=words[5], params=params)
+
+
+def _capacitor(cell: str, words: list[str], line: str) -> str:
+    """A two-terminal capacitor with a value, as ext2spice writes it; a `$` comment may follow."""
+    if len(words) < 4 or (len(words) > 4 and not words[4].startswith("$")):
+        raise NetlistError(f"{cell}: capacitor line {line!r} is not 'name node node value'")
+    try:
+        spice_number(words[3])
+    except ValueError:
+        raise NetlistError(f"{cell}: {words[0]} has garbled value {words[3]!r}") from None
+    return line
 
 
 def read_subckt(path, cell: str) -> Subckt:
@@ -132,6 +148,8 @@ def read_subckt(path, cell: str) -> Subckt:
             continue
         if len(words) >= 6 and words[0][0] in "Xx" and TRANSISTOR_MODEL.fullmatch(words[5]):
             subckt.devices.append(_device(cell, words))
+        elif words[0][0] in "Cc":
+            subckt.capacitors.append(_capacitor(cell, words, line))
         else:
             subckt.instances.append(line)
     return subckt

@@ -46,6 +46,7 @@ A power table that misses takes every internal_power group of its output with it
 The scripts in bench/ are run by hand, never in CI, and those that write reports give the commit and date of their run.
 `PYTHONPATH=. .venv/bin/python bench/make_lib.py` times `make lib` from an empty cache at 2 workers and at one per core, with the points run, the reruns and ngspice's CPU time, and builds an earlier commit (`--before`, by default 4155296) in a worktree in the same run for comparison, and `bench/liberty.py` times our Liberty parse and round trip on the kit's tt file against OpenSTA's `read_liberty` and liberty-parser. Both write their own sections of reports/bench.md.
 `bench/check_kit.py` runs `cutab check --peer` on every Liberty file of the kit and writes reports/check.md. `bench/step_rule.py` and `bench/fa_1_study.py` print the figures of the step rule and of the fa_1 study that doc/method.rst quotes.
+`bench/kit_states.py` (which needs Magic as well) prints the kit's event energy against ours on the kit's netlist and on a C-only Magic extraction of the kit's layout, written to build/extracted, one row per side state of every power arc of mux2i_1, xor2_1, a21oi_2 and fa_1 with more than one, for the table that doc/method.rst quotes.
 
 ## Documents
 
