@@ -921,3 +921,54 @@ were not run again here except where the last column names a test or run.
        the added points, which refinement has runs for, would mend it at the price of another
        grid format.
      - The rerun count in fa_1's timing report.
+
+Power misses and the kit's power by side state
+----------------------------------------------
+
+Rows 1 and 2 are findings 24 and 25 of the third round of "Design review of the cutab
+architecture", whose reviewer read two drafts against OpenSTA's power code and ran a probe of
+our decks on two netlists of mux2i_1 and xor2_1. Their figures are the review's, except the
+report_power figures of row 1, which were taken again on the libraries named there on 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A power miss that leaves one table in a group. OpenSTA books the missing table as zero
+       and still averages it with the other edge, and it spreads a removed group's weight over
+       the output's other groups. lib/new_cells.lib at 60b1791 kept xor2_1's two rise_power
+       tables of X, and report_power on one instance (0.0531329 ns, 0.0332277 pF, activity 0.2
+       in 10 ns) booked 1.2216 uW of internal power against 0.3215 uW with the kit's library.
+     - high
+     - A power miss takes every internal_power group of its output out of the cell file, and
+       the miss rows still name each table that missed. The structure gate wants no group on
+       an output that the pending list names. Because the kit comparison now takes xor2_1's X
+       out whole, the planted swap of its rise and fall tables is judged where the power step
+       holds the tables as written: the held-out points find each table by its kind in its
+       group, and the fault's patch moved there with its [[fault]] entry. With this change
+       report_power books no internal power for the xor2_1 instance.
+     - tests/test_sta_power.py (report_power on a small library of our own against a hand
+       calculation, then with one table left out and with the output cleared);
+       tests/test_flow.py (a miss clears its output, and tables written under each other's
+       names miss at the held-out points); tests/test_kit.py (the structure gate on listed
+       outputs); signoff's fault xor2_1_rise_fall_swapped.
+   * - 2
+     - A first draft paired each kit table with the side state of least median. mux2i_1's kit
+       events (arc plus S's input-pin value, -1.31 fJ rising and +15.14 fJ falling) match the
+       probe's extracted runs of both states within 1.7 fJ, so the kit table holds no single
+       state there, and the pick would judge one event and drop the other. xor2_1's pins have
+       no input-pin values and its table holds B=1 only.
+     - high
+     - No pairing. The gate stays as the specification has it, our table (the mean over
+       states) against the kit's event energy. Beside it the power step and ``cutab verify``
+       give each state's own runs against the kit's event energy for the same input edge, and
+       the miss rows quote those figures as their cause (doc/method.rst, The kit by side state).
+     - tests/test_kit.py (the state figures of a two-state arc at one point by hand, and a
+       missing or garbled kit table); reports/power_gates.md; bench/kit_states.py and
+       doc/method.rst, The kit's states on two netlists.

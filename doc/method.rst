@@ -196,19 +196,70 @@ Where the kit's event energy passes through zero at large loads the relative err
 Because a relative error hides an offset, every report also gives the median of our energy less the kit's in fJ.
 
 Structure.
-Every input in an output's function has exactly one internal_power group per when, with that input as related_pin and both tables filled, except for arcs that the pending list names as left out.
+Every input in an output's function has exactly one internal_power group per when, with that input as related_pin and both tables filled.
+An output with a power miss on the pending list must hold no internal_power group at all.
 
 ``cutab power`` runs the held-out points with the rest of the build, and with ``--kit`` it also makes the kit comparison.
-A table that misses is left out of the cell file and listed in build/reports/misses.txt with its figure, as the other checks do, and ``cutab misses`` wants a row for it in signoff/pending.
+Both judge the tables as they stand in the cell file after they are written, and the held-out points find each table by its kind in its group, so a table written under the wrong name misses at its own points.
+A table that misses is listed in build/reports/misses.txt with its figure, as the other checks do, and ``cutab misses`` wants a row for it in signoff/pending.
 ``cutab verify`` runs all three gates again on the written library and fails on any table that misses, on a structure fault and on a ``miss:power`` row that names no arc of the cell or an arc that the library still holds.
 Its held-out runs are the power step's own points, so they come from the cache.
 ``make power-report`` writes the summary reports/power_gates.md, which names the build it comes from.
 
-Two output directions miss the kit comparison in the build that reports/power_gates.md names.
-xor2_1's X fall has a median of 67.3% in the build of 2026-12-23 at measurement version 5 (67.2% at version 4).
-Our fall energies lie 6 to 8 fJ above the kit's at every load, and our rise energies 8 to 10 fJ below, while both slopes with load agree (the 123 fJ of half C V squared over the kit's load range), so the split of the event energy between the output's rise and fall differs, and the fall tables, whose kit values pass near zero, take the larger relative error.
-mux2i_1's Y fall has a median of 62.0% (61.9% at version 4).
-The tables of both directions are left out and stand on the pending list with their medians, and the rise directions pass (xor2_1 35.7%, mux2i_1 18.3%).
+A power miss takes the whole output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When any power table of an output misses, every internal_power group of that output leaves the cell file, and the miss rows still name each table that missed.
+Leaving out less would give OpenSTA a wrong figure rather than none.
+OpenSTA averages the rise and fall values of a group, books a missing table as zero, and spreads the weight of a removed group over the output's other groups (tests/test_sta_power.py shows both on a small library of our own).
+On one xor2_1 instance (0.0531329 ns at its inputs, 0.0332277 pF on X, activity 0.2 in a 10 ns period) report_power booked 1.2216 uW of internal power with lib/new_cells.lib as it stood at 60b1791, whose X kept its two rise_power tables, where the kit's library books 0.3215 uW.
+With build/new_cells.lib of ``make lib`` at b6dfcb0 it books none, and the switching power (2.1532 uW) is the same in all three.
+The two tables of a two-output event still go together first (fa_1's COUT fall and SUM rise from one input), so a miss on one output can take the other output's groups as well.
+
+The kit by side state
+~~~~~~~~~~~~~~~~~~~~~
+
+Beside the gate, the power step and ``cutab verify`` compare each side state's own runs with the kit's event energy for the same input edge, at every grid point of the kit's table.
+A split table's state is its event less the other output's energy alone, as the table books it.
+This report gates nothing, and the miss rows quote its figures as the measured cause.
+The kit's tables come from an extracted netlist, and the study under "The kit's states on two netlists" shows what that does to each state.
+
+``make lib`` at b6dfcb0 (2026-12-23, measurement version 7, from the cache of the same code's first build) leaves the power of three outputs out, and its lib/new_cells.lib is the committed sample.
+The gate's medians and each state's are below, with the median of ours less the kit's in brackets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Output and direction
+     - Gate
+     - States
+   * - xor2_1 X fall
+     - 67.2% (+7.08 fJ)
+     - A falling with B=0 151.9% (+17.40 fJ), A rising with B=1 14.4% (-1.73 fJ), B falling with A=0 142.6% (+13.94 fJ), B rising with A=1 15.6% (-1.58 fJ)
+   * - xor2_1 X rise
+     - 35.7% (-8.79 fJ)
+     - A rising with B=0 57.2% (-16.13 fJ), A falling with B=1 16.2% (-4.50 fJ), B rising with A=0 50.4% (-12.57 fJ), B falling with A=1 19.0% (-4.70 fJ)
+   * - mux2i_1 Y fall
+     - 61.9% (-2.14 fJ)
+     - A0 rising with S=0 10.8% and 29.7% (A1=0 and 1), A1 rising with S=1 25.4% and 44.5% (A0=0 and 1), S rising with A0=0 A1=1 54.1% (-2.89 fJ), S falling with A0=1 A1=0 32.3% (-6.18 fJ)
+   * - mux2i_1 Y rise
+     - 18.3% (-3.07 fJ)
+     - every state between 13.2% and 19.9%
+   * - fa_1 COUT fall
+     - 87.2% (-12.31 fJ)
+     - every state between 85.8% and 88.5%, -11.5 to -14.3 fJ
+   * - fa_1 COUT rise
+     - 41.7% (+3.93 fJ)
+     - from A 25.0% and 17.6%, from B 30.7% and 50.6%, from CIN 73.1% and 63.0%
+   * - fa_1 SUM fall
+     - 104.1% (-7.86 fJ)
+     - from 75.9% (A falling with B=1 CIN=1) to 131.2% (CIN falling with A=1 B=1)
+
+xor2_1's kit table holds the state with the other input high, whose runs lie within 19% of it in both directions, and the other state's medians are 12.6 to 17.4 fJ away.
+Its X rise passes the gate and still leaves, with the fall direction, because X is one output.
+mux2i_1's states lie close to the kit's event one by one and still miss, because the fall events pass through zero near 2.7 fF and a few fJ is a large share there.
+fa_1's COUT fall is off by the same 12 fJ in every state, so no choice of state would mend it.
 
 Output limits
 -------------
@@ -327,6 +378,100 @@ The kit's COUT rise_power plus SUM fall_power grows from 1.6 to 29 fJ over the s
 No split of an event whose energy is flat gives two tables whose sum grows with load, so no attribution of our runs reproduces the kit's, and the kit's sum is not the energy of a run with both outputs loaded.
 The subtraction rule therefore stands.
 Over all 98 points of both edges the median relative error is 60.0% for the event sum, 75.5% for COUT and 38.5% for SUM.
+
+The kit's states on two netlists
+--------------------------------
+
+The kit's internal_power tables came from an extracted netlist, and our tables come from the kit's SPICE netlist, which has neither the layout's capacitance nor the transistors' junction areas.
+``bench/kit_states.py`` prints, for every power arc of mux2i_1, xor2_1, a21oi_2 and fa_1 with more than one side state (the states of ``arcs.power_states``, as the power step takes them), one row per output edge, related pin, input edge and side state, with three figures at 0.0531329 ns input slew and the kit's first, fourth and sixth load of the arc's own table, all by the split model.
+Kit event is the kit's arc value plus the related pin's input-pin internal_power value for that input edge, as in the kit comparison.
+Plain is our run on the kit's SPICE netlist, as ``make lib`` runs it, with the committed grids' marks.
+Extracted is the same run on a C-only extraction of the kit's layout (libs.ref/sky130_fd_sc_hd/mag) by Magic, which the script makes in build/extracted: capacitance to substrate and coupling between nets, no resistance, and the drain and source areas and perimeters that ext2spice gives every transistor.
+The script refuses an extraction whose transistors differ from the kit netlist's by model, width or length, and those of all four cells agree; the capacitors come to 5.07 fF in mux2i_1, 4.16 fF in xor2_1, 4.21 fF in a21oi_2 and 12.44 fF in fa_1.
+Magic's options are set one by one, because ``extract no all`` also clears its distributed fringe, which ``extract do`` neither lists nor sets again: after ``extract no all`` with capacitance and coupling back on, Magic 8.3.629 gave xor2_1 306 fF of capacitors (scratch runs of 2026-12-23, not kept).
+For fa_1's COUT, whose every event switches SUM as well, a row gives the event less SUM's mean energy alone, as the power table books it (``flow.split_energy``).
+
+The run quoted here is ``PYTHONPATH=. .venv/bin/python bench/kit_states.py --jobs 3`` on 2026-12-23 at 19:31 UTC at b6dfcb0 (the tree held only this document's changes), and it took 6.5 s because all its 348 points came from the cache.
+They had first run at 19:15 UTC on a tree of the same code before its commit, in 40.7 s: the 174 points of the plain netlist came from the cache of ``make lib``, and the 174 of the extracted netlists ran at 3 workers, 96 of them again with a finer step, because the committed marks follow the plain netlist's windows.
+It printed 50 rows (mux2i_1 12, xor2_1 8, a21oi_2 6, fa_1 24), of which these are the most telling, in fJ at the three loads:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Event
+     - Loads (fF)
+     - Kit event
+     - Extracted
+     - Plain
+   * - mux2i_1 Y rise, S rising, A0=1 A1=0
+     - 0.5 / 5.86 / 30.23
+     - 9.20 / 17.91 / 57.00
+     - 10.58 / 19.42 / 59.03
+     - 6.31 / 15.15 / 54.70
+   * - mux2i_1 Y rise, S falling, A0=0 A1=1
+     - 0.5 / 5.86 / 30.23
+     - 25.65 / 34.36 / 73.45
+     - 25.03 / 33.89 / 73.59
+     - 18.66 / 27.51 / 67.15
+   * - xor2_1 X rise, A rising, B=0
+     - 0.5 / 6.201 / 33.23
+     - 19.13 / 28.48 / 71.88
+     - 7.74 / 17.39 / 61.58
+     - 2.50 / 12.20 / 56.30
+   * - xor2_1 X rise, A falling, B=1
+     - 0.5 / 6.201 / 33.23
+     - 19.13 / 28.48 / 71.88
+     - 18.63 / 28.02 / 71.98
+     - 14.42 / 23.84 / 67.81
+   * - xor2_1 X fall, A falling, B=0
+     - 0.5 / 6.201 / 33.23
+     - -2.52 / -11.58 / -55.12
+     - 20.62 / 11.77 / -31.94
+     - 14.77 / 6.01 / -37.78
+   * - xor2_1 X fall, A rising, B=1
+     - 0.5 / 6.201 / 33.23
+     - -2.52 / -11.58 / -55.12
+     - -1.93 / -11.05 / -54.67
+     - -4.11 / -13.19 / -56.86
+   * - a21oi_2 Y rise, B1 falling, A1=0 A2=0
+     - 0.5 / 8.006 / 50.86
+     - 21.40 / 33.81 / 103.32
+     - 15.43 / 28.11 / 98.46
+     - 11.58 / 24.27 / 94.58
+   * - a21oi_2 Y rise, B1 falling, A1=1 A2=0
+     - 0.5 / 8.006 / 50.86
+     - 21.40 / 33.81 / 103.32
+     - 21.23 / 33.84 / 104.19
+     - 16.65 / 29.26 / 99.57
+   * - fa_1 COUT fall less SUM rise alone, A falling, B=0 CIN=1
+     - 0.5 / 8.848 / 60.08
+     - 2.69 / 18.26 / -40.40
+     - 34.71 / 21.09 / -61.31
+     - 19.62 / 6.19 / -76.25
+   * - fa_1 SUM fall, A falling, B=0 CIN=0
+     - 0.5 / 8.822 / 59.79
+     - 1.46 / 7.67 / -57.27
+     - 23.59 / 10.18 / -71.79
+     - 13.77 / 0.44 / -81.60
+   * - fa_1 SUM rise, A rising, B=0 CIN=0
+     - 0.5 / 8.822 / 59.79
+     - 1.14 / 18.26 / 103.32
+     - 3.56 / 17.62 / 100.73
+     - 3.10 / 17.16 / 100.12
+
+The first, third and fifth rows are the three events of an earlier probe of the same comparison, whose runs and extraction settings were not kept.
+The plain figures lie within 0.03 fJ of the probe's at the first and fourth load, and at the sixth 0.19 fJ (mux2i_1) and 0.28 fJ (xor2_1's rise) above them and 0.02 fJ from xor2_1's fall.
+The two rise points at the sixth load moved by at most 0.035 fJ in our own runs with a uniform step of 0.5 ps or 0.2 ps or twice the stop time, and a run of the script without the committed grids' marks gave every plain figure within 0.03 fJ of these and every extracted one within 0.06 fJ (runs of 2026-12-23 at 19:07 and 19:10 UTC, not kept), so the rest lies in the probe's settings, which are not known.
+The extracted figures lie within 0.06 fJ of the probe's at the first and fourth load, and 0.34 and 0.45 fJ above them and 0.03 fJ from them at the sixth.
+
+32 of the 50 rows lie more than 2 fJ from the kit's event at one load or more.
+In mux2i_1, xor2_1 and a21oi_2 every one of the 12 arcs has a side state whose extracted energy lies within 0.87 fJ of the kit's event at all three loads, while another state of the same arc lies up to 23.3 fJ away (xor2_1's X fall from A with B=0); the plain netlist comes within 1 fJ in only two arcs (mux2i_1's Y fall from A0, 0.94 fJ, and a21oi_2's Y fall from B1, 0.14 fJ).
+In xor2_1 that state is in each arc the one with the other input at 1, and with the other input at 0 the extracted energy lies 7.1 to 23.3 fJ from the kit's.
+So the kit's tables of these three cells follow the layout's capacitance in one side state of each arc, not the mean over the states that our tables book; the study does not show how the kit chose that state.
+No fa_1 row comes within 2.5 fJ of the kit at all three loads: in the extracted netlist too the COUT fall and SUM fall rows lie 15.8 to 32.1 fJ above the kit at 0.5 fF and 14.5 to 25.8 fJ below it near 60 fF, so the layout's capacitance does not explain the kit's fa_1 tables, in line with the fa_1 study above.
+
+Not run: inv_8 and the arcs of one side state (a21oi_2's A1 and A2), any other slew or load, any other corner, and any extraction with resistance; nothing in the build or its gates changes with this study.
 
 Three-state outputs
 -------------------
