@@ -1,6 +1,6 @@
 # Power gates of the written library
 
-Written by `cutab verify build/new_cells.lib --corner tt_025C_1v80 --kit $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --pending signoff/pending --grids grids --build build --quiet --summary reports/power_gates.md` at commit 012d4bac7d6398b99039fc1b03a0bab35dd229e5 (with uncommitted changes) on 2026-12-23 15:43 UTC, from build/new_cells.lib as the build of that commit left it. build/reports/verify.txt of the same run has every figure.
+Written by `cutab verify build/new_cells.lib --corner tt_025C_1v80 --kit $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --pending signoff/pending --grids grids --build build --quiet --summary reports/power_gates.md` at commit 67573f299bed8a811176e82bf6bfa8bfd03214d6 on 2026-12-23 19:32 UTC, from build/new_cells.lib as the build of that commit left it. build/reports/verify.txt of the same run has every figure.
 
 ## Kit comparison
 
@@ -12,16 +12,83 @@ The offset is the median of our energy less the kit's event energy.
 |---|---|---|---:|---:|---:|---:|---|
 | sky130_fd_sc_hd__a21oi_2 | Y | fall | 147 | 5.5% | 9116% | -2.03 fJ | pass |
 | sky130_fd_sc_hd__a21oi_2 | Y | rise | 147 | 14.1% | 38% | -5.26 fJ | pass |
-| sky130_fd_sc_hd__fa_1 | COUT | fall | - | - | - | - | left out, on the pending list |
-| sky130_fd_sc_hd__fa_1 | COUT | rise | - | - | - | - | left out, on the pending list |
-| sky130_fd_sc_hd__fa_1 | SUM | fall | - | - | - | - | left out, on the pending list |
-| sky130_fd_sc_hd__fa_1 | SUM | rise | - | - | - | - | left out, on the pending list |
+| sky130_fd_sc_hd__fa_1 | COUT | fall | - | - | - | - | not judged, left out by its miss rows |
+| sky130_fd_sc_hd__fa_1 | COUT | rise | - | - | - | - | not judged, left out by its miss rows |
+| sky130_fd_sc_hd__fa_1 | SUM | fall | - | - | - | - | not judged, left out by its miss rows |
+| sky130_fd_sc_hd__fa_1 | SUM | rise | - | - | - | - | not judged, left out by its miss rows |
 | sky130_fd_sc_hd__inv_8 | Y | fall | 49 | 1.2% | 59% | -0.68 fJ | pass |
 | sky130_fd_sc_hd__inv_8 | Y | rise | 49 | 13.6% | 25% | -11.27 fJ | pass |
-| sky130_fd_sc_hd__mux2i_1 | Y | fall | - | - | - | - | left out, on the pending list |
-| sky130_fd_sc_hd__mux2i_1 | Y | rise | 196 | 18.3% | 52% | -3.07 fJ | pass |
-| sky130_fd_sc_hd__xor2_1 | X | fall | - | - | - | - | left out, on the pending list |
-| sky130_fd_sc_hd__xor2_1 | X | rise | 196 | 35.7% | 59% | -8.79 fJ | pass |
+| sky130_fd_sc_hd__mux2i_1 | Y | fall | - | - | - | - | not judged, left out by its miss rows |
+| sky130_fd_sc_hd__mux2i_1 | Y | rise | - | - | - | - | not judged, left out by its miss rows |
+| sky130_fd_sc_hd__xor2_1 | X | fall | - | - | - | - | not judged, left out by its miss rows |
+| sky130_fd_sc_hd__xor2_1 | X | rise | - | - | - | - | not judged, left out by its miss rows |
+
+## Kit comparison by side state
+
+Each side state's own runs against the kit's event energy for its input edge at the kit's grid points, beside the gate above. A split table's state is its event less the other output's energy alone. This is a report and gates nothing.
+
+| cell | output | direction | state | events | median | offset |
+|---|---|---|---|---:|---:|---:|
+| sky130_fd_sc_hd__a21oi_2 | Y | fall | A1 rising with A2=1 B1=0 | 49 | 19.8% | -2.25 fJ |
+| sky130_fd_sc_hd__a21oi_2 | Y | fall | A2 rising with A1=1 B1=0 | 49 | 17.9% | -2.06 fJ |
+| sky130_fd_sc_hd__a21oi_2 | Y | fall | B1 rising with A1=0 A2=0 | 49 | 1.0% | -0.11 fJ |
+| sky130_fd_sc_hd__a21oi_2 | Y | fall | B1 rising with A1=0 A2=1 | 49 | 1.2% | +0.13 fJ |
+| sky130_fd_sc_hd__a21oi_2 | Y | fall | B1 rising with A1=1 A2=0 | 49 | 1.4% | +0.13 fJ |
+| sky130_fd_sc_hd__a21oi_2 | Y | rise | A1 falling with A2=1 B1=0 | 49 | 12.5% | -4.15 fJ |
+| sky130_fd_sc_hd__a21oi_2 | Y | rise | A2 falling with A1=1 B1=0 | 49 | 14.0% | -5.39 fJ |
+| sky130_fd_sc_hd__a21oi_2 | Y | rise | B1 falling with A1=0 A2=0 | 49 | 27.9% | -9.35 fJ |
+| sky130_fd_sc_hd__a21oi_2 | Y | rise | B1 falling with A1=0 A2=1 | 49 | 27.9% | -9.41 fJ |
+| sky130_fd_sc_hd__a21oi_2 | Y | rise | B1 falling with A1=1 A2=0 | 49 | 13.5% | -4.56 fJ |
+| sky130_fd_sc_hd__fa_1 | COUT | fall | A falling with B=0 CIN=1 | 49 | 87.4% | -11.81 fJ |
+| sky130_fd_sc_hd__fa_1 | COUT | fall | A falling with B=1 CIN=0 | 49 | 86.6% | -11.47 fJ |
+| sky130_fd_sc_hd__fa_1 | COUT | fall | B falling with A=0 CIN=1 | 49 | 85.8% | -11.80 fJ |
+| sky130_fd_sc_hd__fa_1 | COUT | fall | B falling with A=1 CIN=0 | 49 | 88.5% | -12.71 fJ |
+| sky130_fd_sc_hd__fa_1 | COUT | fall | CIN falling with A=0 B=1 | 49 | 86.8% | -13.88 fJ |
+| sky130_fd_sc_hd__fa_1 | COUT | fall | CIN falling with A=1 B=0 | 49 | 87.8% | -14.26 fJ |
+| sky130_fd_sc_hd__fa_1 | COUT | rise | A rising with B=0 CIN=1 | 49 | 25.0% | +1.92 fJ |
+| sky130_fd_sc_hd__fa_1 | COUT | rise | A rising with B=1 CIN=0 | 49 | 17.6% | +1.35 fJ |
+| sky130_fd_sc_hd__fa_1 | COUT | rise | B rising with A=0 CIN=1 | 49 | 30.7% | +3.73 fJ |
+| sky130_fd_sc_hd__fa_1 | COUT | rise | B rising with A=1 CIN=0 | 49 | 50.6% | +4.13 fJ |
+| sky130_fd_sc_hd__fa_1 | COUT | rise | CIN rising with A=0 B=1 | 49 | 73.2% | +6.59 fJ |
+| sky130_fd_sc_hd__fa_1 | COUT | rise | CIN rising with A=1 B=0 | 49 | 63.0% | +5.78 fJ |
+| sky130_fd_sc_hd__fa_1 | SUM | fall | A falling with B=0 CIN=0 | 49 | 95.2% | -7.16 fJ |
+| sky130_fd_sc_hd__fa_1 | SUM | fall | A falling with B=1 CIN=1 | 49 | 75.9% | -5.79 fJ |
+| sky130_fd_sc_hd__fa_1 | SUM | fall | B falling with A=0 CIN=0 | 49 | 96.5% | -7.37 fJ |
+| sky130_fd_sc_hd__fa_1 | SUM | fall | B falling with A=1 CIN=1 | 49 | 111.3% | -8.42 fJ |
+| sky130_fd_sc_hd__fa_1 | SUM | fall | CIN falling with A=0 B=0 | 49 | 119.2% | -10.86 fJ |
+| sky130_fd_sc_hd__fa_1 | SUM | fall | CIN falling with A=1 B=1 | 49 | 131.2% | -11.94 fJ |
+| sky130_fd_sc_hd__fa_1 | SUM | rise | A rising with B=0 CIN=0 | 49 | 6.7% | -1.09 fJ |
+| sky130_fd_sc_hd__fa_1 | SUM | rise | A rising with B=1 CIN=1 | 49 | 9.8% | -2.49 fJ |
+| sky130_fd_sc_hd__fa_1 | SUM | rise | B rising with A=0 CIN=0 | 49 | 6.0% | -0.99 fJ |
+| sky130_fd_sc_hd__fa_1 | SUM | rise | B rising with A=1 CIN=1 | 49 | 6.2% | -1.06 fJ |
+| sky130_fd_sc_hd__fa_1 | SUM | rise | CIN rising with A=0 B=0 | 49 | 8.8% | +2.01 fJ |
+| sky130_fd_sc_hd__fa_1 | SUM | rise | CIN rising with A=1 B=1 | 49 | 12.3% | +2.65 fJ |
+| sky130_fd_sc_hd__inv_8 | Y | fall | A rising | 49 | 1.2% | -0.68 fJ |
+| sky130_fd_sc_hd__inv_8 | Y | rise | A falling | 49 | 13.6% | -11.27 fJ |
+| sky130_fd_sc_hd__mux2i_1 | Y | fall | A0 rising with A1=0 S=0 | 49 | 10.8% | -0.88 fJ |
+| sky130_fd_sc_hd__mux2i_1 | Y | fall | A0 rising with A1=1 S=0 | 49 | 29.7% | -2.43 fJ |
+| sky130_fd_sc_hd__mux2i_1 | Y | fall | A1 rising with A0=0 S=1 | 49 | 25.4% | -1.86 fJ |
+| sky130_fd_sc_hd__mux2i_1 | Y | fall | A1 rising with A0=1 S=1 | 49 | 44.5% | -3.26 fJ |
+| sky130_fd_sc_hd__mux2i_1 | Y | fall | S rising with A0=0 A1=1 | 49 | 54.1% | -2.89 fJ |
+| sky130_fd_sc_hd__mux2i_1 | Y | fall | S falling with A0=1 A1=0 | 49 | 32.3% | -6.18 fJ |
+| sky130_fd_sc_hd__mux2i_1 | Y | rise | A0 falling with A1=0 S=0 | 49 | 16.2% | -3.38 fJ |
+| sky130_fd_sc_hd__mux2i_1 | Y | rise | A0 falling with A1=1 S=0 | 49 | 13.2% | -2.79 fJ |
+| sky130_fd_sc_hd__mux2i_1 | Y | rise | A1 falling with A0=0 S=1 | 49 | 16.1% | -3.30 fJ |
+| sky130_fd_sc_hd__mux2i_1 | Y | rise | A1 falling with A0=1 S=1 | 49 | 14.0% | -2.91 fJ |
+| sky130_fd_sc_hd__mux2i_1 | Y | rise | S falling with A0=0 A1=1 | 49 | 19.9% | -6.82 fJ |
+| sky130_fd_sc_hd__mux2i_1 | Y | rise | S rising with A0=1 A1=0 | 49 | 15.5% | -2.80 fJ |
+| sky130_fd_sc_hd__xor2_1 | X | fall | A falling with B=0 | 49 | 151.9% | +17.40 fJ |
+| sky130_fd_sc_hd__xor2_1 | X | fall | A rising with B=1 | 49 | 14.4% | -1.73 fJ |
+| sky130_fd_sc_hd__xor2_1 | X | fall | B falling with A=0 | 49 | 142.6% | +13.94 fJ |
+| sky130_fd_sc_hd__xor2_1 | X | fall | B rising with A=1 | 49 | 15.6% | -1.58 fJ |
+| sky130_fd_sc_hd__xor2_1 | X | rise | A rising with B=0 | 49 | 57.2% | -16.13 fJ |
+| sky130_fd_sc_hd__xor2_1 | X | rise | A falling with B=1 | 49 | 16.2% | -4.50 fJ |
+| sky130_fd_sc_hd__xor2_1 | X | rise | B rising with A=0 | 49 | 50.4% | -12.57 fJ |
+| sky130_fd_sc_hd__xor2_1 | X | rise | B falling with A=1 | 49 | 19.0% | -4.70 fJ |
+
+## Histograms
+
+Relative error of each table against the kit's event energy, in bins of 10%. 4 PNG pictures of the same counts are drawn in build/reports.
 
 sky130_fd_sc_hd__a21oi_2 Y fall:
 
@@ -87,38 +154,6 @@ sky130_fd_sc_hd__inv_8 Y rise:
       >=100%      0 
 ```
 
-sky130_fd_sc_hd__mux2i_1 Y rise:
-
-```
-       0-10%     64 ##################################################
-      10-20%     42 #################################
-      20-30%     53 #########################################
-      30-40%     16 ############
-      40-50%     14 ###########
-      50-60%      7 #####
-      60-70%      0 
-      70-80%      0 
-      80-90%      0 
-     90-100%      0 
-      >=100%      0 
-```
-
-sky130_fd_sc_hd__xor2_1 X rise:
-
-```
-       0-10%     28 ############################
-      10-20%     28 ############################
-      20-30%     28 ############################
-      30-40%     28 ############################
-      40-50%     34 ##################################
-      50-60%     50 ##################################################
-      60-70%      0 
-      70-80%      0 
-      80-90%      0 
-     90-100%      0 
-      >=100%      0 
-```
-
 ## Held-out points
 
 Seed 20261222, 12 points a table, each the mean over the table's side states, against the table. The bound is 5% or 2 fJ, whichever is larger.
@@ -133,10 +168,5 @@ Seed 20261222, 12 points a table, each the mean over the table's side states, ag
 | sky130_fd_sc_hd__a21oi_2/Y/B1/-/fall_power | 12 | 6 | 0.020 | 0.053 fJ (0.10%) |
 | sky130_fd_sc_hd__inv_8/Y/A/-/rise_power | 12 | 6 | 0.047 | 0.148 fJ (0.23%) |
 | sky130_fd_sc_hd__inv_8/Y/A/-/fall_power | 12 | 4 | 0.026 | 0.052 fJ (0.17%) |
-| sky130_fd_sc_hd__mux2i_1/Y/A0/-/rise_power | 12 | 7 | 0.017 | 0.034 fJ (0.13%) |
-| sky130_fd_sc_hd__mux2i_1/Y/A1/-/rise_power | 12 | 6 | 0.013 | 0.025 fJ (0.15%) |
-| sky130_fd_sc_hd__mux2i_1/Y/S/-/rise_power | 12 | 6 | 0.020 | 0.040 fJ (0.24%) |
-| sky130_fd_sc_hd__xor2_1/X/A/-/rise_power | 12 | 7 | 0.008 | 0.017 fJ (0.13%) |
-| sky130_fd_sc_hd__xor2_1/X/B/-/rise_power | 12 | 8 | 0.016 | 0.033 fJ (0.42%) |
 
 Problems: none.
