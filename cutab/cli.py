@@ -59,9 +59,7 @@ def command_characterise(arguments, kinds: set[str]) -> int:
     characterise_cells([work for _, work in works])
     for path, work in works:
         cell = work.cell
-        rows = work.write_tables(kinds)
-        if kit_library is not None:
-            rows += work.kit_gate(kit_library)
+        rows = work.write_tables(kinds, kit_library)
         if "energy" in kinds:
             rows += work.pair_power()
             work.clear_missed_outputs()
@@ -203,7 +201,8 @@ def parser() -> argparse.ArgumentParser:
             step.add_argument("--grids", help="folder of committed grid files (default: the kit's indices)")
         if name == "power":
             step.add_argument("--gates", default="spec/gates.toml", help="bounds of our own power gates")
-            step.add_argument("--kit", help="the kit's Liberty file, whose tables the power tables are compared with")
+            step.add_argument("--kit", required=True,
+                              help="the kit's Liberty file, whose tables the power tables are compared with")
 
     verify = commands.add_parser("verify", help="held-out power runs, the kit comparison and the power groups' structure")
     verify.add_argument("library")

@@ -929,6 +929,11 @@ Rows 1 and 2 are findings 24 and 25 of the third round of "Design review of the 
 architecture", whose reviewer read two drafts against OpenSTA's power code and ran a probe of
 our decks on two netlists of mux2i_1 and xor2_1. Their figures are the review's, except the
 report_power figures of row 1, which were taken again on the libraries named there on 2026-12-23.
+Rows 3 to 5 are the findings of one fresh reviewer who read the change as first built (c1a3b5a)
+with only its requirement, and ran the project's commands on copies of its build with a planted
+miss of its own. The reviewer also re-ran the four planted faults in the new order and found each
+caught, and found the held-out and kit-state runs of ``cutab verify`` all in the power step's
+cache.
 
 .. list-table::
    :header-rows: 1
@@ -972,3 +977,28 @@ report_power figures of row 1, which were taken again on the libraries named the
      - tests/test_kit.py (the state figures of a two-state arc at one point by hand, and a
        missing or garbled kit table); reports/power_gates.md; bench/kit_states.py and
        doc/method.rst, The kit's states on two netlists.
+   * - 3
+     - The kit gate ran after the held-out points had taken their tables out, so it judged a
+       direction on what was left. A planted held-out miss on mux2i_1's Y fall from S (values
+       times 1.5 plus 10 fJ after the tables were filled) left Y fall at 30.5% over 98 events,
+       a pass, where the same direction is 61.9% over 196, and the rows of Y from A0 and A1 fell
+       away. The planted xor2_1 swap showed the same, 62.8% over the 98 events of X fall.
+     - medium
+     - The kit gate judges the tables as filled, beside the held-out points, before any table
+       leaves, and an edge that misses both gets one row with both reasons. In the xor2_1 fault
+       both directions of X are now judged over their 196 events.
+     - tests/test_flow.py::test_kit_gate_judges_every_table_before_any_leaves.
+   * - 4
+     - ``cutab power`` on a cell file that a build had already cleared (xor2_1's X with no
+       group) exited 0, wrote the file unchanged and dropped xor2_1's power rows from
+       misses.txt, where a file that still holds values is refused.
+     - low
+     - The power step refuses an output that has a function and no internal_power group, and
+       asks for a skeleton.
+     - tests/test_flow.py::test_power_step_refuses_an_output_without_groups.
+   * - 5
+     - ``cutab power`` without ``--kit`` exited 0 with mux2i_1's Y whole, although its fall
+       misses the kit at 61.9%, and no report line said the gate had not run.
+     - low
+     - ``--kit`` is required by the power step.
+     - tests/test_flow.py::test_power_step_needs_the_kit.

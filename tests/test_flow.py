@@ -6,8 +6,9 @@ import pytest
 from cutab.characterise import flow as flow_module
 from cutab.characterise import grids
 from cutab.characterise.cell import MEASURE_VERSION, CellError, CellFile, window_at
-from cutab.characterise.flow import Characterisation, _index, _written
+from cutab.characterise.flow import Characterisation, _index, _written, remove_output_power
 from cutab.characterise.gates import Gates
+from cutab.cli import parser
 from cutab.liberty import writer
 from cutab.liberty.table import within_ppm
 from cutab.spice import runner
@@ -987,3 +988,37 @@ def test_no_power_miss_clears_nothing(flow):
     assert flow.write_tables({"energy"}) == []
     assert flow.clear_missed_outputs() == []
     assert len(list(flow.cell.cell.group("pin", "Y").groups("internal_power"))) == 3
+
+
+def test_kit_gate_judges_every_table_before_any_leaves(flow, kit_library):
+    held_out_ready(flow)
+    flow.fill_tables({"energy"})
+    group = next(group for group in flow.cell.cell.group("pin", "Y").groups("internal_power")
+                 if group.get("related_pin") == "A1")
+    for table in group.groups():
+        table.kind = {"rise_power": "fall_power", "fall_power": "rise_power"}[table.kind]
+
+    # made-up energies of a few fJ miss the kit's events of tens of fJ in both directions
+    rows = dict(flow.leave_out_misses({"energy"}, kit_library))
+    assert sorted(rows) == sorted(f"miss:power:{CELL}/Y/{pin}/{direction}"
+                                  for pin in PINS for direction in ("rise", "fall"))
+    for name, reason in rows.items():
+        assert "over the 147 events of Y" in reason, name
+        assert reason.startswith("held-out point") == ("/A1/" in name), name
+
+
+def test_power_step_refuses_an_output_without_groups(skeleton, tmp_path):
+    cell = CellFile.load(skeleton, CORNER)
+    assert remove_output_power(cell.cell, "Y") == 3
+    writer.write(cell.library, tmp_path / "cleared.lib")
+    with pytest.raises(CellError, match="output Y has no internal_power group"):
+        Characterisation(CellFile.load(tmp_path / "cleared.lib", CORNER), tmp_path / "build", kinds={"energy"})
+    timing = Characterisation(CellFile.load(tmp_path / "cleared.lib", CORNER), tmp_path / "build",
+                              kinds={"delay", "transition"})
+    assert len(timing.edge_sets) == 6
+
+
+def test_power_step_needs_the_kit(capsys):
+    with pytest.raises(SystemExit):
+        parser().parse_args(["power", "build/cells", "--corner", CORNER])
+    assert "--kit" in capsys.readouterr().err

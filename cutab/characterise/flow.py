@@ -217,6 +217,10 @@ class Characterisation:
                         if table is not None and states:
                             self._use(sets, pin.name, related, output_rise, table, timing, kind, states)
 
+            # a cleared output would otherwise read as nothing to characterise
+            if (self.kinds is None or "energy" in self.kinds) and not list(pin.groups("internal_power")):
+                raise CellError(f"{cell.name}: output {pin.name} has no internal_power group; "
+                                "characterise a skeleton")
             for power in pin.groups("internal_power"):
                 related = self._related(power, pin)
                 for output_rise in (True, False):
@@ -762,16 +766,15 @@ class Characterisation:
                 f"at {held.point['slew'] * 1e9:.4g} ns and {held.point['load'] * 1e15:.4g} fF")
 
     # the kit's tables
-    def kit_gate(self, kit_library: Group) -> list[tuple[str, str]]:
-        """Leave out the power tables of each output direction whose median error against the kit's
-        event energy is past the bound; the miss rows of those edges, each with its states' figures."""
+    def kit_gate(self, kit_library: Group) -> dict[tuple[str, str, bool], str]:
+        """The power edges of each output direction whose median error against the kit's event energy is
+        past the bound, each with its reason and its states' figures."""
         if self.gates is None:
             raise CellError(f"{self.cell.name}: the kit comparison needs the gates' bounds")
         kit_cell = kit_library.group("cell", self.cell.name)
         if kit_cell is None:
             raise CellError(f"{self.cell.name} is not in the kit library")
-        already = {name for name, _ in self.missed}
-        rows = []
+        reasons = {}
         offsets = kit.kit_offsets(self.cell.cell, kit_cell, kit_library)
         self.kit_state_figures = self.kit_states(kit_library)
         for (output, direction), values in sorted(kit.kit_errors(self.cell.cell, kit_cell, kit_library).items()):
@@ -781,20 +784,17 @@ class Characterisation:
             if gates.kit_passes(middle, self.gates):
                 continue
             for edge_set in self.edge_sets:
-                name = edge_set.miss_name(self.cell.name, "power")
-                if edge_set.output != output or edge_set.output_rise != (direction == "rise") or name in already:
+                if edge_set.output != output or edge_set.output_rise != (direction == "rise"):
                     continue
-                for use in edge_set.tables:
-                    if use.kind == "energy":
-                        self._leave_out(use)
+                if not self.energy_uses(edge_set):
+                    continue
                 states = [figure for figure in self.kit_state_figures[(output, direction)]
                           if figure.related == edge_set.related]
-                rows.append((name, f"kit median {middle:.1%} over the {len(values)} events of {output} {direction} "
-                                   f"at the kit's grid points (bound {self.gates.kit_median:.0%}), median of ours "
-                                   f"less the kit's {offset * 1e15:+.2f} fJ; by state, "
-                                   + ", ".join(self.state_text(figure) for figure in states)))
-        self.missed = self.missed + rows
-        return rows
+                reasons[edge_set.key] = (f"kit median {middle:.1%} over the {len(values)} events of {output} "
+                                         f"{direction} at the kit's grid points (bound {self.gates.kit_median:.0%}), "
+                                         f"median of ours less the kit's {offset * 1e15:+.2f} fJ; by state, "
+                                         + ", ".join(self.state_text(figure) for figure in states))
+        return reasons
 
     def state_text(self, figure: kit.StateFigure) -> str:
         energy = self.cell.header.energy_unit
@@ -907,12 +907,12 @@ class Characterisation:
         return found
 
     # writing
-    def write_tables(self, kinds: set[str]) -> list[tuple[str, str]]:
+    def write_tables(self, kinds: set[str], kit_library: Group | None = None) -> list[tuple[str, str]]:
         """Fill the tables of these kinds, judge them, and leave out each family that misses.
 
         Returns the miss rows (name and reason) of the families written by this step."""
         self.fill_tables(kinds)
-        return self.leave_out_misses(kinds)
+        return self.leave_out_misses(kinds, kit_library)
 
     def fill_tables(self, kinds: set[str]) -> None:
         header = self.cell.header
@@ -933,14 +933,18 @@ class Characterisation:
                 use.group.set_complex("index_2", [", ".join(loads)])
                 use.group.set_complex("values", writer.values_rows(table.values / scale))
 
-    def leave_out_misses(self, kinds: set[str]) -> list[tuple[str, str]]:
-        """Judge the written tables of these kinds and leave out each family of an edge that misses,
-        by the check between points, the second simulation of the step or, for power, the held-out points."""
+    def leave_out_misses(self, kinds: set[str], kit_library: Group | None = None) -> list[tuple[str, str]]:
+        """Judge the written tables of these kinds and leave out each family of an edge that misses, by the
+        check between points, the second simulation of the step or, for power, the held-out points and the
+        kit comparison. Every judgement sees every table, so a direction's kit median covers all its events."""
         if self.gates is not None and "energy" in kinds:
             self.judge_held_out()
+        kit_reasons = self.kit_gate(kit_library) if kit_library is not None and "energy" in kinds else {}
         rows = []
         for edge_set in self.edge_sets:
             failed = self.left_out(edge_set)
+            if edge_set.key in kit_reasons:
+                failed["power"] = "; ".join(filter(None, [failed.get("power"), kit_reasons[edge_set.key]]))
             for use in edge_set.tables:
                 if use.kind in kinds and FAMILY[use.kind] in failed:
                     self._leave_out(use)
