@@ -953,13 +953,8 @@ def held_out_ready(flow: Characterisation) -> Characterisation:
     return flow
 
 
-def test_held_out_points_pass_on_tables_written_as_run(flow):
-    held_out_ready(flow)
-    flow.fill_tables({"energy"})
-    assert flow.leave_out_misses({"energy"}) == []
-
-
-def test_held_out_points_catch_tables_written_under_each_other_names(flow):
+def swapped_a1(flow: Characterisation) -> None:
+    """Filled tables with A1's rise_power and fall_power under each other's names, as the planted fault writes them."""
     held_out_ready(flow)
     flow.fill_tables({"energy"})
     group = next(group for group in flow.cell.cell.group("pin", "Y").groups("internal_power")
@@ -967,6 +962,15 @@ def test_held_out_points_catch_tables_written_under_each_other_names(flow):
     for table in group.groups():
         table.kind = {"rise_power": "fall_power", "fall_power": "rise_power"}[table.kind]
 
+
+def test_held_out_points_pass_on_tables_written_as_run(flow):
+    held_out_ready(flow)
+    flow.fill_tables({"energy"})
+    assert flow.leave_out_misses({"energy"}) == []
+
+
+def test_held_out_points_catch_tables_written_under_each_other_names(flow):
+    swapped_a1(flow)
     rows = flow.leave_out_misses({"energy"})
     assert [name for name, _ in rows] == [f"miss:power:{CELL}/Y/A1/rise", f"miss:power:{CELL}/Y/A1/fall"]
     assert all(reason.startswith("held-out point") for _, reason in rows)
@@ -991,13 +995,7 @@ def test_no_power_miss_clears_nothing(flow):
 
 
 def test_kit_gate_judges_every_table_before_any_leaves(flow, kit_library):
-    held_out_ready(flow)
-    flow.fill_tables({"energy"})
-    group = next(group for group in flow.cell.cell.group("pin", "Y").groups("internal_power")
-                 if group.get("related_pin") == "A1")
-    for table in group.groups():
-        table.kind = {"rise_power": "fall_power", "fall_power": "rise_power"}[table.kind]
-
+    swapped_a1(flow)
     # made-up energies of a few fJ miss the kit's events of tens of fJ in both directions
     rows = dict(flow.leave_out_misses({"energy"}, kit_library))
     assert sorted(rows) == sorted(f"miss:power:{CELL}/Y/{pin}/{direction}"
