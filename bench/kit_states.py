@@ -14,12 +14,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from cutab.characterise import arcs  # noqa: E402
+from cutab.characterise import arcs, kit  # noqa: E402
 from cutab.characterise.cell import CellFile  # noqa: E402
-from cutab.characterise.flow import POWER_TABLES, Characterisation, run_together, split_energy  # noqa: E402
+from cutab.characterise.flow import Characterisation, run_together, split_energy  # noqa: E402
 from cutab.characterise.grids import state_key  # noqa: E402
 from cutab.liberty import reader  # noqa: E402
-from cutab.liberty.table import Table, within_ppm  # noqa: E402
+from cutab.liberty.table import within_ppm  # noqa: E402
 from cutab.liberty.tree import Group  # noqa: E402
 from cutab.spice import netlist  # noqa: E402
 from cutab.subset import write_subset  # noqa: E402
@@ -33,9 +33,6 @@ MAGIC_RC = "sky130A/libs.tech/magic/sky130A.magicrc"
 # the probe's slew, a kit index, and the first, fourth and sixth load of the arc's own kit table
 SLEW = 0.0531329
 LOAD_INDICES = (0, 3, 5)
-# the axes of the kit's power tables of outputs and of inputs
-OUTPUT_AXES = ("input_transition_time", "total_output_net_capacitance")
-INPUT_AXES = ("input_transition_time",)
 # a row whose extracted energy lies this far from the kit's event at any of its loads is listed at the end
 APART = 2e-15
 
@@ -111,47 +108,26 @@ def power_arcs(cell: Group) -> list[Arc]:
     return found
 
 
-def kit_table(kit_library: Group, group: Group, kind: str, axes: tuple[str, ...]) -> Table:
-    """The one table of this kind in a kit group, over the axes given, in the library's units."""
-    tables = list(group.groups(kind))
-    if len(tables) != 1:
-        raise StudyError(f"kit internal_power of {group.get('related_pin') or 'an input'}: {len(tables)} {kind} tables")
-    template = kit_library.group("power_lut_template", tables[0].name)
-    if template is None:
-        template = kit_library.group("lu_table_template", tables[0].name)
-    if template is not None:
-        variables = tuple(template.get(f"variable_{number}") for number in range(1, len(axes) + 1))
-        if variables != axes:
-            raise StudyError(f"kit template {tables[0].name} is over {variables}, not {axes}")
-    table = Table.from_group(tables[0], template)
-    if table.dimensions != len(axes):
-        raise StudyError(f"kit {kind} of {tables[0].name} is not over {axes}")
-    return table
+def kit_events(kit_library: Group, arc: Arc, input_rise: bool) -> dict[tuple[float, float], float]:
+    """What STA books for the event in the kit's library at each point of the arc's kit table, in its energy
+    unit, by (slew, load) in the library's units: kit.kit_events, as the power step's kit comparison takes it."""
+    found = kit.kit_events(kit_library.group("cell", arc.cell), kit_library, arc.output, arc.related, arc.when,
+                           "rise" if arc.output_rise else "fall", [input_rise])
+    return {(slew, load): event for _, slew, load, event in found}
 
 
-def arc_table(kit_library: Group, arc: Arc) -> Table:
-    """The kit's rise_power or fall_power table of the arc."""
-    pin = kit_library.group("cell", arc.cell).group("pin", arc.output)
-    groups = [group for group in pin.groups("internal_power")
-              if (group.get("related_pin") or "").strip() == arc.related
-              and (group.get("when") or "").strip() == (arc.when or "").strip()]
-    if len(groups) != 1:
-        raise StudyError(f"the kit's {arc.cell} {arc.output} has {len(groups)} internal_power groups related "
-                         f"to {arc.related} when {arc.when or '(none)'}")
-    return kit_table(kit_library, groups[0], POWER_TABLES[arc.output_rise], OUTPUT_AXES)
+def kit_loads(kit_library: Group, arc: Arc) -> list[float]:
+    """The chosen loads of the arc's own kit table, in the library's unit."""
+    loads = sorted({load for _, load in kit_events(kit_library, arc, True)})
+    return [loads[index] for index in LOAD_INDICES]
 
 
-def kit_event(kit_library: Group, arc: Arc, input_rise: bool, slew: float, load: float) -> float:
-    """What STA books for the event in the kit's library, in its energy unit: the arc's value plus the
-    related pin's own internal_power value for the input edge, as the power step's kit comparison takes
-    it; slew and load in the library's units."""
-    term = 0.0
-    groups = list(kit_library.group("cell", arc.cell).group("pin", arc.related).groups("internal_power"))
-    if len(groups) > 1 or any(group.get("when") for group in groups):
-        raise StudyError(f"the kit's {arc.cell} {arc.related} has internal_power that STA may not add whole")
-    if groups:
-        term = kit_table(kit_library, groups[0], POWER_TABLES[input_rise], INPUT_AXES).interpolate(slew)
-    return arc_table(kit_library, arc).interpolate(slew, load) + term
+def kit_slew(kit_library: Group, arc: Arc) -> float:
+    """SLEW as the arc's kit table writes it."""
+    match = [slew for slew in {slew for slew, _ in kit_events(kit_library, arc, True)} if within_ppm(slew, SLEW)]
+    if len(match) != 1:
+        raise StudyError(f"{arc.cell} {arc.label} from {arc.related}: {SLEW} is not one slew of the kit's table")
+    return match[0]
 
 
 def same_transistors(plain: netlist.Subckt, extracted: netlist.Subckt) -> list[str]:
@@ -197,7 +173,7 @@ def extract(cell: str, folder: Path, pdk: Path) -> Path:
     script.write_text(EXTRACTION.format(layouts=pdk / LAYOUTS, cell=cell, folder=folder.resolve(),
                                         spice=written.resolve()))
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(pdk / MAGIC_RC), str(script.resolve())],
-                            cwd=folder, capture_output=True, text=True, timeout=300)
+                            cwd=folder, capture_output=True, text=True)
     log = folder / f"{cell}.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not written.is_file():
@@ -212,9 +188,9 @@ def extract(cell: str, folder: Path, pdk: Path) -> Path:
     return spice
 
 
-def points_of(work: Characterisation, arc: Arc, table: Table, header) -> list[dict]:
-    """The arc's points at SLEW and the kit table's chosen loads, as the edge's kit grid holds them,
-    so the plain netlist's runs are make lib's own and come from its cache."""
+def points_of(work: Characterisation, arc: Arc, slew: float, loads: list[float], header) -> list[dict]:
+    """The arc's points at the kit's slew and loads given, as the edge's kit grid holds them, so the plain
+    netlist's runs are make lib's own and come from its cache."""
     edge_set = next(found for found in work.edge_sets if found.key == (arc.output, arc.related, arc.output_rise))
 
     def on_grid(value: float, grid, unit: float) -> float:
@@ -223,9 +199,8 @@ def points_of(work: Characterisation, arc: Arc, table: Table, header) -> list[di
             raise StudyError(f"{arc.cell} {arc.label} from {arc.related}: {value:g} is not one point of the "
                              "edge's kit grid")
         return match[0]
-    slew = on_grid(SLEW, edge_set.kit_slews, header.time_unit)
-    return [{"slew": slew, "load": on_grid(float(table.index_2[index]), edge_set.kit_loads, header.capacitance_unit)}
-            for index in LOAD_INDICES]
+    return [{"slew": on_grid(slew, edge_set.kit_slews, header.time_unit),
+             "load": on_grid(load, edge_set.kit_loads, header.capacitance_unit)} for load in loads]
 
 
 def energies(work: Characterisation, arc: Arc, edge: arcs.Edge, points: list[dict]) -> list[float]:
@@ -297,9 +272,10 @@ def main() -> None:
                                      grid_folder=arguments.grids) for cell in (plain, extracted)]
             into: dict = {}
             for arc in power_arcs(plain.cell):
-                points = points_of(pair[0], arc, arc_table(kit_library, arc), plain.header)
+                slew, loads = kit_slew(kit_library, arc), kit_loads(kit_library, arc)
+                points = points_of(pair[0], arc, slew, loads, plain.header)
                 wanted(arc, points, into)
-                plans.append((pair, arc, points))
+                plans.append((pair, arc, [(slew, load) for load in loads], points))
             # both netlists run the same points, each under its own cache keys
             works += pair
             wanted_lists += [into, into]
@@ -319,12 +295,11 @@ def main() -> None:
     print("")
     print("cell | output edge | input edge | side state | loads (fF) | kit event | extracted | plain")
     apart = []
-    for (plain_work, extracted_work), arc, points in plans:
+    for (plain_work, extracted_work), arc, indices, points in plans:
         header = plain_work.cell.header
         for edge in arc.split.states:
-            kit_values = [kit_event(kit_library, arc, edge.input_rise, point["slew"] / header.time_unit,
-                                    point["load"] / header.capacitance_unit) * header.energy_unit
-                          for point in points]
+            events = kit_events(kit_library, arc, edge.input_rise)
+            kit_values = [events[index] * header.energy_unit for index in indices]
             on_extracted = energies(extracted_work, arc, edge, points)
             on_plain = energies(plain_work, arc, edge, points)
             split = f" * less {arc.split.other} {'rise' if arc.split.other_rise else 'fall'} alone" \
@@ -337,7 +312,7 @@ def main() -> None:
             if any(abs(gap) > APART for gap in gaps):
                 apart.append(f"{event}: extracted less kit event {figures(gaps)}")
     print("")
-    rows = sum(len(arc.split.states) for _, arc, _ in plans)
+    rows = sum(len(arc.split.states) for _, arc, _, _ in plans)
     print(f"{rows} rows; {len(apart)} with extracted and kit event more than {APART * 1e15:g} fJ apart at some load:")
     for line in apart:
         print(line)

@@ -212,7 +212,7 @@ A power miss takes the whole output
 When any power table of an output misses, every internal_power group of that output leaves the cell file, and the miss rows still name each table that missed.
 Leaving out less would give OpenSTA a wrong figure rather than none.
 OpenSTA averages the rise and fall values of a group, books a missing table as zero, and spreads the weight of a removed group over the output's other groups (tests/test_sta_power.py shows both on a small library of our own).
-On one xor2_1 instance (0.0531329 ns at its inputs, 0.0332277 pF on X, activity 0.2 in a 10 ns period) report_power booked 1.2216 uW of internal power with lib/new_cells.lib as it stood at 60b1791, whose X kept its two rise_power tables, where the kit's library books 0.3215 uW.
+On one xor2_1 instance (0.0531329 ns at its inputs, 0.0332277 pF on X, activity 0.2 in a 10 ns period, the constraints of tests/cases/sta_power_xor2_1.tcl, run with OpenSTA 3.1.0 on 2026-12-23) report_power booked 1.2216 uW of internal power with lib/new_cells.lib as it stood at 60b1791, whose X kept its two rise_power tables, where the kit's library books 0.3215 uW.
 With build/new_cells.lib of ``make lib`` at b6dfcb0 it books none, and the switching power (2.1532 uW) is the same in all three.
 The two tables of a two-output event still go together first (fa_1's COUT fall and SUM rise from one input), so a miss on one output can take the other output's groups as well.
 

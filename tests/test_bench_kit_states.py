@@ -18,11 +18,6 @@ def arc_of(kit_library, cell: str, output: str, related: str, output_rise: bool)
     return arc
 
 
-def loads(kit_library, arc) -> list[float]:
-    table = bench.arc_table(kit_library, arc)
-    return [float(table.index_2[index]) for index in bench.LOAD_INDICES]
-
-
 def test_only_arcs_of_more_than_one_side_state_are_studied(kit_library):
     found = bench.power_arcs(kit_library.group("cell", "sky130_fd_sc_hd__a21oi_2"))
     # A1 and A2 reach Y in one side state each (A2=1 or A1=1, B1=0)
@@ -40,24 +35,20 @@ def test_two_output_events_keep_the_other_output_alone(kit_library):
 def test_kit_event_adds_the_related_pin_value_of_the_input_edge(kit_library):
     # mux2i_1's S carries -1.3062 fJ rising and +15.14 fJ falling at 0.0531329 ns; Y rises on both edges
     arc = arc_of(kit_library, "mux2i_1", "Y", "S", True)
-    rising = [bench.kit_event(kit_library, arc, True, bench.SLEW, load) * 1e3 for load in loads(kit_library, arc)]
-    falling = [bench.kit_event(kit_library, arc, False, bench.SLEW, load) * 1e3 for load in loads(kit_library, arc)]
+    slew, loads = bench.kit_slew(kit_library, arc), bench.kit_loads(kit_library, arc)
+    rising = [bench.kit_events(kit_library, arc, True)[(slew, load)] * 1e3 for load in loads]
+    falling = [bench.kit_events(kit_library, arc, False)[(slew, load)] * 1e3 for load in loads]
     assert rising == pytest.approx([9.20, 17.91, 57.00], abs=0.005)
-    table = bench.arc_table(kit_library, arc)
-    for load, event in zip(loads(kit_library, arc), rising):
-        assert event == pytest.approx(table.interpolate(bench.SLEW, load) * 1e3 - 1.3062, abs=1e-9)
     for low, high in zip(rising, falling):
         assert high - low == pytest.approx(15.14 + 1.3062, abs=0.01)
 
 
-def test_kit_event_without_input_pin_power_is_the_arc(kit_library):
+def test_kit_event_without_input_pin_power_is_the_same_for_both_input_edges(kit_library):
     arc = arc_of(kit_library, "xor2_1", "X", "A", False)
-    table = bench.arc_table(kit_library, arc)
-    for load in loads(kit_library, arc):
-        for rise in (True, False):
-            assert bench.kit_event(kit_library, arc, rise, bench.SLEW, load) == table.interpolate(bench.SLEW, load)
-    assert [bench.kit_event(kit_library, arc, False, bench.SLEW, load) * 1e3
-            for load in loads(kit_library, arc)] == pytest.approx([-2.52, -11.58, -55.12], abs=0.005)
+    assert bench.kit_events(kit_library, arc, True) == bench.kit_events(kit_library, arc, False)
+    slew = bench.kit_slew(kit_library, arc)
+    assert [bench.kit_events(kit_library, arc, False)[(slew, load)] * 1e3
+            for load in bench.kit_loads(kit_library, arc)] == pytest.approx([-2.52, -11.58, -55.12], abs=0.005)
 
 
 def test_same_transistors_by_model_width_and_length(pdk_root):

@@ -842,8 +842,9 @@ class Characterisation:
 
     def clear_missed_outputs(self) -> list[str]:
         """Take every internal_power group off each output with a power miss; the outputs cleared."""
-        outputs = sorted({name.split(":", 2)[2].split("/")[1] for name, _ in self.missed
-                          if name.startswith("miss:power:")})
+        missed = {name for name, _ in self.missed}
+        outputs = sorted({edge_set.output for edge_set in self.edge_sets
+                          if edge_set.miss_name(self.cell.name, "power") in missed})
         for output in outputs:
             remove_output_power(self.cell.cell, output)
             for edge_set in self.edge_sets:
