@@ -8,15 +8,19 @@ KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(CO
 # a second library, corner and compression for the round trip in CI
 OTHER_LIB = $(PDK_ROOT)/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__ff_100C_1v95.lib.gz
 CELLS := inv_8 a21oi_2 mux2i_1 xor2_1 fa_1
+# the companion library that Yosys's ABC maps against beside the release library: a buffer and a
+# two-input gate, which the release cells lack; the same method, gates and pending list
+MAPPING_CELLS := buf_1 nand2_1
 BUILD := build
 GRIDS := grids
 LIBRARY_NAME := cutab_sky130_fd_sc_hd__$(CORNER)
+MAPPING_NAME := cutab_mapping_sky130_fd_sc_hd__$(CORNER)
 # runs a command and prints its wall time as one line, "stage NAME: S s"
 STAGE := tools/stage
 
 .PHONY: lib venv cells refine check misses verify power-report test pytest sample clean
 
-lib: $(BUILD)/new_cells.lib
+lib: $(BUILD)/new_cells.lib $(BUILD)/mapping_cells.lib
 
 venv: $(VENV)/.installed
 
@@ -26,34 +30,39 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-# timing and power share their runs through the cache, so power finds its points there
+# timing and power share their runs through the cache, so power finds its points there;
+# the release cells and the companion cells are characterised in one step each, sharing the workers
 cells: venv
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
-	rm -rf $(BUILD)/cells $(BUILD)/reports/misses.txt
+	rm -rf $(BUILD)/cells $(BUILD)/mapping_cells $(BUILD)/reports/misses.txt
 	$(CUTAB) subset $(KIT_LIB) --cells $(CELLS) -o $(BUILD)/cells --skeleton
-	$(STAGE) timing $(CUTAB) timing $(BUILD)/cells --corner $(CORNER) --build $(BUILD) --grids $(GRIDS)
-	$(STAGE) power $(CUTAB) power $(BUILD)/cells --corner $(CORNER) --build $(BUILD) --grids $(GRIDS) --kit $(KIT_LIB)
+	$(CUTAB) subset $(KIT_LIB) --cells $(MAPPING_CELLS) -o $(BUILD)/mapping_cells --skeleton
+	$(STAGE) timing $(CUTAB) timing $(BUILD)/cells $(BUILD)/mapping_cells --corner $(CORNER) --build $(BUILD) --grids $(GRIDS)
+	$(STAGE) power $(CUTAB) power $(BUILD)/cells $(BUILD)/mapping_cells --corner $(CORNER) --build $(BUILD) --grids $(GRIDS) --kit $(KIT_LIB)
 
 $(BUILD)/new_cells.lib: cells
 	$(STAGE) merge $(CUTAB) merge $(BUILD)/cells/*.lib -o $@ --name $(LIBRARY_NAME)
+
+$(BUILD)/mapping_cells.lib: cells
+	$(STAGE) merge-mapping $(CUTAB) merge $(BUILD)/mapping_cells/*.lib -o $@ --name $(MAPPING_NAME)
 
 # the tables that the build left out against the pending list
 misses: venv
 	$(CUTAB) misses $(BUILD)/reports/misses.txt --pending signoff/pending
 
-# our own power gates on the written library: held-out runs, the kit comparison and the groups' structure
+# our own power gates on the written libraries: held-out runs, the kit comparison and the groups' structure
 verify: venv
-	$(CUTAB) verify $(BUILD)/new_cells.lib --corner $(CORNER) --kit $(KIT_LIB) --pending signoff/pending --grids $(GRIDS) --build $(BUILD) --quiet
+	$(CUTAB) verify $(BUILD)/new_cells.lib $(BUILD)/mapping_cells.lib --corner $(CORNER) --kit $(KIT_LIB) --pending signoff/pending --grids $(GRIDS) --build $(BUILD) --quiet
 
-# the committed summary of the power gates, from the library of the last make lib
+# the committed summary of the power gates, from the libraries of the last make lib
 power-report: venv
-	$(CUTAB) verify $(BUILD)/new_cells.lib --corner $(CORNER) --kit $(KIT_LIB) --pending signoff/pending --grids $(GRIDS) --build $(BUILD) --quiet --summary reports/power_gates.md > /dev/null
+	$(CUTAB) verify $(BUILD)/new_cells.lib $(BUILD)/mapping_cells.lib --corner $(CORNER) --kit $(KIT_LIB) --pending signoff/pending --grids $(GRIDS) --build $(BUILD) --quiet --summary reports/power_gates.md > /dev/null
 
 # grows the index grids from the kit's and commits them in grids/, outside CI
 refine: venv
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	rm -rf $(BUILD)/refine
-	$(CUTAB) subset $(KIT_LIB) --cells $(CELLS) -o $(BUILD)/refine --skeleton
+	$(CUTAB) subset $(KIT_LIB) --cells $(CELLS) $(MAPPING_CELLS) -o $(BUILD)/refine --skeleton
 	$(CUTAB) refine $(BUILD)/refine --corner $(CORNER) --build $(BUILD) --grids $(GRIDS)
 
 pytest: venv
@@ -77,11 +86,13 @@ test:
 	$(STAGE) verify $(MAKE) --no-print-directory verify
 	$(STAGE) signoff signoff run signoff/cutab.toml
 	tools/fault_points $(BUILD)/signoff/cutab/faults
+	$(STAGE) signoff-mapping signoff run signoff/mapping.toml
 
 clean:
 	rm -rf $(BUILD)
 
-# the committed sample that signoff compares with the built library
+# the committed samples that signoff compares with the built libraries
 sample: lib
 	mkdir -p lib
 	cp $(BUILD)/new_cells.lib lib/new_cells.lib
+	cp $(BUILD)/mapping_cells.lib lib/mapping_cells.lib

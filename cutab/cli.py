@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from .liberty import reader, writer
+from .liberty import reader, templates, writer
 from .liberty.header import HeaderError
 from .liberty.reader import LibertyError
 
@@ -66,6 +66,8 @@ def command_characterise(arguments, kinds: set[str]) -> int:
         if "delay" in kinds:
             work.write_capacitance()
             work.write_limits()
+        # every table names a template of its own shape, which ABC's Liberty reader needs
+        templates.declare(cell.library)
         writer.write(cell.library, path)
         for family in sorted({FAMILY[kind] for kind in kinds}):
             update_misses(reports / "misses.txt", cell.name, family,
@@ -141,16 +143,16 @@ def summary_header(arguments) -> str:
     root = os.environ.get("PDK_ROOT")
     if root:
         command = command.replace(root.rstrip("/") + "/", "$PDK_ROOT/")
-    return ("# Power gates of the written library\n\n"
-            f"Written by `{command}` at commit {revision} on {date}, from {arguments.library} as the build "
-            "of that commit left it. build/reports/verify.txt of the same run has every figure.\n\n")
+    return ("# Power gates of the written libraries\n\n"
+            f"Written by `{command}` at commit {revision} on {date}, from {' and '.join(arguments.library)} as "
+            "the build of that commit left them. build/reports/verify.txt of the same run has every figure.\n\n")
 
 
 def command_verify(arguments) -> int:
     from .verify import verify
 
     build = Path(arguments.build)
-    report, problems, summary = verify(Path(arguments.library), arguments.corner, Path(arguments.kit),
+    report, problems, summary = verify([Path(path) for path in arguments.library], arguments.corner, Path(arguments.kit),
                                        Path(arguments.pending), Path(arguments.gates), build, arguments.jobs,
                                        arguments.quiet, arguments.seed,
                                        Path(arguments.grids) if arguments.grids else None)
@@ -205,7 +207,7 @@ def parser() -> argparse.ArgumentParser:
                               help="the kit's Liberty file, whose tables the power tables are compared with")
 
     verify = commands.add_parser("verify", help="held-out power runs, the kit comparison and the power groups' structure")
-    verify.add_argument("library")
+    verify.add_argument("library", nargs="+", help="written libraries, judged together against one pending list")
     verify.add_argument("--corner", required=True)
     verify.add_argument("--kit", required=True, help="the kit's Liberty file of the corner")
     verify.add_argument("--pending", required=True, help="the pending list, whose miss:power rows name arcs left out")

@@ -5,7 +5,7 @@ from __future__ import annotations
 import copy
 from pathlib import Path
 
-from .liberty import reader, writer
+from .liberty import reader, templates, writer
 from .liberty.compare import differences
 from .liberty.tree import Group, Value
 from .subset import empty_tables, header_of
@@ -22,19 +22,26 @@ def check_library_name(name: str) -> None:
         raise MergeError(f"library name {name!r} is not a single Liberty word")
 
 
+def without_templates(library: Group) -> Group:
+    header = header_of(library, skeleton=False)
+    header.remove(templates.is_template)
+    return header
+
+
 def merge(libraries: list[tuple[str, Group]], name: str | None = None) -> Group:
-    """One library from cell files whose headers are equal; every table must hold values."""
+    """One library from cell files whose headers are equal but for their table templates, which are
+    joined; every table must hold values and have a template of its own shape."""
     if name is not None:
         check_library_name(name)
     if not libraries:
         raise MergeError("nothing to merge")
     first_source, first = libraries[0]
     merged = header_of(first, skeleton=False)
-    reference = header_of(first, skeleton=False)
+    reference = without_templates(first)
     seen: dict[str, str] = {}
     problems = []
     for source, library in libraries:
-        diff = differences(reference, header_of(library, skeleton=False))
+        diff = differences(reference, without_templates(library))
         if diff:
             problems.append(f"{source}: header differs from {first_source}:\n  " + "\n  ".join(diff))
             continue
@@ -48,8 +55,14 @@ def merge(libraries: list[tuple[str, Group]], name: str | None = None) -> Group:
                 continue
             seen[cell.name] = source
             merged.items.append(copy.deepcopy(cell))
+    joined, conflicts = templates.union(libraries)
+    problems += conflicts
     if problems:
         raise MergeError("\n".join(problems))
+    templates.place(merged, joined)
+    mismatched = templates.problems(merged)
+    if mismatched:
+        raise MergeError("tables whose template does not fit them:\n  " + "\n  ".join(mismatched))
 
     # Headers are compared under the kit's name first, so the new name goes on last.
     # The kit quotes its library name, and we keep its quoting.

@@ -204,18 +204,20 @@ def draw_histograms(drawings: list[tuple[str, list[float]]], folder: Path) -> st
     return f"PNG histograms: {len(drawings)} drawn in {folder}"
 
 
-def verify(library_path: Path, corner: str, kit_path: Path, pending_path: Path, gates_path: Path,
+def verify(library_paths: list[Path], corner: str, kit_path: Path, pending_path: Path, gates_path: Path,
            build: Path, workers: int | None = None, quiet: bool = False,
            seed: int | None = None, grid_folder: Path | None = None) -> tuple[str, list[str], str]:
-    """The report and the problems that fail the gate; a seed other than SEED makes the held-out runs a score."""
+    """The report and the problems that fail the gate, over the cells of every library given (the release
+    library and the companion library share one pending list); a seed other than SEED makes the held-out
+    runs a score."""
     bounds = gates.read_gates(gates_path)
-    library = reader.read(library_path)
+    libraries = [(path, reader.read(path)) for path in library_paths]
     kit_library = reader.read(kit_path)
     misses = pending_misses(pending_path)
     scored = seed is not None and seed != gates.SEED
     seed = gates.SEED if seed is None else seed
     problems: list[str] = []
-    lines = [f"cutab verify {library_path} at {corner}",
+    lines = [f"cutab verify {' '.join(str(path) for path in library_paths)} at {corner}",
              f"bounds from {gates_path}: held-out {bounds.relative:.0%} or {bounds.absolute * 1e15:g} fJ, "
              f"whichever is larger, at {bounds.least_points} points a table ({bounds.least_in_last} in the last "
              f"intervals); kit median {bounds.kit_median:.0%}",
@@ -224,14 +226,22 @@ def verify(library_path: Path, corner: str, kit_path: Path, pending_path: Path, 
     # one file per cell, for the decks
     folder = build / "verify" / "cells"
     folder.mkdir(parents=True, exist_ok=True)
-    names = [cell.name for cell in library.groups("cell")]
-    if not names:
-        raise VerifyError(f"{library_path}: the library has no cells")
+    if not libraries:
+        raise VerifyError("no library to verify")
+    names: list[str] = []
     cells = []
-    for name, one in subset(library, names).items():
-        path = folder / f"{name}.lib"
-        writer.write(one, path)
-        cells.append(CellFile.load(path, corner))
+    for library_path, library in libraries:
+        found = [cell.name for cell in library.groups("cell")]
+        if not found:
+            raise VerifyError(f"{library_path}: the library has no cells")
+        twice = sorted(set(found) & set(names))
+        if twice:
+            raise VerifyError(f"{library_path}: {', '.join(twice)} also in another library given")
+        names += found
+        for name, one in subset(library, found).items():
+            path = folder / f"{name}.lib"
+            writer.write(one, path)
+            cells.append(CellFile.load(path, corner))
 
     # the committed estimates give each run the marks and stop of make lib, and so its key
     for cell in cells:
@@ -248,7 +258,7 @@ def verify(library_path: Path, corner: str, kit_path: Path, pending_path: Path, 
     lines.append("structure: one internal_power group per when for every input in each output's support")
     for name in misses:
         if name not in names:
-            problems.append(f"pending list: miss rows name {name}, which is not in the library")
+            problems.append(f"pending list: miss rows name {name}, which is in none of the libraries")
     for cell in cells:
         kit_cell = kit_library.group("cell", cell.name)
         if kit_cell is None:

@@ -60,6 +60,24 @@ The writer lays a library out as the kit does: four spaces of indent, one attrib
 New numbers get ten significant digits.
 A value that is not a single Liberty word must be quoted, and the writer refuses it otherwise.
 
+Table templates
+---------------
+
+A table names a template, and the template gives the table's variables and, for a table without indices of its own, its indices.
+OpenSTA takes a table whose own indices differ in count from its template's; the Liberty reader of ABC, which Yosys's ``abc -liberty`` runs, stops on an assertion (``Scl_LibertyScanTable`` in sclLiberty.c).
+Our grids give tables of many shapes, from 7 by 7 to 13 by 13, where the kit's tables all name its 7 by 7 templates del_1_7_7 and power_outputs_1.
+
+So ``cutab timing`` and ``cutab power`` give every table that holds its own indices a template of its own shape before they write a cell file (``cutab/liberty/templates.py``).
+The template is named by the kit's name of the family and the index counts (del_1_12_13 for a timing table of 12 slews and 13 loads, power_outputs_1_12_13 for a power table), takes the variables of the template that the table named before, and holds the placeholder indices 1 to n, as the kit's own do.
+A 7 by 7 table thus names del_1_7_7, which equals the kit's.
+A name that the header already declares with other content is refused, and so is a table that names a template the header does not declare, one that gives only some of its indices, and one whose index is not a list of numbers.
+Tables on Liberty's ``scalar`` template hold one value and no index, and keep it.
+The header lists power_lut_template groups first and lu_table_template groups after them, each in the order of their names with the numbers taken as numbers (del_1_9_7 before del_1_10_7), where the kit's header has its first template; the kit's other templates stay.
+
+``cutab merge`` compares the cell files' headers without their templates, keeps the union of the templates in that order whatever the order of the files, and refuses two templates of one name that differ, naming both files.
+It also refuses a merged library in which a table's own index counts differ from its template's.
+tests/test_templates.py reads lib/new_cells.lib with ``yosys-abc -c "read_lib -v ..."`` and fails on an assertion, on an exit status other than 0, or on a cell that ABC does not list; lib/mapping_cells.lib is read beside it, because ABC uses no library of only two cell classes.
+
 Comparison
 ----------
 

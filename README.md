@@ -6,20 +6,21 @@ It also edits Liberty files (subset, merge) through its own reader and writer, w
 
 The first release covers inv_8, a21oi_2, mux2i_1, fa_1, xor2_1 and ebufn_2 at tt_025C_1v80.
 What is built so far is inv_8, a21oi_2, mux2i_1, xor2_1 and fa_1; everything else stands in signoff/pending.
+Beside the release library, cutab writes a companion library of buf_1 and nand2_1 by the same method, because Yosys's ABC maps no design without a buffer and a two-input gate, and the release cells have neither (doc/method.rst, Mapping with Yosys).
 
 ## Set-up
 
-The machine needs Python 3.11 or newer, make, ngspice, OpenSTA (`sta`), Yosys, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
+The machine needs Python 3.11 or newer, make, ngspice, OpenSTA (`sta`), Yosys with its `yosys-abc`, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
 
-    make lib     # virtual environment, install, characterise the cells, merge into build/new_cells.lib
-    make test    # pytest, cutab check on two kit files, the library again from an empty cache, its misses against signoff/pending, cutab verify, and signoff
+    make lib     # virtual environment, install, characterise the cells, merge into build/new_cells.lib and build/mapping_cells.lib
+    make test    # pytest, cutab check on two kit files, the libraries again from an empty cache, their misses against signoff/pending, cutab verify, and signoff
 
-`make test` ends with `signoff run signoff/cutab.toml`.
-Only a last line of SIGNOFF PASS means the library is signed off.
+`make test` ends with `signoff run signoff/cutab.toml` for the release library and `signoff run signoff/mapping.toml` for the companion library.
+Only a last line of SIGNOFF PASS means a library is signed off.
 SIGNOFF OPEN means that only rows of signoff/pending are still open, and anything else is a failure.
 
 CI runs `.ci/run`, which checks the tools, runs `make test` and prints the pending list.
-`make test` prints the wall time of each stage (install, pytest, check, timing, power, merge, misses, verify, signoff with its fault builds) as one line, `stage NAME: S s`, and `.ci/run` prints the total at the end.
+`make test` prints the wall time of each stage (install, pytest, check, timing, power, merge, merge-mapping, misses, verify, signoff with its fault builds, signoff-mapping) as one line, `stage NAME: S s`, and `.ci/run` prints the total at the end.
 
 The index grids are chosen once by `make refine`, which adds points to the kit's grids where interpolation misses our runs, and writes them to grids/ for each cell and corner.
 Run it again and commit its files whenever a cell, a corner or the measurement changes; `make lib` refuses a grid file that no longer fits.
@@ -32,10 +33,10 @@ The grid files also hold each edge's measured slew window, the times it starts a
 | `cutab check LIB [--peer] [-o OUT]` | reads a library (gzipped too), writes it, reads the result back and lists every semantic difference by its path; `--peer` also compares liberty-parser's reading of the written text; exit 1 on any difference |
 | `cutab subset LIB --cells inv_8 ... -o DIR [--skeleton]` | one library file per cell; the skeleton drops every number that characterisation produces |
 | `cutab refine DIR --corner tt_025C_1v80 --grids grids` | grows each edge's grid from the kit's and writes one grid file per cell and corner |
-| `cutab timing DIR --corner tt_025C_1v80 [--grids grids]` | delay and transition tables on the committed grids, input capacitance, and output max_transition and max_capacitance |
-| `cutab power DIR --corner tt_025C_1v80 [--grids grids] [--kit KIT]` | internal_power tables, from the same cached runs, with their held-out points and, given the kit's library, the kit comparison |
-| `cutab verify LIB --corner tt_025C_1v80 --kit KIT --pending signoff/pending [--grids grids] [--seed N] [--summary FILE]` | our power gates on a written library: held-out ngspice runs of every internal_power table, the median error against the kit's event energy, the structure of the power groups and the pending list's `miss:power` rows; beside them, each side state's runs against the kit's event energy and PNG histograms in build/reports, which gate nothing |
-| `cutab merge FILES -o LIB [--name NAME]` | one library from cell files with equal headers, under a name of our own; a table without values is refused |
+| `cutab timing DIR... --corner tt_025C_1v80 [--grids grids]` | delay and transition tables on the committed grids, input capacitance, and output max_transition and max_capacitance; every table names a template of its own shape |
+| `cutab power DIR... --corner tt_025C_1v80 --kit KIT [--grids grids]` | internal_power tables, from the same cached runs, with their held-out points and the comparison with the kit's library |
+| `cutab verify LIB... --corner tt_025C_1v80 --kit KIT --pending signoff/pending [--grids grids] [--seed N] [--summary FILE]` | our power gates on written libraries, judged together against one pending list: held-out ngspice runs of every internal_power table, the median error against the kit's event energy, the structure of the power groups and the pending list's `miss:power` rows; beside them, each side state's runs against the kit's event energy and PNG histograms in build/reports, which gate nothing |
+| `cutab merge FILES -o LIB [--name NAME]` | one library from cell files whose headers are equal but for their table templates, which it joins, under a name of our own; a table without values, a table whose template does not fit its indices and two templates of one name that differ are refused |
 | `cutab misses build/reports/misses.txt --pending signoff/pending` | fails when a table left out has no pending row, or a `miss:` row names none; `miss:test:` rows name a test held as a strict expected failure, which tests/test_pending.py matches instead |
 
 Runs go to build/runs, one folder per worker (`--jobs N` or CUTAB_JOBS, by default one for each core that the process may use), and every measured point is cached in build/cache.
@@ -51,4 +52,4 @@ The scripts in bench/ are run by hand, never in CI, and those that write reports
 ## Documents
 
 doc/method.rst explains the measurements, doc/liberty.rst the reading, writing and checking of Liberty, and doc/design_review.rst keeps the review of the design.
-lib/new_cells.lib is the committed sample of the written library, made by `make sample`.
+lib/new_cells.lib is the committed sample of the written library and lib/mapping_cells.lib that of the companion library, both made by `make sample`.
