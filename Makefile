@@ -84,9 +84,9 @@ test:
 	$(MAKE) --no-print-directory lib
 	$(STAGE) misses $(MAKE) --no-print-directory misses
 	$(STAGE) verify $(MAKE) --no-print-directory verify
+	$(STAGE) signoff-mapping signoff run signoff/mapping.toml
 	$(STAGE) signoff signoff run signoff/cutab.toml
 	tools/fault_points $(BUILD)/signoff/cutab/faults
-	$(STAGE) signoff-mapping signoff run signoff/mapping.toml
 
 clean:
 	rm -rf $(BUILD)

@@ -1002,3 +1002,101 @@ cache.
      - low
      - ``--kit`` is required by the power step.
      - tests/test_flow.py::test_power_step_needs_the_kit.
+
+Table templates and the companion library
+-----------------------------------------
+
+Rows 1 and 2 are findings 26 and 27 of the third round of "Design review of the cutab
+architecture", found by running Yosys's ABC on the committed library. Their figures were taken
+again with our own libraries of fd8174b on 2026-12-23 (doc/method.rst, Mapping with Yosys).
+Rows 3 to 9 are the findings of one fresh reviewer who read the change as first built (fd8174b)
+with only its requirement, and ran OpenSTA, yosys-abc, Yosys and the project's commands on
+copies of it. The reviewer found the values that OpenSTA reads unchanged (report_dcalc on every
+arc at 7 slews and 6 loads, 74,298 identical lines before and after, and the same on a kit subset
+of eleven cells with scalar and one-axis tables), ten designs of up to 56 cells mapped to our
+cells only, and did not run make test, signoff or a build from an empty cache.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Every table of lib/new_cells.lib named del_1_7_7 or power_outputs_1 (7 by 7) while the
+       committed grids give tables of ten shapes from 7x7 to 13x13. OpenSTA takes the override
+       of the index count; ABC's Liberty reader stops on an assertion in
+       ``Scl_LibertyScanTable``, so Yosys could map with no library of ours.
+     - high
+     - ``cutab timing`` and ``cutab power`` give each table with its own indices a template of
+       its shape, named by its sizes with the variables of the template it named, and
+       ``cutab merge`` joins the templates of the cell files, refusing two of one name that
+       differ and any table whose template does not fit.
+     - tests/test_templates.py (yosys-abc reads every cell of lib/new_cells.lib; a table one
+       index value past or short of its template, a missing template, a garbled index, a
+       template of the shape's name with other content, merge in both orders).
+   * - 2
+     - With the templates fixed, ABC's mapper crashes without a buffer ("ABC failed with
+       status B") and asserts in ``Nf_ManCutMatch`` without a two-input gate, on a 4-bit adder
+       and on a design of the release cells' own functions alike.
+     - high
+     - A companion library of buf_1 and nand2_1, characterised by our method in ``make lib``
+       and signed off by signoff/mapping.toml with its locked limits, is given to ABC beside
+       the release library.
+     - tests/test_mapping.py (both designs map, the functions to the four release cells);
+       ``signoff run signoff/mapping.toml`` in CI.
+   * - 3
+     - Yosys keeps merged libraries in a cache under /tmp, named by the files' paths and renewed
+       only when a file is newer by its modification time in whole seconds. A copy of the
+       library with nand2_1 made an AND gate and an older time mapped a NAND to nand2_1 from
+       the stale cache.
+     - low
+     - tests/test_mapping.py starts its script with ``libcache -scl -disable``, and
+       doc/method.rst says why beside the yosys command.
+     - tests/test_mapping.py.
+   * - 4
+     - Two shapes that make ABC assert passed our own check: a table with two indices renamed to
+       a template of one variable (``declare`` made del_1_11, ABC asserted on the number of
+       values), and a scalar table holding two values.
+     - low
+     - The check compares the table's axes with its template's variables and its number of
+       values with the product of the index counts, wants one value in a scalar table, and
+       names a template only by the kit's families of variables.
+     - tests/test_templates.py (more indices than variables, more or fewer values than the
+       indices give, a scalar table of two values, a template of other variables).
+   * - 5
+     - The test's reading by yosys-abc passed a library with a table whose template ABC could
+       not find; ABC dropped the table and printed "Template cannot be found in the template
+       library" (a21oi_2's delay in print_lib went from 76.8 ps to 63.5 ps).
+     - low
+     - That message, "Cannot read" and "Incomplete table" fail the reading.
+     - tests/test_templates.py::test_abc_check_fails_on_a_table_whose_template_it_cannot_find.
+   * - 6
+     - The timing step also gave the skeleton's empty power tables a template, so a cell file
+       declared power_outputs_1_7_7 with no 7 by 7 power table, and a library whose power
+       tables had all left still declared it.
+     - low
+     - Only tables that hold values get a template of their shape.
+     - tests/test_templates.py::test_an_empty_table_keeps_the_kit_template_until_it_is_filled.
+   * - 7
+     - A cell file declaring one template name twice with other content lost one of them
+       silently, so merge never saw the conflict.
+     - low
+     - Such a file is refused.
+     - tests/test_templates.py::test_a_template_declared_twice_with_other_content_is_a_problem_and_refused.
+   * - 8
+     - An input pin's one-axis power table got a template of the power_outputs_1 family,
+       because the family came from the parent group.
+     - low
+     - The family comes from the variables of the template the table named, so such a table
+       gets power_inputs_1_N.
+     - tests/test_templates.py::test_a_one_axis_input_power_table_gets_a_power_inputs_template.
+   * - 9
+     - ``make test`` ran the companion library's sign-off last, so its last verdict line was
+       SIGNOFF PASS for the companion library while the release library was open.
+     - low
+     - The companion library's sign-off runs first, and the release library's ends the run.
+     - The Makefile's test target and the README.

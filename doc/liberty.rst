@@ -67,16 +67,38 @@ A table names a template, and the template gives the table's variables and, for 
 OpenSTA takes a table whose own indices differ in count from its template's; the Liberty reader of ABC, which Yosys's ``abc -liberty`` runs, stops on an assertion (``Scl_LibertyScanTable`` in sclLiberty.c).
 Our grids give tables of many shapes, from 7 by 7 to 13 by 13, where the kit's tables all name its 7 by 7 templates del_1_7_7 and power_outputs_1.
 
-So ``cutab timing`` and ``cutab power`` give every table that holds its own indices a template of its own shape before they write a cell file (``cutab/liberty/templates.py``).
-The template is named by the kit's name of the family and the index counts (del_1_12_13 for a timing table of 12 slews and 13 loads, power_outputs_1_12_13 for a power table), takes the variables of the template that the table named before, and holds the placeholder indices 1 to n, as the kit's own do.
-A 7 by 7 table thus names del_1_7_7, which equals the kit's.
-A name that the header already declares with other content is refused, and so is a table that names a template the header does not declare, one that gives only some of its indices, and one whose index is not a list of numbers.
-Tables on Liberty's ``scalar`` template hold one value and no index, and keep it.
-The header lists power_lut_template groups first and lu_table_template groups after them, each in the order of their names with the numbers taken as numbers (del_1_9_7 before del_1_10_7), where the kit's header has its first template; the kit's other templates stay.
+So ``cutab timing`` and ``cutab power`` give every table that holds values and indices of its own a template of its own shape before they write a cell file (``cutab/liberty/templates.py``).
+The template takes the variables of the template that the table named before, and its name is the kit's name of the family with those variables followed by the index counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tables
+     - Variables
+     - Example
+   * - delay and transition
+     - input_net_transition, total_output_net_capacitance
+     - del_1_12_13 (12 slews, 13 loads)
+   * - output power
+     - input_transition_time, total_output_net_capacitance
+     - power_outputs_1_12_13
+   * - input-pin power
+     - input_transition_time
+     - power_inputs_1_7
+
+It holds the placeholder indices 1 to n, as the kit's own do, so a 7 by 7 table names del_1_7_7, which equals the kit's.
+An empty table of a skeleton keeps the kit's template until a step fills it, so no template is declared for a shape that no written table has.
+Tables on Liberty's ``scalar`` template keep it.
+The header lists power_lut_template groups first and lu_table_template groups after them, each in the order of their names with the numbers taken as numbers (del_1_9_7 before del_1_10_7), where the kit's header has its first template, and the kit's other templates stay.
+
+A cell file is refused, and nothing is written, when a table does not fit its template afterwards.
+That covers a template that the header does not declare or declares twice with other content, a name of ours that the header already declares with other content, a template whose variables are not those of the table above, a table with more indices than its template has variables or with only some of its own, an index that is not a list of numbers, a number of values other than the product of the index counts, and a scalar table with an index or more than one value.
+ABC asserts on each of the last three, or drops the table and goes on ("Template cannot be found in the template library").
 
 ``cutab merge`` compares the cell files' headers without their templates, keeps the union of the templates in that order whatever the order of the files, and refuses two templates of one name that differ, naming both files.
 It also refuses a merged library in which a table's own index counts differ from its template's.
-tests/test_templates.py reads lib/new_cells.lib with ``yosys-abc -c "read_lib -v ..."`` and fails on an assertion, on an exit status other than 0, or on a cell that ABC does not list; lib/mapping_cells.lib is read beside it, because ABC uses no library of only two cell classes.
+tests/test_templates.py reads lib/new_cells.lib with ``yosys-abc -c "read_lib -v ..."`` and fails on an assertion, on one of ABC's messages about a template or table it could not read, on an exit status other than 0, or on a cell that ABC does not list.
+lib/mapping_cells.lib is read beside it, because ABC uses no library of only two cell classes.
 
 Comparison
 ----------

@@ -481,6 +481,77 @@ When it is, its disable energy will be measured in a run with the load but witho
 Z's own capacitance will be taken into the load charge and the half C V^2 terms through the index value, as for every output, so its C V^2 is booked once.
 The external load in the deck is the index value less Z's capacitance, which must come from our own measurement with TE_B high, because the skeleton drops the kit's value.
 
+Mapping with Yosys
+------------------
+
+Yosys maps a design onto a library through ABC (``abc -liberty``), and ABC asks three things of the library.
+Every table's index counts must equal those of the template it names, or ABC's Liberty reader stops on an assertion; doc/liberty.rst, Table templates, gives the rule our writer follows.
+The library must hold a buffer, or ABC's genlib reader warns that it "cannot detect the buffer gate" and the mapper crashes.
+The cells must also cover every cut of the design, which in practice takes a two-input gate such as a NAND, or the mapper's cut matching (``Nf_ManCutMatch``) stops on an assertion, even on a design made only of the library's own functions.
+The five release cells have neither a buffer nor a two-input gate with a plain function.
+
+So ``make lib`` also characterises buf_1 and nand2_1, by the same decks, grids from ``make refine``, checks between points, held-out points and kit comparison as the release cells, into a companion library build/mapping_cells.lib.
+It is not part of the release library, and signoff/mapping.toml signs it off on its own.
+Its misses would stand in signoff/pending and leave the library as the release cells' do.
+It is given to ABC beside the release library::
+
+    yosys -p "read_verilog DESIGN.v; synth -top TOP; abc -liberty lib/new_cells.lib -liberty lib/mapping_cells.lib; stat"
+
+Yosys keeps the merged libraries in a cache under /tmp and renews it only when a file's modification time is newer than the cache's, so a library copied with its old time (``cp -p``) or written again within the second in which the cache was made can be mapped from a stale copy.
+``libcache -scl -disable;`` at the start of the script turns the cache off, and tests/test_mapping.py does so.
+
+tests/cases/mapping_functions.v holds the functions of a21oi_2, xor2_1, mux2i_1 and inv_8, and tests/cases/mapping_adder4.v a 4-bit adder with carry in and out.
+With the libraries of fd8174b (Yosys 0.69, 2026-12-23) the two designs gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty files given to abc
+     - mapping_functions
+     - mapping_adder4
+   * - lib/new_cells.lib
+     - "ABC failed with status B" (the mapper crashed)
+     - the same
+   * - the same and buf_1 alone
+     - assertion in ``Nf_ManCutMatch``
+     - the same
+   * - the same and nand2_1 alone
+     - "ABC failed with status B"
+     - the same
+   * - lib/new_cells.lib and lib/mapping_cells.lib
+     - one each of a21oi_2, inv_8, mux2i_1 and xor2_1
+     - 12 nand2_1 and 8 xor2_1
+
+The single cells came from ``cutab subset lib/mapping_cells.lib --cells buf_1 nand2_1``.
+tests/test_mapping.py maps both designs in every CI run and wants the first to map to the four release cells and the second to our cells only.
+ABC refuses a library of two cell classes alone ("Library with only 2 cell classes cannot be used"), so lib/mapping_cells.lib is only ever read beside the release library.
+
+The companion cells pass every gate of ours in ``make lib`` at fd8174b, so nothing of them is left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Grids after refinement
+     - Worst check between points
+     - Worst held-out point
+     - Kit median, rise / fall
+   * - buf_1
+     - 9x7 rise, 7x7 fall
+     - 0.55 of the bound (fall_transition)
+     - 0.010 of the bound
+     - 10.1% / 36.2%
+   * - nand2_1
+     - 10x8 to 11x13
+     - 0.58 of the bound (rise_transition from A)
+     - 0.013 of the bound
+     - 9.9% / 1.4%
+
+The kit medians are over the kit's 49 grid points for each input edge (bound 40%).
+buf_1's fall lies 3.95 fJ below the kit's event energy at the median, the largest offset of the two cells.
+Their grids came from ``cutab refine`` on the two cells at 7dab570, run twice so that the second run took the marks and stop of the first run's estimates; both runs chose the same grids.
+``signoff run signoff/mapping.toml`` on the libraries of fd8174b gave SIGNOFF PASS with 29 of 29 arcs and a kit timing median of 7.63% (bound 25% for the kit's plain netlist).
+
 The cost of CI
 --------------
 

@@ -42,7 +42,10 @@ def mapped_cells(log: str) -> dict[str, int]:
 
 def yosys_map(design: Path, top: str, folder: Path) -> dict[str, int]:
     assert shutil.which("yosys"), "yosys is not on PATH"
-    script = f"read_verilog {design}; synth -top {top}; abc -liberty {RELEASE} -liberty {COMPANION}; stat"
+    # Yosys keeps merged libraries in a cache under /tmp that it renews by modification time only,
+    # so a library copied with an older time would be mapped from the stale copy
+    script = (f"libcache -scl -disable; read_verilog {design}; synth -top {top}; "
+              f"abc -liberty {RELEASE} -liberty {COMPANION}; stat")
     result = subprocess.run(["yosys", "-p", script], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     assert result.returncode == 0, log[-3000:]

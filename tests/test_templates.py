@@ -123,10 +123,87 @@ def test_a_declared_template_of_the_shape_name_with_other_variables_is_refused()
 
 def test_a_table_taking_its_indices_from_its_template_keeps_it():
     library = read(SHAPES)
+    rise = table(library, "cell_rise")
     for name in ("index_1", "index_2"):
-        table(library, "cell_rise").remove(lambda item, name=name: getattr(item, "name", None) == name)
+        rise.remove(lambda item, name=name: getattr(item, "name", None) == name)
+    rise.set_complex("values", [", ".join(f"0.{row}{column}" for column in range(1, 8)) for row in range(1, 8)])
     templates.declare(library)
-    assert table(library, "cell_rise").name == "del_1_7_7"
+    assert rise.name == "del_1_7_7"
+    assert templates.problems(library) == []
+
+
+def test_an_empty_table_keeps_the_kit_template_until_it_is_filled():
+    library = read(SHAPES)
+    power = table(library, "rise_power")
+    power.remove(lambda item: getattr(item, "name", None) == "values")
+    power.set_complex("index_1", ["1, 2, 3, 4, 5, 6, 7"])
+    power.set_complex("index_2", ["1, 2, 3, 4, 5, 6, 7"])
+    templates.declare(library)
+    assert power.name == "power_outputs_1"
+    assert table(library, "fall_power").name == "power_outputs_1_3_2"
+
+
+def test_more_own_indices_than_the_template_has_variables_is_a_problem_and_refused():
+    library = read(SHAPES)
+    one = Group("lu_table_template", [Value("constraint_3", True)], [
+        Attribute("variable_1", [Value("related_pin_transition", True)]),
+        Attribute("index_1", [Value("1, 2, 3", True)], complex=True)])
+    library.items.insert(3, one)
+    table(library, "cell_fall").args = [Value("constraint_3", True)]
+    assert "cell(inv_case)/pin(Y)/timing(A)/cell_fall: has index_2, beyond the variables of its template " \
+        "constraint_3" in templates.problems(library)
+    with pytest.raises(templates.TemplateError, match="more indices than its template constraint_3 has variables"):
+        templates.declare(library)
+
+
+def test_a_template_of_other_variables_gets_no_family_name():
+    library = read(SHAPES)
+    other = copy.deepcopy(library.group("lu_table_template", "del_1_7_7"))
+    other.args = [Value("vio_7_7", True)]
+    other.set("variable_1", "related_pin_transition", True)
+    library.items.insert(3, other)
+    table(library, "cell_fall").args = [Value("vio_7_7", True)]
+    with pytest.raises(templates.TemplateError, match="not those of a delay, transition or power table"):
+        templates.declare(library)
+
+
+@pytest.mark.parametrize("rows, says", [
+    (["0.01, 0.02", "0.03, 0.04"], "holds 4 values where its indices give 6"),
+    (["0.01, 0.02", "0.03, 0.04", "0.05, 0.06", "0.07, 0.08"], "holds 8 values where its indices give 6"),
+])
+def test_a_table_holding_more_or_fewer_values_than_its_indices_give_is_a_problem(rows, says):
+    library = declared()
+    table(library, "cell_fall").set_complex("values", rows)
+    assert templates.problems(library) == [f"cell(inv_case)/pin(Y)/timing(A)/cell_fall: {says}"]
+    with pytest.raises(templates.TemplateError, match=says):
+        templates.declare(library)
+
+
+def test_a_template_declared_twice_with_other_content_is_a_problem_and_refused():
+    library = read(SHAPES)
+    other = copy.deepcopy(library.group("lu_table_template", "del_1_7_7"))
+    other.set("variable_1", "total_output_net_capacitance", True)
+    other.set("variable_2", "input_net_transition", True)
+    library.items.insert(3, other)
+    assert "lu_table_template 'del_1_7_7' is declared twice with other content" in templates.problems(library)
+    with pytest.raises(templates.TemplateError, match="declared twice"):
+        templates.declare(library)
+
+
+def test_a_one_axis_input_power_table_gets_a_power_inputs_template():
+    library = read(SHAPES)
+    library.items.insert(3, Group("power_lut_template", [Value("power_inputs_1", True)], [
+        Attribute("variable_1", [Value("input_transition_time", True)]),
+        Attribute("index_1", [Value("1, 2, 3, 4, 5, 6, 7", True)], complex=True)]))
+    power = Group("internal_power", [], [
+        Attribute("related_pg_pin", [Value("VPWR", True)]),
+        Group("rise_power", [Value("power_inputs_1", True)], [
+            Attribute("index_1", [Value("0.01, 0.1, 1.0", True)], complex=True),
+            Attribute("values", [Value("0.001, 0.002, 0.003", True)], complex=True)])])
+    library.group("cell", "inv_case").group("pin", "A").items.append(power)
+    templates.declare(library)
+    assert power.group("rise_power").name == "power_inputs_1_3"
+    assert library.group("power_lut_template", "power_inputs_1_3").get("variable_1") == "input_transition_time"
     assert templates.problems(library) == []
 
 
@@ -187,7 +264,9 @@ def abc_reads(paths: list[Path]) -> tuple[bool, str]:
     result = subprocess.run(["yosys-abc", "-c", f"read_lib -v {' '.join(str(path) for path in paths)}; print_lib"],
                             capture_output=True, text=True)
     output = result.stdout + result.stderr
-    if result.returncode != 0 or "Assertion" in output:
+    # ABC drops a table whose template it cannot find and goes on, so its messages count as failures
+    refusals = ("Assertion", "Template cannot be found", "Cannot read", "Incomplete table")
+    if result.returncode != 0 or any(text in output for text in refusals):
         return False, output
     counted = re.search(r'Library "[^"]*" has (\d+) cells', output)
     cells = [cell.name for path in paths for cell in read(path).groups("cell")]
@@ -217,6 +296,17 @@ def test_abc_check_fails_on_a_table_that_overrides_its_template_count():
     assert not ok and "Assertion" in output
 
 
+def test_abc_check_fails_on_a_table_whose_template_it_cannot_find(tmp_path):
+    # our own check finds the missing template as well; here ABC's message alone must fail the read
+    text = RELEASE.read_text()
+    first = re.search(r'cell_rise \("(del_1_\d+_\d+)"\)', text)
+    assert first is not None
+    broken = tmp_path / "missing_template.lib"
+    broken.write_text(text.replace(f'cell_rise ("{first[1]}")', 'cell_rise ("del_1_99_99")', 1))
+    ok, output = abc_reads([broken])
+    assert not ok and "Template cannot be found" in output
+
+
 def test_abc_check_fails_on_a_missing_file(tmp_path):
     ok, output = abc_reads([RELEASE, tmp_path / "none.lib"])
     assert not ok and "no file" in output
@@ -229,12 +319,18 @@ def test_abc_check_fails_when_a_cell_is_not_read(tmp_path):
     assert not ok and "cannot be used" in output
 
 
-def test_a_scalar_table_needs_no_declared_template_and_has_no_index():
-    library = declared()
+def scalar_power(library, values):
+    """The case's rise_power made a scalar table of these values."""
     power = table(library, "rise_power")
     power.args = [Value("scalar", True)]
     power.remove(lambda item: getattr(item, "name", None) in ("index_1", "index_2", "values"))
-    power.set_complex("values", ["0.0010000000"])
+    power.set_complex("values", [values])
+    return power
+
+
+def test_a_scalar_table_needs_no_declared_template_and_has_no_index():
+    library = declared()
+    power = scalar_power(library, "0.0010000000")
     assert templates.problems(library) == []
     templates.declare(library)
     assert power.name == "scalar"
@@ -243,3 +339,10 @@ def test_a_scalar_table_needs_no_declared_template_and_has_no_index():
         "cell(inv_case)/pin(Y)/internal_power(A)/rise_power: names the scalar template and has index_1"]
     with pytest.raises(templates.TemplateError, match="scalar template and has index_1"):
         templates.declare(library)
+
+
+def test_a_scalar_table_of_two_values_is_a_problem():
+    library = declared()
+    scalar_power(library, "0.0010000000, 0.0020000000")
+    assert templates.problems(library) == [
+        "cell(inv_case)/pin(Y)/internal_power(A)/rise_power: names the scalar template and holds 2 values"]

@@ -9,6 +9,7 @@ variables of the template it named before, and the header declares each such tem
 from __future__ import annotations
 
 import copy
+import math
 import re
 
 from cutab.liberty.compare import differences
@@ -18,8 +19,15 @@ from cutab.liberty.tree import Attribute, Group, Value
 TEMPLATE_KINDS = ("power_lut_template", "lu_table_template")
 TABLE_GROUPS = frozenset({"cell_rise", "cell_fall", "rise_transition", "fall_transition",
                           "rise_power", "fall_power"})
-# the template kind and the kit's name of the family for the tables under each group
-FAMILIES = {"timing": ("lu_table_template", "del_1"), "internal_power": ("power_lut_template", "power_outputs_1")}
+# the template kind of the tables under each group
+KIND_OF = {"timing": "lu_table_template", "internal_power": "power_lut_template"}
+# the kit's family names, by template kind and variables
+FAMILIES = {
+    ("lu_table_template", ("input_net_transition", "total_output_net_capacitance")): "del_1",
+    ("power_lut_template", ("input_transition_time", "total_output_net_capacitance")): "power_outputs_1",
+    ("power_lut_template", ("input_transition_time",)): "power_inputs_1",
+}
+AXES = (1, 2, 3)
 # Liberty's own template of a table of one value, which no library declares
 SCALAR = "scalar"
 
@@ -45,7 +53,7 @@ def templates_of(library: Group) -> list[Group]:
     return [item for item in library.items if is_template(item)]
 
 
-def index_count(group: Group, name: str, where: str) -> int | None:
+def number_count(group: Group, name: str, where: str) -> int | None:
     found = group.attribute(name)
     if found is None:
         return None
@@ -58,11 +66,11 @@ def index_count(group: Group, name: str, where: str) -> int | None:
     return count
 
 
-def variable_count(template: Group) -> int:
-    count = 0
-    while template.attribute(f"variable_{count + 1}") is not None:
-        count += 1
-    return count
+def variables(template: Group) -> tuple[str, ...]:
+    found = []
+    while template.attribute(f"variable_{len(found) + 1}") is not None:
+        found.append(template.get(f"variable_{len(found) + 1}"))
+    return tuple(found)
 
 
 def shaped(template: Group, name: str, counts: list[int]) -> Group:
@@ -75,26 +83,76 @@ def shaped(template: Group, name: str, counts: list[int]) -> Group:
     return Group(template.kind, [Value(name, quoted)], items)
 
 
-def scalar_problem(table: Group, where: str) -> str | None:
-    """A table on the scalar template holds one value and no index."""
-    own = [name for name in ("index_1", "index_2", "index_3") if table.attribute(name) is not None]
-    if own:
-        return f"{where}: names the scalar template and has {', '.join(own)}"
-    return None
-
-
 def tables(library: Group):
-    """Each table under a cell's timing or internal_power group, with its family's group kind and path."""
+    """Each table under a cell's timing or internal_power group, with its template kind and path."""
     for cell in library.groups("cell"):
         for pin in cell.groups("pin"):
             for parent in pin.groups():
-                if parent.kind not in FAMILIES:
+                if parent.kind not in KIND_OF:
                     continue
                 for table in parent.groups():
                     if table.kind in TABLE_GROUPS:
                         where = (f"cell({cell.name})/pin({pin.name})/{parent.kind}"
                                  f"({parent.get('related_pin', '')})/{table.kind}")
-                        yield parent.kind, table, where
+                        yield KIND_OF[parent.kind], table, where
+
+
+def declared(library: Group) -> tuple[dict[tuple[str, str], Group], list[str]]:
+    """The header's templates by kind and name, and the names declared twice with other content."""
+    known: dict[tuple[str, str], Group] = {}
+    twice = []
+    for template in templates_of(library):
+        key = (template.kind, template.name)
+        if key in known and differences(known[key], template):
+            twice.append(f"{template.kind} {template.name!r} is declared twice with other content")
+        known.setdefault(key, template)
+    return known, twice
+
+
+def shape_problems(table: Group, template: Group | None, where: str) -> list[str]:
+    """How a table disagrees with its template: axes, index counts and the number of values."""
+    try:
+        own = {axis: number_count(table, f"index_{axis}", where) for axis in AXES}
+        values = number_count(table, "values", where)
+        if template is None:
+            extra = [f"index_{axis}" for axis in AXES if own[axis] is not None]
+            if extra:
+                return [f"{where}: names the scalar template and has {', '.join(extra)}"]
+            if values is not None and values != 1:
+                return [f"{where}: names the scalar template and holds {values} values"]
+            return []
+        axes = len(variables(template))
+        found = [f"{where}: has index_{axis}, beyond the variables of its template {template.name}"
+                 for axis in AXES if axis > axes and own[axis] is not None]
+        shape = []
+        for axis in range(1, axes + 1):
+            given = number_count(template, f"index_{axis}", f"{template.kind}({template.name})")
+            if own[axis] is not None and given is not None and own[axis] != given:
+                found.append(f"{where}: index_{axis} has {own[axis]} values and its template "
+                             f"{template.name} has {given}")
+            if own[axis] is None and given is None:
+                found.append(f"{where}: has no index_{axis}, and neither has its template {template.name}")
+            shape.append(own[axis] if own[axis] is not None else given or 0)
+        if not found and values is not None and values != math.prod(shape):
+            found.append(f"{where}: holds {values} values where its indices give {math.prod(shape)}")
+        return found
+    except TemplateError as error:
+        return [str(error)]
+
+
+def problems(library: Group) -> list[str]:
+    """Tables whose template is missing or does not fit them, and templates declared twice."""
+    known, found = declared(library)
+    for kind, table, where in tables(library):
+        if table.name == SCALAR:
+            found += shape_problems(table, None, where)
+            continue
+        template = known.get((kind, table.name))
+        if template is None:
+            found.append(f"{where}: names {kind} {table.name!r}, which the library does not declare")
+            continue
+        found += shape_problems(table, template, where)
+    return found
 
 
 def place(library: Group, templates: list[Group]) -> None:
@@ -108,29 +166,36 @@ def place(library: Group, templates: list[Group]) -> None:
 
 
 def declare(library: Group) -> list[str]:
-    """Give every table with its own indices a template of its shape, declared once in the header.
+    """Give every table that holds values and indices of its own a template of its shape, declared once
+    in the header, and refuse a library whose tables then still do not fit their templates.
 
     Returns the names of the templates that were added."""
-    known = {(group.kind, group.name): group for group in templates_of(library)}
+    known, twice = declared(library)
+    if twice:
+        raise TemplateError("\n".join(twice))
     added = []
-    for family, table, where in tables(library):
-        kind, prefix = FAMILIES[family]
-        if table.name == SCALAR:
-            problem = scalar_problem(table, where)
-            if problem:
-                raise TemplateError(problem)
+    for kind, table, where in tables(library):
+        # an empty table of a skeleton keeps the kit's template until a step fills it
+        if table.name == SCALAR or table.attribute("values") is None:
             continue
         current = known.get((kind, table.name))
         if current is None:
             raise TemplateError(f"{where}: names {kind} {table.name!r}, which the library does not declare")
-        axes = variable_count(current)
-        counts = [index_count(table, f"index_{axis}", where) for axis in range(1, axes + 1)]
+        names = variables(current)
+        counts = [number_count(table, f"index_{axis}", where) for axis in AXES]
+        if any(count is not None for count in counts[len(names):]):
+            raise TemplateError(f"{where}: has more indices than its template {table.name} has variables")
+        counts = counts[:len(names)]
         if all(count is None for count in counts):
             continue  # the table takes its indices from the template, so its shape is the template's
         if any(count is None for count in counts):
-            raise TemplateError(f"{where}: has some of its {axes} indices and takes the others from "
+            raise TemplateError(f"{where}: has some of its {len(names)} indices and takes the others from "
                                 f"{table.name}; a table gives all of its indices or none")
-        name = "_".join([prefix, *(str(count) for count in counts)])
+        family = FAMILIES.get((kind, names))
+        if family is None:
+            raise TemplateError(f"{where}: names {kind} {table.name!r} with variables {', '.join(names)}, "
+                                "which are not those of a delay, transition or power table")
+        name = "_".join([family, *(str(count) for count in counts)])
         wanted = shaped(current, name, counts)
         existing = known.get((kind, name))
         if existing is None:
@@ -141,34 +206,10 @@ def declare(library: Group) -> list[str]:
                                 f"its shape needs:\n  " + "\n  ".join(differences(existing, wanted)))
         table.args = [Value(name, table.args[0].quoted if table.args else True)]
     place(library, list(known.values()))
+    left = problems(library)
+    if left:
+        raise TemplateError("tables whose template does not fit them:\n  " + "\n  ".join(left))
     return added
-
-
-def problems(library: Group) -> list[str]:
-    """Tables whose template is missing or whose own index counts differ from their template's."""
-    known = {(group.kind, group.name): group for group in templates_of(library)}
-    found = []
-    for family, table, where in tables(library):
-        kind = FAMILIES[family][0]
-        if table.name == SCALAR:
-            problem = scalar_problem(table, where)
-            if problem:
-                found.append(problem)
-            continue
-        template = known.get((kind, table.name))
-        if template is None:
-            found.append(f"{where}: names {kind} {table.name!r}, which the library does not declare")
-            continue
-        try:
-            for axis in range(1, variable_count(template) + 1):
-                own = index_count(table, f"index_{axis}", where)
-                declared = index_count(template, f"index_{axis}", f"{kind}({template.name})")
-                if own is not None and own != declared:
-                    found.append(f"{where}: index_{axis} has {own} values and its template "
-                                 f"{template.name} has {declared}")
-        except TemplateError as error:
-            found.append(str(error))
-    return found
 
 
 def union(sources: list[tuple[str, Group]]) -> tuple[list[Group], list[str]]:

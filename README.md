@@ -15,12 +15,12 @@ The machine needs Python 3.11 or newer, make, ngspice, OpenSTA (`sta`), Yosys wi
     make lib     # virtual environment, install, characterise the cells, merge into build/new_cells.lib and build/mapping_cells.lib
     make test    # pytest, cutab check on two kit files, the libraries again from an empty cache, their misses against signoff/pending, cutab verify, and signoff
 
-`make test` ends with `signoff run signoff/cutab.toml` for the release library and `signoff run signoff/mapping.toml` for the companion library.
+`make test` runs `signoff run signoff/mapping.toml` for the companion library and ends with `signoff run signoff/cutab.toml` for the release library.
 Only a last line of SIGNOFF PASS means a library is signed off.
 SIGNOFF OPEN means that only rows of signoff/pending are still open, and anything else is a failure.
 
 CI runs `.ci/run`, which checks the tools, runs `make test` and prints the pending list.
-`make test` prints the wall time of each stage (install, pytest, check, timing, power, merge, merge-mapping, misses, verify, signoff with its fault builds, signoff-mapping) as one line, `stage NAME: S s`, and `.ci/run` prints the total at the end.
+`make test` prints the wall time of each stage (install, pytest, check, timing, power, merge, merge-mapping, misses, verify, signoff-mapping, signoff with its fault builds) as one line, `stage NAME: S s`, and `.ci/run` prints the total at the end.
 
 The index grids are chosen once by `make refine`, which adds points to the kit's grids where interpolation misses our runs, and writes them to grids/ for each cell and corner.
 Run it again and commit its files whenever a cell, a corner or the measurement changes; `make lib` refuses a grid file that no longer fits.
