@@ -224,7 +224,7 @@ A split table's state is its event less the other output's energy alone, as the 
 This report gates nothing, and the miss rows quote its figures as the measured cause.
 The kit's tables come from an extracted netlist, and the study under "The kit's states on two netlists" shows what that does to each state.
 
-``make lib`` at b6dfcb0 (2026-12-23, measurement version 7, from the cache of the same code's first build) leaves the power of three outputs out, and its lib/new_cells.lib is the committed sample.
+``make lib`` at b6dfcb0 (2026-12-23, measurement version 7, from the cache of the same code's first build) leaves the power of three outputs out. Its tables hold the numbers of the committed sample, which ``make lib`` at fd8174b wrote again with a template of each table's shape.
 The gate's medians and each state's are below, with the median of ours less the kit's in brackets.
 
 .. list-table::

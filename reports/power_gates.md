@@ -1,6 +1,6 @@
-# Power gates of the written library
+# Power gates of the written libraries
 
-Written by `cutab verify build/new_cells.lib --corner tt_025C_1v80 --kit $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --pending signoff/pending --grids grids --build build --quiet --summary reports/power_gates.md` at commit 67573f299bed8a811176e82bf6bfa8bfd03214d6 on 2026-12-23 19:32 UTC, from build/new_cells.lib as the build of that commit left it. build/reports/verify.txt of the same run has every figure.
+Written by `cutab verify build/new_cells.lib build/mapping_cells.lib --corner tt_025C_1v80 --kit $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --pending signoff/pending --grids grids --build build --quiet --summary reports/power_gates.md` at commit 7c41f8aebb72e8d829492cb8fbdce8f0030ea9de on 2026-12-23 22:18 UTC, from build/new_cells.lib and build/mapping_cells.lib as the build of that commit left them. build/reports/verify.txt of the same run has every figure.
 
 ## Kit comparison
 
@@ -22,6 +22,10 @@ The offset is the median of our energy less the kit's event energy.
 | sky130_fd_sc_hd__mux2i_1 | Y | rise | - | - | - | - | not judged, left out by its miss rows |
 | sky130_fd_sc_hd__xor2_1 | X | fall | - | - | - | - | not judged, left out by its miss rows |
 | sky130_fd_sc_hd__xor2_1 | X | rise | - | - | - | - | not judged, left out by its miss rows |
+| sky130_fd_sc_hd__buf_1 | X | fall | 49 | 36.2% | 621% | -3.95 fJ | pass |
+| sky130_fd_sc_hd__buf_1 | X | rise | 49 | 10.1% | 44% | -1.77 fJ | pass |
+| sky130_fd_sc_hd__nand2_1 | Y | fall | 98 | 1.4% | 1105% | -0.22 fJ | pass |
+| sky130_fd_sc_hd__nand2_1 | Y | rise | 98 | 9.9% | 31% | -2.32 fJ | pass |
 
 ## Kit comparison by side state
 
@@ -85,10 +89,16 @@ Each side state's own runs against the kit's event energy for its input edge at 
 | sky130_fd_sc_hd__xor2_1 | X | rise | A falling with B=1 | 49 | 16.2% | -4.50 fJ |
 | sky130_fd_sc_hd__xor2_1 | X | rise | B rising with A=0 | 49 | 50.4% | -12.57 fJ |
 | sky130_fd_sc_hd__xor2_1 | X | rise | B falling with A=1 | 49 | 19.0% | -4.70 fJ |
+| sky130_fd_sc_hd__buf_1 | X | fall | A falling | 49 | 36.2% | -3.95 fJ |
+| sky130_fd_sc_hd__buf_1 | X | rise | A rising | 49 | 10.1% | -1.77 fJ |
+| sky130_fd_sc_hd__nand2_1 | Y | fall | A rising with B=1 | 49 | 1.4% | -0.22 fJ |
+| sky130_fd_sc_hd__nand2_1 | Y | fall | B rising with A=1 | 49 | 1.3% | -0.21 fJ |
+| sky130_fd_sc_hd__nand2_1 | Y | rise | A falling with B=1 | 49 | 9.9% | -2.28 fJ |
+| sky130_fd_sc_hd__nand2_1 | Y | rise | B falling with A=1 | 49 | 9.5% | -2.38 fJ |
 
 ## Histograms
 
-Relative error of each table against the kit's event energy, in bins of 10%. 4 PNG pictures of the same counts are drawn in build/reports.
+Relative error of each table against the kit's event energy, in bins of 10%. 8 PNG pictures of the same counts are drawn in build/reports.
 
 sky130_fd_sc_hd__a21oi_2 Y fall:
 
@@ -154,6 +164,70 @@ sky130_fd_sc_hd__inv_8 Y rise:
       >=100%      0 
 ```
 
+sky130_fd_sc_hd__buf_1 X fall:
+
+```
+       0-10%     14 ##############
+      10-20%      5 #####
+      20-30%      2 ##
+      30-40%      9 #########
+      40-50%      5 #####
+      50-60%      4 ####
+      60-70%      3 ###
+      70-80%      0 
+      80-90%      0 
+     90-100%      0 
+      >=100%      7 #######
+```
+
+sky130_fd_sc_hd__buf_1 X rise:
+
+```
+       0-10%     24 ########################
+      10-20%      6 ######
+      20-30%      6 ######
+      30-40%      8 ########
+      40-50%      5 #####
+      50-60%      0 
+      60-70%      0 
+      70-80%      0 
+      80-90%      0 
+     90-100%      0 
+      >=100%      0 
+```
+
+sky130_fd_sc_hd__nand2_1 Y fall:
+
+```
+       0-10%     81 ##################################################
+      10-20%     10 ######
+      20-30%      2 #
+      30-40%      0 
+      40-50%      0 
+      50-60%      1 #
+      60-70%      0 
+      70-80%      1 #
+      80-90%      0 
+     90-100%      0 
+      >=100%      3 ##
+```
+
+sky130_fd_sc_hd__nand2_1 Y rise:
+
+```
+       0-10%     51 ##################################################
+      10-20%     18 ##################
+      20-30%     28 ###########################
+      30-40%      1 #
+      40-50%      0 
+      50-60%      0 
+      60-70%      0 
+      70-80%      0 
+      80-90%      0 
+     90-100%      0 
+      >=100%      0 
+```
+
 ## Held-out points
 
 Seed 20261222, 12 points a table, each the mean over the table's side states, against the table. The bound is 5% or 2 fJ, whichever is larger.
@@ -168,5 +242,11 @@ Seed 20261222, 12 points a table, each the mean over the table's side states, ag
 | sky130_fd_sc_hd__a21oi_2/Y/B1/-/fall_power | 12 | 6 | 0.020 | 0.053 fJ (0.10%) |
 | sky130_fd_sc_hd__inv_8/Y/A/-/rise_power | 12 | 6 | 0.047 | 0.148 fJ (0.23%) |
 | sky130_fd_sc_hd__inv_8/Y/A/-/fall_power | 12 | 4 | 0.026 | 0.052 fJ (0.17%) |
+| sky130_fd_sc_hd__buf_1/X/A/-/rise_power | 12 | 7 | 0.008 | 0.016 fJ (0.07%) |
+| sky130_fd_sc_hd__buf_1/X/A/-/fall_power | 12 | 7 | 0.010 | 0.021 fJ (0.34%) |
+| sky130_fd_sc_hd__nand2_1/Y/A/-/rise_power | 12 | 7 | 0.013 | 0.027 fJ (0.21%) |
+| sky130_fd_sc_hd__nand2_1/Y/A/-/fall_power | 12 | 4 | 0.013 | 0.026 fJ (0.43%) |
+| sky130_fd_sc_hd__nand2_1/Y/B/-/rise_power | 12 | 6 | 0.007 | 0.015 fJ (0.07%) |
+| sky130_fd_sc_hd__nand2_1/Y/B/-/fall_power | 12 | 5 | 0.009 | 0.018 fJ (0.08%) |
 
 Problems: none.
