@@ -39,11 +39,11 @@ def main() -> None:
         [path] = write_subset(kit_path, [CELL], Path(folder), skeleton=True)
         cell = CellFile.load(path, "tt_025C_1v80")
         work = Characterisation(cell, arguments.build, arguments.jobs, quiet=True, kinds={"energy"})
-        sets = {edge_set.key: edge_set for edge_set in work.edge_sets if edge_set.related == "A"}
+        sets = {edge_set.key: edge_set for edge_set in work.plan.edge_sets if edge_set.related == "A"}
         wanted: dict = {}
         for edge_set in sets.values():
-            work.wanted(edge_set, work.grid_points(edge_set), wanted)
-        work.run(wanted)
+            edge_set.wanted(edge_set.grid_points(), wanted)
+        work.records.run(wanted)
 
         header = cell.header
         vdd = cell.corner.voltage
@@ -62,8 +62,8 @@ def main() -> None:
             for slew in cout.slews:
                 for load in cout.loads:
                     point = {"slew": float(slew), "load": float(load)}
-                    events = [work.record("A", state, rise, point)["internal_energy"] for state, rise in cout_use.states]
-                    ours_cout = work.figure(cout, cout_use, point)
+                    events = [work.records.record("A", state, rise, point)["internal_energy"] for state, rise in cout_use.states]
+                    ours_cout = work.records.figure(cout, cout_use, point)
                     alone = ours_cout - float(np.mean(events))
                     kit_values = (kit_cout.interpolate(slew / header.time_unit, load / header.capacitance_unit) * energy,
                                   kit_sum.interpolate(slew / header.time_unit, load / header.capacitance_unit) * energy)

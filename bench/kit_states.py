@@ -16,7 +16,8 @@ sys.path.insert(0, str(ROOT))
 
 from cutab.characterise import arcs, kit  # noqa: E402
 from cutab.characterise.cell import CellFile  # noqa: E402
-from cutab.characterise.flow import Characterisation, run_together, split_energy  # noqa: E402
+from cutab.characterise.flow import Characterisation  # noqa: E402
+from cutab.characterise.records import run_together, split_energy  # noqa: E402
 from cutab.characterise.grids import state_key  # noqa: E402
 from cutab.liberty import reader  # noqa: E402
 from cutab.liberty.table import within_ppm  # noqa: E402
@@ -191,7 +192,7 @@ def extract(cell: str, folder: Path, pdk: Path) -> Path:
 def points_of(work: Characterisation, arc: Arc, slew: float, loads: list[float], header) -> list[dict]:
     """The arc's points at the kit's slew and loads given, as the edge's kit grid holds them, so the plain
     netlist's runs are make lib's own and come from its cache."""
-    edge_set = next(found for found in work.edge_sets if found.key == (arc.output, arc.related, arc.output_rise))
+    edge_set = next(found for found in work.plan.edge_sets if found.key == (arc.output, arc.related, arc.output_rise))
 
     def on_grid(value: float, grid, unit: float) -> float:
         match = [float(point) for point in grid if within_ppm(point / unit, value)]
@@ -205,14 +206,14 @@ def points_of(work: Characterisation, arc: Arc, slew: float, loads: list[float],
 
 def energies(work: Characterisation, arc: Arc, edge: arcs.Edge, points: list[dict]) -> list[float]:
     """Our energy of one event at each point, in J; for a two-output event the event less the other
-    output's mean energy alone, as the power table books it (flow.split_energy)."""
+    output's mean energy alone, as the power table books it (records.split_energy)."""
     where = f"{arc.cell}: {arc.label} from {arc.related}"
     found = []
     for point in points:
-        event = work.record(arc.related, state_key(edge.side), edge.input_rise, point)
+        event = work.records.record(arc.related, state_key(edge.side), edge.input_rise, point)
         if event["output_rise"].get(arc.output) != arc.output_rise:
             raise StudyError(f"{where}: the run of {edge.side} did not make the edge")
-        alone = [work.record(arc.related, state_key(other.side), other.input_rise, point)
+        alone = [work.records.record(arc.related, state_key(other.side), other.input_rise, point)
                  for other in arc.split.subtract]
         found.append(split_energy([event], alone, arc.output, arc.split.other, where))
     return found
@@ -279,7 +280,7 @@ def main() -> None:
             # both netlists run the same points, each under its own cache keys
             works += pair
             wanted_lists += [into, into]
-        run_together(works, wanted_lists)
+        run_together([work.records for work in works], wanted_lists)
 
     print(f"bench/kit_states.py at {commit()}, {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC, "
           f"{CORNER}")
@@ -289,7 +290,7 @@ def main() -> None:
           "extracted: our runs on a C-only Magic extraction of the kit's layout "
           f"({folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder}); plain: on the kit's SPICE netlist")
     print("rows marked * are two-output events, given as the power table books them: the event less the other "
-          "output's mean energy alone (flow.split_energy)")
+          "output's mean energy alone (records.split_energy)")
     for note in notes:
         print(note)
     print("")
@@ -317,7 +318,7 @@ def main() -> None:
     for line in apart:
         print(line)
     for work, label in zip(works, ["plain", "extracted"] * len(CELLS)):
-        progress = work.progress
+        progress = work.records.progress
         print(f"{work.cell.name} {label}: {progress.run} points run, {progress.cached} cached, "
               f"{progress.rerun} rerun to settle, {progress.step_rerun} rerun with a finer step")
 

@@ -20,8 +20,9 @@ from pathlib import Path
 
 import numpy as np
 
-from cutab.characterise import cell as cell_module
-from cutab.characterise import flow, grids
+from cutab.characterise import bounds
+from cutab.characterise.cell import CellFile
+from cutab.characterise import grids, plan
 from cutab.spice.raw import read_raw
 from cutab.spice.runner import Attempt, CoarseStep, fault_line, ngspice
 from cutab.subset import write_subset
@@ -54,9 +55,9 @@ def load_cells(folder: Path) -> dict:
     paths = write_subset(Path(os.environ["PDK_ROOT"]) / KIT, names, folder / "cells", skeleton=True)
     cells = {}
     for path in paths:
-        cell = cell_module.CellFile.load(path, CORNER)
+        cell = CellFile.load(path, CORNER)
         committed = grids.read(grids.path_for(ROOT / "grids", cell.name, CORNER))
-        cell.use_estimates(*flow.estimates(committed, cell.header))
+        cell.use_estimates(*plan.estimates(committed, cell.header))
         cells[cell.name.split("__")[1]] = cell
     return cells
 
@@ -95,9 +96,9 @@ def main(argv: list[str] | None = None) -> int:
     overrides = {}
     for item in arguments.set:
         name, _, value = item.partition("=")
-        if not hasattr(cell_module, name) or not value:
+        if not hasattr(bounds, name) or not value:
             raise SystemExit(f"marks.py: no constant {name!r} to set, or no value")
-        overrides[name] = type(getattr(cell_module, name))(float(value))
+        overrides[name] = type(getattr(bounds, name))(float(value))
 
     with tempfile.TemporaryDirectory(prefix="cutab-marks-") as name:
         folder = Path(name)
@@ -110,7 +111,7 @@ def main(argv: list[str] | None = None) -> int:
         with ThreadPoolExecutor(arguments.workers) as pool:
             references = dict(zip(CASES, pool.map(reference, CASES)))
         for constant, value in overrides.items():
-            setattr(cell_module, constant, value)
+            setattr(bounds, constant, value)
         with ThreadPoolExecutor(arguments.workers) as pool:
             marked = dict(zip(CASES, pool.map(lambda case: run(cells, folder / "marked" / case, case), CASES)))
 

@@ -4,7 +4,8 @@ import os
 import tempfile
 from pathlib import Path
 
-from cutab.characterise.cell import MEASURE_VERSION, CellFile
+from cutab.characterise.cell import CellFile
+from cutab.characterise.job import MEASURE_VERSION
 from cutab.spice import runner
 from cutab.spice.cache import Cache
 from cutab.spice.runner import Attempt

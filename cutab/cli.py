@@ -39,8 +39,9 @@ def command_subset(arguments) -> int:
 
 def command_characterise(arguments, kinds: set[str]) -> int:
     from .characterise.cell import CellFile
-    from .characterise.flow import FAMILY, Characterisation, characterise_cells
+    from .characterise.flow import Characterisation, characterise_cells
     from .characterise.gates import read_gates
+    from .characterise.plan import FAMILY
     from .pending import update_misses
 
     build = Path(arguments.build)
@@ -52,10 +53,8 @@ def command_characterise(arguments, kinds: set[str]) -> int:
     works = []
     for path in cell_files(arguments.cells):
         cell = CellFile.load(path, arguments.corner)
-        work = Characterisation(cell, build, arguments.jobs, arguments.quiet, grids, kinds)
-        if "energy" in kinds:
-            work.gates = read_gates(Path(arguments.gates))
-        works.append((path, work))
+        bounds = read_gates(Path(arguments.gates)) if "energy" in kinds else None
+        works.append((path, Characterisation(cell, build, arguments.jobs, arguments.quiet, grids, kinds, bounds)))
     characterise_cells([work for _, work in works])
     for path, work in works:
         cell = work.cell

@@ -9,8 +9,12 @@ from pathlib import Path
 import numpy as np
 
 from .characterise import arcs, gates, grids, kit
-from .characterise.cell import MEASURE_VERSION, CellError, CellFile
-from .characterise.flow import POWER_TABLES, Characterisation, estimates, split_energy, table_name
+from .characterise.cell import CellError, CellFile
+from .characterise.job import MEASURE_VERSION
+from .characterise.held_out import table_name
+from .characterise.kit_gate import state_figures
+from .characterise.plan import POWER_TABLES, Plan, estimates
+from .characterise.records import Records, split_energy
 from .liberty import reader, writer
 from .liberty.table import Table
 from .liberty.tree import Group
@@ -161,10 +165,10 @@ def kit_states(kit_library: Group, names: list[str], corner: str, build: Path, g
     for name, one in subset(kit_library, names, skeleton=True).items():
         path = folder / f"{name}.lib"
         writer.write(one, path)
-        work = Characterisation(CellFile.load(path, corner), build, workers, quiet, grid_folder, {"energy"})
-        found[name] = work.kit_states(kit_library)
-        run += work.progress.run
-        cached += work.progress.cached
+        records = Records(Plan(CellFile.load(path, corner), grid_folder, {"energy"}), build, workers, quiet)
+        found[name] = state_figures(records, kit_library)
+        run += records.progress.run
+        cached += records.progress.cached
     return found, run, cached
 
 

@@ -389,7 +389,7 @@ Plain is our run on the kit's SPICE netlist, as ``make lib`` runs it, with the c
 Extracted is the same run on a C-only extraction of the kit's layout (libs.ref/sky130_fd_sc_hd/mag) by Magic, which the script makes in build/extracted: capacitance to substrate and coupling between nets, no resistance, and the drain and source areas and perimeters that ext2spice gives every transistor.
 The script refuses an extraction whose transistors differ from the kit netlist's by model, width or length, and those of all four cells agree; the capacitors come to 5.07 fF in mux2i_1, 4.16 fF in xor2_1, 4.21 fF in a21oi_2 and 12.44 fF in fa_1.
 Magic's options are set one by one, because ``extract no all`` also clears its distributed fringe, which ``extract do`` neither lists nor sets again: after ``extract no all`` with capacitance and coupling back on, Magic 8.3.629 gave xor2_1 306 fF of capacitors (scratch runs of 2026-12-23, not kept).
-For fa_1's COUT, whose every event switches SUM as well, a row gives the event less SUM's mean energy alone, as the power table books it (``flow.split_energy``).
+For fa_1's COUT, whose every event switches SUM as well, a row gives the event less SUM's mean energy alone, as the power table books it (``records.split_energy``).
 
 The run quoted here is ``PYTHONPATH=. .venv/bin/python bench/kit_states.py --jobs 3`` on 2026-12-23 at 19:31 UTC at b6dfcb0 (the tree held only this document's changes), and it took 6.5 s because all its 348 points came from the cache.
 They had first run at 19:15 UTC on a tree of the same code before its commit, in 40.7 s: the 174 points of the plain netlist came from the cache of ``make lib``, and the 174 of the extracted netlists ran at 3 workers, 96 of them again with a finer step, because the committed marks follow the plain netlist's windows.
@@ -617,3 +617,39 @@ At measurement version 6 (run of 12:59 UTC at 1b5e835) the farthest were 0.018%,
 A run now takes the gap of its own side state's window, where version 6 took the least window over every state of the edge, so the mux2i_1 case has 179 points in its window instead of 356 and a longest step of a 79th of the window instead of a 156th.
 The ten marked runs took 5.80 s of ngspice CPU as committed, 8.74 s with every fourth gap marked before each stretch (``--set COARSE_MARKS=4``) and 5.11 s with none (``--set COARSE_MARKS=0``), in runs of the same tree one after the other up to 15:49 UTC, and no figure of a case moved by more than 0.003% in delay, 0.004% in transition or 0.002 fJ among the three.
 At version 6, with ``--set MARK_GAPS=12 --set MARK_AFTER=2 --set TAIL_STEPS=400``, the settings that the review read (with the committed cap on marks), the run of 12:59 UTC gave 0.953% in delay (mux2i_1's Y fall from A1 at 1.5 ns and 0.5 fF), 0.287% (a21oi_2's Y fall from B1, A1=1 A2=0, at 1.5 ns and 0.5 fF) and 1.308 fJ in energy (inv_8's Y rise at 0.1225 ns and 1.035 pF), and six of the ten would now run again by the rule on the longest step.
+
+Where the rules live
+--------------------
+
+The code of characterisation is in cutab/characterise/, one file for each concern, and each file imports only files above it in this table, so data flows down it one way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - File
+     - Holds
+   * - bounds.py
+     - every bound and count of the method: the marks and steps of a run, the window points, the bounds between grid points, refinement's share, added points and rounds, and the step comparison's bounds
+   * - arcs.py, grids.py, measure.py, limits.py, gates.py, kit.py
+     - side states and edges of a function, the committed grid files, the measurements of one run's waveforms, max_capacitance, the held-out draw and spec/gates.toml, and the kit's tables
+   * - job.py
+     - the transient job of one related pin, side state and input edge: its stop, maximum step, marks, reruns and measurement, and the measurement version
+   * - cell.py
+     - a cell file with its netlist, models, supplies and committed estimates, which makes the jobs
+   * - plan.py
+     - the edges of a cell, their side states and tables, the grids and grid files, and the points each edge asks for
+   * - records.py
+     - the runs of those points through the cache and the pool, and each table's figure at a point (slowest state, mean energy, the split of two-output events)
+   * - checks.py
+     - the check between grid points and the second simulation of the step
+   * - refine.py
+     - refinement of the grids and the grid file that ``make refine`` commits
+   * - held_out.py, kit_gate.py
+     - the held-out points of the power tables and the kit comparison with its report by side state
+   * - writing.py
+     - the tables, capacitance and output limits written into a cell file, and the rule that leaves a miss out (a whole output for power, the partner of a split table)
+   * - report.py
+     - the report of a step, which reads all of the above
+   * - flow.py
+     - the order of the stages in ``cutab timing``, ``cutab power`` and ``cutab refine``, and the pool that the cells of one step share

@@ -6,7 +6,9 @@ import pytest
 
 from cutab.characterise.arcs import ArcError, power_states
 from cutab.characterise.cell import CellError, CellFile
-from cutab.characterise.flow import Characterisation, split_energy
+from cutab.characterise import writing
+from cutab.characterise.flow import Characterisation
+from cutab.characterise.records import split_energy
 from cutab.subset import write_subset
 
 FUNCTIONS = {"COUT": "(A&B) | (A&CIN) | (B&CIN)", "SUM": "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)"}
@@ -75,20 +77,20 @@ def test_cout_rise_plus_sum_fall_is_the_event(tmp_path):
     kit = Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
     [path] = write_subset(kit, ["fa_1"], tmp_path / "cells", skeleton=True)
     work = Characterisation(CellFile.load(path, "tt_025C_1v80"), tmp_path, workers=2, quiet=True, kinds={"energy"})
-    sets = {edge_set.key: edge_set for edge_set in work.edge_sets}
+    sets = {edge_set.key: edge_set for edge_set in work.plan.edge_sets}
     cout, sum_fall = sets[("COUT", "A", True)], sets[("SUM", "A", False)]
     point = {"slew": float(cout.slews[1]), "load": float(cout.loads[2])}
     wanted: dict = {}
-    work.wanted(cout, [point], wanted)
-    work.wanted(sum_fall, [point], wanted)
-    work.run(wanted)
+    cout.wanted([point], wanted)
+    sum_fall.wanted([point], wanted)
+    work.records.run(wanted)
 
     [cout_use] = [use for use in cout.tables if use.kind == "energy"]
     [sum_use] = [use for use in sum_fall.tables if use.kind == "energy"]
-    events = [work.record("A", state, rise, point) for state, rise in cout_use.states]
+    events = [work.records.record("A", state, rise, point) for state, rise in cout_use.states]
     assert [event["output_rise"] for event in events] == [{"COUT": True, "SUM": False}] * 2
     direct = float(np.mean([event["internal_energy"] for event in events]))
-    total = work.figure(cout, cout_use, point) + work.figure(sum_fall, sum_use, point)
+    total = work.records.figure(cout, cout_use, point) + work.records.figure(sum_fall, sum_use, point)
 
     # each event by hand: COUT's load charge comes off, and the half C V^2 of the rising COUT
     # and of the falling SUM cancel, as both carry the same load
@@ -99,7 +101,7 @@ def test_cout_rise_plus_sum_fall_is_the_event(tmp_path):
     assert total == pytest.approx(direct, rel=1e-12, abs=0)
 
     # SUM's share is no rounding error: COUT keeps a small part of the event
-    assert abs(work.figure(cout, cout_use, point) - direct) > 0.5 * abs(direct)
+    assert abs(work.records.figure(cout, cout_use, point) - direct) > 0.5 * abs(direct)
 
 
 # the two tables of one event stay or go together
@@ -111,14 +113,14 @@ def work(tmp_path):
 
 
 def energy_use(work, key):
-    edge_set = {edge_set.key: edge_set for edge_set in work.edge_sets}[key]
+    edge_set = {edge_set.key: edge_set for edge_set in work.plan.edge_sets}[key]
     return [use for use in edge_set.tables if use.kind == "energy"][0]
 
 
 @pytest.mark.parametrize("first, partner", [(("COUT", "A", False), ("SUM", "A", True)),
                                             (("SUM", "A", True), ("COUT", "A", False))])
 def test_a_left_out_table_takes_its_partner_along(work, first, partner):
-    work._leave_out(energy_use(work, first))
+    writing.leave_out(work.cell.cell, energy_use(work, first), work.findings.written)
     rows = work.pair_power()
     gone = energy_use(work, partner)
     assert gone.group not in list(gone.parent.groups())

@@ -6,16 +6,17 @@ import math
 import numpy as np
 import pytest
 
-from cutab.characterise import cell as cell_module
+from cutab.characterise import bounds
 from cutab.characterise import measure
-from cutab.characterise.cell import CellError, CellFile, first_step, window_at
+from cutab.characterise.cell import CellError, CellFile
+from cutab.characterise.job import first_step, window_at
 from cutab.liberty.table import Table
 from cutab.spice.deck import EDGE_START, MARK_SOURCES, MARKS_PER_SOURCE
 from cutab.spice.runner import Attempt
 from cutab.subset import write_subset
 
 CORNER = "tt_025C_1v80"
-MARGIN = cell_module.WINDOW_POINTS * cell_module.RERUN_MARGIN
+MARGIN = bounds.WINDOW_POINTS * bounds.RERUN_MARGIN
 
 
 @pytest.fixture(scope="module")
@@ -120,14 +121,14 @@ def test_gap_follows_the_least_estimate(inverter):
     for order in ([corners(), small], [small, corners()]):
         job = steered(inverter, order, [constant(5e-9)], ends=[constant(100e-12)] * 2)
         gap, _ = job.marks(point, Attempt())
-        assert gap == first_step(ramp_of(job, point), window_at(small, **point) / cell_module.MARK_GAPS)
+        assert gap == first_step(ramp_of(job, point), window_at(small, **point) / bounds.MARK_GAPS)
 
 
 def test_gap_puts_its_share_into_the_window(inverter):
     # the window estimate at the table's first corner is 10 ps
     point = {"slew": 0.1e-9, "load": 1e-15}
     gap, _ = marked_job(inverter, ends=[constant(100e-12)]).marks(point, Attempt())
-    assert 10e-12 / (2 * cell_module.MARK_GAPS) < gap <= 10e-12 / cell_module.MARK_GAPS
+    assert 10e-12 / (2 * bounds.MARK_GAPS) < gap <= 10e-12 / bounds.MARK_GAPS
 
 
 def indices(marks: list[float], gap: float) -> list[int]:
@@ -145,7 +146,7 @@ def test_marks_every_gap_around_the_window_and_every_fourth_before(inverter):
     assert stretch(job, point) == (pytest.approx(begin, rel=1e-12), pytest.approx(until, rel=1e-12))
     last = math.ceil(until / gap - 1e-9)
     corners = [time for time, _ in job.waveform.edge(point["slew"])]
-    expected = [index for index in range(1, last + 1) if index * gap >= begin or index % cell_module.COARSE_MARKS == 0]
+    expected = [index for index in range(1, last + 1) if index * gap >= begin or index % bounds.COARSE_MARKS == 0]
     expected = [index for index in expected if all(abs(index * gap - corner) > gap / 4 for corner in corners)]
     assert indices(marks, gap) == expected
     assert (last - 1) * gap < until <= last * gap
@@ -183,7 +184,7 @@ def test_each_edge_marks_its_own_stretch_at_its_own_gap(inverter, reverse):
     assert stretches["Z"] == (pytest.approx(400e-12 - 20e-12 / 3, rel=1e-12),
                               pytest.approx(420e-12 + 5e-12 / 3, rel=1e-12))
     ramp = ramp_of(job, point)
-    wide, fine = first_step(ramp, 10e-12 / cell_module.MARK_GAPS), first_step(ramp, 10e-12 / 3 / cell_module.MARK_GAPS)
+    wide, fine = first_step(ramp, 10e-12 / bounds.MARK_GAPS), first_step(ramp, 10e-12 / 3 / bounds.MARK_GAPS)
     assert fine < wide
     gap, marks, dense = job.plan(point, Attempt())
     assert gap == fine
@@ -197,7 +198,7 @@ def test_each_edge_marks_its_own_stretch_at_its_own_gap(inverter, reverse):
     assert lattice(wide, *stretches["Y"]) <= found and lattice(fine, *stretches["Z"]) <= found
     # between the stretches only the coarse marks of either edge
     between = {index for index in found if stretches["Y"][1] + wide < index * fine < stretches["Z"][0] - fine}
-    assert between and all(index % cell_module.COARSE_MARKS == 0 for index in between)
+    assert between and all(index % bounds.COARSE_MARKS == 0 for index in between)
     assert len(times) == len(set(times))
     assert dense["Y"][0] >= stretches["Y"][0] and dense["Y"][1] >= 260e-12
     assert dense["Z"][0] >= stretches["Z"][0] and dense["Z"][1] >= 420e-12
@@ -239,14 +240,14 @@ def test_marks_keep_to_the_most_by_doubling_the_gap(inverter):
     # a window of 10 ps and an end of 30 ns want some 96,000 marks at the first gap
     point = {"slew": 0.1e-9, "load": 1e-15}
     job = marked_job(inverter, ends=[constant(30e-9)], settle=60e-9)
-    first = first_step(ramp_of(job, point), 10e-12 / cell_module.MARK_GAPS)
+    first = first_step(ramp_of(job, point), 10e-12 / bounds.MARK_GAPS)
     gap, marks = job.marks(point, Attempt())
-    assert len(marks) <= cell_module.MOST_MARKS
+    assert len(marks) <= bounds.MOST_MARKS
     doublings = math.log2(gap / first)
     assert doublings == round(doublings) and doublings >= 1
     # the gap before the last doubling held more than the most
     half = gap / 2
-    assert math.ceil(stretch(job, point)[1] / half - 1e-9) > cell_module.MOST_MARKS
+    assert math.ceil(stretch(job, point)[1] / half - 1e-9) > bounds.MOST_MARKS
 
 
 def test_marks_over_the_most_drop_the_coarse_ones_before_the_gap_doubles(inverter, monkeypatch):
@@ -254,11 +255,11 @@ def test_marks_over_the_most_drop_the_coarse_ones_before_the_gap_doubles(inverte
     point = {"slew": 0.1e-9, "load": 1e-15}
     job = marked_job(inverter, starts=[constant(0.3e-9)], ends=[constant(0.3e-9)], settle=1e-9)
     gap, every_fourth = job.marks(point, Attempt())
-    monkeypatch.setattr(cell_module, "MOST_MARKS", len(every_fourth) - 1)
+    monkeypatch.setattr(bounds, "MOST_MARKS", len(every_fourth) - 1)
     same_gap, fine_only = job.marks(point, Attempt())
     assert same_gap == gap and len(fine_only) < len(every_fourth)
     assert min(fine_only) >= EDGE_START + stretch(job, point)[0]
-    monkeypatch.setattr(cell_module, "MOST_MARKS", len(fine_only) - 1)
+    monkeypatch.setattr(bounds, "MOST_MARKS", len(fine_only) - 1)
     doubled, _ = job.marks(point, Attempt())
     assert doubled == 2 * gap
 
@@ -314,7 +315,7 @@ def test_stop_follows_the_greatest_settle_estimate_past_the_rough_stop(inverter)
     large = Table(corners().index_1, corners().index_2, corners().values * 500)
     for order in ([small, large], [large, small]):
         job = steered(inverter, settles=order)
-        expected = EDGE_START + cell_module.SETTLE_MARGIN * window_at(large, **point)
+        expected = EDGE_START + bounds.SETTLE_MARGIN * window_at(large, **point)
         assert expected > job.rough_stop(point)
         assert job.stop_time(point) == pytest.approx(expected, rel=1e-12)
 
@@ -331,7 +332,7 @@ def test_stop_just_either_side_of_the_rough_stop(inverter, share, longer):
     point = {"slew": 0.1e-9, "load": 1e-15}
     job = steered(inverter)
     rough = job.rough_stop(point)
-    settle = share * (rough - EDGE_START) / cell_module.SETTLE_MARGIN
+    settle = share * (rough - EDGE_START) / bounds.SETTLE_MARGIN
     flat = Table(corners().index_1, corners().index_2, np.full((2, 2), settle))
     job = steered(inverter, settles=[flat])
     assert job.stop_time(point) == (pytest.approx(EDGE_START + share * (rough - EDGE_START), rel=1e-12)

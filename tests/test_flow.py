@@ -3,10 +3,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from cutab.characterise import bounds, checks, grids, held_out, writing
 from cutab.characterise import flow as flow_module
-from cutab.characterise import grids
-from cutab.characterise.cell import MEASURE_VERSION, CellError, CellFile, window_at
-from cutab.characterise.flow import Characterisation, _index, _written, remove_output_power
+from cutab.characterise import refine as refine_module
+from cutab.characterise.cell import CellError, CellFile
+from cutab.characterise.job import MEASURE_VERSION, window_at
+from cutab.characterise.flow import Characterisation
+from cutab.characterise.grids import state_key
+from cutab.characterise.plan import estimates, written, written_index
+from cutab.characterise.writing import remove_output_power
 from cutab.characterise.gates import Gates
 from cutab.cli import parser
 from cutab.liberty import writer
@@ -35,7 +40,7 @@ def characterisation(path: Path, build: Path) -> Characterisation:
 
 
 def edge(flow: Characterisation, label: str):
-    [found] = [edge_set for edge_set in flow.edge_sets if edge_set.label == label]
+    [found] = [edge_set for edge_set in flow.plan.edge_sets if edge_set.label == label]
     return found
 
 
@@ -58,13 +63,13 @@ def made_up(output_rise: bool, delay: float = 50e-12, transition: float = 40e-12
 
 
 def put(flow: Characterisation, edge_set, state: tuple, input_rise: bool, point: dict, record: dict) -> None:
-    job = flow.job(edge_set.related, state, input_rise)
-    flow.results[runner.key_of(job, point)] = record
+    job = flow.records.job(edge_set.related, state, input_rise)
+    flow.records.results[runner.key_of(job, point)] = record
 
 
 def fill(flow: Characterisation, edge_set, transition_per_farad: float = 6e3) -> None:
     """Records that are linear in slew and load at every grid point and centre of the edge, then judged."""
-    for point in flow.grid_points(edge_set) + flow.centres(edge_set):
+    for point in edge_set.grid_points() + edge_set.centres():
         slew, load = point["slew"], point["load"]
         delay = 20e-12 + 0.4 * slew + 3e3 * load
         transition = 10e-12 + 0.8 * slew + transition_per_farad * load
@@ -72,33 +77,33 @@ def fill(flow: Characterisation, edge_set, transition_per_farad: float = 6e3) ->
         for use in edge_set.tables:
             for state, input_rise in use.states:
                 put(flow, edge_set, state, input_rise, point, record)
-    edge_set.worst = flow.judge(edge_set, flow.centres(edge_set))
+    flow.findings.worst[edge_set.key] = checks.judge(flow.records, edge_set, edge_set.centres())
     # every run holds as many points in its window, so the step comparison takes the first grid point;
     # its second run agrees exactly
-    first = flow.grid_points(edge_set)[0]
-    second = dict(first, max_step=MAX_STEP * flow_module.STEP_SHARE)
-    for state, input_rise in flow.states_of(edge_set):
-        put(flow, edge_set, state, input_rise, second, flow.record(edge_set.related, state, input_rise, first))
-    flow.compare_steps([edge_set], flow.step_points([edge_set])[0])
+    first = edge_set.grid_points()[0]
+    second = dict(first, max_step=MAX_STEP * bounds.STEP_SHARE)
+    for state, input_rise in edge_set.states_of():
+        put(flow, edge_set, state, input_rise, second, flow.records.record(edge_set.related, state, input_rise, first))
+    flow.findings.steps.update(checks.compare_steps(flow.records, [edge_set], checks.step_points(flow.records, [edge_set])[0]))
 
 
 def midpoint(axis: np.ndarray, interval: int, unit: float = 1e-9) -> float:
-    return _written(float((axis[interval] + axis[interval + 1]) / 2), unit)
+    return written(float((axis[interval] + axis[interval + 1]) / 2), unit)
 
 
 def misses(flow: Characterisation, edge_set, shares: dict[tuple, float]) -> list[tuple]:
     """Every check of the edge's grid, missing by the share given for its intervals, else not at all."""
-    return [(shares.get((i, j), 0.0), i, j, "cell_rise") for _, i, j in flow.checks(edge_set)]
+    return [(shares.get((i, j), 0.0), i, j, "cell_rise") for _, i, j in edge_set.refinement_points()]
 
 
 # edge sets of a21oi_2
 def test_six_edge_sets(flow):
-    labels = sorted(edge_set.label for edge_set in flow.edge_sets)
+    labels = sorted(edge_set.label for edge_set in flow.plan.edge_sets)
     assert labels == sorted(f"Y from {pin} {way}" for pin in PINS for way in ("rise", "fall"))
 
 
 def test_side_states_of_each_table(flow):
-    for edge_set in flow.edge_sets:
+    for edge_set in flow.plan.edge_sets:
         assert sorted(use.kind for use in edge_set.tables) == ["delay", "energy", "transition"]
         count = 3 if edge_set.related == "B1" else 1
         for use in edge_set.tables:
@@ -116,7 +121,7 @@ def test_b1_side_states(flow):
 
 def test_every_table_used_once(flow):
     tables = [group for group in flow.cell.cell.walk() if group.kind in TABLE_GROUPS]
-    used = [use.group for edge_set in flow.edge_sets for use in edge_set.tables]
+    used = [use.group for edge_set in flow.plan.edge_sets for use in edge_set.tables]
     assert len(tables) == 18
     assert sorted(map(id, used)) == sorted(map(id, tables))
 
@@ -124,7 +129,7 @@ def test_every_table_used_once(flow):
 # start grid
 def test_start_grid_is_union_of_kit_indices(flow):
     header = flow.cell.header
-    for edge_set in flow.edge_sets:
+    for edge_set in flow.plan.edge_sets:
         for axis, unit in (("slews", header.time_unit), ("loads", header.capacitance_unit)):
             grid = getattr(edge_set, axis)
             assert grid.size == 7
@@ -137,7 +142,7 @@ def test_start_grid_is_union_of_kit_indices(flow):
 
 
 def test_start_grid_ignores_added_points_of_written_tables(flow, skeleton, tmp_path):
-    for edge_set in flow.edge_sets:
+    for edge_set in flow.plan.edge_sets:
         edge_set.slews = np.sort(np.append(edge_set.slews, [midpoint(edge_set.slews, 1), midpoint(edge_set.slews, 4)]))
         edge_set.loads = np.sort(np.append(edge_set.loads, [midpoint(edge_set.loads, 2), midpoint(edge_set.loads, 5)]))
         fill(flow, edge_set)
@@ -147,7 +152,7 @@ def test_start_grid_ignores_added_points_of_written_tables(flow, skeleton, tmp_p
     writer.write(flow.cell.library, written)
 
     again = characterisation(written, tmp_path / "again")
-    for first, second in zip(flow.edge_sets, again.edge_sets):
+    for first, second in zip(flow.plan.edge_sets, again.plan.edge_sets):
         assert second.label == first.label
         for use in second.tables:
             if use.kind == "energy":
@@ -185,9 +190,9 @@ def test_figure_takes_the_slowest_state(flow, slowest_first):
     for (state, input_rise), delay, transition, energy in zip(states, delays, transitions, energies):
         put(flow, edge_set, state, input_rise, point, made_up(True, delay, transition, energy))
 
-    assert flow.figure(edge_set, use_of(edge_set, "delay"), point) == 90e-12
-    assert flow.figure(edge_set, use_of(edge_set, "transition"), point) == 20e-12
-    assert flow.figure(edge_set, use_of(edge_set, "energy"), point) == pytest.approx(3e-15, rel=1e-12)
+    assert flow.records.figure(edge_set, use_of(edge_set, "delay"), point) == 90e-12
+    assert flow.records.figure(edge_set, use_of(edge_set, "transition"), point) == 20e-12
+    assert flow.records.figure(edge_set, use_of(edge_set, "energy"), point) == pytest.approx(3e-15, rel=1e-12)
 
 
 def test_figure_refuses_a_record_of_the_other_edge(flow):
@@ -198,7 +203,7 @@ def test_figure_refuses_a_record_of_the_other_edge(flow):
         put(flow, edge_set, state, input_rise, point, made_up(output_rise=number == 1))
 
     with pytest.raises(CellError, match="did not make"):
-        flow.figure(edge_set, use_of(edge_set, "delay"), point)
+        flow.records.figure(edge_set, use_of(edge_set, "delay"), point)
 
 
 # grid refinement
@@ -207,7 +212,7 @@ def test_grow_adds_every_interval_past_the_trigger(flow):
     slews, loads = edge_set.slews.copy(), edge_set.loads.copy()
     shares = {(0, None): 0.9, (1, None): 0.7, (2, None): 0.61, (3, None): 0.65, (4, None): 0.5, (5, None): 0.95}
 
-    assert flow.grow(edge_set, misses(flow, edge_set, shares))
+    assert refine_module.grow(edge_set, flow.cell.header, misses(flow, edge_set, shares))
     assert edge_set.added_slews == [midpoint(slews, i) for i in (0, 1, 2, 3, 5)]
     assert edge_set.added_loads == []
     np.testing.assert_array_equal(edge_set.slews, np.sort(np.append(slews, edge_set.added_slews)))
@@ -217,16 +222,16 @@ def test_grow_adds_every_interval_past_the_trigger(flow):
 def test_grow_budget_lasts_over_rounds(flow):
     edge_set = edge(flow, "Y from A1 fall")
     shares = {(i, None): 0.9 for i in range(6)}
-    assert flow.grow(edge_set, misses(flow, edge_set, shares))
+    assert refine_module.grow(edge_set, flow.cell.header, misses(flow, edge_set, shares))
     assert edge_set.slews.size == 13
 
     slews = edge_set.slews.copy()
     shares = {(i, None): 0.9 for i in range(12)}
-    assert not flow.grow(edge_set, misses(flow, edge_set, shares))
+    assert not refine_module.grow(edge_set, flow.cell.header, misses(flow, edge_set, shares))
     np.testing.assert_array_equal(edge_set.slews, slews)
 
     shares[(None, 2)] = 0.9
-    assert flow.grow(edge_set, misses(flow, edge_set, shares))
+    assert refine_module.grow(edge_set, flow.cell.header, misses(flow, edge_set, shares))
     np.testing.assert_array_equal(edge_set.slews, slews)
     assert edge_set.loads.size == 8
 
@@ -235,24 +240,24 @@ def test_grow_budget_lasts_over_rounds(flow):
 def test_grow_never_adds_a_seventh_point(flow, axis):
     edge_set = edge(flow, "Y from A2 rise")
     interval = (lambda i: (i, None)) if axis == "slews" else (lambda i: (None, i))
-    assert flow.grow(edge_set, misses(flow, edge_set, {interval(i): 0.8 for i in (0, 2, 4, 5)}))
+    assert refine_module.grow(edge_set, flow.cell.header, misses(flow, edge_set, {interval(i): 0.8 for i in (0, 2, 4, 5)}))
     assert len(getattr(edge_set, f"added_{axis}")) == 4
 
     before = getattr(edge_set, axis).copy()
     shares = {interval(0): 0.7, interval(3): 0.9, interval(7): 0.8, interval(9): 0.75}
-    assert flow.grow(edge_set, misses(flow, edge_set, shares))
+    assert refine_module.grow(edge_set, flow.cell.header, misses(flow, edge_set, shares))
     unit = 1e-9 if axis == "slews" else 1e-12
     assert getattr(edge_set, f"added_{axis}")[-2:] == [midpoint(before, 3, unit), midpoint(before, 7, unit)]
     assert getattr(edge_set, axis).size == 13
 
-    assert not flow.grow(edge_set, misses(flow, edge_set, {interval(i): 0.99 for i in range(12)}))
+    assert not refine_module.grow(edge_set, flow.cell.header, misses(flow, edge_set, {interval(i): 0.99 for i in range(12)}))
     assert getattr(edge_set, axis).size == 13
 
 
 def test_added_points_are_written_with_ten_digits(flow):
     edge_set = edge(flow, "Y from B1 rise")
     slews, loads = edge_set.slews.copy(), edge_set.loads.copy()
-    assert flow.grow(edge_set, misses(flow, edge_set, {(2, None): 0.9, (None, 5): 0.9}))
+    assert refine_module.grow(edge_set, flow.cell.header, misses(flow, edge_set, {(2, None): 0.9, (None, 5): 0.9}))
     [slew], [load] = edge_set.added_slews, edge_set.added_loads
     assert slew == float(writer.number((slews[2] + slews[3]) / 2 / 1e-9)) * 1e-9
     assert load == float(writer.number((loads[5] + loads[6]) / 2 / 1e-12)) * 1e-12
@@ -261,11 +266,11 @@ def test_added_points_are_written_with_ten_digits(flow):
 
 def test_refine_grows_in_three_rounds_at_most(flow, monkeypatch):
     rounds = []
-    monkeypatch.setattr(flow, "run", lambda wanted: rounds.append(len(wanted)))
-    monkeypatch.setattr(flow, "misses", lambda edge_set: misses(flow, edge_set, {(0, None): 0.9, (None, 0): 0.9}))
+    monkeypatch.setattr(flow.records, "run", lambda wanted: rounds.append(len(wanted)))
+    monkeypatch.setattr(refine_module, "misses", lambda records, edge_set: misses(flow, edge_set, {(0, None): 0.9, (None, 0): 0.9}))
     flow.refine()
-    assert len(rounds) == flow_module.ROUNDS + 1 == 4
-    for edge_set in flow.edge_sets:
+    assert len(rounds) == bounds.ROUNDS + 1 == 4
+    for edge_set in flow.plan.edge_sets:
         assert len(edge_set.added_slews) == len(edge_set.added_loads) == 3
         assert edge_set.slews.size == edge_set.loads.size == 10
 
@@ -276,7 +281,7 @@ def test_grid_line_blames_its_own_axis(flow, axis):
     before = {name: getattr(edge_set, name).copy() for name in ("slews", "loads")}
     interval = (2, None) if axis == "slews" else (None, 3)
 
-    assert flow.grow(edge_set, misses(flow, edge_set, {interval: 0.9}))
+    assert refine_module.grow(edge_set, flow.cell.header, misses(flow, edge_set, {interval: 0.9}))
     other = "loads" if axis == "slews" else "slews"
     unit = 1e-9 if axis == "slews" else 1e-12
     assert getattr(edge_set, f"added_{axis}") == [midpoint(before[axis], 2 if axis == "slews" else 3, unit)]
@@ -291,7 +296,7 @@ def test_cell_centre_blames_the_axis_that_misses_more(flow, axis):
     line = {"slews": 0.3, "loads": 0.1} if axis == "slews" else {"slews": 0.1, "loads": 0.3}
     shares = {(2, None): line["slews"], (None, 4): line["loads"], (2, 4): 0.9}
 
-    assert flow.grow(edge_set, misses(flow, edge_set, shares))
+    assert refine_module.grow(edge_set, flow.cell.header, misses(flow, edge_set, shares))
     if axis == "slews":
         assert edge_set.added_slews == [midpoint(before["slews"], 2)] and edge_set.added_loads == []
     else:
@@ -304,30 +309,30 @@ def test_refine_share_threshold(flow, axis, share, grows):
     edge_set = edge(flow, "Y from A2 fall")
     interval = (1, None) if axis == "slews" else (None, 1)
 
-    assert flow.grow(edge_set, misses(flow, edge_set, {interval: share})) == grows
+    assert refine_module.grow(edge_set, flow.cell.header, misses(flow, edge_set, {interval: share})) == grows
     assert len(getattr(edge_set, f"added_{axis}")) == int(grows)
     assert edge_set.slews.size + edge_set.loads.size == 14 + int(grows)
 
 
 def test_pick_orders_by_share_then_interval():
     axis = np.array([1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0])
-    assert Characterisation._pick({0: 0.7, 2: 0.9, 4: 0.8, 5: 0.65}, axis, 3) == [1.5, 6.0, 24.0]
-    assert Characterisation._pick({3: 0.8, 1: 0.8}, axis, 1) == [3.0]
-    assert Characterisation._pick({3: 0.8}, axis, 0) == []
-    assert Characterisation._pick({3: 0.8}, axis, -1) == []
+    assert refine_module.pick({0: 0.7, 2: 0.9, 4: 0.8, 5: 0.65}, axis, 3) == [1.5, 6.0, 24.0]
+    assert refine_module.pick({3: 0.8, 1: 0.8}, axis, 1) == [3.0]
+    assert refine_module.pick({3: 0.8}, axis, 0) == []
+    assert refine_module.pick({3: 0.8}, axis, -1) == []
 
 
 # index texts
 def test_index_keeps_own_texts():
     texts = ["0.0100000000", "0.0531329000", "0.1224740000"]
     grid = np.array([0.01, 0.0531329 * (1 + 9e-6), 0.1224745])
-    assert _index(texts, grid) == ["0.0100000000", "0.0531329000", "0.1224740000"]
+    assert written_index(texts, grid) == ["0.0100000000", "0.0531329000", "0.1224740000"]
 
 
 def test_index_writes_added_points_with_ten_digits():
     texts = ["0.0531329000", "0.1224740000"]
     grid = np.array([0.0531329, (0.0531329 + 0.1224745) / 2, 0.122474 * (1 + 11e-6), 2.25])
-    found = _index(texts, grid)
+    found = written_index(texts, grid)
     assert found == ["0.0531329000", "0.08780370000", "0.1224753472", "2.250000000"]
 
 
@@ -397,8 +402,8 @@ def test_committed_grid_is_the_kit_grid_with_its_added_points(flow, skeleton, tm
     folder = committed(flow, tmp_path / "grids", added_slews=[0.9], added_loads=[0.06, 0.1])
     again = Characterisation(CellFile.load(skeleton, CORNER), tmp_path / "build", workers=1, quiet=True,
                              grid_folder=folder)
-    assert again.grid_source == str(grids.path_for(folder, CELL, CORNER))
-    for first, second in zip(flow.edge_sets, again.edge_sets):
+    assert again.plan.grid_source == str(grids.path_for(folder, CELL, CORNER))
+    for first, second in zip(flow.plan.edge_sets, again.plan.edge_sets):
         np.testing.assert_array_equal(second.kit_slews, first.kit_slews)
         np.testing.assert_allclose(second.slews, np.sort(np.append(first.kit_slews, 0.9e-9)), rtol=1e-12)
         np.testing.assert_allclose(second.loads, np.sort(np.append(first.kit_loads, [0.06e-12, 0.1e-12])), rtol=1e-12)
@@ -407,8 +412,8 @@ def test_committed_grid_is_the_kit_grid_with_its_added_points(flow, skeleton, tm
 def test_missing_grid_file_falls_back_to_the_kit_grid(skeleton, tmp_path):
     again = Characterisation(CellFile.load(skeleton, CORNER), tmp_path / "build", workers=1, quiet=True,
                              grid_folder=tmp_path / "none")
-    assert "does not exist yet" in again.grid_source
-    assert all(edge_set.slews.size == edge_set.loads.size == 7 for edge_set in again.edge_sets)
+    assert "does not exist yet" in again.plan.grid_source
+    assert all(edge_set.slews.size == edge_set.loads.size == 7 for edge_set in again.plan.edge_sets)
 
 
 def test_lib_runs_the_grid_and_the_centres(flow, skeleton, tmp_path, monkeypatch):
@@ -418,7 +423,7 @@ def test_lib_runs_the_grid_and_the_centres(flow, skeleton, tmp_path, monkeypatch
     seen = {}
 
     def capture(works, wanted):
-        assert works == [again]
+        assert works == [again.records]
         seen.update(wanted[0])
         raise Stop()
 
@@ -434,7 +439,7 @@ def test_lib_runs_the_grid_and_the_centres(flow, skeleton, tmp_path, monkeypatch
 
 def test_refinement_checks_every_midpoint(flow):
     edge_set = edge(flow, "Y from A1 rise")
-    points = flow.grid_points(edge_set) + [point for point, _, _ in flow.checks(edge_set)]
+    points = edge_set.grid_points() + [point for point, _, _ in edge_set.refinement_points()]
     unique = {(point["slew"], point["load"]) for point in points}
     assert len(unique) == (2 * 7 - 1) * (2 * 7 - 1)
 
@@ -468,25 +473,25 @@ def test_stale_grid_file_is_refused(flow, skeleton, tmp_path, damage, message):
 def plant(flow: Characterisation, edge_set, kind: str, share: float) -> dict:
     """Move one centre's run of one table kind so that its check misses by the given share of the bound."""
     index = len(edge_set.slews) // 2 * (len(edge_set.loads) - 1) + 3
-    point = flow.centres(edge_set)[index]
+    point = edge_set.centres()[index]
     use = use_of(edge_set, kind)
-    table = flow.tables(edge_set)[edge_set.tables.index(use)]
+    table = flow.records.tables(edge_set)[edge_set.tables.index(use)]
     between = table.interpolate(point["slew"], point["load"])
-    floor = flow_module.BOUND_ENERGY if kind == "energy" else flow_module.BOUND_TIME
-    run = between / (1 - flow_module.BOUND_RELATIVE * share)
-    if flow_module.BOUND_RELATIVE * run < floor:
+    floor = bounds.BOUND_ENERGY if kind == "energy" else bounds.BOUND_TIME
+    run = between / (1 - bounds.BOUND_RELATIVE * share)
+    if bounds.BOUND_RELATIVE * run < floor:
         run = between + share * floor
-    assert flow_module.share_of(kind, run, between) == pytest.approx(share, rel=1e-9)
+    assert checks.share_of(kind, run, between) == pytest.approx(share, rel=1e-9)
 
     field = {"delay": "delay", "transition": "transition", "energy": "internal_energy"}[kind]
     for state, input_rise in use.states:
-        record = dict(flow.record(edge_set.related, state, input_rise, point))
+        record = dict(flow.records.record(edge_set.related, state, input_rise, point))
         if kind == "energy":
             record[field] = run
         else:
             record[field] = {**record[field], edge_set.output: run}
         put(flow, edge_set, state, input_rise, point, record)
-    edge_set.worst = flow.judge(edge_set, flow.centres(edge_set))
+    flow.findings.worst[edge_set.key] = checks.judge(flow.records, edge_set, edge_set.centres())
     return point
 
 
@@ -500,7 +505,7 @@ def tables_of(flow: Characterisation, related: str) -> dict[str, set[str]]:
 
 
 def filled(flow: Characterisation) -> Characterisation:
-    for edge_set in flow.edge_sets:
+    for edge_set in flow.plan.edge_sets:
         fill(flow, edge_set)
     return flow
 
@@ -562,19 +567,19 @@ def test_both_edges_missing_take_the_group_out(flow):
 def test_check_that_is_not_a_number_fails(flow):
     filled(flow)
     edge_set = edge(flow, "Y from A1 rise")
-    point = flow.centres(edge_set)[5]
+    point = edge_set.centres()[5]
     for state, input_rise in use_of(edge_set, "energy").states:
-        record = dict(flow.record(edge_set.related, state, input_rise, point))
+        record = dict(flow.records.record(edge_set.related, state, input_rise, point))
         record["internal_energy"] = float("nan")
         put(flow, edge_set, state, input_rise, point, record)
     with pytest.raises(CellError, match="rise_power of Y from A1 rise has no finite check"):
-        flow.judge(edge_set, flow.centres(edge_set))
+        checks.judge(flow.records, edge_set, edge_set.centres())
 
 
 def test_refinement_check_that_is_not_a_number_fails(flow):
     edge_set = edge(flow, "Y from A2 fall")
     fill(flow, edge_set)
-    checks = [point for point, _, _ in flow.checks(edge_set)]
+    checks = [point for point, _, _ in edge_set.refinement_points()]
     for number, point in enumerate(checks):
         for state, input_rise in use_of(edge_set, "energy").states:
             energy = float("nan") if number == 7 else 1e-15 + 1e-6 * point["slew"]
@@ -582,7 +587,7 @@ def test_refinement_check_that_is_not_a_number_fails(flow):
                              10e-12 + 0.8 * point["slew"] + 6e3 * point["load"], energy)
             put(flow, edge_set, state, input_rise, point, record)
     with pytest.raises(CellError, match="fall_power of Y from A2 fall has no finite check"):
-        flow.misses(edge_set)
+        refine_module.misses(flow.records, edge_set)
 
 
 def test_write_before_the_check_is_refused(flow):
@@ -592,7 +597,7 @@ def test_write_before_the_check_is_refused(flow):
 
 # output limits from our transition tables
 def test_max_capacitance_where_the_transition_crosses_the_limit(flow):
-    for edge_set in flow.edge_sets:
+    for edge_set in flow.plan.edge_sets:
         fill(flow, edge_set, transition_per_farad=6e3)
     flow.write_limits()
     pin = flow.cell.cell.group("pin", "Y")
@@ -604,7 +609,7 @@ def test_max_capacitance_where_the_transition_crosses_the_limit(flow):
 
 
 def test_max_capacitance_stays_at_the_largest_load_under_the_limit(flow):
-    for edge_set in flow.edge_sets:
+    for edge_set in flow.plan.edge_sets:
         fill(flow, edge_set, transition_per_farad=1e3)
     flow.write_limits()
     pin = flow.cell.cell.group("pin", "Y")
@@ -616,76 +621,76 @@ def test_max_capacitance_stays_at_the_largest_load_under_the_limit(flow):
 def test_step_comparison_runs_the_coarsest_point_at_a_quarter_step(flow):
     edge_set = edge(flow, "Y from A2 fall")
     fill(flow, edge_set)
-    assert edge_set.step.point == flow.grid_points(edge_set)[0]
-    assert edge_set.step.step == MAX_STEP and edge_set.step.window_points == 50
-    assert edge_set.step.misses() == {}
+    assert flow.findings.steps[edge_set.key].point == edge_set.grid_points()[0]
+    assert flow.findings.steps[edge_set.key].step == MAX_STEP and flow.findings.steps[edge_set.key].window_points == 50
+    assert flow.findings.steps[edge_set.key].misses() == {}
 
 
 def test_second_point_takes_a_quarter_of_the_longest_step_in_the_window(flow):
     # a marked run: a maximum step of 5 ps in its tail, and 2 ps its longest step in the window
     edge_set = edge(flow, "Y from A2 fall")
     fill(flow, edge_set)
-    first = flow.grid_points(edge_set)[0]
-    for state, input_rise in flow.states_of(edge_set):
-        record = dict(flow.record(edge_set.related, state, input_rise, first), max_step=5e-12,
+    first = edge_set.grid_points()[0]
+    for state, input_rise in edge_set.states_of():
+        record = dict(flow.records.record(edge_set.related, state, input_rise, first), max_step=5e-12,
                       window_step={"Y": 2e-12})
         put(flow, edge_set, state, input_rise, first, record)
-    picked, _ = flow.step_points([edge_set])
-    assert picked[edge_set.key][4]["max_step"] == pytest.approx(2e-12 * flow_module.STEP_SHARE, rel=1e-12)
+    picked, _ = checks.step_points(flow.records, [edge_set])
+    assert picked[edge_set.key][4]["max_step"] == pytest.approx(2e-12 * bounds.STEP_SHARE, rel=1e-12)
 
 
 @pytest.mark.parametrize("step", [None, 0.0, "2e-12"], ids=["missing", "zero", "text"])
 def test_run_without_its_longest_step_in_the_window_fails(step):
     record = {"window_step": {} if step is None else {"Y": step}}
     with pytest.raises(CellError, match="no longest step"):
-        flow_module.window_step(record, "Y")
+        checks.window_step(record, "Y")
 
 
 @pytest.mark.parametrize("order", ["fewer_first", "fewer_last"])
 def test_coarsest_takes_the_fewest_window_points(flow, order):
     edge_set = edge(flow, "Y from A2 fall")
     fill(flow, edge_set)
-    points = flow.grid_points(edge_set) + flow.centres(edge_set)
+    points = edge_set.grid_points() + edge_set.centres()
     early, late = points[3], points[-2]
     fewer, more = (early, late) if order == "fewer_first" else (late, early)
-    state, input_rise = flow.states_of(edge_set)[0]
+    state, input_rise = edge_set.states_of()[0]
     for point, count in ((fewer, 41), (more, 42)):
-        record = dict(flow.record(edge_set.related, state, input_rise, point), window_points={"Y": count})
+        record = dict(flow.records.record(edge_set.related, state, input_rise, point), window_points={"Y": count})
         put(flow, edge_set, state, input_rise, point, record)
-    assert flow.coarsest(edge_set, points)[2] == fewer
+    assert checks.coarsest(flow.records, edge_set, points)[2] == fewer
 
 
 def test_coarsest_of_equal_counts_is_the_first(flow):
     edge_set = edge(flow, "Y from A2 fall")
     fill(flow, edge_set)
-    points = flow.grid_points(edge_set)
-    assert flow.coarsest(edge_set, points)[:3] == (*flow.states_of(edge_set)[0], points[0])
+    points = edge_set.grid_points()
+    assert checks.coarsest(flow.records, edge_set, points)[:3] == (*edge_set.states_of()[0], points[0])
 
 
 def test_run_without_a_window_count_fails(flow):
     edge_set = edge(flow, "Y from A2 fall")
     fill(flow, edge_set)
-    point = flow.grid_points(edge_set)[4]
-    state, input_rise = flow.states_of(edge_set)[0]
-    record = dict(flow.record(edge_set.related, state, input_rise, point))
+    point = edge_set.grid_points()[4]
+    state, input_rise = edge_set.states_of()[0]
+    record = dict(flow.records.record(edge_set.related, state, input_rise, point))
     del record["window_points"]
     put(flow, edge_set, state, input_rise, point, record)
     with pytest.raises(CellError, match="no count of simulator points"):
-        flow.coarsest(edge_set, flow.grid_points(edge_set))
+        checks.coarsest(flow.records, edge_set, edge_set.grid_points())
 
 
 def plant_step(flow: Characterisation, edge_set, figure: str, factor: float) -> None:
     """Make the second run of the edge's step comparison differ in one figure."""
-    first = flow.grid_points(edge_set)[0]
-    second = dict(first, max_step=MAX_STEP * flow_module.STEP_SHARE)
-    for state, input_rise in flow.states_of(edge_set):
-        record = dict(flow.record(edge_set.related, state, input_rise, first))
+    first = edge_set.grid_points()[0]
+    second = dict(first, max_step=MAX_STEP * bounds.STEP_SHARE)
+    for state, input_rise in edge_set.states_of():
+        record = dict(flow.records.record(edge_set.related, state, input_rise, first))
         if figure == "energy":
             record["internal_energy"] += factor
         else:
             record[figure] = {"Y": record[figure]["Y"] * factor}
         put(flow, edge_set, state, input_rise, second, record)
-    flow.compare_steps([edge_set], flow.step_points([edge_set])[0])
+    flow.findings.steps.update(checks.compare_steps(flow.records, [edge_set], checks.step_points(flow.records, [edge_set])[0]))
 
 
 def test_step_miss_leaves_the_timing_out(flow):
@@ -720,7 +725,7 @@ def test_both_checks_missing_give_both_reasons(flow):
 def test_write_before_the_step_comparison_is_refused(flow):
     edge_set = edge(flow, "Y from A1 rise")
     fill(flow, edge_set)
-    edge_set.step = None
+    del flow.findings.steps[edge_set.key]
     with pytest.raises(CellError, match="no second simulation of its step"):
         flow.write_tables({"delay", "transition"})
 
@@ -730,20 +735,20 @@ def on_kit_grid(flow: Characterisation, edge_set, values: list[float], record) -
     for slew in edge_set.kit_slews:
         for load in edge_set.kit_loads:
             point = {"slew": float(slew), "load": float(load)}
-            for (state, input_rise), value in zip(flow.states_of(edge_set), values):
-                job = flow.job(edge_set.related, state, input_rise)
-                flow.results[job.key(point)] = record(value, float(slew), float(load))
+            for (state, input_rise), value in zip(edge_set.states_of(), values):
+                job = flow.records.job(edge_set.related, state, input_rise)
+                flow.records.results[job.key(point)] = record(value, float(slew), float(load))
 
 
 @pytest.mark.parametrize("reverse", [False, True], ids=["greatest-last", "greatest-first"])
 def test_committed_settle_is_the_greatest_over_the_side_states(flow, reverse):
     edge_set = edge(flow, "Y from B1 rise")
-    states = flow.states_of(edge_set)
+    states = edge_set.states_of()
     values = [1e-9 + 0.5e-9 * number for number in range(len(states))]
     if reverse:
         values.reverse()
     on_kit_grid(flow, edge_set, values, lambda value, slew, load: {"settle": value + slew})
-    rows = flow.greatest_settles(edge_set)
+    rows = refine_module.greatest_settles(flow.records, edge_set)
     for slew, row in zip(edge_set.kit_slews, rows):
         assert row == [pytest.approx((max(values) + float(slew)) / 1e-9, rel=1e-9)] * edge_set.kit_loads.size
 
@@ -751,13 +756,13 @@ def test_committed_settle_is_the_greatest_over_the_side_states(flow, reverse):
 @pytest.mark.parametrize("reverse", [False, True], ids=["extreme-last", "extreme-first"])
 def test_committed_start_is_the_least_and_end_the_greatest_over_the_side_states(flow, reverse):
     edge_set = edge(flow, "Y from B1 rise")
-    states = flow.states_of(edge_set)
+    states = edge_set.states_of()
     values = [100e-12 + 40e-12 * number for number in range(len(states))]
     if reverse:
         values.reverse()
     on_kit_grid(flow, edge_set, values, lambda value, slew, load: {"window_start": {"Y": value + slew},
                                                                    "window_end": {"Y": 2 * value + slew}})
-    starts, ends = flow.least_starts(edge_set), flow.greatest_ends(edge_set)
+    starts, ends = refine_module.least_starts(flow.records, edge_set), refine_module.greatest_ends(flow.records, edge_set)
     for slew, start, end in zip(edge_set.kit_slews, starts, ends):
         assert start == [pytest.approx((min(values) + float(slew)) / 1e-9, rel=1e-9)] * edge_set.kit_loads.size
         assert end == [pytest.approx((2 * max(values) + float(slew)) / 1e-9, rel=1e-9)] * edge_set.kit_loads.size
@@ -765,14 +770,14 @@ def test_committed_start_is_the_least_and_end_the_greatest_over_the_side_states(
 
 def test_each_side_state_keeps_its_own_window_start_and_end(flow, tmp_path):
     edge_set = edge(flow, "Y from B1 rise")
-    states = flow.states_of(edge_set)
+    states = edge_set.states_of()
     assert len(states) > 1
     values = [100e-12 + 40e-12 * number for number in range(len(states))]
     on_kit_grid(flow, edge_set, values, lambda value, slew, load: {
         "window": {"Y": value / 4 + load * 1e3}, "window_start": {"Y": value + slew},
         "window_end": {"Y": 2 * value + slew + load * 1e3}})
-    found = flow.state_estimates(edge_set)
-    assert [(flow_module.state_key(state.side), state.input_rise) for state in found] == states
+    found = refine_module.state_estimates(flow.records, edge_set)
+    assert [(state_key(state.side), state.input_rise) for state in found] == states
     for state, value in zip(found, values):
         for i, slew in enumerate(edge_set.kit_slews):
             for j, load in enumerate(edge_set.kit_loads):
@@ -784,10 +789,10 @@ def test_each_side_state_keeps_its_own_window_start_and_end(flow, tmp_path):
 
 def test_a_run_without_the_end_of_its_window_fails(flow):
     edge_set = edge(flow, "Y from B1 rise")
-    on_kit_grid(flow, edge_set, [1e-10] * len(flow.states_of(edge_set)),
+    on_kit_grid(flow, edge_set, [1e-10] * len(edge_set.states_of()),
                 lambda value, slew, load: {"window_start": {"Y": value}})
     with pytest.raises(CellError, match="no end of its slew window"):
-        flow.greatest_ends(edge_set)
+        refine_module.greatest_ends(flow.records, edge_set)
 
 
 # the committed slew window estimates and the first run's step
@@ -808,10 +813,10 @@ def test_each_job_takes_the_windows_of_the_edges_it_switches(flow, skeleton, tmp
     again = Characterisation(CellFile.load(skeleton, CORNER), tmp_path / "build", workers=1, quiet=True,
                              grid_folder=folder)
     assert "windows of 6, settle times of 6, window starts of 0 and window ends of 0 of 6 edges" \
-        in again.window_source
-    for edge_set in again.edge_sets:
-        for state, input_rise in again.states_of(edge_set):
-            job = again.job(edge_set.related, state, input_rise)
+        in again.plan.window_source
+    for edge_set in again.plan.edge_sets:
+        for state, input_rise in edge_set.states_of():
+            job = again.records.job(edge_set.related, state, input_rise)
             # an inverting cell's job switches Y one way only
             assert job.windows == [again.cell.windows[edge_set.key]]
             assert job.settles == [again.cell.settles[edge_set.key]]
@@ -824,15 +829,15 @@ def test_timing_power_and_verify_ask_the_same_key(flow, skeleton, tmp_path):
     power = Characterisation(CellFile.load(skeleton, CORNER), tmp_path / "build", workers=1, quiet=True,
                              grid_folder=folder, kinds={"energy"})
     held = CellFile.load(skeleton, CORNER)
-    held.use_estimates(*flow_module.estimates(grids.read(grids.path_for(folder, CELL, CORNER)), held.header))
+    held.use_estimates(*estimates(grids.read(grids.path_for(folder, CELL, CORNER)), held.header))
     point = {"slew": 0.2e-9, "load": 0.02e-12}
-    for edge_set in timing.edge_sets:
-        for state, input_rise in timing.states_of(edge_set):
+    for edge_set in timing.plan.edge_sets:
+        for state, input_rise in edge_set.states_of():
             key = (edge_set.related, state, input_rise)
-            first = timing.job(*key)
+            first = timing.records.job(*key)
             assert first.windows and first.settles
-            assert first.key(point) == power.job(*key).key(point)
-            assert first.key(point) == held.job(edge_set.related, timing.states[state], input_rise).key(point)
+            assert first.key(point) == power.records.job(*key).key(point)
+            assert first.key(point) == held.job(edge_set.related, timing.plan.states[state], input_rise).key(point)
 
 
 def test_a_job_takes_its_own_side_state_estimates_from_the_committed_file(flow, skeleton, tmp_path):
@@ -842,20 +847,20 @@ def test_a_job_takes_its_own_side_state_estimates_from_the_committed_file(flow, 
         rows = [[0.01 * (number + 1) + 0.001 * (i * len(grid.kit_loads) + j) for j in range(len(grid.kit_loads))]
                 for i in range(len(grid.kit_slews))]
         grid.window, grid.settle, grid.start, grid.end = rows, [[20 * value for value in row] for row in rows], rows, rows
-        for index, (state, input_rise) in enumerate(flow.states_of(edge(flow, grid_label(grid)))):
+        for index, (state, input_rise) in enumerate(edge(flow, grid_label(grid)).states_of()):
             own = [[value + 0.1 * (index + 1) for value in row] for row in rows]
             grid.states.append(grids.StateGrid(dict(state), input_rise, own, own, own))
     folder = tmp_path / "grids"
     grids.write(grids.path_for(folder, CELL, CORNER), found, (1e-9, 1e-12))
     again = Characterisation(CellFile.load(skeleton, CORNER), tmp_path / "build", workers=1, quiet=True,
                              grid_folder=folder)
-    count = sum(len(flow.states_of(edge_set)) for edge_set in flow.edge_sets)
-    assert f"and {count} side states with estimates of their own" in again.window_source
+    count = sum(len(edge_set.states_of()) for edge_set in flow.plan.edge_sets)
+    assert f"and {count} side states with estimates of their own" in again.plan.window_source
     # off the kit grid in both axes
     point = {"slew": 0.2e-9, "load": 0.03e-12}
-    for edge_set in again.edge_sets:
-        for index, (state, input_rise) in enumerate(again.states_of(edge_set)):
-            job = again.job(edge_set.related, state, input_rise)
+    for edge_set in again.plan.edge_sets:
+        for index, (state, input_rise) in enumerate(edge_set.states_of()):
+            job = again.records.job(edge_set.related, state, input_rise)
             [(output, window, _, _)] = job.stretches(point)
             edge_window = window_at(again.cell.windows[edge_set.key], **point)
             assert output == "Y" and window == pytest.approx(edge_window + 0.1e-9 * (index + 1), rel=1e-9)
@@ -870,19 +875,19 @@ def test_an_edge_without_a_window_leaves_its_jobs_on_the_plain_rule(flow, skelet
     again = Characterisation(CellFile.load(skeleton, CORNER), tmp_path / "build", workers=1, quiet=True,
                              grid_folder=folder)
     assert "windows of 5, settle times of 5, window starts of 0 and window ends of 0 of 6 edges" \
-        in again.window_source
-    for state, input_rise in again.states_of(edge(again, "Y from A1 rise")):
-        job = again.job("A1", state, input_rise)
+        in again.plan.window_source
+    for state, input_rise in edge(again, "Y from A1 rise").states_of():
+        job = again.records.job("A1", state, input_rise)
         assert job.windows == [] and job.settles == []
-    for state, input_rise in again.states_of(edge(again, "Y from A1 fall")):
-        job = again.job("A1", state, input_rise)
+    for state, input_rise in edge(again, "Y from A1 fall").states_of():
+        job = again.records.job("A1", state, input_rise)
         assert job.windows and job.settles
 
 
 def test_estimates_come_before_the_first_job(flow, skeleton, tmp_path):
     folder = windowed(flow, tmp_path / "grids")
     path = grids.path_for(folder, CELL, CORNER)
-    flow.job(*next(iter(flow.lib_points())))
+    flow.records.job(*next(iter(flow.plan.lib_points())))
     with pytest.raises(CellError, match="before the first job"):
         flow.use_windows(grids.read(path), path)
 
@@ -890,13 +895,13 @@ def test_estimates_come_before_the_first_job(flow, skeleton, tmp_path):
 @pytest.mark.parametrize("reverse", [False, True], ids=["least-first", "least-last"])
 def test_committed_window_is_the_least_over_the_side_states(flow, reverse):
     edge_set = edge(flow, "Y from B1 rise")
-    states = flow.states_of(edge_set)
+    states = edge_set.states_of()
     assert len(states) > 1
     values = [30e-12 + 10e-12 * number for number in range(len(states))]
     if reverse:
         values.reverse()
     on_kit_grid(flow, edge_set, values, lambda value, slew, load: {"window": {"Y": value * (1 + load / 1e-12)}})
-    rows = flow.least_windows(edge_set)
+    rows = refine_module.least_windows(flow.records, edge_set)
     assert len(rows) == edge_set.kit_slews.size and all(len(row) == edge_set.kit_loads.size for row in rows)
     for row in rows:
         for load, value in zip(edge_set.kit_loads, row):
@@ -908,10 +913,10 @@ def test_a_run_without_a_window_fails_the_grid_file(flow):
     for slew in edge_set.kit_slews:
         for load in edge_set.kit_loads:
             point = {"slew": float(slew), "load": float(load)}
-            for state, input_rise in flow.states_of(edge_set):
-                flow.results[flow.job("A1", state, input_rise).key(point)] = {"window": {}}
+            for state, input_rise in edge_set.states_of():
+                flow.records.results[flow.records.job("A1", state, input_rise).key(point)] = {"window": {}}
     with pytest.raises(CellError, match="has no slew window"):
-        flow.least_windows(edge_set)
+        refine_module.least_windows(flow.records, edge_set)
 
 
 def test_refinement_takes_windows_of_an_earlier_measurement_version(flow, skeleton, tmp_path):
@@ -921,7 +926,7 @@ def test_refinement_takes_windows_of_an_earlier_measurement_version(flow, skelet
     found.measure_version = "1"
     again = characterisation(skeleton, tmp_path / "build")
     again.use_windows(found, path)
-    assert len(again.cell.windows) == len(again.cell.settles) == 6 and "measurement version 1" in again.window_source
+    assert len(again.cell.windows) == len(again.cell.settles) == 6 and "measurement version 1" in again.plan.window_source
     found.cell = "sky130_fd_sc_hd__inv_8"
     with pytest.raises(CellError, match="not sky130_fd_sc_hd__a21oi_2"):
         characterisation(skeleton, tmp_path / "other").use_windows(found, path)
@@ -938,16 +943,16 @@ def energy_of(output_rise: bool, slew: float, load: float) -> float:
 
 
 def held_out_ready(flow: Characterisation) -> Characterisation:
-    flow.gates = GATES
-    for edge_set in flow.edge_sets:
+    flow.findings.gate_bounds = GATES
+    for edge_set in flow.plan.edge_sets:
         fill(flow, edge_set)
-        points = flow.grid_points(edge_set) + flow.centres(edge_set)
-        for _, use in flow.energy_uses(edge_set):
-            points += flow.held_out_points(edge_set, use)
+        points = edge_set.grid_points() + edge_set.centres()
+        for _, use in edge_set.energy_uses():
+            points += held_out.points(flow.records, edge_set, use, GATES, flow.findings.seed)
         for point in points:
-            for state, input_rise in flow.states_of(edge_set):
-                job = flow.job(edge_set.related, state, input_rise)
-                record = dict(flow.results.get(runner.key_of(job, point)) or made_up(edge_set.output_rise))
+            for state, input_rise in edge_set.states_of():
+                job = flow.records.job(edge_set.related, state, input_rise)
+                record = dict(flow.records.results.get(runner.key_of(job, point)) or made_up(edge_set.output_rise))
                 record["internal_energy"] = energy_of(edge_set.output_rise, point["slew"], point["load"])
                 put(flow, edge_set, state, input_rise, point, record)
     return flow
@@ -956,7 +961,7 @@ def held_out_ready(flow: Characterisation) -> Characterisation:
 def swapped_a1(flow: Characterisation) -> None:
     """Filled tables with A1's rise_power and fall_power under each other's names, as the planted fault writes them."""
     held_out_ready(flow)
-    flow.fill_tables({"energy"})
+    writing.fill_tables(flow.records, {"energy"}, flow.findings.worst, flow.findings.steps)
     group = next(group for group in flow.cell.cell.group("pin", "Y").groups("internal_power")
                  if group.get("related_pin") == "A1")
     for table in group.groups():
@@ -965,7 +970,7 @@ def swapped_a1(flow: Characterisation) -> None:
 
 def test_held_out_points_pass_on_tables_written_as_run(flow):
     held_out_ready(flow)
-    flow.fill_tables({"energy"})
+    writing.fill_tables(flow.records, {"energy"}, flow.findings.worst, flow.findings.steps)
     assert flow.leave_out_misses({"energy"}) == []
 
 
@@ -1013,7 +1018,7 @@ def test_power_step_refuses_an_output_without_groups(skeleton, tmp_path):
         Characterisation(CellFile.load(tmp_path / "cleared.lib", CORNER), tmp_path / "build", kinds={"energy"})
     timing = Characterisation(CellFile.load(tmp_path / "cleared.lib", CORNER), tmp_path / "build",
                               kinds={"delay", "transition"})
-    assert len(timing.edge_sets) == 6
+    assert len(timing.plan.edge_sets) == 6
 
 
 def test_power_step_needs_the_kit(capsys):

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from cutab.characterise.cell import MEASURE_VERSION, CellFile
+from cutab.characterise.cell import CellFile
+from cutab.characterise.job import MEASURE_VERSION
 from cutab.spice import runner
 from cutab.spice.cache import Cache
 from cutab.subset import write_subset

@@ -6,9 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from cutab.characterise import flow
-from cutab.characterise.cell import MEASURE_VERSION, CellFile
-from cutab.characterise.flow import STEP_ENERGY, STEP_RELATIVE, STEP_SHARE
+from cutab.characterise import plan
+from cutab.characterise.cell import CellFile
+from cutab.characterise.job import MEASURE_VERSION
+from cutab.characterise.bounds import STEP_ENERGY, STEP_RELATIVE, STEP_SHARE
 from cutab.characterise.grids import path_for, read
 from cutab.spice import runner
 from cutab.spice.cache import Cache
@@ -29,7 +30,7 @@ def test_marked_run_at_a_heavy_load_keeps_to_the_step_bounds(kit_path, tmp_path,
                                                              point, output):
     [path] = write_subset(kit_path, [name], tmp_path / "cells", skeleton=True)
     cell = CellFile.load(path, CORNER)
-    cell.use_estimates(*flow.estimates(read(path_for(GRIDS, cell.name, CORNER)), cell.header))
+    cell.use_estimates(*plan.estimates(read(path_for(GRIDS, cell.name, CORNER)), cell.header))
     job = cell.job(related, side, input_rise)
     cache = Cache(tmp_path / "cache", MEASURE_VERSION)
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from cutab.characterise.flow import remove_output_power
+from cutab.characterise.writing import remove_output_power
 from cutab.liberty.reader import read
 from cutab.liberty.tree import Group
 from cutab.liberty.writer import write

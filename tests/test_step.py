@@ -4,9 +4,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cutab.characterise import cell as cell_module
-from cutab.characterise.cell import MEASURE_VERSION, CellFile
-from cutab.characterise.flow import STEP_ENERGY, STEP_RELATIVE, STEP_SHARE, StepCheck, figures
+from cutab.characterise import bounds
+from cutab.characterise.cell import CellFile
+from cutab.characterise.job import MEASURE_VERSION, first_step
+from cutab.characterise.bounds import STEP_ENERGY, STEP_RELATIVE, STEP_SHARE
+from cutab.characterise.checks import StepCheck, figures
 from cutab.characterise.cell import CellError
 from cutab.spice import runner
 from cutab.spice.cache import Cache
@@ -46,14 +48,14 @@ def slew_window(record: dict) -> float:
 def test_cited_fall_agrees_with_a_converged_step(inverter, point):
     job, _, _ = inverter
     [record] = measured(inverter, point)
-    assert record["window_points"]["Y"] >= cell_module.WINDOW_POINTS
+    assert record["window_points"]["Y"] >= bounds.WINDOW_POINTS
     converged, first_rule = measured(inverter, dict(point, max_step=slew_window(record) / 200),
                                      dict(point, max_step=job.max_step(point, Attempt())))
     for figure in ("transition", "delay"):
         assert record[figure]["Y"] == pytest.approx(converged[figure]["Y"], rel=STEP_RELATIVE)
     # the first run's step alone puts the transition about 1% high
     assert first_rule["transition"]["Y"] > converged["transition"]["Y"] * (1 + 4 * STEP_RELATIVE)
-    assert first_rule["window_points"]["Y"] < cell_module.WINDOW_POINTS
+    assert first_rule["window_points"]["Y"] < bounds.WINDOW_POINTS
 
 
 def test_a_twentieth_of_the_transition_misses_the_second_simulation(inverter):
@@ -78,7 +80,7 @@ def test_deliberately_coarse_step_fails_the_comparison(inverter):
 
 def test_record_keeps_its_step_and_count(inverter):
     [record] = measured(inverter, CITED[0])
-    assert record["max_step"] <= slew_window(record) / cell_module.WINDOW_POINTS
+    assert record["max_step"] <= slew_window(record) / bounds.WINDOW_POINTS
     assert isinstance(record["window_points"]["Y"], int)
 
 
@@ -190,14 +192,14 @@ def test_input_charge_counts_the_whole_event(inverter):
     assert abs(record["input_charge"] - by_hand["ramp_only"]) > 0.5 * (by_hand["whole"] - by_hand["ramp_only"])
 
 
-@pytest.mark.parametrize("count, coarse", [(cell_module.WINDOW_POINTS - 1, True), (cell_module.WINDOW_POINTS, False)])
+@pytest.mark.parametrize("count, coarse", [(bounds.WINDOW_POINTS - 1, True), (bounds.WINDOW_POINTS, False)])
 def test_window_count_limit(inverter, count, coarse):
     job, _, _ = inverter
     plot, by_hand = synthetic(job, POINT, count)
     if coarse:
         with pytest.raises(CoarseStep) as raised:
             job.measure(POINT, plot, Attempt())
-        expected = by_hand["window"] / (cell_module.WINDOW_POINTS * cell_module.RERUN_MARGIN)
+        expected = by_hand["window"] / (bounds.WINDOW_POINTS * bounds.RERUN_MARGIN)
         assert raised.value.max_step == pytest.approx(expected, rel=1e-9)
     else:
         record = job.measure(POINT, plot, Attempt())
@@ -224,9 +226,9 @@ def test_window_past_the_marked_stretch_runs_again(inverter, past):
     start = job.waveform.edge(POINT["slew"])[-1][0] + 200e-12 + 50e-12 + 0.2 * 300e-12
     window_end = start + by_hand["window"]
     edge = job.waveform.edge(POINT["slew"])
-    gap = cell_module.first_step(edge[-1][0] - edge[0][0], window / cell_module.MARK_GAPS)
+    gap = first_step(edge[-1][0] - edge[0][0], window / bounds.MARK_GAPS)
     # the last mark lies within one gap after MARK_AFTER windows past the end estimate
-    end = window_end - cell_module.MARK_AFTER * window - (1.5 * gap if past else -0.01 * gap)
+    end = window_end - bounds.MARK_AFTER * window - (1.5 * gap if past else -0.01 * gap)
     job = marked(job, window, end)
     if past:
         with pytest.raises(CoarseStep, match="Y's slew window .* leaves its marked stretch"):

@@ -1,0 +1,324 @@
+"""What a cell needs run: its edges, their side states and tables, and the grids they are run on."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ..liberty import writer
+from ..liberty.table import Table, union_grid, within_ppm
+from ..liberty.tree import Group
+from . import arcs, grids
+from .cell import CellFile
+from .grids import state_key
+from .job import MEASURE_VERSION, CellError
+
+TIMING_TABLES = {True: ("cell_rise", "rise_transition"), False: ("cell_fall", "fall_transition")}
+POWER_TABLES = {True: "rise_power", False: "fall_power"}
+TABLE_KINDS = {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"}
+
+FAMILY = {"delay": "timing", "transition": "timing", "energy": "power"}
+
+
+@dataclass
+class TableUse:
+    """One table of the skeleton and the side states whose runs fill it."""
+
+    group: Group
+    parent: Group
+    kind: str                  # delay, transition or energy
+    states: list[tuple]        # (state key, input_rise) pairs
+    slews: list[str]           # the table's own index texts, in library units
+    loads: list[str]
+    subtract: list[tuple] = field(default_factory=list)   # events of another output alone, taken off
+    other: str | None = None
+    other_rise: bool | None = None
+
+
+@dataclass
+class EdgeSet:
+    """Every table of one output edge from one related pin, on one shared grid."""
+
+    cell: str
+    output: str
+    related: str
+    output_rise: bool
+    tables: list[TableUse] = field(default_factory=list)
+    slews: np.ndarray | None = None     # canonical grid, SI
+    loads: np.ndarray | None = None
+    kit_slews: np.ndarray | None = None
+    kit_loads: np.ndarray | None = None
+    added_slews: list[float] = field(default_factory=list)
+    added_loads: list[float] = field(default_factory=list)
+
+    @property
+    def label(self) -> str:
+        return f"{self.output} from {self.related} {'rise' if self.output_rise else 'fall'}"
+
+    @property
+    def key(self) -> tuple[str, str, bool]:
+        return (self.output, self.related, self.output_rise)
+
+    def miss_name(self, cell: str, family: str) -> str:
+        return f"miss:{family}:{cell}/{self.output}/{self.related}/{'rise' if self.output_rise else 'fall'}"
+
+    # points
+    def grid_points(self) -> list[dict]:
+        return [{"slew": float(s), "load": float(c)} for s in self.slews for c in self.loads]
+
+    def kit_points(self) -> list[dict]:
+        return [{"slew": float(s), "load": float(c)} for s in self.kit_slews for c in self.kit_loads]
+
+    def centres(self) -> list[dict]:
+        slews, loads = self.slews, self.loads
+        if slews.size < 2 or loads.size < 2:
+            raise CellError(f"{self.cell}: {self.label} has a {slews.size}x{loads.size} grid, "
+                            "which has no point between grid points to check")
+        return [{"slew": float(s), "load": float(c)}
+                for s in (slews[:-1] + slews[1:]) / 2 for c in (loads[:-1] + loads[1:]) / 2]
+
+    def refinement_points(self) -> list[tuple[dict, int | None, int | None]]:
+        """Midpoints of every interval along each grid line, and the centre of every grid cell,
+        each with the slew and load intervals it lies in (None on a grid line)."""
+        slews, loads = self.slews, self.loads
+        mid_slews = (slews[:-1] + slews[1:]) / 2
+        mid_loads = (loads[:-1] + loads[1:]) / 2
+        found = []
+        for i, slew in enumerate(mid_slews):
+            for load in loads:
+                found.append(({"slew": float(slew), "load": float(load)}, i, None))
+        for slew in slews:
+            for j, load in enumerate(mid_loads):
+                found.append(({"slew": float(slew), "load": float(load)}, None, j))
+        for i, slew in enumerate(mid_slews):
+            for j, load in enumerate(mid_loads):
+                found.append(({"slew": float(slew), "load": float(load)}, i, j))
+        return found
+
+    # runs
+    def states_of(self) -> list[tuple[tuple, bool]]:
+        """The (state, input_rise) pairs of the edge's tables, each once, in table order."""
+        found = []
+        for use in self.tables:
+            found += [pair for pair in use.states if pair not in found]
+        return found
+
+    def energy_uses(self) -> list[tuple[int, TableUse]]:
+        return [(index, use) for index, use in enumerate(self.tables) if use.kind == "energy"]
+
+    def wanted(self, points: list[dict], into: dict[tuple, list[dict]]) -> None:
+        """Ask for these points of every side state the edge's tables read, by (related, state, input_rise)."""
+        for use in self.tables:
+            for state, input_rise in use.states + use.subtract:
+                into.setdefault((self.related, state, input_rise), []).extend(points)
+
+
+class Plan:
+    def __init__(self, cell: CellFile, grid_folder: Path | None = None, kinds: set[str] | None = None):
+        """kinds limits the edges to those with a table of these kinds; grid_folder holds the committed grids."""
+        self.cell = cell
+        self.kinds = kinds
+        self.states: dict[tuple, dict[str, bool]] = {}
+        self.grid_source = "the kit's indices"
+        self.window_source = "none committed"
+        self.edge_sets = self._edge_sets()
+        if grid_folder is not None:
+            path = grids.path_for(grid_folder, cell.name, cell.corner.name)
+            if path.exists():
+                self._committed(grids.read(path), path)
+                self.grid_source = str(path)
+            else:
+                self.grid_source = f"the kit's indices ({path} does not exist yet)"
+
+    # arcs and tables of the skeleton
+    def _edge_sets(self) -> list[EdgeSet]:
+        cell = self.cell
+        inputs = cell.pins("input")
+        sets: dict[tuple, EdgeSet] = {}
+        functions = {pin.name: pin.get("function") for pin in cell.cell.groups("pin")
+                     if pin.get("direction") == "output" and pin.get("function")}
+        for pin in cell.cell.groups("pin"):
+            if pin.get("direction") != "output":
+                continue
+            if pin.get("three_state"):
+                raise CellError(f"{cell.name}: three-state output {pin.name} is not characterised yet")
+            function = pin.get("function")
+            if not function:
+                raise CellError(f"{cell.name}: output {pin.name} has no function")
+
+            for timing in pin.groups("timing"):
+                kind = timing.get("timing_type", "combinational")
+                if kind != "combinational":
+                    raise CellError(f"{cell.name}: timing_type {kind} of {pin.name} is not characterised yet")
+                related = self._related(timing, pin)
+                found = arcs.edges(function, inputs, related, timing.get("when"), timing.get("timing_sense"))
+                for output_rise in (True, False):
+                    states = self._states(found, output_rise)
+                    for kind, table_kind in zip(("delay", "transition"), TIMING_TABLES[output_rise]):
+                        table = timing.group(table_kind)
+                        if table is not None and states:
+                            self._use(sets, pin.name, related, output_rise, table, timing, kind, states)
+
+            # a cleared output would otherwise read as nothing to characterise
+            if (self.kinds is None or "energy" in self.kinds) and not list(pin.groups("internal_power")):
+                raise CellError(f"{cell.name}: output {pin.name} has no internal_power group; "
+                                "characterise a skeleton")
+            for power in pin.groups("internal_power"):
+                related = self._related(power, pin)
+                for output_rise in (True, False):
+                    table = power.group(POWER_TABLES[output_rise])
+                    if table is None:
+                        continue
+                    split = arcs.power_states(functions, inputs, pin.name, related, power.get("when"), output_rise)
+                    states = self._states(split.states, output_rise)
+                    if not states:
+                        raise CellError(f"{cell.name}: {pin.name} {table.kind} from {related} has no side state")
+                    self._use(sets, pin.name, related, output_rise, table, power, "energy", states)
+                    use = sets[(pin.name, related, output_rise)].tables[-1]
+                    use.subtract = self._states(split.subtract, split.other_rise) if split.other else []
+                    use.other = split.other
+                    use.other_rise = split.other_rise
+
+        self.all_edges = set(sets)
+        found = []
+        for edge_set in sets.values():
+            if self.kinds is not None and not any(use.kind in self.kinds for use in edge_set.tables):
+                continue
+            self._grid(edge_set)
+            found.append(edge_set)
+        return found
+
+    def _related(self, group: Group, pin: Group) -> str:
+        related = group.get("related_pin")
+        if not related or " " in related.strip():
+            raise CellError(f"{self.cell.name}: {group.kind} of {pin.name} needs one related_pin, not {related!r}")
+        return related
+
+    def _states(self, found: list[arcs.Edge], output_rise: bool) -> list[tuple]:
+        states = []
+        for edge in found:
+            if edge.output_rise == output_rise:
+                key = state_key(edge.side)
+                self.states[key] = edge.side
+                states.append((key, edge.input_rise))
+        return states
+
+    def _use(self, sets, output, related, output_rise, table, parent, kind, states) -> None:
+        key = (output, related, output_rise)
+        edge_set = sets.setdefault(key, EdgeSet(self.cell.name, output, related, output_rise))
+        slews = table.attribute("index_1")
+        loads = table.attribute("index_2")
+        if slews is None or loads is None:
+            raise CellError(f"{self.cell.name}: {parent.kind} {table.kind} of {output} from {related} "
+                            "needs its own index_1 and index_2")
+        edge_set.tables.append(TableUse(table, parent, kind, states,
+                                        [text.strip() for text in slews.value.text.split(",")],
+                                        [text.strip() for text in loads.value.text.split(",")]))
+
+    # grids
+    def _grid(self, edge_set: EdgeSet) -> None:
+        """The edge's kit grid, from the kit indices that the skeleton's empty tables keep.
+
+        Timing and power are written by separate steps, and the first step's tables carry the
+        committed grid. A table that holds values lends only the index values that an empty
+        table shares within 10 ppm, so the second step finds the same kit grid."""
+        header = self.cell.header
+        empty = [use for use in edge_set.tables if use.group.attribute("values") is None
+                 and (self.kinds is None or use.kind in self.kinds)]
+        if not empty:
+            raise CellError(f"{self.cell.name}: every table of {edge_set.label} already holds values; "
+                            "characterise a skeleton")
+        for axis, unit in (("slews", header.time_unit), ("loads", header.capacitance_unit)):
+            kit = [float(text) for use in edge_set.tables if use.group.attribute("values") is None
+                   for text in getattr(use, axis)]
+            grids_found = []
+            for use in edge_set.tables:
+                values = [float(text) for text in getattr(use, axis)]
+                if use.group.attribute("values") is not None:
+                    values = [value for value in values if any(within_ppm(value, other) for other in kit)]
+                grids_found.append(np.array(values))
+            union, _ = union_grid(grids_found)
+            setattr(edge_set, axis, union * unit)
+            setattr(edge_set, f"kit_{axis}", union * unit)
+
+    def _committed(self, committed: grids.GridFile, path: Path) -> None:
+        """Take each edge's grid from the committed file, which must match the skeleton's kit indices."""
+        cell, header = self.cell, self.cell.header
+        stale = f"{path} does not fit {cell.name}; run make refine again"
+        if committed.cell != cell.name or committed.corner != cell.corner.name:
+            raise CellError(f"{stale}: it holds {committed.cell} at {committed.corner}")
+        if committed.measure_version != MEASURE_VERSION:
+            raise CellError(f"{stale}: its grids come from measurement version {committed.measure_version}, "
+                            f"the code measures at version {MEASURE_VERSION}")
+        for edge_set in self.edge_sets:
+            grid = committed.edges.get(edge_set.key)
+            if grid is None:
+                raise CellError(f"{stale}: it has no grid for {edge_set.label}")
+            for axis, unit in (("slews", header.time_unit), ("loads", header.capacitance_unit)):
+                kit = getattr(edge_set, f"kit_{axis}") / unit
+                listed = getattr(grid, f"kit_{axis}")
+                if len(listed) != kit.size or not all(within_ppm(a, b) for a, b in zip(sorted(listed), kit)):
+                    raise CellError(f"{stale}: the kit {axis} of {edge_set.label} are {kit.tolist()}, "
+                                    f"the file lists {listed}")
+                added = [value * unit for value in getattr(grid, f"added_{axis}")]
+                setattr(edge_set, f"added_{axis}", added)
+                setattr(edge_set, axis, np.sort(np.concatenate([getattr(edge_set, f"kit_{axis}"), added])))
+        extra = set(committed.edges) - self.all_edges
+        if extra:
+            raise CellError(f"{stale}: it lists edges the cell does not have: {sorted(extra)}")
+        self.use_windows(committed, path)
+
+    def use_windows(self, committed: grids.GridFile, path: Path) -> None:
+        """Take the committed window, settle, start and end estimates of every edge that has them. They set
+        only the first run's marks, step and stop, so refinement may take them from a file of an
+        earlier measurement version."""
+        if committed.cell != self.cell.name or committed.corner != self.cell.corner.name:
+            raise CellError(f"{path} holds {committed.cell} at {committed.corner}, not {self.cell.name} "
+                            f"at {self.cell.corner.name}")
+        windows, settles, starts, ends, states = estimates(committed, self.cell.header)
+        self.cell.use_estimates(windows, settles, starts, ends, states)
+        self.window_source = (f"{path}, measurement version {committed.measure_version}, windows of "
+                              f"{len(windows)}, settle times of {len(settles)}, window starts of {len(starts)} "
+                              f"and window ends of {len(ends)} of {len(self.all_edges)} edges, and "
+                              f"{len(states)} side states with estimates of their own")
+
+    def lib_points(self) -> dict[tuple, list[dict]]:
+        """Every grid point and the centre of every grid cell, by job."""
+        wanted: dict[tuple, list[dict]] = {}
+        for edge_set in self.edge_sets:
+            edge_set.wanted(edge_set.grid_points() + edge_set.centres(), wanted)
+        return wanted
+
+
+def estimates(committed: grids.GridFile, header) -> tuple[dict, dict, dict, dict, dict]:
+    """The window, settle, start and end estimates of a grid file as tables over slew and load in SI units,
+    and those of each side state: (window, start, end) by (output, related pin, output rise, state key, input rise)."""
+    found: tuple[dict, dict, dict, dict] = ({}, {}, {}, {})
+    states: dict = {}
+    for key, grid in committed.edges.items():
+        def table(rows) -> Table:
+            return Table(np.array(grid.kit_slews) * header.time_unit,
+                         np.array(grid.kit_loads) * header.capacitance_unit,
+                         np.array(rows) * header.time_unit)
+        for name, into in zip(grids.ESTIMATES, found):
+            if getattr(grid, name) is not None:
+                into[key] = table(getattr(grid, name))
+        for state in grid.states:
+            states[(*key, *state.key)] = tuple(table(getattr(state, name)) for name in grids.STATE_ESTIMATES)
+    return (*found, states)
+
+
+def written(value: float, unit: float) -> float:
+    """An added index value as the library will print it (ten digits in its unit), in SI."""
+    return float(writer.number(value / unit)) * unit
+
+
+def written_index(texts: list[str], grid: np.ndarray) -> list[str]:
+    """The table's own index texts where the grid has them, and new text for added points."""
+    found = []
+    for value in grid:
+        match = [text for text in texts if within_ppm(float(text), float(value))]
+        found.append(match[0] if match else writer.number(value))
+    return found

@@ -51,5 +51,5 @@ The scripts in bench/ are run by hand, never in CI, and those that write reports
 
 ## Documents
 
-doc/method.rst explains the measurements, doc/liberty.rst the reading, writing and checking of Liberty, and doc/design_review.rst keeps the review of the design.
+doc/method.rst explains the measurements and, under "Where the rules live", which file of cutab/characterise/ holds each rule, doc/liberty.rst the reading, writing and checking of Liberty, and doc/design_review.rst keeps the review of the design.
 lib/new_cells.lib is the committed sample of the written library and lib/mapping_cells.lib that of the companion library, both made by `make sample`.
