@@ -3,7 +3,7 @@ of each point's window, for the method document.
 
     PYTHONPATH=. .venv/bin/python bench/marks.py [--set NAME=VALUE ...] [--workers N]
 
---set overrides a constant of cutab/characterise/cell.py for the marked runs (MARK_GAPS, MARK_BEFORE,
+--set overrides a constant of cutab/characterise/bounds.py for the marked runs (MARK_GAPS, MARK_BEFORE,
 MARK_AFTER, COARSE_MARKS, TAIL_STEPS), so an earlier choice can be run beside the current one. Each
 line gives the marked run's delay and transition apart from the reference as a share, its internal
 energy apart in fJ, its window points, its longest step in the window as a fraction of the window,

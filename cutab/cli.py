@@ -92,7 +92,7 @@ def command_refine(arguments) -> int:
         target = grids.path_for(Path(arguments.grids), cell.name, cell.corner.name)
         # the committed estimates set the marks and stop, as they do for make lib on the same file
         if target.exists():
-            work.use_windows(grids.read(target), target)
+            work.plan.use_windows(grids.read(target), target)
         work.refine()
         grids.write(target, work.grid_file(), (cell.header.time_unit, cell.header.capacitance_unit))
         report = work.report(refined=True) + f"written: {target}\n"

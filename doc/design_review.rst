@@ -204,7 +204,7 @@ output of ebufn_2. They were found by reading, and their figures are calculation
        load plus pin capacitance) is used both for the load charge removed from the rise and
        for the half C V\ :sup:`2` terms.
      - The energy measurement already uses the point's index value, which is the total, for
-       both terms (ArcJob.measure in cutab/characterise/cell.py). Only ebufn_2 has an output
+       both terms (ArcJob.measure in cutab/characterise/job.py). Only ebufn_2 has an output
        pin capacitance, and it is not built yet, so the covering test comes with it.
 
 Later work that changes the architecture gets the same review before it is built, and its
@@ -1100,3 +1100,56 @@ cells only, and did not run make test, signoff or a build from an empty cache.
      - low
      - The companion library's sign-off runs first, and the release library's ends the run.
      - The Makefile's test target and the README.
+
+The split of characterise/ by concern
+-------------------------------------
+
+One fresh reviewer read the split as first built (e5ee4ed) against its requirement and the code
+before it, and ran the old and the new tree side by side: the test suite, ``make lib`` from a copy
+of the cache (both libraries equal to lib/ by cmp, the reports equal but for ngspice's CPU time),
+the job names and cache keys of every point in the order they reach the runner (byte-identical logs
+over timing and power of all seven cells), ``cutab refine`` on buf_1, ``make verify``, the three
+bench scripts and two planted faults from the cache, and made-up records through timing, power and
+their repeats. It did not run ``make test``, signoff, ``.ci/run`` or a build from an empty cache.
+The four rows are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The rule that estimates come before the first job had moved up into flow.py, so a plan
+       and its records built without it (as cutab verify builds them) took new estimates after
+       a job was made, and that job kept the old marks and cache key.
+     - low
+     - The cell file refuses new estimates once it has made a job, below both the plan and the
+       records; the plan still checks the cell and corner first.
+     - tests/test_flow.py::test_estimates_come_before_the_first_job.
+   * - 2
+     - Not every bound and count stood in bounds.py: the settle bands were in measure.py and the
+       rough stop's two ramps, ten time constants and 20 ps and the switching level were
+       literals in job.py, so ``bench/marks.py --set SETTLE_VOLTAGE=...`` was refused.
+     - medium
+     - All of them are named in bounds.py with their values unchanged and read from there at
+       run time. The runner's count of reruns to settle stays in cutab/spice/runner.py, below
+       characterisation, and doc/method.rst says so.
+     - ``make lib`` from the cache writing both libraries equal to lib/ by cmp.
+   * - 3
+     - The table of files in doc/method.rst put the pool and the order of the writing in
+       flow.py, which live in records.py and cli.py; the index text rules lived in plan.py; and
+       the findings of a step lived in report.py, the top file, so the writing took eight
+       separate arguments.
+     - low
+     - The table says where each lives; the index text rules moved to grids.py, and the
+       findings to findings.py below the writing, which reads them whole.
+     - doc/method.rst, Where the rules live.
+   * - 4
+     - bench/marks.py and this review named cell.py for what moved to bounds.py and job.py.
+     - low
+     - Both name the new files.
+     - none needed.

@@ -630,26 +630,30 @@ The code of characterisation is in cutab/characterise/, one file for each concer
    * - File
      - Holds
    * - bounds.py
-     - every bound and count of the method: the marks and steps of a run, the window points, the bounds between grid points, refinement's share, added points and rounds, and the step comparison's bounds
+     - the bounds and counts of characterisation: the marks, steps and rough stop of a run, the window points, the switching and settling bands, the bounds between grid points, refinement's share, added points and rounds, and the step comparison's bounds
    * - arcs.py, grids.py, measure.py, limits.py, gates.py, kit.py
-     - side states and edges of a function, the committed grid files, the measurements of one run's waveforms, max_capacitance, the held-out draw and spec/gates.toml, and the kit's tables
+     - side states and edges of a function, the committed grid files and index values as the library prints them, the measurements of one run's waveforms, max_capacitance, the held-out draw and spec/gates.toml, and the kit's tables
    * - job.py
      - the transient job of one related pin, side state and input edge: its stop, maximum step, marks, reruns and measurement, and the measurement version
    * - cell.py
-     - a cell file with its netlist, models, supplies and committed estimates, which makes the jobs
+     - a cell file with its netlist, models, supplies and committed estimates, which makes the jobs and refuses new estimates once it has
    * - plan.py
      - the edges of a cell, their side states and tables, the grids and grid files, and the points each edge asks for
    * - records.py
-     - the runs of those points through the cache and the pool, and each table's figure at a point (slowest state, mean energy, the split of two-output events)
+     - the runs of those points through the cache and the pool that the cells of one step share, and each table's figure at a point (slowest state, mean energy, the split of two-output events)
    * - checks.py
      - the check between grid points and the second simulation of the step
    * - refine.py
      - refinement of the grids and the grid file that ``make refine`` commits
    * - held_out.py, kit_gate.py
      - the held-out points of the power tables and the kit comparison with its report by side state
+   * - findings.py
+     - what the stages found about a cell, which the writing and the report read
    * - writing.py
-     - the tables, capacitance and output limits written into a cell file, and the rule that leaves a miss out (a whole output for power, the partner of a split table)
+     - the tables, capacitance and output limits written into a cell file, and the rule that leaves a miss out (which checks and gates judge a table, a whole output for power, the partner of a split table)
    * - report.py
      - the report of a step, which reads all of the above
    * - flow.py
-     - the order of the stages in ``cutab timing``, ``cutab power`` and ``cutab refine``, and the pool that the cells of one step share
+     - the order of the stages of one step over its cells: the runs, the checks, the gates and the writing
+
+cutab/cli.py gives the order of the writing in ``cutab timing`` and ``cutab power`` (the tables, the partners of split tables, the outputs cleared for a power miss, capacitance and limits, then the templates), and cutab/spice/runner.py holds the runner's own count of reruns to settle, because the runner knows nothing of characterisation.

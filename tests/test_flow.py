@@ -10,7 +10,8 @@ from cutab.characterise.cell import CellError, CellFile
 from cutab.characterise.job import MEASURE_VERSION, window_at
 from cutab.characterise.flow import Characterisation
 from cutab.characterise.grids import state_key
-from cutab.characterise.plan import estimates, written, written_index
+from cutab.characterise.grids import written, written_index
+from cutab.characterise.plan import estimates
 from cutab.characterise.writing import remove_output_power
 from cutab.characterise.gates import Gates
 from cutab.cli import parser
@@ -889,7 +890,7 @@ def test_estimates_come_before_the_first_job(flow, skeleton, tmp_path):
     path = grids.path_for(folder, CELL, CORNER)
     flow.records.job(*next(iter(flow.plan.lib_points())))
     with pytest.raises(CellError, match="before the first job"):
-        flow.use_windows(grids.read(path), path)
+        flow.plan.use_windows(grids.read(path), path)
 
 
 @pytest.mark.parametrize("reverse", [False, True], ids=["least-first", "least-last"])
@@ -925,11 +926,11 @@ def test_refinement_takes_windows_of_an_earlier_measurement_version(flow, skelet
     found = grids.read(path)
     found.measure_version = "1"
     again = characterisation(skeleton, tmp_path / "build")
-    again.use_windows(found, path)
+    again.plan.use_windows(found, path)
     assert len(again.cell.windows) == len(again.cell.settles) == 6 and "measurement version 1" in again.plan.window_source
     found.cell = "sky130_fd_sc_hd__inv_8"
     with pytest.raises(CellError, match="not sky130_fd_sc_hd__a21oi_2"):
-        characterisation(skeleton, tmp_path / "other").use_windows(found, path)
+        characterisation(skeleton, tmp_path / "other").plan.use_windows(found, path)
 
 
 
@@ -961,7 +962,7 @@ def held_out_ready(flow: Characterisation) -> Characterisation:
 def swapped_a1(flow: Characterisation) -> None:
     """Filled tables with A1's rise_power and fall_power under each other's names, as the planted fault writes them."""
     held_out_ready(flow)
-    writing.fill_tables(flow.records, {"energy"}, flow.findings.worst, flow.findings.steps)
+    writing.fill_tables(flow.records, {"energy"}, flow.findings)
     group = next(group for group in flow.cell.cell.group("pin", "Y").groups("internal_power")
                  if group.get("related_pin") == "A1")
     for table in group.groups():
@@ -970,7 +971,7 @@ def swapped_a1(flow: Characterisation) -> None:
 
 def test_held_out_points_pass_on_tables_written_as_run(flow):
     held_out_ready(flow)
-    writing.fill_tables(flow.records, {"energy"}, flow.findings.worst, flow.findings.steps)
+    writing.fill_tables(flow.records, {"energy"}, flow.findings)
     assert flow.leave_out_misses({"energy"}) == []
 
 

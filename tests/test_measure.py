@@ -1,9 +1,8 @@
 import numpy as np
 import pytest
 
+from cutab.characterise.bounds import SETTLE_CURRENT, SETTLE_VOLTAGE
 from cutab.characterise.measure import (
-    SETTLE_CURRENT,
-    SETTLE_VOLTAGE,
     largest_step,
     MeasureError,
     Thresholds,

@@ -53,6 +53,16 @@ SELF_CAPACITANCE = 5e-15
 # where the grid file commits an estimate of the time a run takes to settle, the run stops at this
 # many times that estimate after the edge starts where that is later than the rough stop time
 SETTLE_MARGIN = 2.0
+# the rough stop: two input ramps and ten rough time constants of the output stage, each with a margin
+STOP_RAMPS = 2.0
+STOP_TIME_CONSTANTS = 10.0
+STOP_MARGIN = 20e-12
+# an output whose swing is below this share of the supply did not switch
+SWITCH_SHARE = 0.5
+# a point is settled when its output is this close to the rail, as a share of the swing,
+# and the supply current has fallen below this share of its peak
+SETTLE_VOLTAGE = 1e-3
+SETTLE_CURRENT = 1e-3
 
 # refinement adds a point where interpolation misses a run by more than 60% of the bound,
 # and a table whose check between points still misses the whole bound is left out

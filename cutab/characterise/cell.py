@@ -54,6 +54,8 @@ class CellFile:
     # the window, start and end estimates of one side state and input edge, by (output, related pin,
     # output rise, state key, input rise), where the grid file has them
     state_estimates: dict[tuple, tuple[Table, Table, Table]] = field(default_factory=dict)
+    # a job takes the estimates when it is made, so none may change after the first
+    jobs_made: bool = field(default=False, init=False, repr=False)
 
     @classmethod
     def load(cls, path: Path, corner_name: str) -> "CellFile":
@@ -92,6 +94,8 @@ class CellFile:
 
     def use_estimates(self, windows: dict, settles: dict, starts: dict | None = None,
                       ends: dict | None = None, states: dict | None = None) -> None:
+        if self.jobs_made:
+            raise CellError(f"{self.name}: estimates must come before the first job")
         self.windows, self.settles = dict(windows), dict(settles)
         self.starts, self.ends = dict(starts or {}), dict(ends or {})
         self.state_estimates = dict(states or {})
@@ -196,6 +200,7 @@ class CellFile:
     def job(self, related: str, side: dict[str, bool], input_rise: bool) -> "ArcJob":
         """The job's marks follow the committed estimates of each edge it makes, its side state's own
         where the grid file has them, and its stop the greatest settle estimate."""
+        self.jobs_made = True
         windows, settles, starts, ends, outputs = self.estimates(related, side, input_rise)
         deck = ArcDeck(
             cell=self.name,

@@ -8,10 +8,11 @@ from ..liberty.tree import Group
 from . import checks, grids, held_out, kit_gate, refine, writing
 from .cell import CellFile
 from .gates import Gates
-from .job import CellError
 from .plan import Plan
 from .records import Records, run_together
-from .report import Findings, report
+from .findings import Findings
+from .kit_gate import KitJudgement
+from .report import report
 
 
 class Characterisation:
@@ -23,11 +24,6 @@ class Characterisation:
         self.plan = Plan(cell, grid_folder, kinds)
         self.records = Records(self.plan, build, workers, quiet)
         self.findings = Findings(gate_bounds=gates)
-
-    def use_windows(self, committed: grids.GridFile, path: Path) -> None:
-        if self.records.jobs:
-            raise CellError(f"{self.cell.name}: estimates must come before the first job")
-        self.plan.use_windows(committed, path)
 
     # make refine
     def refine(self) -> None:
@@ -44,24 +40,19 @@ class Characterisation:
         """Fill the tables of these kinds, judge them, and leave out each family that misses.
 
         Returns the miss rows (name and reason) of the families written by this step."""
-        found = self.findings
-        writing.fill_tables(self.records, kinds, found.worst, found.steps)
+        writing.fill_tables(self.records, kinds, self.findings)
         return self.leave_out_misses(kinds, kit_library)
 
     def leave_out_misses(self, kinds: set[str], kit_library: Group | None = None) -> list[tuple[str, str]]:
         """Judge the written tables of these kinds by every check and gate, then leave out what misses.
         Every judgement sees every table, so a direction's kit median covers all its events."""
         found = self.findings
-        power = "energy" in kinds
-        if found.gate_bounds is not None and power:
+        if found.gate_bounds is not None and "energy" in kinds:
             found.held = held_out.judge(self.records, found.gate_bounds, found.seed)
-        reasons = {}
-        if kit_library is not None and power:
-            found.kit = kit_gate.judge(self.records, kit_library, found.gate_bounds)
-            reasons = found.kit.reasons
-        held = None if found.gate_bounds is None else (found.held or {})
-        return writing.leave_out_misses(self.records, kinds, found.worst, found.steps, held, reasons, found.seed,
-                                        found.written)
+        if "energy" in kinds:
+            found.kit = KitJudgement() if kit_library is None else kit_gate.judge(self.records, kit_library,
+                                                                                   found.gate_bounds)
+        return writing.leave_out_misses(self.records, kinds, found)
 
     def pair_power(self) -> list[tuple[str, str]]:
         return writing.pair_power(self.records, self.findings.written)

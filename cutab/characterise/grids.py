@@ -8,7 +8,10 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from ..liberty import writer
+from ..liberty.table import within_ppm
 
 EDGE_KEYS = {"output", "related", "output_edge", "kit_slews", "kit_loads", "added_slews", "added_loads", "worst"}
 # an edge may also give the least slew window, the greatest time to settle, and the least time until its
@@ -278,3 +281,18 @@ def read(path: Path) -> GridFile:
             raise GridError(f"{where}: {grid.output} {edge['output_edge']} from {grid.related} appears twice")
         found[grid.key] = grid
     return GridFile(document["cell"], document["corner"], document["measure_version"], found)
+
+
+# index values as a library prints them
+def written(value: float, unit: float) -> float:
+    """An added index value as the library will print it (ten digits in its unit), in SI."""
+    return float(writer.number(value / unit)) * unit
+
+
+def written_index(texts: list[str], grid: np.ndarray) -> list[str]:
+    """The table's own index texts where the grid has them, and new text for added points."""
+    found = []
+    for value in grid:
+        match = [text for text in texts if within_ppm(float(text), float(value))]
+        found.append(match[0] if match else writer.number(value))
+    return found

@@ -7,7 +7,8 @@ from dataclasses import dataclass
 from ..liberty.table import Table
 from . import gates
 from .job import CellError
-from .plan import POWER_TABLES, EdgeSet, TableUse, written_index
+from .grids import written_index
+from .plan import POWER_TABLES, EdgeSet, TableUse
 from .records import Records
 
 

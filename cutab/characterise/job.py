@@ -74,7 +74,7 @@ class ArcJob:
         ramp = edge[-1][0] - edge[0][0]
         tau = max(self.resistance[(output, rise)] * (point["load"] + bounds.SELF_CAPACITANCE)
                   for output in self.deck.outputs for rise in (True, False))
-        return EDGE_START + 2.0 * ramp + 10.0 * (tau + 20e-12)
+        return EDGE_START + bounds.STOP_RAMPS * ramp + bounds.STOP_TIME_CONSTANTS * (tau + bounds.STOP_MARGIN)
 
     def stop_time(self, point: dict) -> float:
         """The point's own stop where it sets one; else the rough stop, or bounds.SETTLE_MARGIN times the
@@ -210,9 +210,9 @@ class ArcJob:
         for output in deck.outputs:
             v_out = data[f"v({deck.net(output)})"]
             swing = float(v_out[-1] - v_out[0])
-            if abs(swing) < 0.5 * vdd:
+            if abs(swing) < bounds.SWITCH_SHARE * vdd:
                 # an output that does not switch must be back at its rail
-                if abs(swing) > measure.SETTLE_VOLTAGE * vdd:
+                if abs(swing) > bounds.SETTLE_VOLTAGE * vdd:
                     raise NotSettled()
                 continue
             rise = swing > 0

@@ -7,10 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.integrate import trapezoid
 
-# a point is settled when its output is this close to the rail, as a share of the swing,
-# and the supply current has fallen below this share of its peak
-SETTLE_VOLTAGE = 1e-3
-SETTLE_CURRENT = 1e-3
+from . import bounds
 
 
 class MeasureError(ValueError):
@@ -119,10 +116,10 @@ def largest_step(time, start: float, stop: float) -> float:
 def settled(time, v_out, supply_current, vdd: float, output_rise: bool) -> bool:
     samples(time, v_out, supply_current)
     target = vdd if output_rise else 0.0
-    if abs(v_out[-1] - target) > SETTLE_VOLTAGE * vdd:
+    if abs(v_out[-1] - target) > bounds.SETTLE_VOLTAGE * vdd:
         return False
     peak = float(np.max(np.abs(supply_current)))
-    return abs(float(supply_current[-1])) <= SETTLE_CURRENT * peak
+    return abs(float(supply_current[-1])) <= bounds.SETTLE_CURRENT * peak
 
 
 def settle_time(time, supply_current, outputs: list[tuple[np.ndarray, float]], vdd: float) -> float:
@@ -131,9 +128,9 @@ def settle_time(time, supply_current, outputs: list[tuple[np.ndarray, float]], v
     outputs pairs each output's voltage with the level it must hold at the end."""
     samples(time, supply_current, *[voltage for voltage, _ in outputs])
     current = np.abs(np.asarray(supply_current, dtype=float))
-    outside = current > SETTLE_CURRENT * float(np.max(current))
+    outside = current > bounds.SETTLE_CURRENT * float(np.max(current))
     for voltage, level in outputs:
-        outside |= np.abs(np.asarray(voltage, dtype=float) - level) > SETTLE_VOLTAGE * vdd
+        outside |= np.abs(np.asarray(voltage, dtype=float) - level) > bounds.SETTLE_VOLTAGE * vdd
     found = np.nonzero(outside)[0]
     if found.size == 0:
         return float(time[0])

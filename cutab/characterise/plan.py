@@ -7,7 +7,6 @@ from pathlib import Path
 
 import numpy as np
 
-from ..liberty import writer
 from ..liberty.table import Table, union_grid, within_ppm
 from ..liberty.tree import Group
 from . import arcs, grids
@@ -308,17 +307,3 @@ def estimates(committed: grids.GridFile, header) -> tuple[dict, dict, dict, dict
         for state in grid.states:
             states[(*key, *state.key)] = tuple(table(getattr(state, name)) for name in grids.STATE_ESTIMATES)
     return (*found, states)
-
-
-def written(value: float, unit: float) -> float:
-    """An added index value as the library will print it (ten digits in its unit), in SI."""
-    return float(writer.number(value / unit)) * unit
-
-
-def written_index(texts: list[str], grid: np.ndarray) -> list[str]:
-    """The table's own index texts where the grid has them, and new text for added points."""
-    found = []
-    for value in grid:
-        match = [text for text in texts if within_ppm(float(text), float(value))]
-        found.append(match[0] if match else writer.number(value))
-    return found

@@ -8,7 +8,8 @@ from ..liberty import writer
 from . import bounds, grids
 from .checks import compare
 from .job import MEASURE_VERSION, CellError
-from .plan import EdgeSet, written
+from .grids import written
+from .plan import EdgeSet
 from .records import Records
 
 

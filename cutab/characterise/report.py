@@ -2,30 +2,13 @@
 
 from __future__ import annotations
 
-from dataclasses import dataclass, field
-
 import numpy as np
 
 from . import bounds, gates
-from .checks import Check, StepCheck, describe
-from .held_out import HeldOut, edge_table_name, written_axes
-from .kit_gate import KitJudgement
+from .checks import describe
+from .findings import Findings
+from .held_out import edge_table_name, written_axes
 from .records import Records
-from .writing import Written
-
-
-@dataclass
-class Findings:
-    """Everything a step found about one cell, by edge key where it belongs to an edge."""
-
-    worst: dict[tuple, list[Check]] = field(default_factory=dict)
-    steps: dict[tuple, StepCheck] = field(default_factory=dict)
-    held: dict[tuple, dict[int, list[HeldOut]]] | None = None
-    residual: dict[tuple, dict[str, float]] = field(default_factory=dict)
-    kit: KitJudgement = field(default_factory=KitJudgement)
-    written: Written = field(default_factory=Written)
-    gate_bounds: gates.Gates | None = None
-    seed: int = gates.SEED
 
 
 def report(records: Records, findings: Findings, refined: bool = False) -> str:

@@ -2,38 +2,27 @@
 
 from __future__ import annotations
 
-from dataclasses import dataclass, field
-
 import numpy as np
 
 from ..liberty import writer
 from ..liberty.tree import Group
 from . import held_out, limits
 from .checks import Check, StepCheck, describe, failed
+from .findings import Findings, Written
 from .held_out import HeldOut
 from .job import CellError
-from .plan import FAMILY, TABLE_KINDS, EdgeSet, TableUse, written_index
+from .grids import written_index
+from .plan import FAMILY, TABLE_KINDS, EdgeSet, TableUse
 from .records import Records
 
 
-@dataclass
-class Written:
-    """What the writing left out and wrote beside the tables."""
-
-    missed: list[tuple[str, str]] = field(default_factory=list)     # miss rows, name and reason
-    left_out: set[int] = field(default_factory=set)                  # ids of the table uses taken out
-    cleared: list[str] = field(default_factory=list)                 # outputs without internal_power
-    limits: dict[str, tuple[float, float]] = field(default_factory=dict)
-
-
 # tables
-def fill_tables(records: Records, kinds: set[str], worst: dict[tuple, list[Check]],
-                steps: dict[tuple, StepCheck]) -> None:
+def fill_tables(records: Records, kinds: set[str], findings: Findings) -> None:
     header = records.cell.header
     # no table is written before its edge was checked
     for edge_set in records.plan.edge_sets:
-        failed(edge_set, worst.get(edge_set.key))
-        if edge_set.key not in steps:
+        failed(edge_set, findings.worst.get(edge_set.key))
+        if edge_set.key not in findings.steps:
             raise CellError(f"{records.cell.name}: {edge_set.label} has no second simulation of its step")
     for edge_set in records.plan.edge_sets:
         for use, table in zip(edge_set.tables, records.tables(edge_set)):
@@ -72,15 +61,18 @@ def reasons(edge_set: EdgeSet, worst: list[Check] | None, step: StepCheck | None
     return {family: "; ".join(parts) for family, parts in texts.items()}
 
 
-def leave_out_misses(records: Records, kinds: set[str], worst: dict[tuple, list[Check]],
-                     steps: dict[tuple, StepCheck], held: dict[tuple, dict[int, list[HeldOut]]] | None,
-                     kit_reasons: dict[tuple, str], seed: int, written: Written) -> list[tuple[str, str]]:
+def leave_out_misses(records: Records, kinds: set[str], findings: Findings) -> list[tuple[str, str]]:
     """Leave out each family of an edge that misses, by the check between points, the second simulation
-    of the step or, for power, the held-out points and the kit comparison, and return its rows."""
+    of the step or, for power, the held-out points where the gates' bounds are given and the kit
+    comparison where it was made, and return its rows."""
+    written = findings.written
+    held = None if findings.gate_bounds is None else (findings.held or {})
+    kit_reasons = findings.kit.reasons if "energy" in kinds else {}
     rows = []
     for edge_set in records.plan.edge_sets:
         edge_held = None if held is None else held.get(edge_set.key, {})
-        found = reasons(edge_set, worst.get(edge_set.key), steps.get(edge_set.key), edge_held, seed)
+        found = reasons(edge_set, findings.worst.get(edge_set.key), findings.steps.get(edge_set.key), edge_held,
+                        findings.seed)
         if edge_set.key in kit_reasons:
             found["power"] = "; ".join(filter(None, [found.get("power"), kit_reasons[edge_set.key]]))
         for use in edge_set.tables:
