@@ -639,9 +639,11 @@ where the last column names a test or run.
        differ by 0.10 ps, so the transition of the slowest state steps by about 8 ps.
        Adding grid points cannot mend that.
      - medium
-     - None yet. The transition table holds the transition of the slowest state by design,
-       and the miss row names the cause.
-     - The miss row of COUT rise from CIN in signoff/pending.
+     - Fixed by one timing group per side state (doc/method.rst, Tables): each state's group
+       holds its own delay and transition, so no table steps, and COUT rise from CIN now checks
+       at 0.56 of the bound (cell_rise of the group of when !A&B) with no miss row.
+     - tests/test_conditional.py::test_each_state_passes_between_points_where_the_slowest_state_steps;
+       the centre checks of ``make lib``.
    * - 4
      - The second simulation of the step for SUM fall from A and from CIN picks a run of a
        two-output event, which no SUM table uses, and the subtracted runs of COUT are never
@@ -1153,3 +1155,34 @@ The four rows are its findings.
      - low
      - Both name the new files.
      - none needed.
+
+Timing groups per side state
+----------------------------
+
+Row 1 is finding 29 of the fourth round of "Design review of the cutab architecture", whose
+reviewer read the plan of one timing group per side state against OpenSTA's and ABC's sources and
+ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A timing miss in one state group: a21oi_2's B1 rise as three groups with the tables of
+       one group out and the other two kept. OpenSTA with no case analysis takes the worst of
+       the arcs still enabled, so B1 rise would be timed by a faster state, and signoff would
+       judge each remaining group against its own state and pass. ABC's reader keeps the first
+       group's timing_sense and takes the elementwise maximum only over groups on the first
+       group's index.
+     - high
+     - All state groups of a related pin and edge share the edge's one grid, and a timing miss
+       in one state takes that edge's delay and transition tables out of every state group of
+       the pin, with the state named in the miss row. Every state group holds both output
+       edges, and ABC's print_lib gives the same delays as with the one slowest-state group.
+     - tests/test_flow.py::test_the_worse_table_of_an_edge_is_named (a miss in the second of
+       B1's three groups leaves no rise table in any of them, and its row names when !A1&A2).

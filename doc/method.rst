@@ -160,9 +160,93 @@ The build report of each cell lists it by slew.
 Tables
 ------
 
-A delay table holds, at each point, the delay of the slowest side state that its when allows, and its transition table holds the transition of that same state.
-An internal_power table holds the mean over its side states.
-a21oi_2's B1 has three side states (A1 A2 = 00, 01, 10) and A1 and A2 have one each.
+An arc with several side states gets one timing group per state in place of the kit's groups, with when and sdf_cond naming the state and the state's own timing_sense, and each group holds that state's own delay and transition tables.
+a21oi_2's B1 has three side states (A1 A2 = 00, 01, 10), so it gets three groups (when ``!A1&!A2``, ``!A1&A2`` and ``A1&!A2``, sdf_cond ``A1==1'b0 && A2==1'b0`` and so on), and A1 and A2 have one state each and keep one group without when.
+xor2_1's X from A is positive_unate with B low and negative_unate with B high, so its groups are when ``!B`` and when ``B``.
+The runs already hold every state, so the groups add no point to the build, and a group that a cell file already gives with its when is checked against the function: its when must allow exactly one side state that reaches the output with the group's timing_sense, or the step fails with the file and line.
+An internal_power table holds the mean over its side states, one group per related pin, because OpenSTA ignores when on an output's internal power (design review, third round, finding 20).
+
+The library held one group per related pin with the delay of the slowest state and the transition of that same state until the tree of c168616.
+Where two states' delays cross inside a grid cell while their transitions differ, that transition table steps, and no added grid point mends a step under bilinear interpolation.
+fa_1's COUT rise from CIN missed for it at 1.03 of the bound (rise_transition 79.22 ps run against 83.31 ps interpolated at 1.288 ns and 5.099 fF, two delays 0.10 ps apart), because its two states' transitions at 15.95 fF are 185 ps (when ``!A&B``) and 44 ps (when ``A&!B``).
+With a group per state its worst checks are 0.56 of the bound (cell_rise of when ``!A&B``) and 0.27 (rise_transition) in ``make lib`` on the tree of this change, and it stands on no miss row.
+tests/cases/crossing_states.toml gives two made-up linear states that cross in this way: each state's table passes exactly, and the slower state's transition misses at more than twice the bound.
+
+All state groups of a related pin and edge share the edge's one grid, the centre checks and ``make refine`` judge every state's tables on it, and a timing miss in one state takes that edge's delay and transition tables out of every state group of the pin, with the row naming the state (``of the group of when ...``).
+A state left out alone would let OpenSTA time the edge by a faster state with no warning (design review, fourth round, finding 29).
+The grid files of c168616 stay as they are, and ``make refine`` was not run again: on them every state's table passes its centre check, the worst at 0.81 of the bound (mux2i_1's cell_fall of when ``A1&!S`` from A0 and of when ``A0&S`` from A1).
+
+What the tools make of the groups was measured on the library of ``make lib`` on the tree of this change (OpenSTA 3.1.0 and Yosys 0.69, 2026-12-23).
+OpenSTA with no case analysis takes the worst of the conditional arcs, and with ``set_case_analysis`` on the side pin the arc of that state, both equal to our tables at grid points read by hand:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance, point
+     - No case analysis, rise / fall (ns)
+     - One state, rise / fall (ns)
+     - The other state, rise / fall (ns)
+   * - xor2_1, X from A, 0.0531329 ns, 6.2014 fF
+     - 0.17524 / 0.13932
+     - B=0 (when ``!B``): 0.15985 / 0.13932
+     - B=1 (when ``B``): 0.17524 / 0.07218
+   * - mux2i_1, Y from S, 0.0531329 ns, 5.8616 fF
+     - 0.18199 / 0.11299
+     - A0=0 A1=1 (when ``!A0&A1``): 0.17010 / 0.07108
+     - A0=1 A1=0 (when ``A0&!A1``): 0.18199 / 0.11299
+
+tests/test_conditional.py checks the same on a small library of its own with the two states' delays in both orders.
+Yosys reads the library (``read_liberty -lib``) with no warning, and the mapping of tests/test_mapping.py still maps its designs.
+ABC's print_lib gives every cell the same delay figures as the library with one slowest-state group (xor2_1 131.6 ps, a21oi_2 76.8 ps, mux2i_1 100.7 ps, inv_8 36.2 ps), because its reader takes the elementwise maximum over groups on one grid, which is the slowest state.
+It keeps the first group's timing_sense (positive_unate for xor2_1's X from A, as with the kit's two groups), and a copy of the library with that group made non_unate prints the same delay, so the sense does not move ABC's figure.
+ABC reads a group's cell_fall into the rise slot where cell_rise is missing, which no group of ours has while no timing table is left out, because every state group holds both output edges.
+
+signoff judges every group against its own state:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arcs, one group per pin (c168616)
+     - Arcs, one group per state
+     - Kit median, one group per pin
+     - Kit median, one group per state
+   * - inv_8
+     - 10
+     - 10
+     - 9.54%
+     - 9.54%
+   * - a21oi_2
+     - 28
+     - 44
+     - 6.49%
+     - 8.18%
+   * - mux2i_1
+     - 35
+     - 51
+     - 8.90%
+     - 8.97%
+   * - xor2_1
+     - 34
+     - 34
+     - 10.32%
+     - 10.32%
+   * - fa_1
+     - 71
+     - 147
+     - 18.50%
+     - 20.62%
+   * - all
+     - 178
+     - 286
+     - 10.98%
+     - 13.45%
+
+The kit's tables hold one group per related pin, and the reference check compares each of our state groups with it, so a faster state's group lies farther from the kit than the slowest state's did and the median grows, within its bound of 25% for the kit's plain netlist; every arc passes.
+The per-cell medians are of the relative error of the entries of models/reference.tt_025C_1v80.csv in signoff's report folder, which are the entries of its one median.
+
+No group without when stays beside the state groups.
+OpenSTA already times the worst state without case analysis and ABC already sees it, and such a group would hold the slowest state's transition, the table that stepped.
 
 Input pins get rise_capacitance and fall_capacitance at the middle slew of the kit grid and its smallest load, averaged over the side states, and capacitance is their mean.
 The input charge is integrated over the whole event, as the supply charge is.

@@ -45,9 +45,13 @@ def edge(flow: Characterisation, label: str):
     return found
 
 
-def use_of(edge_set, kind: str):
-    [found] = [use for use in edge_set.tables if use.kind == kind]
-    return found
+def use_of(edge_set, kind: str, which: int | None = None):
+    """The edge's table of this kind; of the per-state timing tables, the one of state which."""
+    found = [use for use in edge_set.tables if use.kind == kind]
+    if which is None:
+        [found] = found
+        return found
+    return found[which]
 
 
 MAX_STEP = 1e-12
@@ -105,25 +109,29 @@ def test_six_edge_sets(flow):
 
 def test_side_states_of_each_table(flow):
     for edge_set in flow.plan.edge_sets:
-        assert sorted(use.kind for use in edge_set.tables) == ["delay", "energy", "transition"]
         count = 3 if edge_set.related == "B1" else 1
+        assert sorted(use.kind for use in edge_set.tables) == ["delay"] * count + ["energy"] + ["transition"] * count
         for use in edge_set.tables:
-            assert len(use.states) == count
+            # a timing table holds one side state, the power table the mean over all of them
+            assert len(use.states) == (count if use.kind == "energy" else 1)
             # Y = !((A1 & A2) | B1) is negative unate in every input
             assert all(input_rise != edge_set.output_rise for _, input_rise in use.states)
 
 
 def test_b1_side_states(flow):
     for output_rise in ("rise", "fall"):
-        for use in edge(flow, f"Y from B1 {output_rise}").tables:
-            sides = sorted(dict(state)["A1"] * 2 + dict(state)["A2"] for state, _ in use.states)
+        edge_set = edge(flow, f"Y from B1 {output_rise}")
+        for kind in ("delay", "transition", "energy"):
+            uses = [use for use in edge_set.tables if use.kind == kind]
+            sides = sorted(dict(state)["A1"] * 2 + dict(state)["A2"] for use in uses for state, _ in use.states)
             assert sides == [0, 1, 2]
 
 
 def test_every_table_used_once(flow):
     tables = [group for group in flow.cell.cell.walk() if group.kind in TABLE_GROUPS]
     used = [use.group for edge_set in flow.plan.edge_sets for use in edge_set.tables]
-    assert len(tables) == 18
+    # B1's three side states get a timing group each, with four tables
+    assert len(tables) == 26
     assert sorted(map(id, used)) == sorted(map(id, tables))
 
 
@@ -179,7 +187,7 @@ def test_edge_without_empty_table_is_refused(flow, skeleton, tmp_path):
 
 # table values from the side states
 @pytest.mark.parametrize("slowest_first", [True, False], ids=["slowest_first", "slowest_last"])
-def test_figure_takes_the_slowest_state(flow, slowest_first):
+def test_each_state_group_takes_its_own_state_and_power_the_mean(flow, slowest_first):
     edge_set = edge(flow, "Y from B1 rise")
     point = {"slew": float(edge_set.slews[3]), "load": float(edge_set.loads[2])}
     delays = [90e-12, 60e-12, 30e-12]
@@ -187,24 +195,29 @@ def test_figure_takes_the_slowest_state(flow, slowest_first):
     energies = [1e-15, 2e-15, 6e-15]
     if not slowest_first:
         delays, transitions, energies = delays[::-1], transitions[::-1], energies[::-1]
-    states = use_of(edge_set, "delay").states
+    states = use_of(edge_set, "energy").states
     for (state, input_rise), delay, transition, energy in zip(states, delays, transitions, energies):
         put(flow, edge_set, state, input_rise, point, made_up(True, delay, transition, energy))
 
-    assert flow.records.figure(edge_set, use_of(edge_set, "delay"), point) == 90e-12
-    assert flow.records.figure(edge_set, use_of(edge_set, "transition"), point) == 20e-12
+    # each state's group holds that state's own delay and transition, and power the mean
+    for which, (delay, transition) in enumerate(zip(delays, transitions)):
+        assert use_of(edge_set, "delay", which).states == [states[which]]
+        assert flow.records.figure(edge_set, use_of(edge_set, "delay", which), point) == delay
+        assert flow.records.figure(edge_set, use_of(edge_set, "transition", which), point) == transition
     assert flow.records.figure(edge_set, use_of(edge_set, "energy"), point) == pytest.approx(3e-15, rel=1e-12)
 
 
 def test_figure_refuses_a_record_of_the_other_edge(flow):
     edge_set = edge(flow, "Y from B1 fall")
     point = {"slew": float(edge_set.slews[0]), "load": float(edge_set.loads[0])}
-    states = use_of(edge_set, "delay").states
+    states = use_of(edge_set, "energy").states
     for number, (state, input_rise) in enumerate(states):
         put(flow, edge_set, state, input_rise, point, made_up(output_rise=number == 1))
 
     with pytest.raises(CellError, match="did not make"):
-        flow.records.figure(edge_set, use_of(edge_set, "delay"), point)
+        flow.records.figure(edge_set, use_of(edge_set, "delay", 1), point)
+    with pytest.raises(CellError, match="did not make"):
+        flow.records.figure(edge_set, use_of(edge_set, "energy"), point)
 
 
 # grid refinement
@@ -471,11 +484,12 @@ def test_stale_grid_file_is_refused(flow, skeleton, tmp_path, damage, message):
     assert message in str(error.value)
 
 
-def plant(flow: Characterisation, edge_set, kind: str, share: float) -> dict:
-    """Move one centre's run of one table kind so that its check misses by the given share of the bound."""
+def plant(flow: Characterisation, edge_set, kind: str, share: float, which: int | None = None) -> dict:
+    """Move one centre's run of one table kind (of one state's group where several) so that its check
+    misses by the given share of the bound."""
     index = len(edge_set.slews) // 2 * (len(edge_set.loads) - 1) + 3
     point = edge_set.centres()[index]
-    use = use_of(edge_set, kind)
+    use = use_of(edge_set, kind, which)
     table = flow.records.tables(edge_set)[edge_set.tables.index(use)]
     between = table.interpolate(point["slew"], point["load"])
     floor = bounds.BOUND_ENERGY if kind == "energy" else bounds.BOUND_TIME
@@ -501,7 +515,8 @@ def tables_of(flow: Characterisation, related: str) -> dict[str, set[str]]:
     found = {}
     for parent in list(pin.groups("timing")) + list(pin.groups("internal_power")):
         if parent.get("related_pin") == related:
-            found[parent.kind] = {group.kind for group in parent.groups() if group.attribute("values") is not None}
+            found.setdefault(parent.kind, set()).update(
+                group.kind for group in parent.groups() if group.attribute("values") is not None)
     return found
 
 
@@ -537,11 +552,15 @@ def test_the_worse_table_of_an_edge_is_named(flow, worse):
     filled(flow)
     edge_set = edge(flow, "Y from B1 rise")
     other = "transition" if worse == "delay" else "delay"
-    plant(flow, edge_set, other, 1.3)
-    plant(flow, edge_set, worse, 1.6)
+    plant(flow, edge_set, other, 1.3, 1)
+    plant(flow, edge_set, worse, 1.6, 1)
     [(name, reason)] = flow.write_tables({"delay", "transition"})
     assert name == f"miss:timing:{CELL}/Y/B1/rise"
-    assert reason.startswith("1.60 of the bound") and use_of(edge_set, worse).group.kind in reason
+    assert reason.startswith("1.60 of the bound") and use_of(edge_set, worse, 1).group.kind in reason
+    # the row names the state that missed, and no group of B1 keeps a rise table
+    assert "of the group of when !A1&A2 " in reason
+    groups = [group for group in flow.cell.cell.group("pin", "Y").groups("timing") if group.get("related_pin") == "B1"]
+    assert len(groups) == 3
     assert tables_of(flow, "B1")["timing"] == {"cell_fall", "fall_transition"}
 
 

@@ -187,3 +187,31 @@ def power_states(functions: dict[str, str], pins: list[str], output: str, relate
         raise ArcError(f"{other} never makes its {'rise' if other_rise else 'fall'} from {related_pin} alone, "
                        f"so the event of {output} cannot be split")
     return PowerStates(found, subtract, other, other_rise)
+
+
+# conditional timing groups
+def when_text(side: dict[str, bool]) -> str:
+    """A side state as Liberty's when writes it, in the kit's style: A1&!A2."""
+    if not side:
+        raise ArcError("a state without side pins needs no when")
+    return "&".join(pin if level else f"!{pin}" for pin, level in side.items())
+
+
+def sdf_text(side: dict[str, bool]) -> str:
+    """The same state as an SDF condition: A1==1'b1 && A2==1'b0."""
+    if not side:
+        raise ArcError("a state without side pins needs no sdf_cond")
+    return " && ".join(f"{pin}==1'b{int(level)}" for pin, level in side.items())
+
+
+def state_of_when(function: str, pins: list[str], related_pin: str, when: str, timing_sense: str | None) -> dict:
+    """The one side state that a conditional group's when allows, which must let the related pin
+    reach the output with the group's timing_sense."""
+    states = side_states(function, pins, related_pin, when)
+    if len(states) != 1:
+        raise ArcError(f"when {when!r} of {related_pin} allows {len(states)} side states that reach the output, "
+                       "and a conditional group holds one")
+    found = sense(function, pins, related_pin, states[0])
+    if timing_sense is not None and timing_sense != found:
+        raise ArcError(f"when {when!r} of {related_pin} makes the arc {found}, and the group says {timing_sense}")
+    return states[0]

@@ -128,8 +128,10 @@ def failed(edge_set: EdgeSet, worst: list[Check] | None) -> dict[str, tuple[Tabl
 
 def describe(use: TableUse, check: Check) -> str:
     scale, unit = (1e-15, "fJ") if use.kind == "energy" else (1e-12, "ps")
+    when = use.parent.get("when")
     return (f"{check.share:.2f} of the bound between grid points: {use.group.kind} "
-            f"{check.run / scale:.2f} {unit} run against {check.between / scale:.2f} {unit} interpolated "
+            + (f"of the group of when {when} " if when else "")
+            + f"{check.run / scale:.2f} {unit} run against {check.between / scale:.2f} {unit} interpolated "
             f"at {check.point['slew'] * 1e9:.4g} ns and {check.point['load'] * 1e15:.4g} fF")
 
 

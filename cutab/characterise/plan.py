@@ -2,13 +2,15 @@
 
 from __future__ import annotations
 
+import copy
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from ..liberty.table import Table, union_grid, within_ppm
-from ..liberty.tree import Group
+from ..liberty.expr import ExpressionError
+from ..liberty.tree import Attribute, Group, Value
 from . import arcs, grids
 from .cell import CellFile
 from .grids import state_key
@@ -147,18 +149,21 @@ class Plan:
             if not function:
                 raise CellError(f"{cell.name}: output {pin.name} has no function")
 
+            by_related: dict[str, list[Group]] = {}
             for timing in pin.groups("timing"):
                 kind = timing.get("timing_type", "combinational")
                 if kind != "combinational":
                     raise CellError(f"{cell.name}: timing_type {kind} of {pin.name} is not characterised yet")
-                related = self._related(timing, pin)
-                found = arcs.edges(function, inputs, related, timing.get("when"), timing.get("timing_sense"))
-                for output_rise in (True, False):
-                    states = self._states(found, output_rise)
-                    for kind, table_kind in zip(("delay", "transition"), TIMING_TABLES[output_rise]):
-                        table = timing.group(table_kind)
-                        if table is not None and states:
-                            self._use(sets, pin.name, related, output_rise, table, timing, kind, states)
+                by_related.setdefault(self._related(timing, pin), []).append(timing)
+            for related, timings in by_related.items():
+                for group in self._by_state(pin, timings, function, inputs, related):
+                    found = arcs.edges(function, inputs, related, group.get("when"), group.get("timing_sense"))
+                    for output_rise in (True, False):
+                        states = self._states(found, output_rise)
+                        for kind, table_kind in zip(("delay", "transition"), TIMING_TABLES[output_rise]):
+                            table = group.group(table_kind)
+                            if table is not None and states:
+                                self._use(sets, pin.name, related, output_rise, table, group, kind, states)
 
             # a cleared output would otherwise read as nothing to characterise
             if (self.kinds is None or "energy" in self.kinds) and not list(pin.groups("internal_power")):
@@ -188,6 +193,52 @@ class Plan:
             self._grid(edge_set)
             found.append(edge_set)
         return found
+
+    def _by_state(self, pin: Group, timings: list[Group], function: str, inputs: list[str],
+                  related: str) -> list[Group]:
+        """The timing groups of one related pin, one for each side state where the arc has several.
+
+        A table of the slowest state steps where two states' delays cross inside a grid cell, so each
+        state gets a group of its own, with its when, sdf_cond and timing_sense, in place of the
+        kit's groups. Groups that already name their states are checked against the function."""
+        sides = []
+        for timing in timings:
+            when = timing.attribute("when")
+            try:
+                if when is not None:
+                    sides.append([arcs.state_of_when(function, inputs, related, when.text,
+                                                     timing.get("timing_sense"))])
+                else:
+                    sides.append(arcs.side_states(function, inputs, related, None, timing.get("timing_sense")))
+            except (arcs.ArcError, ExpressionError) as error:
+                line = when.line if when is not None else timing.line
+                raise CellError(f"{self.cell.path}:{line}: timing of {pin.name} from {related}: {error}") from None
+        conditional = [timing.attribute("when") is not None for timing in timings]
+        if all(conditional) or sum(len(found) for found in sides) < 2:
+            return timings
+        if any(conditional):
+            raise CellError(f"{self.cell.path}: timing of {pin.name} from {related} mixes groups with and "
+                            "without when")
+
+        found = []
+        for timing, states in zip(timings, sides):
+            groups = [self._state_group(timing, function, inputs, related, side) for side in states]
+            at = next(number for number, item in enumerate(pin.items) if item is timing)
+            pin.items[at:at + 1] = groups
+            found += groups
+        return found
+
+    @staticmethod
+    def _state_group(timing: Group, function: str, inputs: list[str], related: str, side: dict) -> Group:
+        """A copy of the kit's group for one side state; its items stay in the kit's order, by name."""
+        group = copy.deepcopy(timing)
+        group.set("timing_sense", arcs.sense(function, inputs, related, side), quoted=True)
+        for name, text in (("sdf_cond", arcs.sdf_text(side)), ("when", arcs.when_text(side))):
+            item = Attribute(name, [Value(text, True)])
+            at = next((number for number, other in enumerate(group.items)
+                       if (other.name if isinstance(other, Attribute) else other.kind) > name), len(group.items))
+            group.items.insert(at, item)
+        return group
 
     def _related(self, group: Group, pin: Group) -> str:
         related = group.get("related_pin")
