@@ -1161,7 +1161,11 @@ Timing groups per side state
 
 Row 1 is finding 29 of the fourth round of "Design review of the cutab architecture", whose
 reviewer read the plan of one timing group per side state against OpenSTA's and ABC's sources and
-ran no simulation.
+ran no simulation. Rows 2 to 7 are the findings of one fresh reviewer who read the change as first
+built (cb06edb) with its requirement, built the plan of every one of the kit's 344 combinational
+cells, ran timing and power on scratch cells cut to 2 by 2 tables, OpenSTA, Yosys, ABC and
+``signoff run --only liberty,arcs,reference`` on the library, and broke the code six ways to see
+the tests fail. It did not run a full signoff, ``make test`` or ``.ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -1186,3 +1190,44 @@ ran no simulation.
        edges, and ABC's print_lib gives the same delays as with the one slowest-state group.
      - tests/test_flow.py::test_the_worse_table_of_an_edge_is_named (a miss in the second of
        B1's three groups leaves no rise table in any of them, and its row names when !A1&A2).
+   * - 2
+     - A cell file whose groups already had when was not checked for naming every state: with
+       a21oi_2's group of when A1&!A2 (the slowest B1 state) deleted, timing and power ran,
+       and OpenSTA timed B1 rise at 0.48731 ns against 0.50718 ns with no warning; a group
+       given twice was taken too.
+     - medium
+     - Conditional groups must name every side state that reaches the output, each once, or
+       the step fails with the file and line.
+     - tests/test_conditional.py::test_conditional_groups_must_name_every_state_once.
+   * - 3
+     - An arc that more than 16 side states reach would get groups for a sample of 16 only,
+       leaving the others with no arc under case analysis (a made-up six-input xor; no kit
+       cell has more than 16).
+     - low
+     - Such an arc is refused.
+     - tests/test_conditional.py::test_an_arc_of_more_states_than_are_run_gets_no_groups_per_state.
+   * - 4
+     - With two state groups past the bound, the miss row named only the worst.
+     - low
+     - The row names every table past the bound, the worst first.
+     - tests/test_flow.py::test_every_state_group_that_misses_is_named_the_worst_first.
+   * - 5
+     - No test covered the setting of each group's own timing_sense, because every arc of the
+       kit is already split by sense; without it a single non_unate group would be written
+       non_unate per state and refused by the next step.
+     - low
+     - A test merges xor2_1's two groups from A into one non_unate group.
+     - tests/test_conditional.py::test_one_non_unate_group_becomes_a_group_per_state_with_its_own_sense.
+   * - 6
+     - doc/method.rst quoted fa_1's two transitions at 15.95 fF, which lie within 3% of each
+       other, for the step that lies at 5.099 fF.
+     - low
+     - The figures at 1.288 ns and 5.099 fF are quoted.
+     - doc/method.rst, Tables.
+   * - 7
+     - The decision against a group without when gave reasons from OpenSTA and ABC only, with
+       no measurement of a library that keeps one.
+     - low
+     - Such a library was measured in OpenSTA, Yosys, ABC and signoff, and the figures are in
+       doc/method.rst, Tables.
+     - doc/method.rst, Tables.

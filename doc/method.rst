@@ -163,16 +163,18 @@ Tables
 An arc with several side states gets one timing group per state in place of the kit's groups, with when and sdf_cond naming the state and the state's own timing_sense, and each group holds that state's own delay and transition tables.
 a21oi_2's B1 has three side states (A1 A2 = 00, 01, 10), so it gets three groups (when ``!A1&!A2``, ``!A1&A2`` and ``A1&!A2``, sdf_cond ``A1==1'b0 && A2==1'b0`` and so on), and A1 and A2 have one state each and keep one group without when.
 xor2_1's X from A is positive_unate with B low and negative_unate with B high, so its groups are when ``!B`` and when ``B``.
-The runs already hold every state, so the groups add no point to the build, and a group that a cell file already gives with its when is checked against the function: its when must allow exactly one side state that reaches the output with the group's timing_sense, or the step fails with the file and line.
+The runs already hold every state, so the groups add no point to the build.
+Groups that a cell file already gives with their when are checked against the function: each when must allow exactly one side state that reaches the output with the group's timing_sense, and together they must name every such state once, or the step fails with the file and line, because STA would time a state without a group by the others with no warning.
+An arc that more than 16 side states reach is refused, because the build runs a sample of 16 of them; the plan of every one of the kit's 344 combinational cells has at most 16 (mux4_1's S0 and S1).
 An internal_power table holds the mean over its side states, one group per related pin, because OpenSTA ignores when on an output's internal power (design review, third round, finding 20).
 
 The library held one group per related pin with the delay of the slowest state and the transition of that same state until the tree of c168616.
 Where two states' delays cross inside a grid cell while their transitions differ, that transition table steps, and no added grid point mends a step under bilinear interpolation.
-fa_1's COUT rise from CIN missed for it at 1.03 of the bound (rise_transition 79.22 ps run against 83.31 ps interpolated at 1.288 ns and 5.099 fF, two delays 0.10 ps apart), because its two states' transitions at 15.95 fF are 185 ps (when ``!A&B``) and 44 ps (when ``A&!B``).
+fa_1's COUT rise from CIN missed for it at 1.03 of the bound (rise_transition 79.22 ps run against 83.31 ps interpolated at 1.288 ns and 5.099 fF), because at 1.288 ns the slower of its two states changes between 4.758 and 5.44 fF, where their delays lie 0.14 ps apart (270.86 and 271.00 ps at 5.099 fF) and their transitions 8 ps (87.5 ps for when ``!A&B`` and 79.3 ps for when ``A&!B``).
 With a group per state its worst checks are 0.56 of the bound (cell_rise of when ``!A&B``) and 0.27 (rise_transition) in ``make lib`` on the tree of this change, and it stands on no miss row.
 tests/cases/crossing_states.toml gives two made-up linear states that cross in this way: each state's table passes exactly, and the slower state's transition misses at more than twice the bound.
 
-All state groups of a related pin and edge share the edge's one grid, the centre checks and ``make refine`` judge every state's tables on it, and a timing miss in one state takes that edge's delay and transition tables out of every state group of the pin, with the row naming the state (``of the group of when ...``).
+All state groups of a related pin and edge share the edge's one grid, the centre checks and ``make refine`` judge every state's tables on it, and a timing miss in one state takes that edge's delay and transition tables out of every state group of the pin, with the row naming every state group that missed, the worst first (``of the group of when ...``).
 A state left out alone would let OpenSTA time the edge by a faster state with no warning (design review, fourth round, finding 29).
 The grid files of c168616 stay as they are, and ``make refine`` was not run again: on them every state's table passes its centre check, the worst at 0.81 of the bound (mux2i_1's cell_fall of when ``A1&!S`` from A0 and of when ``A0&S`` from A1).
 
@@ -245,8 +247,10 @@ signoff judges every group against its own state:
 The kit's tables hold one group per related pin, and the reference check compares each of our state groups with it, so a faster state's group lies farther from the kit than the slowest state's did and the median grows, within its bound of 25% for the kit's plain netlist; every arc passes.
 The per-cell medians are of the relative error of the entries of models/reference.tt_025C_1v80.csv in signoff's report folder, which are the entries of its one median.
 
-No group without when stays beside the state groups.
-OpenSTA already times the worst state without case analysis and ABC already sees it, and such a group would hold the slowest state's transition, the table that stepped.
+No group without when stays beside the state groups, because it changes nothing that a tool does and holds the one table that steps.
+A copy of the library with the slowest-state group of c168616 put back without when before the state groups of each pin that had one (six pins of a21oi_2, mux2i_1 and fa_1) gave in OpenSTA exactly the delays of the table above, with and without case analysis, and Yosys read it with no warning and ABC printed the same delays.
+signoff judged it with 330 of 330 arcs passing and a kit median of 12.71%, against 286 arcs and 13.45% without the extra groups.
+Such a group holds the slowest state's transition, which is the table that missed our own check at 1.03 of the bound for fa_1's COUT rise from CIN, so it would be left out where it differs from the state groups at all.
 
 Input pins get rise_capacitance and fall_capacitance at the middle slew of the kit grid and its smallest load, averaged over the side states, and capacitance is their mean.
 The input charge is integrated over the whole event, as the supply charge is.

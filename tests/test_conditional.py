@@ -187,3 +187,49 @@ def test_opensta_takes_the_worst_conditional_arc_and_the_state_under_case_analys
     assert found["b_high"] == pytest.approx(high, abs=1e-5)
     assert found["free"] == pytest.approx(max(low, high), abs=1e-5)
     assert np.isclose(found["free"], 0.210, atol=1e-5)
+
+
+def test_conditional_groups_must_name_every_state_once(skeletons, tmp_path):
+    written = written_a21oi_2(skeletons, tmp_path)
+    text = written.read_text()
+    groups = re.findall(r"( {12}timing \(\) \{\n(?:.*\n)*? {12}\})", text)
+    slowest = next(group for group in groups if 'when : "A1&!A2";' in group)
+
+    (tmp_path / "missing").mkdir()
+    missing = tmp_path / "missing" / written.name
+    missing.write_text(text.replace(slowest + "\n", "", 1))
+    with pytest.raises(CellError, match=r"no group for the side states of when A1&!A2"):
+        Characterisation(CellFile.load(missing, CORNER), tmp_path, quiet=True)
+
+    (tmp_path / "twice").mkdir()
+    twice = tmp_path / "twice" / written.name
+    twice.write_text(text.replace(slowest, slowest + "\n" + slowest, 1))
+    line = next(number for number, text in enumerate(twice.read_text().splitlines(), 1) if 'when : "A1&!A2";' in text)
+    with pytest.raises(CellError, match=rf"{re.escape(str(twice))}:{line}: .*when 'A1&!A2' has 2 groups"):
+        Characterisation(CellFile.load(twice, CORNER), tmp_path, quiet=True)
+
+
+def test_an_arc_of_more_states_than_are_run_gets_no_groups_per_state():
+    # A reaches the output of a five-input xor in all 16 states of the other four, and is run in all of them
+    function, pins = "(A^B^C^D^E)", ["A", "B", "C", "D", "E"]
+    assert len(arcs.every_side_state(function, pins, "A")) == 16
+    with pytest.raises(arcs.ArcError, match="16 side states let A reach the output.*more than the 15"):
+        arcs.every_side_state(function, pins, "A", most=15)
+    with pytest.raises(arcs.ArcError, match="32 side states"):
+        arcs.every_side_state("(A^B^C^D^E^F)", pins + ["F"], "A")
+
+
+def test_one_non_unate_group_becomes_a_group_per_state_with_its_own_sense(skeletons, tmp_path):
+    # the kit splits xor2_1's arcs by sense; here X from A is one non_unate group, as other libraries write it
+    text = skeletons["xor2_1"].read_text()
+    groups = re.findall(r"( {12}timing \(\) \{\n(?:.*\n)*? {12}\})", text)
+    from_a = [group for group in groups if 'related_pin : "A";' in group]
+    assert len(from_a) == 2
+    merged = text.replace(from_a[1] + "\n", "", 1).replace(
+        from_a[0], from_a[0].replace('timing_sense : "positive_unate";', 'timing_sense : "non_unate";'), 1)
+    assert 'timing_sense : "non_unate";' in merged
+    path = tmp_path / skeletons["xor2_1"].name
+    path.write_text(merged)
+    work = Characterisation(CellFile.load(path, CORNER), tmp_path, quiet=True)
+    assert [group for group in timing_groups(work, "X") if group[0] == "A"] == [
+        ("A", "!B", "B==1'b0", "positive_unate"), ("A", "B", "B==1'b1", "negative_unate")]

@@ -564,6 +564,18 @@ def test_the_worse_table_of_an_edge_is_named(flow, worse):
     assert tables_of(flow, "B1")["timing"] == {"cell_fall", "fall_transition"}
 
 
+def test_every_state_group_that_misses_is_named_the_worst_first(flow):
+    filled(flow)
+    edge_set = edge(flow, "Y from B1 rise")
+    plant(flow, edge_set, "delay", 1.3, 0)
+    plant(flow, edge_set, "delay", 1.6, 2)
+    [(name, reason)] = flow.write_tables({"delay", "transition"})
+    assert name == f"miss:timing:{CELL}/Y/B1/rise"
+    first, second = reason.split("; ")
+    assert first.startswith("1.60 of the bound") and "of the group of when A1&!A2 " in first
+    assert second.startswith("1.30 of the bound") and "of the group of when !A1&!A2 " in second
+
+
 def test_power_miss_keeps_the_timing_tables(flow):
     filled(flow)
     plant(flow, edge(flow, "Y from A2 rise"), "energy", 1.2)

@@ -204,6 +204,18 @@ def sdf_text(side: dict[str, bool]) -> str:
     return " && ".join(f"{pin}==1'b{int(level)}" for pin, level in side.items())
 
 
+def every_side_state(function: str, pins: list[str], related_pin: str, timing_sense: str | None = None,
+                     most: int = 16) -> list[dict[str, bool]]:
+    """Every side state that lets the related pin reach the output, unsampled; an arc with more than
+    most of them is refused, because a characterisation runs a sample of its states only."""
+    others = len(set(pins)) - 1
+    states = side_states(function, pins, related_pin, None, timing_sense, limit=max(1, 2 ** max(others, 0)))
+    if len(states) > most:
+        raise ArcError(f"{len(states)} side states let {related_pin} reach the output of {function!r}, more than "
+                       f"the {most} that are run, so its arc cannot be written as one group per state")
+    return states
+
+
 def state_of_when(function: str, pins: list[str], related_pin: str, when: str, timing_sense: str | None) -> dict:
     """The one side state that a conditional group's when allows, which must let the related pin
     reach the output with the group's timing_sense."""

@@ -209,16 +209,19 @@ class Plan:
                     sides.append([arcs.state_of_when(function, inputs, related, when.text,
                                                      timing.get("timing_sense"))])
                 else:
-                    sides.append(arcs.side_states(function, inputs, related, None, timing.get("timing_sense")))
+                    sides.append(arcs.every_side_state(function, inputs, related, timing.get("timing_sense")))
             except (arcs.ArcError, ExpressionError) as error:
                 line = when.line if when is not None else timing.line
                 raise CellError(f"{self.cell.path}:{line}: timing of {pin.name} from {related}: {error}") from None
         conditional = [timing.attribute("when") is not None for timing in timings]
-        if all(conditional) or sum(len(found) for found in sides) < 2:
-            return timings
-        if any(conditional):
+        if any(conditional) and not all(conditional):
             raise CellError(f"{self.cell.path}: timing of {pin.name} from {related} mixes groups with and "
                             "without when")
+        if all(conditional):
+            self._cover(pin, timings, [found[0] for found in sides], function, inputs, related)
+            return timings
+        if sum(len(found) for found in sides) < 2:
+            return timings
 
         found = []
         for timing, states in zip(timings, sides):
@@ -227,6 +230,21 @@ class Plan:
             pin.items[at:at + 1] = groups
             found += groups
         return found
+
+    def _cover(self, pin: Group, timings: list[Group], named: list[dict], function: str, inputs: list[str],
+               related: str) -> None:
+        """Conditional groups must name every side state of the arc once, or STA would time a state
+        that has no group by the others with no warning."""
+        wanted = arcs.every_side_state(function, inputs, related)
+        keys = [state_key(side) for side in named]
+        for timing, key in zip(timings, keys):
+            if keys.count(key) > 1:
+                raise CellError(f"{self.cell.path}:{timing.attribute('when').line}: timing of {pin.name} from "
+                                f"{related}: the state of when {timing.get('when')!r} has {keys.count(key)} groups")
+        missing = [arcs.when_text(side) for side in wanted if state_key(side) not in keys]
+        if missing:
+            raise CellError(f"{self.cell.path}:{timings[0].line}: timing of {pin.name} from {related}: no group "
+                            f"for the side states of when {', '.join(missing)}")
 
     @staticmethod
     def _state_group(timing: Group, function: str, inputs: list[str], related: str, side: dict) -> Group:

@@ -47,8 +47,11 @@ def reasons(edge_set: EdgeSet, worst: list[Check] | None, step: StepCheck | None
         raise CellError(f"{edge_set.cell}: {edge_set.label} has no second simulation of its step")
     families = {FAMILY[use.kind] for use in edge_set.tables}
     texts: dict[str, list[str]] = {}
-    for family, (use, check) in found.items():
-        texts.setdefault(family, []).append(describe(use, check))
+    # every table past the bound, the worst first, so each state group that missed is named
+    past = sorted(((use, check) for use, check in zip(edge_set.tables, worst) if check.share > 1.0),
+                  key=lambda pair: -pair[1].share)
+    for family in found:
+        texts[family] = [describe(use, check) for use, check in past if FAMILY[use.kind] == family]
     for family, reason in step.misses().items():
         if family in families:
             texts.setdefault(family, []).append(reason)
