@@ -171,14 +171,14 @@ An internal_power table holds the mean over its side states, one group per relat
 The library held one group per related pin with the delay of the slowest state and the transition of that same state until the tree of c168616.
 Where two states' delays cross inside a grid cell while their transitions differ, that transition table steps, and no added grid point mends a step under bilinear interpolation.
 fa_1's COUT rise from CIN missed for it at 1.03 of the bound (rise_transition 79.22 ps run against 83.31 ps interpolated at 1.288 ns and 5.099 fF), because at 1.288 ns the slower of its two states changes between 4.758 and 5.44 fF, where their delays lie 0.14 ps apart (270.86 and 271.00 ps at 5.099 fF) and their transitions 8 ps (87.5 ps for when ``!A&B`` and 79.3 ps for when ``A&!B``).
-With a group per state its worst checks are 0.56 of the bound (cell_rise of when ``!A&B``) and 0.27 (rise_transition) in ``make lib`` on the tree of this change, and it stands on no miss row.
+With a group per state its worst checks are 0.56 of the bound (cell_rise of when ``!A&B``) and 0.27 (rise_transition) in ``make lib`` at cb06edb, and it stands on no miss row.
 tests/cases/crossing_states.toml gives two made-up linear states that cross in this way: each state's table passes exactly, and the slower state's transition misses at more than twice the bound.
 
 All state groups of a related pin and edge share the edge's one grid, the centre checks and ``make refine`` judge every state's tables on it, and a timing miss in one state takes that edge's delay and transition tables out of every state group of the pin, with the row naming every state group that missed, the worst first (``of the group of when ...``).
 A state left out alone would let OpenSTA time the edge by a faster state with no warning (design review, fourth round, finding 29).
 The grid files of c168616 stay as they are, and ``make refine`` was not run again: on them every state's table passes its centre check, the worst at 0.81 of the bound (mux2i_1's cell_fall of when ``A1&!S`` from A0 and of when ``A0&S`` from A1).
 
-What the tools make of the groups was measured on the library of ``make lib`` on the tree of this change (OpenSTA 3.1.0 and Yosys 0.69, 2026-12-23).
+What the tools make of the groups was measured on the library of ``make lib`` at cb06edb, which 9160b20 writes again byte for byte (OpenSTA 3.1.0 and Yosys 0.69, 2026-12-23).
 OpenSTA with no case analysis takes the worst of the conditional arcs, and with ``set_case_analysis`` on the side pin the arc of that state, both equal to our tables at grid points read by hand:
 
 .. list-table::
@@ -720,13 +720,13 @@ The code of characterisation is in cutab/characterise/, one file for each concer
    * - bounds.py
      - the bounds and counts of characterisation: the marks, steps and rough stop of a run, the window points, the switching and settling bands, the bounds between grid points, refinement's share, added points and rounds, and the step comparison's bounds
    * - arcs.py, grids.py, measure.py, limits.py, gates.py, kit.py
-     - side states and edges of a function, the committed grid files and index values as the library prints them, the measurements of one run's waveforms, max_capacitance, the held-out draw and spec/gates.toml, and the kit's tables
+     - side states and edges of a function with the when and sdf_cond of a state, the committed grid files and index values as the library prints them, the measurements of one run's waveforms, max_capacitance, the held-out draw and spec/gates.toml, and the kit's tables
    * - job.py
      - the transient job of one related pin, side state and input edge: its stop, maximum step, marks, reruns and measurement, and the measurement version
    * - cell.py
      - a cell file with its netlist, models, supplies and committed estimates, which makes the jobs and refuses new estimates once it has
    * - plan.py
-     - the edges of a cell, their side states and tables, the grids and grid files, and the points each edge asks for
+     - the edges of a cell, their side states and tables, the timing groups it makes per side state in place of the kit's and the check of a cell file's own, the grids and grid files, and the points each edge asks for
    * - records.py
      - the runs of those points through the cache and the pool that the cells of one step share, and each table's figure at a point (slowest state, mean energy, the split of two-output events)
    * - checks.py
