@@ -7,10 +7,10 @@ import difflib
 from pathlib import Path
 
 from .liberty import reader, writer
+from .liberty.templates import TABLE_GROUPS
 from .liberty.tree import Attribute, Group
 
-# numbers that characterisation produces, dropped by the skeleton
-TABLE_GROUPS = {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"}
+# numbers that characterisation produces, dropped by the skeleton (TABLE_GROUPS too)
 PIN_NUMBERS = {"capacitance", "rise_capacitance", "fall_capacitance"}
 CELL_NUMBERS = {"cell_leakage_power"}
 HEADER_KIT_DATA = {"wire_load", "wire_load_selection"}

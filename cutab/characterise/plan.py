@@ -18,7 +18,6 @@ from .job import MEASURE_VERSION, CellError
 
 TIMING_TABLES = {True: ("cell_rise", "rise_transition"), False: ("cell_fall", "fall_transition")}
 POWER_TABLES = {True: "rise_power", False: "fall_power"}
-TABLE_KINDS = {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"}
 
 FAMILY = {"delay": "timing", "transition": "timing", "energy": "power"}
 

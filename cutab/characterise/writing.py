@@ -5,6 +5,7 @@ from __future__ import annotations
 import numpy as np
 
 from ..liberty import writer
+from ..liberty.templates import TABLE_GROUPS
 from ..liberty.tree import Group
 from . import held_out, limits
 from .checks import Check, StepCheck, describe, failed
@@ -12,7 +13,7 @@ from .findings import Findings, Written
 from .held_out import HeldOut
 from .job import CellError
 from .grids import written_index
-from .plan import FAMILY, TABLE_KINDS, EdgeSet, TableUse
+from .plan import FAMILY, EdgeSet, TableUse
 from .records import Records
 
 
@@ -91,7 +92,7 @@ def leave_out_misses(records: Records, kinds: set[str], findings: Findings) -> l
 def leave_out(cell: Group, use: TableUse, written: Written) -> None:
     written.left_out.add(id(use))
     use.parent.remove(lambda item: item is use.group)
-    if any(group.kind in TABLE_KINDS for group in use.parent.groups()):
+    if any(group.kind in TABLE_GROUPS for group in use.parent.groups()):
         return
     for pin in cell.groups("pin"):
         pin.remove(lambda item: item is use.parent)
