@@ -287,7 +287,8 @@ Structure.
 Every input in an output's function has exactly one internal_power group per when, with that input as related_pin and both tables filled.
 An output with a power miss on the pending list must hold no internal_power group at all.
 
-``cutab power`` runs the held-out points with the rest of the build, and with ``--kit`` it also makes the kit comparison.
+``cutab power`` runs the held-out points with the rest of the build, and with ``--kit``, which it requires, it also makes the kit comparison.
+A power step called from Python without the kit's library or the gates' bounds writes in its report that that gate did not run.
 Both judge the tables as they stand in the cell file after they are written and before any of them leaves, so a direction's median covers all its events, and the held-out points find each table by its kind in its group, so a table written under the wrong name misses at its own points.
 A table that misses is listed in build/reports/misses.txt with its figure, as the other checks do, and ``cutab misses`` wants a row for it in signoff/pending.
 ``cutab verify`` runs all three gates again on the written library and fails on any table that misses, on a structure fault and on a ``miss:power`` row that names no arc of the cell or an arc that the library still holds.

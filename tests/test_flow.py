@@ -1023,6 +1023,15 @@ def test_a_power_miss_clears_every_group_of_its_output(flow):
     assert set(tables_of(flow, "A2")) == {"timing"}
 
 
+def test_power_written_without_the_kit_or_the_gates_says_so(flow):
+    filled(flow)
+    flow.write_tables({"delay", "transition"})
+    assert flow.write_tables({"energy"}) == []
+    report = flow.report()
+    assert "held-out points: not run, no bounds of the gates were given" in report
+    assert "kit comparison: not run, no kit library was given" in report
+
+
 def test_no_power_miss_clears_nothing(flow):
     filled(flow)
     flow.write_tables({"delay", "transition"})

@@ -32,3 +32,5 @@ class Findings:
     written: Written = field(default_factory=Written)
     gate_bounds: gates.Gates | None = None
     seed: int = gates.SEED
+    # gates that did not run on the tables written, each with its reason
+    not_run: list[str] = field(default_factory=list)

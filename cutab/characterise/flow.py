@@ -47,11 +47,17 @@ class Characterisation:
         """Judge the written tables of these kinds by every check and gate, then leave out what misses.
         Every judgement sees every table, so a direction's kit median covers all its events."""
         found = self.findings
-        if found.gate_bounds is not None and "energy" in kinds:
-            found.held = held_out.judge(self.records, found.gate_bounds, found.seed)
         if "energy" in kinds:
-            found.kit = KitJudgement() if kit_library is None else kit_gate.judge(self.records, kit_library,
-                                                                                   found.gate_bounds)
+            found.not_run = []
+            if found.gate_bounds is not None:
+                found.held = held_out.judge(self.records, found.gate_bounds, found.seed)
+            else:
+                found.not_run.append("held-out points: not run, no bounds of the gates were given")
+            if kit_library is not None:
+                found.kit = kit_gate.judge(self.records, kit_library, found.gate_bounds)
+            else:
+                found.kit = KitJudgement()
+                found.not_run.append("kit comparison: not run, no kit library was given")
         return writing.leave_out_misses(self.records, kinds, found)
 
     def pair_power(self) -> list[tuple[str, str]]:

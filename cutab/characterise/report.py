@@ -74,6 +74,8 @@ def report(records: Records, findings: Findings, refined: bool = False) -> str:
         for (output, direction), found in sorted(findings.kit.states.items()):
             lines += [f"{output} {direction} | {figure.label()} | {figure.median:.1%} | "
                       f"{figure.offset * header.energy_unit * 1e15:+.2f} fJ" for figure in found]
+    if findings.not_run:
+        lines += [""] + findings.not_run
     written = findings.written
     lines += ["", "left out of the written library:"]
     lines += [f"{name}    {reason}" for name, reason in written.missed] or ["none"]
