@@ -46,3 +46,27 @@ def test_listed_arc_must_exist_and_be_left_out(kit_library):
         f"pending list: miss:power:{XOR}/X/A/fall stands on the list, and its table is in the written library"]
     assert listed_problems(XOR, arcs, written, {("X", "C", "fall")}) == [
         f"pending list: miss:power:{XOR}/X/C/fall names no arc of the cell"]
+
+
+# the libraries given to verify, before any run
+ROOT = Path(__file__).parent.parent
+
+
+def verify_libraries(paths, kit_path, tmp_path):
+    from cutab.verify import verify
+    return verify(paths, "tt_025C_1v80", kit_path, ROOT / "signoff" / "pending", ROOT / "spec" / "gates.toml",
+                  tmp_path / "build", workers=1, quiet=True)
+
+
+def test_a_cell_in_two_of_the_libraries_given_is_refused(kit_path, tmp_path):
+    companion = ROOT / "lib" / "mapping_cells.lib"
+    with pytest.raises(VerifyError, match="sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__nand2_1 also in another library"):
+        verify_libraries([companion, companion], kit_path, tmp_path)
+
+
+def test_a_library_without_cells_is_refused(kit_path, tmp_path):
+    text = (ROOT / "lib" / "mapping_cells.lib").read_text()
+    empty = tmp_path / "empty.lib"
+    empty.write_text(text[:text.index('    cell ("')] + "}\n")
+    with pytest.raises(VerifyError, match="empty.lib: the library has no cells"):
+        verify_libraries([empty], kit_path, tmp_path)
