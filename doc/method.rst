@@ -165,7 +165,7 @@ a21oi_2's B1 has three side states (A1 A2 = 00, 01, 10), so it gets three groups
 xor2_1's X from A is positive_unate with B low and negative_unate with B high, so its groups are when ``!B`` and when ``B``.
 The runs already hold every state, so the groups add no point to the build.
 Groups that a cell file already gives with their when are checked against the function: each when must allow exactly one side state that reaches the output with the group's timing_sense, and together they must name every such state once, or the step fails with the file and line, because STA would time a state without a group by the others with no warning.
-An arc that more than 16 side states reach is refused, because the build runs a sample of 16 of them; the plan of every one of the kit's 344 combinational cells has at most 16 (mux4_1's S0 and S1).
+An arc that more than 16 side states reach is refused, because the build runs a sample of 16 of them; the review of this change built the plan of every one of the kit's 344 combinational cells and found at most 16 (mux4_1's S0 and S1; design review, Timing groups per side state).
 An internal_power table holds the mean over its side states, one group per related pin, because OpenSTA ignores when on an output's internal power (design review, third round, finding 20).
 
 The library held one group per related pin with the delay of the slowest state and the transition of that same state until the tree of c168616.
@@ -203,7 +203,8 @@ ABC's print_lib gives every cell the same delay figures as the library with one 
 It keeps the first group's timing_sense (positive_unate for xor2_1's X from A, as with the kit's two groups), and a copy of the library with that group made non_unate prints the same delay, so the sense does not move ABC's figure.
 ABC reads a group's cell_fall into the rise slot where cell_rise is missing, which no group of ours has while no timing table is left out, because every state group holds both output edges.
 
-signoff judges every group against its own state:
+signoff judges every group against its own state.
+The figures with one group per pin come from a full ``signoff run signoff/cutab.toml`` on the library that c168616 writes (2026-12-23), and those with one group per state from ``signoff run signoff/cutab.toml --only liberty,arcs,reference`` on the library of cb06edb:
 
 .. list-table::
    :header-rows: 1
@@ -249,7 +250,7 @@ The per-cell medians are of the relative error of the entries of models/referenc
 
 No group without when stays beside the state groups, because it changes nothing that a tool does and holds the one table that steps.
 A copy of the library with the slowest-state group of c168616 put back without when before the state groups of each pin that had one (six pins of a21oi_2, mux2i_1 and fa_1) gave in OpenSTA exactly the delays of the table above, with and without case analysis, and Yosys read it with no warning and ABC printed the same delays.
-signoff judged it with 330 of 330 arcs passing and a kit median of 12.71%, against 286 arcs and 13.45% without the extra groups.
+``signoff run signoff/cutab.toml --only liberty,arcs,reference`` on that copy (2026-12-23) passed 330 of 330 arcs with a kit median of 12.71%, against 286 arcs and 13.45% without the extra groups; the other checks of signoff were not run on it.
 Such a group holds the slowest state's transition, which is the table that missed our own check at 1.03 of the bound for fa_1's COUT rise from CIN, so it would be left out where it differs from the state groups at all.
 
 Input pins get rise_capacitance and fall_capacitance at the middle slew of the kit grid and its smallest load, averaged over the side states, and capacitance is their mean.
